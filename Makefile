@@ -10,6 +10,8 @@ UV_VERSION := 0.13.15
 export UV_CACHE_DIR ?= /tmp/unleak-uv-cache
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
+export UNLEAK_RUN ?= $(ROOT)/runs/ci
 RUN ?= $(ROOT)/runs/main
 JOBS ?= 8
 
@@ -33,7 +35,8 @@ library: setup
 	$(PY) -m flow.library --run $(RUN) --jobs $(JOBS)
 
 test: setup
-	$(PY) -m pytest -n $(JOBS) --dist loadgroup tests
+	$(PY) -m flow.library --run $(UNLEAK_RUN) --jobs $(JOBS)
+	$(PY) -m pytest -n $(JOBS) --dist loadgroup -p no:cacheprovider tests
 
 clean:
 	rm -rf runs build

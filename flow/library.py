@@ -1,0 +1,101 @@
+"""Build the library and run the deck on it, into one run folder.
+
+    python -m flow.library --run runs/main [--jobs 8]
+
+Phases, each after the one before; the steps of a phase run in parallel:
+  1. cells:   generators.build -> RUN/gds (cells, arrays)
+  2. views:   signoff.lef -> RUN/lef/unleak_hv.lef; signoff.charlib assembles RUN/lib (per corner)
+  3. deck:    unleak on every cell, rule modes full and partial -> RUN/deck/<cell>.<mode>.{lyrdb,summary.txt}
+Writes RUN/library_summary.txt: one line per step with its verdict, exit code and seconds.
+A step that fails, or whose outputs are missing, fails the run (exit 1).
+"""
+from __future__ import annotations
+
+import argparse
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("hv_inv_1", "hv_tap")
+MODES = ("full", "partial")
+
+
+@dataclass
+class Step:
+    name: str
+    cmd: list[str]
+    outputs: list[Path] = field(default_factory=list)
+
+
+def phases(run: Path) -> list[list[Step]]:
+    py = sys.executable
+    gds = run / "gds"
+    lef = run / "lef" / "unleak_hv.lef"
+    lib = run / "lib"
+    deck = run / "deck"
+    cells = [
+        Step("cells", [py, "-m", "generators.build", "--out", str(gds)],
+             [gds / "unleak_hv.gds", gds / "arrays.gds"] + [gds / f"{c}.gds" for c in CELLS]),
+    ]
+    views = [
+        Step("lef", [py, "-m", "signoff.lef", "--gds", str(gds / "unleak_hv.gds"), "--out", str(lef)], [lef]),
+        Step("liberty", [py, "-m", "signoff.charlib", "--assemble", "--out", str(lib)], []),
+    ]
+    decks = []
+    for c in CELLS:
+        for m in MODES:
+            name = f"{c}.{m}"
+            decks.append(Step(
+                f"deck {name}",
+                [py, "-m", "unleak", "--gds", str(gds / "unleak_hv.gds"), "--cell", c,
+                 "--cdl", str(ROOT / "cells" / c / f"{c}.cdl"), "--lef", str(lef),
+                 "--rules", str(ROOT / "config" / "unleak.yaml"), "--mode", m,
+                 "--out", str(deck), "--name", name],
+                [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"]))
+    return [cells, views, decks]
+
+
+def run_step(step: Step, logdir: Path) -> tuple[Step, int, float, str]:
+    t0 = time.monotonic()
+    log = logdir / (step.name.replace(" ", "_") + ".log")
+    with log.open("w") as fh:
+        rc = subprocess.call(step.cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
+    missing = [str(p) for p in step.outputs if not p.is_file()]
+    note = ""
+    if rc == 0 and missing:
+        rc, note = 3, "missing output: " + ", ".join(missing)
+    return step, rc, time.monotonic() - t0, note or f"log {log}"
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", required=True, type=Path)
+    ap.add_argument("--jobs", type=int, default=4)
+    a = ap.parse_args(argv)
+    run = a.run.resolve()
+    logdir = run / "logs"
+    logdir.mkdir(parents=True, exist_ok=True)
+    lines, ok = [], True
+    for phase in phases(run):
+        with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+            results = list(ex.map(lambda s: run_step(s, logdir), phase))
+        for step, rc, secs, note in results:
+            verdict = "pass" if rc == 0 else "FAIL"
+            ok &= rc == 0
+            line = f"{verdict:4}  {step.name:24} exit {rc:3}  {secs:7.1f} s  {note}"
+            lines.append(line)
+            print(line, flush=True)
+        if not ok:
+            lines.append("stopped: a step of this phase failed; later phases not run")
+            print(lines[-1])
+            break
+    (run / "library_summary.txt").write_text("\n".join(lines) + "\n")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+"""Shared test set-up.
+
+UNLEAK_RUN names the run folder that `python -m flow.library` filled (default runs/ci).
+Order: the unleak specification, section "Sign-off": the central cells and the routed block first,
+then sequential cells with their Liberty arcs (none in this release), then the rest. Tests marked
+`ci_stage(0)` are collected first, so pytest-xdist hands them out first.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def pytest_collection_modifyitems(session, config, items):
+    def stage(item):
+        m = item.get_closest_marker("ci_stage")
+        return int(m.args[0]) if m else 2
+    items.sort(key=stage)  # stable: file order kept within a stage
+
+
+@pytest.fixture(scope="session")
+def root() -> Path:
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def run_dir() -> Path:
+    """The run folder built by flow.library; a test that needs it fails when it is missing."""
+    d = Path(os.environ.get("UNLEAK_RUN", ROOT / "runs" / "ci")).resolve()
+    if not (d / "library_summary.txt").is_file():
+        pytest.fail(f"run folder {d} has no library_summary.txt: run `python -m flow.library --run {d}` first")
+    return d

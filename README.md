@@ -1,0 +1,48 @@
+# unleak
+
+unleak builds radiation-tolerance and pin-access QA decks for standard-cell libraries on the IHP SG13G2
+open kit, and proves them on a small 3.3 V thick-oxide (`sg13_hv_nmos` / `sg13_hv_pmos`) cell library.
+The decks are Python on `klayout.db` (also runnable with `klayout -b -r`); they read a GDS of cells, a
+CDL per cell, the template's LEF and one YAML rule file, and write a KLayout report database
+(`.lyrdb`), a text summary of checks run and not run, and LEF antenna areas from measured shapes.
+The library (generated with gdsfactory on the project's own row template) is signed off with the
+kit's DRC and LVS, simulated after extraction, characterised to Liberty at typical and slow
+`cornerMOShv`, and placed and routed in an OpenROAD block. Every limit comes from the unleak
+specification; kit rule values are read from the kit at run time. What is not built or not met yet
+is listed in [UNMET.md](UNMET.md).
+
+## The two commands
+
+On a fresh machine of the project's kind (Debian 13 with the EDA tools and `$PDK_ROOT/ihp-sg13g2`),
+from the repository root:
+
+```
+make library      # venv set-up, build the cells, LEF and Liberty views, run the deck: into runs/main
+make test         # venv set-up, build into runs/ci, then every test (pytest -n 8)
+```
+
+Both make the Python 3.12 venv `.venv` (with `uv` from PyPI, packages pinned in
+`requirements.lock`, `ihp-gdsfactory==2.0.1` with `--no-deps`) and stop with one line naming a
+missing tool. `.ci/run` runs `make test` and prints UNMET.md at the end.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| `template/` | the row template: one file of numbers (`template.yaml`) and its loader |
+| `generators/` | gdsfactory cell functions (the project's own layout code), `python -m generators.build` |
+| `cells/<cell>/` | each cell's hand-written CDL, Verilog model, LEF and per-corner Liberty |
+| `unleak/` | the deck: rule file loader, one file per rule in `unleak/rules/`, report writers, CLI |
+| `config/` | the deck's YAML rule file (`unleak.yaml`) and the library corners (`corners.yaml`) |
+| `signoff/` | kit DRC and LVS gates, LEF writer, characterizer, extraction, re-simulation bench |
+| `block/` | the OpenROAD block: netlist, scripts, constraints |
+| `flow/` | `python -m flow.library`: the build of cells, views and deck runs into a run folder |
+| `tests/` | tests numbered by level; `tests/cases/` own inputs, `tests/fixtures/` inputs from elsewhere, `tests/faults/` the damaged copies |
+
+## Tools
+
+Read off this machine's tools (`TOOL --version`): KLayout 0.30.8, ngspice 45, OpenROAD 26Q2,
+OpenSTA 3.1.0, Yosys 0.69, Magic 8.3.629, Icarus Verilog 13.0; kit IHP SG13G2 0.3.0 in
+`$PDK_ROOT/ihp-sg13g2`. Python 3.12 venv: gdsfactory 9.51.0, ihp-gdsfactory 2.0.1, klayout 0.30.12
+(Python module), klayout-pex 0.6.12, pytest 9.2.0 (see `requirements.lock`). The characterizer is the
+project's own on ngspice (the registry does not serve `lctime`).

@@ -1,0 +1,60 @@
+# Unmet
+
+Every cell, rule, view, corner, proof item, fault and figure of the unleak specification that is not
+built or not met in this tree, each with its reason. `.ci/run` prints this file last. No release is
+cut while it holds a row.
+
+## Cells (the unleak specification, section "The library")
+| item | reason |
+|---|---|
+| hv_buf_4 (central) | not built yet: this release carries the spine (hv_inv_1, hv_tap) through every sign-off step first |
+| hv_clkbuf_8 (central) | not built yet: same reason |
+| hv_tiehi, hv_tielo (central) | not built yet: same reason |
+| inverters 2, 4, 8, 16 | not built yet: the generator takes drive as a parameter; only drive 1 is drawn, checked and characterised |
+| buffers 1, 2, 4, 8, 16 | not built yet |
+| clock buffers 2, 4, 8, 16 with balanced rise and fall | not built yet |
+| fill, decap | not built yet |
+
+## Rules of the deck (the unleak specification, section "Rules of the deck")
+| rule | reason |
+|---|---|
+| 2 nwell_distance | not built yet: the summary lists it as not run |
+| 3 narrow | not built yet: the summary lists it as not run (the generators keep W at or above the YAML floor, but no deck rule judges it) |
+| 4 tap_distance | not built yet: the summary lists it as not run |
+| 5 thick_oxide | not built yet: the summary lists it as not run (the kit's extra DRC deck checks Gat.a3/Gat.a4/TGO on the cells) |
+| 6 lvs_taps | not built as a deck rule: the kit LVS gate matches ptap1/ntap1 devices against the CDL, the deck does not judge them |
+| 7 pin_access | not built yet: the summary lists it as not run |
+| 8 antenna (deck rule) | not built as a deck rule |
+
+## Views and corners
+| item | reason |
+|---|---|
+| views of every cell not built above | not built with their cells |
+
+## The block (the unleak specification, section "The block")
+| item | reason |
+|---|---|
+| a block that uses every row cell (clock buffers, buffers of every drive, tie cells, fill, decap) | only hv_inv_1 and hv_tap exist: the block is inverter chains with hv_tap columns |
+
+## Proof (the unleak specification, section "Proof")
+| item | reason |
+|---|---|
+| pin-access counts compared with OpenROAD's detailed-router pin access | pin_access rule not built |
+| deck verdicts agree with run_drc.py where a deck spacing equals a kit rule | no deck spacing rule built yet (nwell_distance) |
+| decks run on the kit's sg13g2_stdcell and sg13g2_io, findings reported | not run yet |
+| planted patch: an NWell moved just inside twice the minimum | nwell_distance not built |
+| planted patch: a pin moved off track | pin_access not built |
+| planted patch: a tap removed from one buffer | tap_distance and buffers not built |
+
+## Damaged copies (the unleak specification, section "Sign-off")
+| item | reason |
+|---|---|
+| two inputs of an asymmetric cell swapped | no asymmetric cell built; hv_inv_1's input and output labels swapped stands in (LVS catches it) |
+| an inner node cut | no cell with an inner node built |
+| one device's L just past LVS's tolerance | only the W case is built |
+
+## Next release (the unleak specification, section "Next release")
+| item | reason |
+|---|---|
+| the decks on a 1.2 V row that abuts sg13g2_stdcell | next release |
+| antenna tie-down diode insertion checked by the antenna rule | next release |
