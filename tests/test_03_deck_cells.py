@@ -1,0 +1,139 @@
+"""Level 3, deck: rule ring on the library's real cells and on the planted ring faults.
+
+The unleak specification, section "The library": each cell is clean in unleak in both ring modes.
+Section "Proof": planted patches on copies must fail ("a ring segment deleted away from any poly
+crossing"), and "a ring break at a legal poly crossing still passes in partial mode". The faults are
+the scripts in tests/faults/ (ring_segment_deleted.py, ring_poly_break.py), applied to a copy of the
+built hv_inv_1 GDS.
+
+The cells are built here once per test module (generators.build, a few seconds) into a tmp folder;
+test_flow_deck_outputs reads what `python -m flow.library` wrote into the run folder (UNLEAK_RUN).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from unleak import report, rules
+
+ROOT = Path(__file__).resolve().parent.parent
+RULES = ROOT / "config" / "unleak.yaml"
+ENV = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": "ihp-sg13g2"}
+CELLS = ("hv_inv_1", "hv_tap")
+MODES = ("full", "partial")
+
+pytestmark = pytest.mark.xdist_group("deck_cells")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory) -> Path:
+    out = tmp_path_factory.mktemp("deck_cells")
+    p = subprocess.run([sys.executable, "-m", "generators.build", "--out", str(out)], cwd=ROOT, env=ENV,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, f"generators.build failed: {p.stderr[-2000:]}"
+    for c in (*CELLS, "unleak_hv"):
+        assert (out / f"{c}.gds").is_file(), f"generators.build wrote no {c}.gds"
+    return out
+
+
+def deck(gds: Path, cells, mode: str, out: Path, name: str, cells_no_cdl=()) -> tuple[int, dict, str]:
+    argv = [sys.executable, "-m", "unleak", "--gds", str(gds), "--rules", str(RULES), "--mode", mode,
+            "--out", str(out), "--name", name]
+    for c in cells:
+        argv += ["--cell", c, "--cdl", str(ROOT / "cells" / c / f"{c}.cdl")]
+    for c in cells_no_cdl:
+        argv += ["--cell", c]
+    p = subprocess.run(argv, cwd=ROOT, env=ENV, capture_output=True, text=True)
+    summ = out / f"{name}.summary.txt"
+    parsed = report.read_summary(summ, rules.RULE_IDS) if summ.exists() else None
+    return p.returncode, parsed, p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_cells_pass_ring(mode, built, tmp_path):
+    rc, s, log = deck(built / "unleak_hv.gds", CELLS, mode, tmp_path, f"cells.{mode}")
+    assert rc == 0, log
+    assert s["rules"]["ring"] == {"verdict": "pass", "markers": 0, "reason": ""}
+    text = (tmp_path / f"cells.{mode}.summary.txt").read_text()
+    # the inverter's NMOS is judged (not skipped), and every judged n+ region is guarded
+    m = re.search(r"cell hv_inv_1: PASS markers=0 \(n\+ regions judged=(\d+),.*n\+ regions guarded=(\d+)\)", text)
+    assert m and int(m.group(1)) >= 1 and m.group(1) == m.group(2), text
+    assert "cell hv_tap: PASS markers=0" in text
+    report.read_lyrdb(tmp_path / f"cells.{mode}.lyrdb")
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_arrays_pass_ring(mode, built, tmp_path):
+    """Top cells made of placed cells (generators.build's abutment arrays) are judged flat and pass."""
+    rc, s, log = deck(built / "arrays.gds", [], mode, tmp_path, f"arrays.{mode}", cells_no_cdl=["row_tap_inv_tap",
+                                                                                                 "abut_array"])
+    assert rc == 0, log
+    assert s["rules"]["ring"] == {"verdict": "pass", "markers": 0, "reason": ""}
+
+
+def apply_fault(script: str, built: Path, tmp_path: Path) -> Path:
+    copy = tmp_path / "hv_inv_1.copy.gds"
+    shutil.copyfile(built / "hv_inv_1.gds", copy)
+    out = tmp_path / f"hv_inv_1.{script}.gds"
+    p = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / f"{script}.py"), str(copy), "hv_inv_1",
+                        str(out)], cwd=ROOT, env=ENV, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert out.is_file()
+    return out
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_fault_ring_segment_deleted_fails(mode, built, tmp_path):
+    gds = apply_fault("ring_segment_deleted", built, tmp_path)
+    rc, s, log = deck(gds, ["hv_inv_1"], mode, tmp_path, f"seg.{mode}")
+    assert rc == 1, log
+    assert s["rules"]["ring"]["verdict"] == "fail" and s["rules"]["ring"]["markers"] == 1
+    assert "the p+ ring around it is open at" in (tmp_path / f"seg.{mode}.summary.txt").read_text()
+
+
+@pytest.mark.parametrize("mode,verdict", [("partial", "pass"), ("full", "fail")])
+def test_fault_ring_poly_break(mode, verdict, built, tmp_path):
+    gds = apply_fault("ring_poly_break", built, tmp_path)
+    rc, s, log = deck(gds, ["hv_inv_1"], mode, tmp_path, f"pb.{mode}")
+    assert rc == (0 if verdict == "pass" else 1), log
+    assert s["rules"]["ring"]["verdict"] == verdict
+    text = (tmp_path / f"pb.{mode}.summary.txt").read_text()
+    assert "N-to-P crossing poly=1" in text  # the fault did join the gates through the ring
+    if mode == "partial":
+        assert "ring gaps bridged by crossing poly=1" in text
+    else:
+        assert "allowed in partial mode only" in text
+
+
+def test_fault_scripts_refuse_to_damage_their_input(built, tmp_path):
+    copy = tmp_path / "hv_inv_1.gds"
+    shutil.copyfile(built / "hv_inv_1.gds", copy)
+    before = copy.read_bytes()
+    for script in ("ring_segment_deleted", "ring_poly_break"):
+        p = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / f"{script}.py"), str(copy), "hv_inv_1",
+                            str(copy)], cwd=ROOT, env=ENV, capture_output=True, text=True)
+        assert p.returncode != 0
+    assert copy.read_bytes() == before
+
+
+def test_fault_scripts_say_they_are_deliberate():
+    for f in sorted((ROOT / "tests" / "faults").glob("ring_*.py")) + [ROOT / "tests" / "faults" / "_ring_fault_lib.py"]:
+        assert f.read_text().splitlines()[0].startswith("# DELIBERATE TEST BUG"), f
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("mode", MODES)
+def test_flow_deck_outputs(cell, mode, run_dir):
+    """The deck step of `python -m flow.library` passed every cell in both modes."""
+    summ = run_dir / "deck" / f"{cell}.{mode}.summary.txt"
+    s = report.read_summary(summ, rules.RULE_IDS)
+    assert s["rules"]["ring"] == {"verdict": "pass", "markers": 0, "reason": ""}
+    assert f"value: mode = {mode} (command line --mode" in summ.read_text()
+    db = report.read_lyrdb(run_dir / "deck" / f"{cell}.{mode}.lyrdb")
+    assert db.cells == [cell] and db.categories["ring"]["verdict"] == "pass"

@@ -1,0 +1,318 @@
+"""Rule ring: a grounded p+ guard ring between NMOS n+ Activ and NWell.
+
+Rule text (the unleak specification, section "Rules of the deck", rule 1):
+  "ring: every n+ Activ and every NWell on a different net is separated by a p+ ring (p+ Activ with
+  Cont and Metal1) tied to ground. Mode full: the ring is closed. Mode partial: the ring may break
+  only where GatPoly crosses from an N device to a P device (the partial guarding found enough in
+  the reference document "Leakage NFET-Nwell (2)"). A break anywhere else fails in both modes."
+
+Values, each read by key:
+  mode           rule file ring.mode, or the command line's --mode
+  ground nets    rule file nets.ground
+  bridge bound   kit Gat_d ("Gat.d: Min. GatPoly space to Activ", layout rules section 5.8): in
+                 partial mode a ring gap is closed only where GatPoly from an N to a P device runs
+                 through it and the ring ends lie no farther than this from that poly, i.e. at the
+                 kit's own minimum spacing of Activ to GatPoly.
+
+Method, on the flat merged view of the cell (layer names as in unleak.kit.LAYERS):
+  p_activ       = Activ and pSD                  n_activ = Activ not pSD
+  ring          = (p_activ not NWell) not GatPoly          -- p+ ring candidates (substrate ties)
+  judged n+     = polygons of n_activ not wholly inside NWell (n+ wholly inside NWell is a well tie)
+  n_gate        = GatPoly and (n_activ not NWell)  p_gate = GatPoly and (p_activ and NWell)
+  crossing poly = GatPoly polygons touching both an n_gate and a p_gate
+  bridges       = (partial mode only) each gap between two facing ring edges (a space-check edge pair
+                  of the ring, projection metrics) that crossing poly runs through and that lies
+                  wholly within the bridge bound of that poly (crossing poly sized by Gat_d)
+  closed ring   = ring + bridges, merged
+  free space    = (cell box, enlarged) not closed ring; each merged polygon is one connected area
+A judged n+ region passes when the free-space area holding it
+  (a) does not reach the edge of the enlarged cell box (the ring encloses it),
+  (b) overlaps no NWell whose net differs from the n+ region's source/drain nets, and
+  (c) is bounded by a ring polygon whose every p+ piece is on a ground net: a net (Cont -> Metal1,
+      and through Via1 Metal2) carrying a label (Metal1 text 8/25 or Metal2 text 10/25) named in
+      nets.ground. A net with a ground label and other labels as well is still tied to ground (the
+      extra names are a matter for LVS).
+Nets come from KLayout's LayoutToNetlist on the same flat view. One marker per failing n+ region: the
+n+ polygon, plus the ring gap (located by a morphological closing of the ring, for display only),
+the NWell inside the ring, or the ring piece that is not tied to ground.
+"""
+from __future__ import annotations
+
+from ..db import kdb
+from ..result import FAIL, PASS, CellOutcome, Marker, Value
+
+RULE_ID = "ring"
+NUMBER = 1
+SECTION = 'the unleak specification, section "Rules of the deck", rule 1 (ring)'
+TEXT = ("every n+ Activ and every NWell on a different net is separated by a p+ ring (p+ Activ with Cont "
+        "and Metal1) tied to ground; full: the ring is closed; partial: the ring may break only where "
+        "GatPoly crosses from an N device to a P device; a break anywhere else fails in both modes")
+# Layers the rule cannot judge without: their absence from the GDS is bad input.
+NEEDS = ("Activ", "pSD", "Cont", "Metal1", "Metal1.text")
+# Layers the rule reads when the GDS holds them (a cell may have no well, no gate or no Metal2).
+USES = ("NWell", "GatPoly", "Via1", "Metal2", "Metal2.text")
+MODES = ("full", "partial")
+BRIDGE_KEY = "Gat_d"
+
+
+def values(cfg, mode: str, mode_source: str) -> list[Value]:
+    if mode not in MODES:
+        raise ValueError(f"ring mode '{mode}' is not one of {', '.join(MODES)}")
+    bound = cfg.kit_rule(BRIDGE_KEY)
+    return [
+        Value("mode", mode, mode_source),
+        Value("ground nets", list(cfg.get("nets.ground")), "rule file nets.ground"),
+        Value("bridge bound", f"{bound} um", f"kit {BRIDGE_KEY}, Gat.d GatPoly space to Activ; "
+              + ("applied" if mode == "partial" else "not applied in full mode")),
+    ]
+
+
+# --- nets ------------------------------------------------------------------------------------------
+
+class _Nets:
+    """Flat net extraction of the layers the ring rule needs to name nets."""
+
+    def __init__(self, cv, ring, n_sd, p_sd_well, nwell, gat):
+        self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(cv.layout, cv.cell, []))
+        l2n = self.l2n
+        self.ring, self.n_sd, self.nwell = ring, n_sd, nwell
+        for name, reg in (("ring", ring), ("n_sd", n_sd), ("p_sd_well", p_sd_well), ("nwell", nwell),
+                          ("gatpoly", gat)):
+            l2n.register(reg, name)
+        cont = self._layer(cv, "Cont")
+        m1 = self._layer(cv, "Metal1")
+        via1 = self._layer(cv, "Via1")
+        m2 = self._layer(cv, "Metal2")
+        t1 = self._text(cv, "Metal1.text")
+        t2 = self._text(cv, "Metal2.text")
+        for reg in (ring, n_sd, p_sd_well, nwell, gat, cont, m1, via1, m2):
+            l2n.connect(reg)
+        l2n.connect(ring, p_sd_well)      # one p+ diffusion across an NWell edge
+        l2n.connect(n_sd, nwell)          # n+ in NWell is the well tie
+        for reg in (ring, n_sd, p_sd_well, gat):
+            l2n.connect(reg, cont)
+        l2n.connect(cont, m1)
+        l2n.connect(m1, via1)
+        l2n.connect(via1, m2)
+        l2n.connect(m1, t1)
+        l2n.connect(m2, t2)
+        l2n.extract_netlist()
+        self.nets = []
+        for circuit in l2n.netlist().each_circuit():
+            if circuit.name != cv.name:
+                continue
+            for net in circuit.each_net():
+                names = frozenset(x for x in net.name.split(",") if x) if net.name else frozenset()
+                self.nets.append((net.cluster_id, names, {
+                    "ring": l2n.shapes_of_net(net, ring, True),
+                    "n_sd": l2n.shapes_of_net(net, n_sd, True),
+                    "nwell": l2n.shapes_of_net(net, nwell, True),
+                }))
+
+    def _layer(self, cv, name):
+        it = cv.iterator(name)
+        if it is None:
+            reg = kdb.Region()
+            self.l2n.register(reg, name)
+            return reg
+        return self.l2n.make_polygon_layer(cv.layer_index(name), name)
+
+    def _text(self, cv, name):
+        li = cv.layer_index(name)
+        if li is None:
+            t = kdb.Texts()
+            self.l2n.register(t, name)
+            return t
+        return self.l2n.make_text_layer(li, name)
+
+    def of(self, layer: str, region):
+        """[(net id, names)] of the nets whose shapes on `layer` overlap `region`."""
+        return [(nid, names) for nid, names, shapes in self.nets
+                if not (shapes[layer] & region).is_empty()]
+
+
+# --- geometry --------------------------------------------------------------------------------------
+
+def _bridges(ring, crossing, bound: int):
+    """Gaps of the ring that crossing poly runs through and that lie within `bound` of that poly."""
+    bridges = kdb.Region()
+    if crossing.is_empty() or ring.is_empty():
+        return bridges, 0
+    widest = max(min(p.bbox().width(), p.bbox().height()) for p in crossing.each())
+    reach = widest + 2 * bound + 1
+    grown = crossing.sized(bound)
+    pairs = ring.space_check(reach, False, kdb.Region.Projection, None, None, None, True)
+    n = 0
+    for ep in pairs.each():
+        q = ep.polygon(0)
+        if q.area() == 0:
+            continue
+        qr = kdb.Region(q)
+        if (qr - grown).is_empty() and not (qr & crossing).is_empty():
+            bridges.insert(q)
+            n += 1
+    return bridges.merged(), n
+
+
+def _net_key(nid, names):
+    """Nets with the same label are one net (joined outside the cell); unlabelled nets by identity."""
+    return names if names else ("unlabelled", nid)
+
+
+def _hull(poly):
+    return kdb.Region(kdb.Polygon(list(poly.each_point_hull())))
+
+
+def _open_reasons(comp, border, nwell_in, n_nets, nets):
+    """Why a free-space area around an n+ region is not guarded by geometry (empty: it is)."""
+    reasons = []
+    if not comp.interacting(border).is_empty():
+        reasons.append("open")
+    foreign = kdb.Region()
+    for w in nwell_in.overlapping(comp).each():
+        w_keys = {_net_key(nid, names) for nid, names in nets.of("nwell", kdb.Region(w))}
+        # the same net: one net on the NWell, and every source/drain net of the n+ region is it
+        if len(w_keys) != 1 or not n_nets or any(k not in w_keys for k in n_nets):
+            foreign.insert(w)
+    if not foreign.is_empty():
+        reasons.append("nwell")
+    return reasons, foreign
+
+
+def _locate_gaps(closed_ring, frame, border, nr, nwell_foreign_of, limit: int):
+    """Ring gaps for display: the pieces a morphological closing adds that close the area around nr.
+
+    The closing distance doubles from a few database units up to `limit`; the first one that closes
+    the area gives the gaps. This places markers only: the verdict never depends on it.
+    """
+    g = 8
+    while g <= limit:
+        cl = closed_ring.sized(g).sized(-g).merged()
+        free = (frame - cl).merged()
+        comp = free.overlapping(nr)
+        if not comp.is_empty() and comp.interacting(border).is_empty() and nwell_foreign_of(comp).is_empty():
+            pieces = (cl - closed_ring).merged().interacting(comp)
+            gaps = kdb.Region()
+            for p in pieces.each():
+                rest = (cl - kdb.Region(p)).merged()
+                c2 = (frame - rest).merged().overlapping(nr)
+                if not c2.interacting(border).is_empty() or not nwell_foreign_of(c2).is_empty():
+                    gaps.insert(p)
+            return gaps if not gaps.is_empty() else pieces
+        g *= 2
+    return kdb.Region()
+
+
+def check(cv, cfg, mode: str) -> CellOutcome:
+    if mode not in MODES:
+        raise ValueError(f"ring mode '{mode}' is not one of {', '.join(MODES)}")
+    ground = set(cfg.get("nets.ground"))
+    bound = cv.to_dbu(cfg.kit_rule(BRIDGE_KEY))
+
+    activ = cv.region("Activ")
+    psd = cv.region("pSD")
+    nwell = cv.region("NWell").merged()
+    gat = cv.region("GatPoly").merged()
+
+    p_activ = activ & psd
+    n_activ = (activ - psd).merged()
+    ring = ((p_activ - nwell) - gat).merged()
+    p_sd_well = (p_activ & nwell) - gat
+    n_sd = n_activ - gat
+    judged = n_activ.not_inside(nwell)
+    ties = n_activ.inside(nwell)
+    n_gate = gat & (n_activ - nwell)
+    p_gate = gat & (p_activ & nwell)
+    crossing = gat.interacting(n_gate).interacting(p_gate)
+
+    counts = {"n+ regions judged": judged.count(), "n+ in NWell (well ties, not judged)": ties.count(),
+              "p+ ring pieces": ring.count(), "N-to-P crossing poly": crossing.count()}
+    if mode == "partial":
+        bridges, n_bridges = _bridges(ring, crossing, bound)
+    else:
+        bridges, n_bridges = kdb.Region(), 0
+    counts["ring gaps bridged by crossing poly"] = n_bridges
+    closed = (ring + bridges).merged()
+    counts["closed ring polygons"] = closed.count()
+
+    if judged.is_empty():
+        return CellOutcome(cv.name, PASS, [], counts)
+
+    nets = _Nets(cv, ring, n_sd, p_sd_well, nwell, gat)
+    # A frame a few database units outside the cell: free space touching its border is open to the
+    # outside (the margins are geometry only, not rule values).
+    box = cv.bbox()
+    frame = kdb.Region(box.enlarged(4, 4))
+    border = frame - kdb.Region(box.enlarged(2, 2))
+    free = (frame - closed).merged()
+    closed_polys = list(closed.each())
+
+    markers: list[Marker] = []
+    guarded = 0
+    for n_poly in judged.each():
+        nr = kdb.Region(n_poly)
+        n_ids = [_net_key(nid, names) for nid, names in nets.of("n_sd", nr)]
+
+        def foreign_nwell(comp, _n_ids=n_ids):
+            return _open_reasons(comp, kdb.Region(), nwell, _n_ids, nets)[1]
+
+        comps = free.overlapping(nr)
+        reasons: list[str] = []
+        shapes = [n_poly]
+        if comps.is_empty():
+            reasons.append("the n+ region overlaps the ring itself")
+        for comp_poly in comps.each():
+            comp = kdb.Region(comp_poly)
+            why, foreign = _open_reasons(comp, border, nwell, n_ids, nets)
+            if "open" in why:
+                gaps = _locate_gaps(closed, frame, border, nr, foreign_nwell, max(box.width(), box.height()) * 2)
+                if gaps.is_empty():
+                    reasons.append("no closed p+ ring encloses it")
+                else:
+                    where = "; ".join(_box_text(cv, p.bbox()) for p in gaps.each())
+                    crossed = not (gaps & crossing).is_empty()
+                    if crossed and mode == "full":
+                        hint = " (GatPoly from an N to a P device runs through it: allowed in partial mode only)"
+                    elif crossed:
+                        hint = (f" (GatPoly from an N to a P device runs through it, but the ring ends lie farther "
+                                f"than the bridge bound {cv.to_um(bound)} um from it)")
+                    else:
+                        hint = ""
+                    reasons.append(f"the p+ ring around it is open at {where}{hint}")
+                    shapes.extend(gaps.each())
+            if "nwell" in why:
+                reasons.append("NWell on another net lies in the same unguarded area" if "open" in why
+                               else "its ring also encloses NWell on another net")
+                shapes.extend(foreign.each())
+            if not why:
+                # (c) the ring polygon that bounds this area: adjacent to it, with the area inside its hull
+                owner = [p for p in closed_polys
+                         if not kdb.Region(p).interacting(comp).is_empty()
+                         and not comp.sized(-1).inside(_hull(p)).is_empty()]
+                if not owner:
+                    reasons.append("no ring polygon bounds the area around it")
+                for rp in owner:
+                    for piece in ring.interacting(kdb.Region(rp)).each():
+                        pr = kdb.Region(piece)
+                        names = set().union(*[nm for _, nm in nets.of("ring", pr)]) if nets.of("ring", pr) else set()
+                        if not names:
+                            reasons.append(f"ring piece at {_box_text(cv, piece.bbox())} is not tied to any named net "
+                                           "(no Cont and Metal1 to a labelled net)")
+                            shapes.append(piece)
+                        elif not names & ground:
+                            reasons.append(f"ring piece at {_box_text(cv, piece.bbox())} is tied to "
+                                           f"{', '.join(sorted(names))}, not to a ground net ({', '.join(sorted(ground))})")
+                            shapes.append(piece)
+        if reasons:
+            markers.append(Marker(f"n+ Activ at {_box_text(cv, n_poly.bbox())}: " + "; ".join(reasons), shapes))
+        else:
+            guarded += 1
+    counts["n+ regions guarded"] = guarded
+    return CellOutcome(cv.name, FAIL if markers else PASS, markers, counts)
+
+
+def _box_text(cv, b) -> str:
+    return f"({cv.to_um(b.left)}, {cv.to_um(b.bottom)})-({cv.to_um(b.right)}, {cv.to_um(b.top)}) um"
+
+
+__all__ = ["RULE_ID", "NUMBER", "SECTION", "TEXT", "NEEDS", "USES", "values", "check"]
