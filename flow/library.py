@@ -5,7 +5,10 @@
 Phases, each after the one before; the steps of a phase run in parallel:
   1. cells:   generators.build -> RUN/gds (cells, arrays)
   2. views:   signoff.lef -> RUN/lef/unleak_hv.lef; signoff.charlib assembles RUN/lib (per corner)
-  3. deck:    unleak on every cell, rule modes full and partial -> RUN/deck/<cell>.<mode>.{lyrdb,summary.txt}
+  3. deck:    unleak on every cell, rule modes full and partial -> RUN/deck/<cell>.<mode>.{lyrdb,summary.txt};
+              unleak on the kit's sg13g2_stdcell and sg13g2_io cells -> RUN/deck/kit_<lib>.{lyrdb,summary.txt}
+              (the unleak specification, section "Proof": those findings are reported, not required
+              to be zero, so exit 1 (violations) is accepted there; a bad input or rule error is not)
 Writes RUN/library_summary.txt: one line per step with its verdict, exit code and seconds.
 A step that fails, or whose outputs are missing, fails the run (exit 1).
 """
@@ -29,6 +32,7 @@ class Step:
     name: str
     cmd: list[str]
     outputs: list[Path] = field(default_factory=list)
+    ok_codes: tuple[int, ...] = (0,)
 
 
 def phases(run: Path) -> list[list[Step]]:
@@ -56,7 +60,34 @@ def phases(run: Path) -> list[list[Step]]:
                  "--rules", str(ROOT / "config" / "unleak.yaml"), "--mode", m,
                  "--out", str(deck), "--name", name],
                 [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"]))
+    for lib, rel in KIT_LIBS.items():
+        kgds = kit_gds(rel)
+        name = f"kit_{lib}"
+        decks.append(Step(
+            f"deck {name} (report)",
+            [sys.executable, "-m", "unleak", "--gds", str(kgds)]
+            + [a for c in top_cells(kgds) for a in ("--cell", c)]
+            + ["--rules", str(ROOT / "config" / "unleak.yaml"), "--out", str(deck), "--name", name],
+            [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"], ok_codes=(0, 1)))
     return [cells, views, decks]
+
+
+KIT_LIBS = {
+    "sg13g2_stdcell": "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+    "sg13g2_io": "libs.ref/sg13g2_io/gds/sg13g2_io.gds",
+}
+
+
+def kit_gds(rel: str) -> Path:
+    from unleak.kit import kit_file
+    return kit_file(rel)
+
+
+def top_cells(gds: Path) -> list[str]:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return sorted(c.name for c in ly.top_cells())
 
 
 def run_step(step: Step, logdir: Path) -> tuple[Step, int, float, str]:
@@ -66,9 +97,12 @@ def run_step(step: Step, logdir: Path) -> tuple[Step, int, float, str]:
         rc = subprocess.call(step.cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
     missing = [str(p) for p in step.outputs if not p.is_file()]
     note = ""
+    if rc in step.ok_codes and rc != 0:
+        note = f"exit {rc} accepted: findings reported, not required to be zero; "
+        rc = 0
     if rc == 0 and missing:
-        rc, note = 3, "missing output: " + ", ".join(missing)
-    return step, rc, time.monotonic() - t0, note or f"log {log}"
+        rc, note = 3, "missing output: " + ", ".join(missing) + "; "
+    return step, rc, time.monotonic() - t0, note + f"log {log}"
 
 
 def main(argv: list[str] | None = None) -> int:
