@@ -1,0 +1,1 @@
+"""Sign-off gates of the unleak library: kit DRC, kit LVS, LEF."""

@@ -1,0 +1,195 @@
+"""ngspice benches of the characterizer (ngspice 45 in batch mode, one thread per run).
+
+One run per cell and corner holds every table point: a `.control` script that re-runs `tran` with
+`alter` of the load and of the input PULSE per point (unrolled here in Python); each `.meas` result is
+printed (`key = value`, 10 digits) and parsed. A `.meas` that did not trigger prints no value, and the
+run fails.
+
+Per point (input slew s, load C): the input ramps over s / (upper - lower) (so its lower-upper
+threshold time is s), first towards the opposite rail of its start, then back. Measured:
+  delays        input delay threshold -> output delay threshold (config/corners.yaml)
+  transitions   output lower -> upper threshold time (rise) / upper -> lower (fall)
+  energies      E = -VDD * integral of the VDD source current over each half; the output-rise
+                half has C * VDD^2 taken off (the energy that charges the load, which a timer
+                counts as switching power), the output-fall half is taken as it is
+  input charge  integral of the input source current over each half, over VDD: rise/fall capacitance
+Leakage: `op` with the input at each rail, P = -VDD * I(VDD source).
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from unleak import kit
+
+from .config import CharError, Corner, Thresholds
+
+NGSPICE = "ngspice"
+RESULT = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def ngspice_env() -> dict[str, str]:
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(kit.pdk_root())
+    env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def run_ngspice(deck: str, workdir: Path, name: str, expect: list[str]) -> dict[str, float]:
+    """Run one deck in batch mode; return the printed results (`key = value` lines) named in expect.
+    A missing or unreadable result (a .meas that did not trigger) fails."""
+    if shutil.which(NGSPICE) is None:
+        raise CharError("ngspice is not on PATH")
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.kit_file(kit.SPICEINIT), workdir / ".spiceinit")
+    cir = workdir / f"{name}.cir"
+    cir.write_text(deck)
+    p = subprocess.run([NGSPICE, "-b", cir.name], cwd=workdir, env=ngspice_env(),
+                       capture_output=True, text=True)
+    (workdir / f"{name}.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0:
+        raise CharError(f"ngspice exit {p.returncode} on {cir} (log {workdir / (name + '.log')})")
+    bad = [x.strip() for x in (p.stdout + p.stderr).splitlines() if re.match(r"\s*(error|warning)\b", x, re.I)]
+    if bad:
+        raise CharError(f"ngspice on {cir}: {bad[0]}{' (and more)' if len(bad) > 1 else ''}")
+    want = set(expect)
+    out: dict[str, float] = {}
+    for line in p.stdout.splitlines():
+        m = RESULT.match(line.strip())
+        if not m or m.group(1) not in want:
+            continue
+        key, val = m.group(1), m.group(2)
+        if key in out:
+            raise CharError(f"{cir}: result '{key}' printed twice")
+        try:
+            out[key] = float(val)
+        except ValueError:
+            raise CharError(f"{cir}: result '{key}' unreadable ('{val}')") from None
+        if not math.isfinite(out[key]):
+            raise CharError(f"{cir}: result '{key}' is not finite")
+    missing = [k for k in expect if k not in out]
+    if missing:
+        raise CharError(f"{cir}: no result for {', '.join(missing[:6])}{' ...' if len(missing) > 6 else ''} "
+                        f"(a .meas that did not trigger?; log {workdir / (name + '.log')})")
+    return out
+
+
+def header(corner: Corner, cell_text: str) -> str:
+    model = kit.kit_file(corner.model_lib)
+    return (f"* unleak characterisation bench, corner {corner.key} ({corner.model_section}, "
+            f"{corner.vdd:g} V, {corner.temperature:g} C)\n"
+            f".lib {model} {corner.model_section}\n"
+            f".temp {corner.temperature:g}\n"
+            f"{cell_text}")
+
+
+def instance_line(ports: list[str], pin_nets: dict[str, str], cell: str) -> str:
+    nets = []
+    for p in ports:
+        if p not in pin_nets:
+            raise CharError(f"{cell}: port '{p}' has no bench net (bench pins: {', '.join(pin_nets)})")
+        nets.append(pin_nets[p])
+    return f"XDUT {' '.join(nets)} {cell}\n"
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float   # ns, lower-upper threshold time of the input
+    load: float   # pF
+
+
+POINT_KEYS = ("cell_fall", "cell_rise", "fall_transition", "rise_transition", "q1", "q2", "e1", "e2",
+              "y0", "y1", "y2")
+LEAK_KEYS = ("leak_i0", "leak_y0", "leak_i1", "leak_y1")
+
+
+def point_keys(n: int, prefix: str = "p") -> list[str]:
+    return [f"{prefix}{i}_{q}" for i in range(n) for q in POINT_KEYS]
+
+
+def settle_ns(load_pf: float, drive: float, sim: dict) -> float:
+    return max(float(sim["settle_min_ns"]),
+               float(sim["settle_tau"]) * float(sim["r_est_kohm"]) / drive * (load_pf + 0.01))
+
+
+def tran_step_ns(ramp_ns: float, sim: dict) -> float:
+    """ngspice tran step (also its largest internal step): a fraction of the input ramp, within bounds."""
+    lo, hi = float(sim["tstep_min_ps"]) * 1e-3, float(sim["tstep_max_ps"]) * 1e-3
+    return min(hi, max(lo, ramp_ns / float(sim["steps_per_ramp"])))
+
+
+def _n(x: float) -> str:
+    return f"{x:.9g}"
+
+
+def arc_control(points: list[Point], corner: Corner, th: Thresholds, negative: bool, drive: float,
+                sim: dict, prefix: str = "p") -> str:
+    """Control lines measuring every point. Keys: <prefix><i>_<quantity>."""
+    v = corner.vdd
+    vd, vl, vu = th.delay * v, th.lower * v, th.upper * v
+    t0 = float(sim["start_ns"])
+    lines = []
+    for i, pt in enumerate(points):
+        ramp = pt.slew / (th.upper - th.lower)
+        step = tran_step_ns(ramp, sim)
+        hold = ramp + settle_ns(pt.load, drive, sim)
+        t_mid = t0 + ramp + hold          # start of the second input edge
+        t_end = t_mid + ramp + hold
+        k = f"{prefix}{i}"
+        lines += [
+            f"alter @va[pulse] = [ 0 {_n(v)} {_n(t0)}n {_n(ramp)}n {_n(ramp)}n {_n(hold)}n {_n(4 * t_end)}n ]",
+            f"alter cl {_n(pt.load)}p",
+            f"tran {_n(step)}n {_n(t_end + 10 * step)}n",
+        ]
+        # first half: input rises; the output falls (negative unate) or rises (positive)
+        o1, o2 = ("fall", "rise") if negative else ("rise", "fall")
+        q1 = {"fall": "cell_fall", "rise": "cell_rise"}
+        lines += [
+            f"meas tran {k}_{q1[o1]} trig v(in) val={_n(vd)} rise=1 targ v(out) val={_n(vd)} {o1}=1",
+            f"meas tran {k}_{q1[o2]} trig v(in) val={_n(vd)} fall=1 targ v(out) val={_n(vd)} {o2}=1",
+            f"meas tran {k}_fall_transition trig v(out) val={_n(vu)} fall=1 targ v(out) val={_n(vl)} fall=1",
+            f"meas tran {k}_rise_transition trig v(out) val={_n(vl)} rise=1 targ v(out) val={_n(vu)} rise=1",
+            f"meas tran {k}_q1 integ i(va) from={_n(t0)}n to={_n(t_mid)}n",
+            f"meas tran {k}_q2 integ i(va) from={_n(t_mid)}n to={_n(t_end)}n",
+            f"meas tran {k}_e1 integ i(vdd) from={_n(t0)}n to={_n(t_mid)}n",
+            f"meas tran {k}_e2 integ i(vdd) from={_n(t_mid)}n to={_n(t_end)}n",
+            f"meas tran {k}_y0 find v(out) at={_n(t0)}n",
+            f"meas tran {k}_y1 find v(out) at={_n(t_mid)}n",
+            f"meas tran {k}_y2 find v(out) at={_n(t_end)}n",
+        ]
+        lines += [f"print {k}_{q}" for q in POINT_KEYS]
+        lines.append("destroy all")
+    return "\n".join(lines) + "\n"
+
+
+def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
+              th: Thresholds, negative: bool, drive: float, sim: dict, points: list[Point],
+              leakage: bool, body: dict[str, str] | None = None) -> str:
+    """Deck of a one-input cell. pins: input/output/supply/ground pin names; body: body port -> the
+    port it is tied to (the bench gives it that port's net)."""
+    v = corner.vdd
+    pin_nets = {pins["input"]: "in", pins["output"]: "out", pins["supply"]: "vdd", pins["ground"]: "vss"}
+    for bp, tp in (body or {}).items():
+        if tp not in pin_nets:
+            raise CharError(f"{cell}: body port '{bp}' is tied to '{tp}', which has no bench net")
+        pin_nets[bp] = pin_nets[tp]
+    ctl = ["set num_threads=1", "set numdgt=10"]
+    if leakage:
+        for state, (v1, v2) in enumerate(((0.0, v), (v, 0.0))):
+            ctl += [f"alter @va[pulse] = [ {_n(v1)} {_n(v2)} 1 1n 1n 1n 100 ]", "op",
+                    f"let leak_i{state} = i(vdd)", f"let leak_y{state} = v(out)",
+                    f"print leak_i{state}", f"print leak_y{state}", "destroy all"]
+    return (header(corner, cell_text)
+            + instance_line(ports, pin_nets, cell)
+            + f"VDD vdd 0 {_n(v)}\nVSS vss 0 0\n"
+            + f"VA in 0 PULSE(0 {_n(v)} 1 1n 1n 1n 100)\n"
+            + "CL out 0 1f\n"
+            + ".control\n" + "\n".join(ctl) + "\n"
+            + arc_control(points, corner, th, negative, drive, sim)
+            + "quit\n.endc\n.end\n")

@@ -1,0 +1,180 @@
+"""Characterise one cell at one corner: NLDM tables, input capacitance, leakage, internal power and
+max_capacitance, from ngspice runs of the cell's hand-written CDL."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import bench, config, netlist, select
+from .config import CharError, Corner
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: Corner
+    kind: str                       # comb / tap
+    area: float                     # um^2
+    supply: str
+    ground: str
+    input: str = ""
+    output: str = ""
+    function: str = ""
+    negative: bool = True
+    slews: list[float] = field(default_factory=list)    # ns
+    loads: list[float] = field(default_factory=list)    # pF
+    tables: dict[str, list[list[float]]] = field(default_factory=dict)  # [slew][load]
+    rise_capacitance: float = 0.0   # pF
+    fall_capacitance: float = 0.0
+    leakage: dict[str, float] = field(default_factory=dict)  # when -> pW
+    max_capacitance: float = 0.0    # pF
+    max_transition: float = 0.0     # ns
+    notes: list[str] = field(default_factory=list)
+
+
+def unateness(function: str, pin: str) -> bool:
+    """True for negative unate. Only the two one-input forms are handled."""
+    f = function.replace(" ", "")
+    if f in (f"!{pin}", f"!({pin})"):
+        return True
+    if f in (pin, f"({pin})"):
+        return False
+    raise CharError(f"function '{function}' is not a one-input buffer or inverter of '{pin}'")
+
+
+def _check_settled(res: dict[str, float], key: str, want_high: bool, vdd: float, tol: float) -> None:
+    y = res[key]
+    bad = (y < (1 - tol) * vdd) if want_high else (y > tol * vdd)
+    if bad:
+        raise CharError(f"output not settled at {key}: {y:.4g} V (wanted {'high' if want_high else 'low'} "
+                        f"within {tol:.0%} of {vdd:g} V); raise the settle time in charlib.yaml")
+
+
+def characterize(cell: str, corner: Corner, work: Path, lef: Path | None = None,
+                 cdl: Path | None = None) -> CellResult:
+    s = config.setup()
+    cs = config.cell_setup(cell, s)
+    th = config.thresholds()
+    supply, ground = config.supply_nets()
+    area = config.lef_area(cell, lef)
+    sub = netlist.read_cdl(cdl or config.cdl_path(cell), cell)
+    for p in (supply, ground):
+        if p not in sub.ports:
+            raise CharError(f"{cell}: supply pin '{p}' not among the CDL ports {sub.ports}")
+    r = CellResult(cell, corner, cs["kind"], area, supply, ground)
+    r.max_transition = float(s["max_transition_ns"])
+    if cs["kind"] == "tap":
+        if sub.devices:
+            raise CharError(f"{cell}: a tap cell with transistors is not handled")
+        others = set(sub.ports) - {supply, ground} - set(netlist.body_ports(sub))
+        if others:
+            raise CharError(f"{cell}: a tap cell has only supply and body ports, CDL has also {sorted(others)}")
+        return r
+
+    r.input, r.output, r.function = str(cs["input"]), str(cs["output"]), str(cs["function"])
+    for p in (r.input, r.output):
+        if p not in sub.ports:
+            raise CharError(f"{cell}: pin '{p}' not among the CDL ports {sub.ports}")
+    r.negative = unateness(r.function, r.input)
+    drive = float(cs.get("drive", 1))
+    sim = s["simulation"]
+    r.slews = [float(x) for x in s["slew_index_ns"]]
+    r.loads = config.load_index(cell, s)
+    pins = {"input": r.input, "output": r.output, "supply": supply, "ground": ground}
+    text = netlist.spice_subckt(sub)
+    body = netlist.body_ports(sub)
+    points = [bench.Point(sl, ld) for sl in r.slews for ld in r.loads]
+    deck = bench.comb_deck(cell, text, sub.ports, pins, corner, th, r.negative, drive, sim, points, leakage=True,
+                           body=body)
+    res = bench.run_ngspice(deck, work, f"{cell}_{corner.key}_tables",
+                            bench.point_keys(len(points)) + list(bench.LEAK_KEYS))
+    v = corner.vdd
+    tol = float(sim["settle_check"])
+    start_high = r.negative  # output level with the input low
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    r.tables = {n: [[0.0] * len(r.loads) for _ in r.slews] for n in names}
+    for i, pt in enumerate(points):
+        k = f"p{i}"
+        _check_settled(res, f"{k}_y0", start_high, v, tol)
+        _check_settled(res, f"{k}_y1", not start_high, v, tol)
+        _check_settled(res, f"{k}_y2", start_high, v, tol)
+        a, b = divmod(i, len(r.loads))
+        for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            val = res[f"{k}_{n}"] * 1e9
+            if val <= 0 and n.endswith("transition"):
+                raise CharError(f"{cell} {corner.key}: {n} at slew {pt.slew} load {pt.load} is {val} ns")
+            r.tables[n][a][b] = val
+        e_first = -v * res[f"{k}_e1"] * 1e12     # pJ, input rising half
+        e_second = -v * res[f"{k}_e2"] * 1e12    # pJ, input falling half
+        e_out_rise, e_out_fall = (e_second, e_first) if r.negative else (e_first, e_second)
+        r.tables["rise_power"][a][b] = e_out_rise - pt.load * v * v
+        r.tables["fall_power"][a][b] = e_out_fall
+    # input capacitance: charge moved by the input source over each half at the table centre, over VDD
+    centre = (len(r.slews) // 2) * len(r.loads) + len(r.loads) // 2
+    r.rise_capacitance = -res[f"p{centre}_q1"] / v * 1e12
+    r.fall_capacitance = res[f"p{centre}_q2"] / v * 1e12
+    if r.rise_capacitance <= 0 or r.fall_capacitance <= 0:
+        raise CharError(f"{cell} {corner.key}: input capacitance not positive "
+                        f"({r.rise_capacitance}, {r.fall_capacitance} pF)")
+    r.notes.append(f"input capacitance: charge at input slew {points[centre].slew} ns, load {points[centre].load} pF")
+    # leakage per input state
+    for state in (0, 1):
+        y_high = (state == 0) == r.negative
+        _check_settled(res, f"leak_y{state}", y_high, v, tol)
+        when = f"!{r.input}" if state == 0 else r.input
+        r.leakage[when] = -v * res[f"leak_i{state}"] * 1e12   # pW
+    r.max_capacitance = max_capacitance(r, text, sub.ports, pins, th, drive, sim, work, body)
+    return r
+
+
+def max_capacitance(r: CellResult, text: str, ports: list[str], pins: dict[str, str], th, drive: float,
+                    sim: dict, work: Path, body: dict[str, str]) -> float:
+    """The largest load at which the slower output edge stays within max transition, with the input
+    at the largest table slew (the specification's max transition). Found by rounds of simulations over
+    a shrinking bracket that starts from the table."""
+    limit = r.max_transition
+    slew = r.slews[-1]
+    a = len(r.slews) - 1
+    worst = [select.worst_transition(r.tables["rise_transition"][a][b], r.tables["fall_transition"][a][b])
+             for b in range(len(r.loads))]
+    lo = select.largest_passing(r.loads, worst, limit)
+    hi = select.smallest_failing(r.loads, worst, limit)
+    if lo is None:
+        raise CharError(f"{r.cell} {r.corner.key}: the smallest table load already exceeds max transition")
+    runs = 0
+    budget = int(sim["max_cap_search_limit"])
+
+    def probe(loads: list[float]) -> list[float]:
+        nonlocal runs
+        runs += len(loads)
+        if runs > budget:
+            raise CharError(f"{r.cell} {r.corner.key}: max_capacitance search took more than {budget} simulations")
+        pts = [bench.Point(slew, c) for c in loads]
+        deck = bench.comb_deck(r.cell, text, ports, pins, r.corner, th, r.negative, drive, sim, pts, leakage=False,
+                               body=body)
+        res = bench.run_ngspice(deck, work, f"{r.cell}_{r.corner.key}_maxcap{runs}", bench.point_keys(len(pts)))
+        return [select.worst_transition(res[f"p{i}_rise_transition"], res[f"p{i}_fall_transition"]) * 1e9
+                for i in range(len(pts))]
+
+    # first probes around the load where the table's last two loads below/around the limit put it
+    b = max(1, r.loads.index(lo) if hi is None else r.loads.index(hi))
+    c0, c1, w0, w1 = r.loads[b - 1], r.loads[b], worst[b - 1], worst[b]
+    est = c1 + (limit - w1) * (c1 - c0) / (w1 - w0) if w1 > w0 else c1 * 2
+    spread = 0.02
+    cand = [est * (1 - spread), est, est * (1 + spread)]
+    res_rel = float(sim["max_cap_resolution"])
+    while True:
+        cand = sorted(c for c in cand if c > lo and (hi is None or c < hi))
+        if cand:
+            w = probe(cand)
+            got = select.largest_passing(cand, w, limit)
+            nh = select.smallest_failing(cand, w, limit)
+            lo = got if got is not None else lo
+            hi = nh if nh is not None else hi
+        if hi is not None and (hi - lo) / lo <= res_rel:
+            break
+        if hi is None:
+            cand = [lo * f for f in (1.1, 1.3, 1.6)]
+        else:
+            cand = [lo + (hi - lo) * k / 4 for k in (1, 2, 3)]
+    return select.floor_sig(lo, 4)

@@ -1,0 +1,233 @@
+"""The Liberty against fresh simulations of the independent re-simulation bench (signoff/liberty_check.py),
+and the damaged copies each entry type must be caught in: a factor of 2, a rise figure given for a fall
+one, the least value written for the greatest, and the specification's "Liberty delay halved"."""
+from __future__ import annotations
+
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from signoff import liberty_check as lc
+from signoff.charlib import bench, config, netlist
+from signoff.charlib.characterize import characterize
+from signoff.charlib.config import CharError
+from signoff.resim.libread import ResimError
+
+ROOT = Path(__file__).resolve().parent.parent
+PY = sys.executable
+CELL = "hv_inv_1"
+CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
+pytestmark = pytest.mark.ci_stage(0)
+
+
+def fault_lib():
+    spec = importlib.util.spec_from_file_location("_liberty_fault_lib", ROOT / "tests" / "faults" / "_liberty_fault_lib.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def committed(corner: str) -> Path:
+    p = config.liberty_path(CELL, config.corners()[corner])
+    assert p.is_file(), f"committed Liberty missing: {p}"
+    return p
+
+
+_SIMS: dict[str, lc.Simulations] = {}
+
+
+def sims(corner: str, work: Path) -> lc.Simulations:
+    """One set of independent simulations per corner and worker (about 10 s each)."""
+    if corner not in _SIMS:
+        _SIMS[corner] = lc.Simulations(committed(corner), CELL, corner, CDL, work)
+    return _SIMS[corner]
+
+
+@pytest.fixture(scope="module")
+def sim_work(tmp_path_factory) -> Path:
+    return tmp_path_factory.mktemp("liberty_sim")
+
+
+def judge(s: lc.Simulations, text: str, tmp_path: Path) -> list[lc.Finding]:
+    p = tmp_path / "copy.lib"
+    p.write_text(text)
+    return [f for f in s.judge(p) if not f.ok]
+
+
+@pytest.mark.xdist_group("liberty_sim")
+@pytest.mark.parametrize("corner", list(config.corners()))
+def test_committed_liberty_matches_independent_simulation(sim_work, corner):
+    s = sims(corner, sim_work)
+    found = s.judge(committed(corner))
+    kinds = {f.what.split(" ")[0] for f in found}
+    # every entry type is compared: delay, transition, internal power, capacitance, leakage, max_capacitance
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+              "pin", "leakage_power", "cell_leakage_power", "max_capacitance"):
+        assert k in kinds, k
+    assert len([f for f in found if f.what.startswith("cell_rise")]) == 25
+    bad = [f.line() for f in found if not f.ok]
+    assert bad == [], "\n".join(bad)
+
+
+def _fl_edit(name: str):
+    fl = fault_lib()
+
+    def halve_one(t):
+        return fl.scale_value(t, CELL, "cell_rise", 3, 1, 0.5)
+
+    def plus_half_percent(t):
+        return fl.scale_table(t, CELL, "cell_rise", 1.005)
+
+    def scale(table, f):
+        return lambda t: fl.scale_table(t, CELL, table, f)
+
+    def swap(a, b):
+        return lambda t: fl.swap_tables(t, CELL, a, b)
+
+    def attr(name, f, occ=0):
+        return lambda t: fl.set_attr(t, CELL, name, fl.get_attr(t, CELL, name, occ) * f, occ)
+
+    def swap_states(t):
+        st = fl.leakage_states(t, CELL)
+        t = fl.set_leakage_state(t, CELL, "A", st["!A"])
+        return fl.set_leakage_state(t, CELL, "!A", st["A"])
+
+    def least_for_greatest(t):
+        return fl.set_attr(t, CELL, "cell_leakage_power", min(fl.leakage_states(t, CELL).values()))
+
+    return {
+        "delay halved (one figure)": (halve_one, False),
+        "delay table +0.5 %": (plus_half_percent, True),
+        "delay x2": (scale("cell_fall", 2.0), False),
+        "delay rise and fall swapped": (swap("cell_rise", "cell_fall"), False),
+        "transition x2": (scale("rise_transition", 2.0), False),
+        "transition x0.5": (scale("fall_transition", 0.5), False),
+        "transition rise and fall swapped": (swap("rise_transition", "fall_transition"), False),
+        "transition +0.5 %": (scale("rise_transition", 1.005), True),
+        "internal power x2": (scale("rise_power", 2.0), False),
+        "internal power rise and fall swapped": (swap("rise_power", "fall_power"), False),
+        "internal power +0.5 %": (scale("fall_power", 1.005), True),
+        "capacitance x2": (attr("capacitance", 2.0), False),
+        "rise_capacitance x0.5": (attr("rise_capacitance", 0.5), False),
+        "capacitance +0.5 %": (attr("capacitance", 1.005), True),
+        "leakage state x2": (lambda t: fl.set_leakage_state(t, CELL, "A", fl.leakage_states(t, CELL)["A"] * 2), False),
+        "leakage states swapped": (swap_states, False),
+        "cell leakage: least state for greatest": (least_for_greatest, False),
+        "cell leakage x2": (attr("cell_leakage_power", 2.0), False),
+        "cell leakage +0.5 %": (attr("cell_leakage_power", 1.005), True),
+        "max_capacitance x2": (attr("max_capacitance", 2.0), False),
+        "max_capacitance x0.5": (attr("max_capacitance", 0.5), False),
+        "max_capacitance -0.5 %": (attr("max_capacitance", 0.995), True),
+    }[name]
+
+
+EDITS = ["delay halved (one figure)", "delay table +0.5 %", "delay x2", "delay rise and fall swapped",
+         "transition x2", "transition x0.5", "transition rise and fall swapped", "transition +0.5 %",
+         "internal power x2", "internal power rise and fall swapped", "internal power +0.5 %",
+         "capacitance x2", "rise_capacitance x0.5", "capacitance +0.5 %", "leakage state x2",
+         "leakage states swapped", "cell leakage: least state for greatest", "cell leakage x2",
+         "cell leakage +0.5 %", "max_capacitance x2", "max_capacitance x0.5", "max_capacitance -0.5 %"]
+
+
+@pytest.mark.xdist_group("liberty_sim")
+@pytest.mark.parametrize("corner", list(config.corners()))
+@pytest.mark.parametrize("name", EDITS)
+def test_liberty_copy_judged_against_simulation(sim_work, tmp_path, corner, name):
+    edit, ok = _fl_edit(name)
+    text = committed(corner).read_text()
+    copy = edit(text)
+    assert copy != text
+    bad = judge(sims(corner, sim_work), copy, tmp_path)
+    assert (bad == []) == ok, "\n".join(f.line() for f in bad) or "nothing caught"
+
+
+@pytest.mark.xdist_group("liberty_sim")
+def test_halved_delay_fault_script_is_caught_by_the_simulation_check(sim_work, tmp_path):
+    dst = tmp_path / "halved.lib"
+    subprocess.run([PY, str(ROOT / "tests" / "faults" / "liberty_halve_delay.py"), str(committed("tt")), CELL,
+                    "4", "0", str(dst)], check=True)
+    bad = [f for f in sims("tt", sim_work).judge(dst) if not f.ok]
+    assert [f.what for f in bad] == ["cell_rise at slew 1.5 ns, load 0.001 pF"]
+
+
+@pytest.mark.xdist_group("liberty_sim")
+@pytest.mark.parametrize("corner", list(config.corners()))
+def test_max_capacitance_from_the_faster_edge_is_caught(sim_work, tmp_path, corner):
+    """The characterizer's search run with min in place of max (tests/faults/charlib_faster_edge.py)."""
+    p = subprocess.run([PY, str(ROOT / "tests" / "faults" / "charlib_faster_edge.py"), CELL, corner,
+                        str(tmp_path / "work")], capture_output=True, text=True, check=True)
+    wrong = float(p.stdout.split()[-1])
+    fl = fault_lib()
+    text = committed(corner).read_text()
+    right = fl.get_attr(text, CELL, "max_capacitance")
+    assert wrong != right
+    bad = judge(sims(corner, sim_work), fl.set_attr(text, CELL, "max_capacitance", wrong), tmp_path)
+    assert [f.what.split(" ")[0] for f in bad] == ["max_capacitance"]
+
+
+def test_simulation_check_fails_without_its_inputs(tmp_path):
+    with pytest.raises((ResimError, lc.CheckError)):
+        lc.sim_check(tmp_path / "absent.lib", CELL, "tt", CDL, tmp_path)
+    with pytest.raises((ResimError, lc.CheckError)):
+        lc.sim_check(committed("tt"), CELL, "tt", tmp_path / "absent.cdl", tmp_path)
+    (tmp_path / "cut.lib").write_text(committed("tt").read_text()[:5000])
+    with pytest.raises((ResimError, lc.CheckError)):
+        lc.sim_check(tmp_path / "cut.lib", CELL, "tt", CDL, tmp_path)
+    with pytest.raises((ResimError, lc.CheckError)):   # the slow file judged at the typical corner
+        lc.sim_check(committed("ss"), CELL, "tt", CDL, tmp_path)
+    assert lc.main(["sim", "--liberty", str(tmp_path / "absent.lib"), "--cell", CELL, "--corner", "tt",
+                    "--netlist", str(CDL), "--work", str(tmp_path)]) == 1
+
+
+# --- the characterizer refuses what it cannot decide ------------------------------------------------
+
+def test_characterizer_refuses_bad_cdl(tmp_path):
+    good = CDL.read_text()
+    cases = {
+        "no_l": good.replace(" l=0.45u", ""),
+        "unknown_model": good.replace("sg13_hv_nmos", "sg13_xx_nmos"),
+        "no_ends": good.replace(".ENDS", ""),
+        "loose_bulk": "\n".join(x for x in good.splitlines() if "ptap1" not in x),
+    }
+    for name, text in cases.items():
+        p = tmp_path / f"{name}.cdl"
+        p.write_text(text)
+        with pytest.raises(CharError):
+            characterize(CELL, config.corners()["tt"], tmp_path / name, cdl=p)
+    with pytest.raises(CharError):
+        netlist.read_cdl(tmp_path / "absent.cdl", CELL)
+    with pytest.raises(CharError):
+        netlist.read_cdl(CDL, "hv_nothing")
+
+
+def test_characterizer_fails_on_a_measurement_that_does_not_trigger(tmp_path):
+    deck = ("* no crossing\nV1 a 0 PULSE(0 1 1n 1n 1n 5n 20n)\nR1 a 0 1k\n.control\nset numdgt=10\ntran 10p 10n\n"
+            "meas tran never trig v(a) val=0.5 rise=1 targ v(a) val=2 rise=1\nprint never\nquit\n.endc\n.end\n")
+    with pytest.raises(CharError, match="measure|no result"):
+        bench.run_ngspice(deck, tmp_path, "never", ["never"])
+    # an alter of a device that is not there must not pass unnoticed
+    deck2 = ("* bad alter\nV1 a 0 1\nR1 a 0 1k\n.control\nset numdgt=10\nalter rnothing 2k\nop\n"
+             "let ia = i(v1)\nprint ia\nquit\n.endc\n.end\n")
+    with pytest.raises(CharError):
+        bench.run_ngspice(deck2, tmp_path, "alter", ["ia"])
+
+
+def test_characterizer_cli_fails_on_bad_input(tmp_path):
+    from signoff.charlib.__main__ import main
+    assert main(["--cell", CELL, "--corner", "xx", "--out", str(tmp_path)]) == 1
+    assert main(["--cell", "hv_nothing", "--corner", "tt", "--out", str(tmp_path)]) == 1
+    assert main(["--cell", CELL, "--corner", "tt", "--out", str(tmp_path), "--lef", str(tmp_path / "absent.lef")]) == 1
+    assert main(["--assemble"]) == 1
+
+
+def test_characterizer_max_capacitance_search_is_bounded(tmp_path, monkeypatch):
+    """A search that cannot settle within its simulation budget fails instead of writing a figure."""
+    from signoff.charlib import config as cfg
+    s = cfg.setup()
+    s["simulation"]["max_cap_search_limit"] = 2
+    monkeypatch.setattr(cfg, "setup", lambda path=cfg.SETUP_YAML: s)
+    with pytest.raises(CharError, match="max_capacitance search"):
+        characterize(CELL, cfg.corners()["tt"], tmp_path)

@@ -1,0 +1,207 @@
+"""Extraction (klayout-pex) of the built cells, ngspice on the extracted netlists against the Verilog
+models, the re-simulation of one arc against its Liberty table, and the tap cell's stated DC test
+(the unleak specification, section "Sign-off")."""
+from __future__ import annotations
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from signoff import extract as ex
+from signoff.resim import __main__ as resim
+from signoff.resim import bench as rb
+from signoff.resim.libread import ResimError
+
+ROOT = Path(__file__).resolve().parent.parent
+PY = sys.executable
+FAULTS = ROOT / "tests" / "faults"
+CORNERS = ("tt", "ss")
+LIBNAME = {"tt": "tt_3p30v_25c", "ss": "ss_3p00v_125c"}
+pytestmark = pytest.mark.ci_stage(0)
+
+
+def liberty(cell: str, corner: str) -> Path:
+    p = ROOT / "cells" / cell / f"{cell}__{LIBNAME[corner]}.lib"
+    assert p.is_file(), f"missing {p}"
+    return p
+
+
+@pytest.fixture(scope="session")
+def extracted(run_dir, tmp_path_factory) -> dict[str, Path]:
+    """hv_inv_1 and hv_tap from the run folder's GDS through kpex (2.5D, RC), about 5 s each."""
+    out = tmp_path_factory.mktemp("pex")
+    nets = {}
+    for cell in ("hv_inv_1", "hv_tap"):
+        gds = run_dir / "gds" / f"{cell}.gds"
+        assert gds.is_file(), f"flow.library did not write {gds}"
+        p = subprocess.run([PY, "-m", "signoff.extract", "--gds", str(gds), "--cell", cell, "--out", str(out)],
+                           cwd=ROOT, capture_output=True, text=True)
+        assert p.returncode == 0, p.stdout + p.stderr
+        nets[cell] = Path(p.stdout.strip().splitlines()[-1])
+        assert nets[cell].is_file()
+    return nets
+
+
+# --- the inverter: extracted netlist against the Verilog model --------------------------------------
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_extracted_inverter_matches_the_verilog_model(extracted, tmp_path, corner):
+    found = ex.functional_check(extracted["hv_inv_1"], "hv_inv_1", corner, liberty("hv_inv_1", corner),
+                                ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v", tmp_path, 0.5, 0.02,
+                                compare_delays=(corner == "tt"))
+    assert len(found) == (5 if corner == "tt" else 3)
+    assert all(ok for ok, _ in found), "\n".join(line for _, line in found)
+
+
+@pytest.mark.xdist_group("extract")
+def test_a_buffer_model_of_the_inverter_is_caught(extracted, tmp_path):
+    bad = tmp_path / "hv_inv_1.v"
+    subprocess.run([PY, str(FAULTS / "verilog_buffer_for_inverter.py"), str(ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v"),
+                    str(bad)], check=True)
+    found = ex.functional_check(extracted["hv_inv_1"], "hv_inv_1", "tt", liberty("hv_inv_1", "tt"), bad, tmp_path,
+                                0.5, 0.02, compare_delays=False)
+    assert [ok for ok, _ in found] == [False, False, False]
+
+
+def test_logic_level_limits_just_inside_and_past():
+    lim = ex._limits()
+    v = 3.3
+    assert ex.level_ok(v * lim["high_level"] * 1.001, v, True, lim)
+    assert not ex.level_ok(v * lim["high_level"] * 0.999, v, True, lim)
+    assert ex.level_ok(v * lim["low_level"] * 0.999, v, False, lim)
+    assert not ex.level_ok(v * lim["low_level"] * 1.001, v, False, lim)
+
+
+# --- re-simulation of one arc ---------------------------------------------------------------------
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_arc_resimulated_from_the_extracted_netlist_is_within_limit(extracted, tmp_path, corner):
+    r = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", corner, liberty("hv_inv_1", corner), tmp_path)
+    assert r.table == "cell_fall" and (r.slew, r.load) == (0.5, 0.05)
+    assert r.ok, r.line()
+
+
+def _with_value(src: Path, value: float, dst: Path) -> Path:
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("_liberty_fault_lib", FAULTS / "_liberty_fault_lib.py")
+    fl = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fl)
+    lim = resim.arc_limits()
+    i, j = lim["point"]
+    dst.write_text(fl.set_value(src.read_text(), "hv_inv_1", lim["table"], i, j, value))
+    return dst
+
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("side", ["table above simulation", "table below simulation"])
+def test_resim_limit_just_past_fails_and_just_inside_passes(extracted, tmp_path, side):
+    src = liberty("hv_inv_1", "tt")
+    s = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", "tt", src, tmp_path).simulated
+    rel = float(resim.arc_limits()["rel"])
+    edge = s / (1 - rel) if side == "table above simulation" else s / (1 + rel)   # |s - L| = rel * L
+    assert rel * edge > float(resim.arc_limits()["abs_ns"])    # the 5 % allowance governs at this point
+    past = edge * (1.001 if side == "table above simulation" else 0.999)
+    inside = edge * (0.999 if side == "table above simulation" else 1.001)
+    r_past = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", "tt", _with_value(src, past, tmp_path / "p.lib"), tmp_path)
+    r_in = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", "tt", _with_value(src, inside, tmp_path / "i.lib"), tmp_path)
+    assert r_past.simulated == s and r_in.simulated == s
+    assert not r_past.ok, r_past.line()
+    assert r_in.ok, r_in.line()
+
+
+def test_resim_allowance_is_the_larger_of_5_percent_and_2_ps():
+    lim = resim.arc_limits()
+    assert (lim["rel"], lim["abs_ns"]) == (0.05, 0.002)    # the unleak specification, "Sign-off"
+    assert resim.allowed(0.030, 0.05, 0.002) == 0.002       # 5 % of 30 ps is 1.5 ps: 2 ps governs
+    assert resim.allowed(0.300, 0.05, 0.002) == pytest.approx(0.015)
+    assert resim.ArcResult("cell_fall", 0.5, 0.05, 0.030, 0.0319, 0.002).ok
+    assert not resim.ArcResult("cell_fall", 0.5, 0.05, 0.030, 0.0321, 0.002).ok
+
+
+@pytest.mark.xdist_group("extract")
+def test_resim_cli_passes_and_fails_on_bad_input(extracted, tmp_path):
+    args = ["--cell", "hv_inv_1", "--corner", "tt", "--work", str(tmp_path)]
+    assert resim.main(["--netlist", str(extracted["hv_inv_1"]), "--liberty", str(liberty("hv_inv_1", "tt"))] + args) == 0
+    assert resim.main(["--netlist", str(tmp_path / "absent.spice"), "--liberty", str(liberty("hv_inv_1", "tt"))] + args) == 1
+    assert resim.main(["--netlist", str(extracted["hv_tap"]), "--liberty", str(liberty("hv_inv_1", "tt"))] + args) == 1
+    assert resim.main(["--netlist", str(extracted["hv_inv_1"]), "--liberty", str(tmp_path / "absent.lib")] + args) == 1
+    assert resim.main(["--netlist", str(extracted["hv_inv_1"]), "--liberty", str(liberty("hv_inv_1", "ss"))] + args) == 1
+    (tmp_path / "garbled.spice").write_text(extracted["hv_inv_1"].read_text().replace("sg13_hv_nmos", "sg13_hv_nmos w"))
+    assert resim.main(["--netlist", str(tmp_path / "garbled.spice"), "--liberty", str(liberty("hv_inv_1", "tt"))] + args) == 1
+
+
+# --- the tap: stated DC test ------------------------------------------------------------------------
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tap_dc_supplies_apart_and_ties_present(extracted, tmp_path, corner):
+    found = ex.tap_dc_check(extracted["hv_tap"], "hv_tap", corner, "VDD", "VSS", tmp_path)
+    assert len(found) == 3
+    assert all(ok for ok, _ in found), "\n".join(line for _, line in found)
+
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("amps,ok", [(0.9e-9, True), (1.1e-9, False)])
+def test_tap_dc_limit_just_inside_and_past(extracted, tmp_path, amps, ok):
+    vdd = rb.corner("tt").vdd
+    dst = tmp_path / "leak.spice"
+    subprocess.run([PY, str(FAULTS / "netlist_supply_leak.py"), str(extracted["hv_tap"]), "hv_tap", "VDD", "VSS",
+                    str(vdd), str(amps), str(dst)], check=True)
+    found = ex.tap_dc_check(dst, "hv_tap", "tt", "VDD", "VSS", tmp_path)
+    assert found[0][0] == ok, found[0][1]
+    assert all(f[0] for f in found[1:])
+
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("kind", ["ptap1", "ntap1"])
+def test_tap_dc_fails_without_a_tie(extracted, tmp_path, kind):
+    dst = tmp_path / "notie.spice"
+    subprocess.run([PY, str(FAULTS / "netlist_drop_tie.py"), str(extracted["hv_tap"]), kind, str(dst)], check=True)
+    try:
+        found = ex.tap_dc_check(dst, "hv_tap", "tt", "VDD", "VSS", tmp_path)
+    except ResimError:
+        return   # a body port left with no tie has no bench role: the check cannot run, which fails it
+    assert not all(ok for ok, _ in found)
+
+
+# --- extraction input ---------------------------------------------------------------------------------
+
+def test_extraction_fails_on_missing_or_garbled_input(run_dir, tmp_path):
+    with pytest.raises(ex.ExtractError):
+        ex.extract(tmp_path / "absent.gds", "hv_inv_1", tmp_path)
+    (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02garbage" * 10)
+    with pytest.raises(ex.ExtractError):
+        ex.extract(tmp_path / "garbled.gds", "hv_inv_1", tmp_path)
+    with pytest.raises(ex.ExtractError):
+        ex.extract(run_dir / "gds" / "hv_inv_1.gds", "hv_nothing", tmp_path)
+    with pytest.raises(ex.ExtractError):
+        ex.check_netlist(".SUBCKT hv_inv_1 A Y\n.ENDS\n", "hv_inv_1")
+    with pytest.raises(ex.ExtractError):
+        ex.check_netlist("* nothing\n", "hv_inv_1")
+    assert ex.main(["--gds", str(tmp_path / "absent.gds"), "--cell", "hv_inv_1", "--out", str(tmp_path)]) == 1
+
+
+def test_kpex_subnode_names_map_to_their_net():
+    assert ex.base_net("VSS.P0.pSD") == "VSS"
+    assert ex.base_net("A.$2.Metal1") == "A"
+    assert ex.base_net("VDD") == "VDD"
+
+
+@pytest.mark.xdist_group("extract")
+def test_extraction_tests_fail_without_their_inputs(extracted, tmp_path):
+    with pytest.raises(ResimError):
+        ex.tap_dc_check(tmp_path / "absent.spice", "hv_tap", "tt", "VDD", "VSS", tmp_path)
+    with pytest.raises(ex.ExtractError):
+        ex.functional_check(extracted["hv_inv_1"], "hv_inv_1", "tt", liberty("hv_inv_1", "tt"),
+                            tmp_path / "absent.v", tmp_path, 0.5, 0.02, compare_delays=True)
+    (tmp_path / "nospecify.v").write_text("module hv_inv_1 (input A, output Y);\n  assign Y = ~A;\nendmodule\n")
+    with pytest.raises(ex.ExtractError):
+        ex.functional_check(extracted["hv_inv_1"], "hv_inv_1", "tt", liberty("hv_inv_1", "tt"),
+                            tmp_path / "nospecify.v", tmp_path, 0.5, 0.02, compare_delays=True)
+    with pytest.raises(ResimError):
+        ex.functional_check(extracted["hv_tap"], "hv_inv_1", "tt", liberty("hv_inv_1", "tt"),
+                            ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v", tmp_path, 0.5, 0.02, compare_delays=False)
