@@ -8,7 +8,8 @@ Phases, each after the one before; the steps of a phase run in parallel:
   3. deck:    unleak on every cell, rule modes full and partial -> RUN/deck/<cell>.<mode>.{lyrdb,summary.txt};
               unleak on the kit's sg13g2_stdcell and sg13g2_io cells -> RUN/deck/kit_<lib>.{lyrdb,summary.txt}
               (the unleak specification, section "Proof": those findings are reported, not required
-              to be zero, so exit 1 (violations) is accepted there; a bad input or rule error is not)
+              to be zero, so exit 1 (violations) is accepted there; a bad input or rule error is not);
+              block.run: the routed block with its DRC, LVS and STA -> RUN/block, RUN/block_summary.txt
 Writes RUN/library_summary.txt: one line per step with its verdict, exit code and seconds.
 A step that fails, or whose outputs are missing, fails the run (exit 1).
 """
@@ -60,6 +61,7 @@ def phases(run: Path) -> list[list[Step]]:
                  "--rules", str(ROOT / "config" / "unleak.yaml"), "--mode", m,
                  "--out", str(deck), "--name", name],
                 [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"]))
+    decks.insert(0, Step("block", [py, "-m", "block.run", "--run", str(run)], [run / "block_summary.txt"]))
     for lib, rel in KIT_LIBS.items():
         kgds = kit_gds(rel)
         name = f"kit_{lib}"

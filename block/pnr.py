@@ -1,0 +1,237 @@
+"""Place and route of the block: writes the OpenROAD configuration from the template, the rule file
+and the kit; runs block/pnr_place.tcl (floorplan, tap columns, power, placement), block/legalize.py
+(rows filled without gaps) and block/pnr_route.tcl (routing, outputs); judges the router's result from
+its log and DRC report."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import yaml
+
+from template import template as tpl
+from unleak import kit
+
+from . import legalize, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+PLACE_TCL = Path(__file__).resolve().parent / "pnr_place.tcl"
+ROUTE_TCL = Path(__file__).resolve().parent / "pnr_route.tcl"
+RULES_YAML = ROOT / "config" / "unleak.yaml"
+
+# Placement and routing settings of the block (the project's choices, not limits).
+SETTINGS = {
+    "seed": 42,
+    "droute_end_iter": 64,     # router iteration limit (a count)
+    "threads": 2,
+    "utilization": 0.5,        # of the row length left between tap columns
+    "min_rows": 2,
+    "tap_columns": 3,
+    "margin_sites": 10,        # die edge to core, in sites
+    "margin_rows": 1,          # die edge to core, in rows
+    "place_density": 0.6,
+    "pin_hor_layer": "Metal3",
+    "pin_ver_layer": "Metal2",
+    "pin_min_distance_tracks": 2,
+    "strap_layer": "Metal2",
+    "route_layers": "Metal2-Metal4",
+    "power_net": "VDD",
+    "ground_net": "VSS",
+}
+
+
+class PnrError(RuntimeError):
+    """Placement or routing did not finish clean."""
+
+
+def _tcl(v) -> str:
+    if isinstance(v, (list, tuple)):
+        return "[list " + " ".join(_tcl(x) for x in v) + "]"
+    s = str(v)
+    return "{" + s + "}" if (" " in s or not s) else s
+
+
+def config(out_dir: Path, cell_lefs: list[Path], liberty: list[Path], netlist_v: Path, sdc: Path) -> dict:
+    t = tpl.load()
+    rules = yaml.safe_load(RULES_YAML.read_text())
+    pitch = t.tap_column_pitch(rules)
+    m1p, m2p = t.m1_pitch, t.m2_pitch
+    m1o = float(t.raw["tracks"]["metal1_offset"])
+    m2o = t.m2_offset
+    tracks = []
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        p = kit.tech_lef_pitch(layer)
+        if layer == "Metal1":
+            p = m1p
+        if layer == "Metal2":
+            p = m2p
+        horizontal = layer in ("Metal1", "Metal3", "Metal5")
+        if horizontal:
+            tracks += [layer, m2o, m2p, m1o, p]
+        else:
+            tracks += [layer, m2o, p, m1o, m1p]
+    cfg = dict(SETTINGS)
+    cfg.update({
+        "tech_lef": str(kit.kit_file(kit.TECH_LEF)),
+        "cell_lefs": [str(p) for p in cell_lefs],
+        "liberty": [str(p) for p in liberty],
+        "netlist": str(netlist_v),
+        "sdc": str(sdc),
+        "top": netlist.TOP,
+        "tap_cell": netlist.TAP,
+        "site": t.site_name,
+        "site_width": t.site_width,
+        "row_height": t.height,
+        "m1_pitch": m1p,
+        "rail_width": t.rail_width,
+        "strap_width": kit.rule("Mn_a"),          # kit: Metal2 minimum width
+        "strap_min_space": kit.rule("Mn_b"),      # kit: Metal2 minimum space
+        "tap_pitch": pitch,
+        "tracks": tracks,
+        "out_dir": str(out_dir),
+    })
+    return cfg
+
+
+def write_config(path: Path, cfg: dict) -> Path:
+    lines = ["# written by block/pnr.py"] + [f"set cfg({k}) {_tcl(v)}" for k, v in cfg.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+_VIOL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?")
+_NUM_DRVS = re.compile(r"^unleak: detailed_route_num_drvs (\d+)\s*$", re.M)
+
+
+def router_violations(log_text: str) -> int:
+    """Violation count of the router's last iteration. Raises when the count line is missing."""
+    counts = [int(m.group(1)) for m in _VIOL.finditer(log_text)]
+    if not counts:
+        raise PnrError("router log has no 'Number of violations' line (DRT-0199): routing result undecided")
+    drvs = _NUM_DRVS.findall(log_text)
+    if not drvs:
+        raise PnrError("router log has no 'unleak: detailed_route_num_drvs' line: routing result undecided")
+    if int(drvs[-1]) != counts[-1]:
+        raise PnrError(f"router log disagrees with itself: last DRT-0199 count {counts[-1]}, "
+                       f"detailed_route_num_drvs {drvs[-1]}")
+    return counts[-1]
+
+
+def _openroad(script: Path, env: dict, cwd: Path, log: Path, done: str) -> str:
+    with open(log, "w") as fh:
+        rc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=cwd,
+                            env=env, stdout=fh, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if rc != 0 or done not in text:
+        tail = "\n".join(text.splitlines()[-12:])
+        raise PnrError(f"openroad {script.name} failed (exit {rc}); log {log}:\n{tail}")
+    return text
+
+
+def read_dump(path: Path, tap: str) -> tuple[dict, dict]:
+    """Rows and instances of the placement dump -> (legalize rows, row geometry)."""
+    rows, geo, insts = {}, {}, []
+    dbu = None
+    for ln in Path(path).read_text().splitlines():
+        f = ln.split()
+        if not f:
+            continue
+        if f[0] == "dbu":
+            dbu = int(f[1])
+        elif f[0] == "row":
+            geo[int(f[1])] = {"x": int(f[2]), "y": int(f[3]), "orient": f[4], "sites": int(f[5]), "site": int(f[6])}
+        elif f[0] == "inst":
+            insts.append((f[1], f[2], int(f[3]), int(f[4]), int(f[5]), f[6]))
+        else:
+            raise PnrError(f"placement dump {path}: unparsed line {ln!r}")
+    if dbu is None or not geo or not insts:
+        raise PnrError(f"placement dump {path} lacks dbu, rows or instances")
+    by_y = {g["y"]: r for r, g in geo.items()}
+    for r, g in geo.items():
+        rows[r] = {"sites": g["sites"], "fixed": [], "cells": []}
+    for name, master, x, y, w, status in insts:
+        if y not in by_y:
+            raise PnrError(f"instance {name} at y {y} is on no row")
+        r = by_y[y]
+        g = geo[r]
+        if (x - g["x"]) % g["site"] or w % g["site"]:
+            raise PnrError(f"instance {name} is off the site grid")
+        xs, ws = (x - g["x"]) // g["site"], w // g["site"]
+        if status in ("FIRM", "FIXED", "LOCKED", "COVER"):
+            rows[r]["fixed"].append((xs, ws))
+        elif status == "PLACED":
+            rows[r]["cells"].append(legalize.Cell(name, xs, ws))
+        else:
+            raise PnrError(f"instance {name} has placement status {status}")
+    return rows, geo
+
+
+def legal_tcl(rows: dict, geo: dict, tap: str, tap_sites: int, out: Path) -> dict:
+    where, fills, moves = legalize.legalize(rows, tap_sites)
+    lines = ["# written by block/pnr.py from block/legalize.py: gap-free rows"]
+    for name, (r, xs) in sorted(where.items()):
+        g = geo[r]
+        lines.append(f"set i [$block findInst {{{name}}}]; $i setOrient {g['orient']}; "
+                     f"$i setLocation {g['x'] + xs * g['site']} {g['y']}; $i setPlacementStatus PLACED")
+    for k, (r, xs) in enumerate(fills):
+        g = geo[r]
+        lines.append(f"set i [odb::dbInst_create $block $tap_master fill_{k}]; $i setOrient {g['orient']}; "
+                     f"$i setLocation {g['x'] + xs * g['site']} {g['y']}; $i setPlacementStatus FIRM")
+    lines.append(f'puts "unleak: legalized: {len(where)} cells, {moves} moved between segments, '
+                 f'{len(fills)} fill {tap}"')
+    Path(out).write_text("\n".join(lines) + "\n")
+    return {"cells": len(where), "moves": moves, "fills": len(fills)}
+
+
+def run(out_dir: Path, cfg: dict, log: Path) -> dict:
+    cfg_path = write_config(out_dir / "pnr_config.tcl", cfg)
+    env = dict(os.environ, UNLEAK_BLOCK_CFG=str(cfg_path))
+    place_log = log.with_name("pnr_place.log")
+    _openroad(PLACE_TCL, env, out_dir, place_log, "unleak: placement done")
+    rows, geo = read_dump(out_dir / "placed_dump.txt", cfg["tap_cell"])
+    site = next(iter(geo.values()))["site"]
+    tap_w = _master_width(place_log)
+    if tap_w % site:
+        raise PnrError("tap cell width is not a whole number of sites")
+    try:
+        info = legal_tcl(rows, geo, cfg["tap_cell"], tap_w // site, out_dir / "legal_place.tcl")
+    except legalize.LegalizeError as e:
+        raise PnrError(f"row filling: {e}") from None
+    env["UNLEAK_BLOCK_LEGAL"] = str(out_dir / "legal_place.tcl")
+    text = _openroad(ROUTE_TCL, env, out_dir, log, "unleak: pnr done")
+    log.write_text(place_log.read_text(errors="replace") + text)
+    return info
+
+
+def _master_width(place_log: Path) -> int:
+    m = re.search(r"^unleak: tap cell width (\d+) dbu", place_log.read_text(errors="replace"), re.M)
+    if not m:
+        raise PnrError(f"placement log {place_log} lacks the tap cell width line")
+    return int(m.group(1))
+
+
+def route_result(log_text: str, drc_report: Path) -> tuple[int, int]:
+    """(violations in the router log, bytes in its DRC report). The gate passes only on (0, 0); a missing
+    count line or a missing report raises PnrError (undecided)."""
+    viol = router_violations(log_text)
+    p = Path(drc_report)
+    if not p.is_file():
+        raise PnrError(f"router DRC report missing: {p}")
+    return viol, len(p.read_text(errors="replace").strip())
+
+
+def route_ok(log_text: str, drc_report: Path) -> bool:
+    """The router gate: zero violations in the log and an empty DRC report."""
+    viol, rpt = route_result(log_text, drc_report)
+    return viol == 0 and rpt == 0
+
+
+def summary(log_text: str) -> str:
+    m = re.search(r"^unleak: cell width ([\d.]+) um, rows (\d+), core (.*?), die (.*?)$", log_text, re.M)
+    t = re.search(r"^unleak: tap columns (\d+) at pitch ([\d.]+) um, (\d+) hv_tap instances", log_text, re.M)
+    if not m or not t:
+        raise PnrError("placer log lacks the floorplan or tap column lines")
+    return (f"rows {m.group(2)}, die {m.group(4)}, {t.group(3)} hv_tap in {t.group(1)} columns at pitch "
+            f"{t.group(2)} um")

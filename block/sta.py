@@ -1,0 +1,143 @@
+"""OpenSTA on the routed block at one corner, and the judge of its report.
+
+The report of block/sta.tcl is read section by section. The gate fails on a missing section, an
+unparsed count, a negative worst slack (setup or hold), a violated path, any max transition / max
+capacitance / max fanout violation, a limit that differs from block/constraints.yaml, a signal net
+without parasitics, or an unconstrained endpoint other than the supply ports.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+STA_TCL = Path(__file__).resolve().parent / "sta.tcl"
+SECTIONS = ["units", "annotation", "check_setup", "setup", "hold", "worst", "limits", "violations", "end"]
+_NUM = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+
+class StaError(RuntimeError):
+    """STA did not run to a decided result."""
+
+
+def split_sections(text: str) -> dict[str, str]:
+    marks = list(re.finditer(r"^unleak: section (\S+)\s*$", text, re.M))
+    names = [m.group(1) for m in marks]
+    if names != SECTIONS:
+        missing = [s for s in SECTIONS if s not in names]
+        raise StaError(f"STA report sections {names}, expected {SECTIONS} (missing {missing})")
+    out = {}
+    for i, m in enumerate(marks):
+        end = marks[i + 1].start() if i + 1 < len(marks) else len(text)
+        out[m.group(1)] = text[m.end():end]
+    return out
+
+
+def _one(pattern: str, text: str, what: str) -> str:
+    m = re.findall(pattern, text, re.M)
+    if len(m) != 1:
+        raise StaError(f"STA report: expected one {what} line, found {len(m)}")
+    return m[0]
+
+
+def judge(text: str, limits: dict, supply_nets: list[str]) -> dict:
+    sec = split_sections(text)
+    fails: list[str] = []
+    errs = [ln for ln in text.splitlines() if re.match(r"^\s*(Error|\[ERROR)", ln)]
+    if errs:
+        raise StaError(f"STA reported errors: {errs[:3]}")
+    # warnings outside the check_setup section (judged below) are not expected
+    outside = text.replace(sec["check_setup"], "\n")
+    warns = [ln for ln in outside.splitlines() if ln.startswith("Warning")]
+    if warns:
+        fails.append(f"STA warnings: {warns[:3]}")
+    u = sec["units"]
+    if not re.search(r"^\s*time 1ns\s*$", u, re.M) or not re.search(r"^\s*capacitance 1pF\s*$", u, re.M):
+        raise StaError("STA command units are not ns and pF")
+    a = sec["annotation"]
+    n_un = int(_one(r"^Found (\d+) unannotated drivers\.", a, "unannotated drivers"))
+    n_part = int(_one(r"^Found (\d+) partially unannotated drivers\.", a, "partially unannotated drivers"))
+    listed = [ln.strip() for ln in a.splitlines() if ln.startswith(" ") and ln.strip()]
+    if len(listed) != n_un + n_part:
+        raise StaError(f"STA annotation report lists {len(listed)} drivers, counts {n_un}+{n_part}")
+    bad = [x for x in listed if x not in supply_nets]
+    if bad:
+        fails.append(f"nets without extracted parasitics: {bad}")
+    cs = [ln for ln in sec["check_setup"].splitlines() if ln.strip()]
+    i = 0
+    while i < len(cs):
+        m = re.match(r"^Warning: There (?:are|is) (\d+) unconstrained endpoints?\.", cs[i])
+        if not m:
+            fails.append(f"check_setup: {cs[i].strip()}")
+            i += 1
+            continue
+        n = int(m.group(1))
+        names = [x.strip() for x in cs[i + 1:i + 1 + n]]
+        extra = [x for x in names if x not in supply_nets]
+        if extra:
+            fails.append(f"unconstrained endpoints: {extra}")
+        i += 1 + n
+    paths = {}
+    for kind in ("setup", "hold"):
+        s = sec[kind]
+        slacks = re.findall(r"^\s*" + _NUM + r"\s+slack \((MET|VIOLATED)\)", s, re.M)
+        if not slacks:
+            raise StaError(f"STA {kind} report has no path with a slack line")
+        paths[kind] = float(slacks[0][0])
+        if any(v == "VIOLATED" for _, v in slacks):
+            fails.append(f"{kind}: violated path")
+    w = sec["worst"]
+    wmax = float(_one(r"^worst slack max " + _NUM + r"\s*$", w, "worst slack max"))
+    wmin = float(_one(r"^worst slack min " + _NUM + r"\s*$", w, "worst slack min"))
+    tns = float(_one(r"^tns max " + _NUM + r"\s*$", w, "tns max"))
+    if wmax < 0:
+        fails.append(f"setup worst slack {wmax} ns is negative")
+    if wmin < 0:
+        fails.append(f"hold worst slack {wmin} ns is negative")
+    if tns < 0:
+        fails.append(f"setup total negative slack {tns} ns")
+    lim = sec["limits"]
+    found = {}
+    for kind, key in (("max slew", "max_transition"), ("max capacitance", None), ("max fanout", "max_fanout")):
+        m = re.search(r"^" + kind + r"\s*\n(.*?)(?=^max (?:slew|capacitance|fanout)\s*$|\Z)", lim, re.M | re.S)
+        if not m:
+            raise StaError(f"STA limits report has no '{kind}' check (no limit set?)")
+        body = m.group(1)
+        lval = float(_one(r"^" + kind + r"\s+" + _NUM + r"\s*$", body, f"{kind} limit"))
+        slack = float(_one(r"^Slack\s+" + _NUM + r"\s+\((?:MET|VIOLATED)\)\s*$", body, f"{kind} slack"))
+        found[kind] = {"limit": lval, "slack": slack}
+        if key is not None and abs(lval - float(limits[key])) > 1e-9:
+            fails.append(f"{kind} limit {lval} differs from the constraint {limits[key]}")
+        if slack < 0:
+            fails.append(f"{kind} violated (slack {slack})")
+    v = sec["violations"]
+    counts = {}
+    for k in ("max_slew", "max_capacitance", "max_fanout"):
+        counts[k] = int(_one(r"^unleak: " + k + r"_violations (\d+)\s*$", v, f"{k} violation count"))
+        if counts[k]:
+            fails.append(f"{counts[k]} {k} violations")
+    return {"pass": not fails, "fails": fails, "worst_setup": wmax, "worst_hold": wmin, "tns": tns,
+            "limits": found, "violations": counts, "unannotated": listed}
+
+
+def run(corner: str, liberty: list[Path], netlist: Path, top: str, sdc: Path, spef: Path, log: Path) -> str:
+    for p in list(liberty) + [netlist, sdc, spef]:
+        if not Path(p).is_file():
+            raise StaError(f"STA input missing: {p}")
+    env = dict(os.environ, UNLEAK_LIBERTY=" ".join(str(p) for p in liberty), UNLEAK_NETLIST=str(netlist),
+               UNLEAK_TOP=top, UNLEAK_SDC=str(sdc), UNLEAK_SPEF=str(spef), UNLEAK_CORNER=corner)
+    with open(log, "w") as fh:
+        rc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_TCL)], env=env, stdout=fh,
+                            stderr=subprocess.STDOUT).returncode
+    text = Path(log).read_text(errors="replace")
+    if rc != 0:
+        raise StaError(f"sta exited {rc} at corner {corner}; log {log}")
+    return text
+
+
+def short_report(text: str) -> str:
+    """The worst setup and hold paths and the limit checks, as written by sta (for the run folder)."""
+    sec = split_sections(text)
+    return ("== worst setup path ==\n" + sec["setup"].strip() + "\n\n== worst hold path ==\n" + sec["hold"].strip()
+            + "\n\n== worst slack ==\n" + sec["worst"].strip() + "\n\n== limits ==\n" + sec["limits"].strip() + "\n")

@@ -1,0 +1,233 @@
+"""The routed block in the run folder (UNLEAK_RUN, default runs/ci), as `python -m block.run --run DIR`
+wrote it (the unleak specification, sections "The block" and "Sign-off"): every step's verdict, the
+router result, the rows, tracks and tap columns of the template, the kit DRC and LVS results, STA at both
+corners; then the deliberate faults of tests/faults/ on copies, each of which a gate must catch.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from block import constraints as cons
+from block import merge, netlist, pnr, sta
+from signoff import drc as sdrc
+from signoff import lvs as slvs
+from template import template as tpl
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+TOP = netlist.TOP
+STEPS = ["inputs", "netlist", "pnr", "merge", "drc", "lvs", "sta_tt", "sta_ss"]
+
+pytestmark = [pytest.mark.ci_stage(0), pytest.mark.xdist_group("block")]
+
+
+@pytest.fixture(scope="module")
+def blk(run_dir) -> Path:
+    s = run_dir / "block_summary.txt"
+    if not s.is_file():
+        pytest.fail(f"{s} missing: run `python -m block.run --run {run_dir}` (flow.library does)")
+    return run_dir / "block"
+
+
+def _summary(run_dir: Path) -> dict[str, str]:
+    steps = {}
+    for ln in (run_dir / "block_summary.txt").read_text().splitlines():
+        m = re.match(r"^step (\S+): (PASS|FAIL)\b", ln)
+        if m:
+            steps[m.group(1)] = m.group(2)
+    return steps
+
+
+def test_summary_every_step_passes(blk, run_dir):
+    text = (run_dir / "block_summary.txt").read_text()
+    steps = _summary(run_dir)
+    assert list(steps) == STEPS, f"steps {list(steps)}"
+    assert all(v == "PASS" for v in steps.values()), text
+    assert re.search(r"^verdict: PASS$", text, re.M)
+
+
+def test_router_zero_violations(blk):
+    log = (blk / "pnr.log").read_text()
+    assert pnr.route_result(log, blk / "route_drc.rpt") == (0, 0)
+
+
+def test_rows_tracks_and_tap_columns(blk):
+    t = tpl.load()
+    rules = yaml.safe_load((ROOT / "config" / "unleak.yaml").read_text())
+    text = (blk / f"{TOP}.def").read_text()
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    um = lambda v: round(v * dbu)  # noqa: E731
+    rows = re.findall(r"^ROW \S+ (\S+) (\d+) (\d+) (\S+) DO (\d+) BY 1 STEP (\d+) 0", text, re.M)
+    assert rows and {r[0] for r in rows} == {t.site_name}
+    assert {int(r[5]) for r in rows} == {um(t.site_width)}
+    ys = sorted(int(r[2]) for r in rows)
+    assert all(b - a == um(t.height) for a, b in zip(ys, ys[1:]))
+    tracks = {(m.group(1), m.group(4)): (int(m.group(2)), int(m.group(3)))
+              for m in re.finditer(r"^TRACKS ([XY]) (\d+) DO \d+ STEP (\d+) LAYER (\S+)", text, re.M)}
+    # on the template's grids (offset + k x pitch; the first track may sit one pitch in from the die edge)
+    for key, off, p in ((("Y", "Metal1"), float(t.raw["tracks"]["metal1_offset"]), t.m1_pitch),
+                        (("X", "Metal2"), t.m2_offset, t.m2_pitch)):
+        start, step = tracks[key]
+        assert step == um(p) and (start - um(off)) % um(p) == 0, (key, start, step)
+    # tap columns: one hv_tap per row at the template's column pitch
+    taps = re.findall(r"^\s*- tap_r(\d+)_c(\d+) hv_tap \+ FIXED \( (\d+) (\d+) \)", text, re.M)
+    pitch = um(t.tap_column_pitch(rules))
+    by_row: dict[int, list[int]] = {}
+    for r, _, x, _ in taps:
+        by_row.setdefault(int(r), []).append(int(x))
+    assert len(by_row) == len(rows)
+    for xs in by_row.values():
+        xs.sort()
+        assert len(xs) >= 2 and all(b - a == pitch for a, b in zip(xs, xs[1:]))
+
+
+def test_rows_full_no_gaps(blk):
+    """Every site of every row is covered by exactly one cell (block/legalize.py)."""
+    text = (blk / f"{TOP}.def").read_text()
+    lef = {}
+    for lp in sorted((blk.parent / "lef").glob("*.lef")):
+        for m in re.finditer(r"^MACRO (\S+).*?SIZE ([\d.]+) BY", lp.read_text(), re.M | re.S):
+            lef[m.group(1)] = float(m.group(2))
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    rows = [(int(x), int(y), int(n) * int(s)) for x, y, n, s in
+            re.findall(r"^ROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY 1 STEP (\d+) 0", text, re.M)]
+    comps = re.findall(r"^\s*- (\S+) (\S+) \+ (?:PLACED|FIXED|FIRM) \( (\d+) (\d+) \)", text, re.M)
+    for x0, y, length in rows:
+        spans = sorted((int(cx), int(cx) + round(lef[m] * dbu)) for _, m, cx, cy in comps if int(cy) == y)
+        pos = x0
+        for a, b in spans:
+            assert a == pos, f"row at y {y}: gap or overlap at x {pos}"
+            pos = b
+        assert pos == x0 + length
+
+
+def test_drc_result(blk):
+    d = blk / "drc"
+    res = sdrc.DrcResult(gds=blk / f"{TOP}.gds", topcell=TOP, run_dir=d, exit_code=0)
+    sdrc.judge(res)
+    assert res.passed, res.summary()
+    assert res.items == 0 and len(res.categories) >= res.expected_n
+
+
+def test_lvs_result(blk):
+    res = slvs.LvsResult(top=TOP, run_dir=blk / "lvs", exit_code=0)
+    log = (blk / "lvs" / "kit" / "lvs_layout.log").read_text()
+    res.log_match = slvs.MATCH in log
+    res.log_nomatch = slvs.NO_MATCH in log
+    slvs.read_lvsdb(res, blk / "lvs" / "kit" / "lvs_layout.lvsdb")
+    assert res.passed, res.summary()
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sta_result(blk, corner):
+    c = cons.load()
+    text = (blk / f"sta_{corner}.log").read_text()
+    r = sta.judge(text, c["limits"], [pnr.SETTINGS["power_net"], pnr.SETTINGS["ground_net"]])
+    assert r["pass"], r["fails"]
+    assert (blk / f"sta_{corner}_worst.txt").is_file()
+    # the SDC that STA read is the one the constraints file gives
+    assert cons.sdc(c).strip() in text
+    # the SPEF was extracted with this corner's rule file
+    rc = next(x.rc_rules for x in c.corners if x.name == corner)
+    assert re.search(rf"Reading extraction model file \S*/{re.escape(rc)} ", (blk / f"extract_{corner}.log").read_text())
+
+
+# ---------------------------------------------------------------- deliberate faults on copies
+def _fault(script: str, *args) -> subprocess.CompletedProcess:
+    p = subprocess.run([sys.executable, str(FAULTS / script), *map(str, args)], capture_output=True, text=True,
+                       cwd=ROOT)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return p
+
+
+@pytest.mark.parametrize("delta,passes", [(-5, False), (0, True)])
+def test_fault_metal2_space_drc(blk, tmp_path, delta, passes):
+    """A Metal2 bar one grid step inside the kit's Metal2 space fails the kit DRC; at the rule it passes."""
+    copy = tmp_path / "copy.gds"
+    shutil.copy(blk / f"{TOP}.gds", copy)
+    _fault("block_m2_space.py", copy, TOP, tmp_path / "fault.gds", "--delta", delta)
+    res = sdrc.run(tmp_path / "fault.gds", TOP, tmp_path / "drc")
+    assert res.passed is passes, res.summary()
+    if not passes:
+        assert set(res.counts) == {"M2.b"}, res.summary()
+
+
+def test_fault_swapped_pin_labels_lvs(blk, tmp_path):
+    copy = tmp_path / "copy.gds"
+    shutil.copy(blk / f"{TOP}.gds", copy)
+    _fault("block_swap_labels.py", copy, TOP, tmp_path / "fault.gds", "clk_out0", "ctrl_out0")
+    res = slvs.run(tmp_path / "fault.gds", TOP, tmp_path / "lvs", parent_cdl=blk / f"{TOP}.lvs.cdl")
+    assert not res.passed, res.summary()
+    assert res.exit_code is not None and res.log_nomatch
+
+
+@pytest.mark.parametrize("margin,passes", [(0.0005, False), (-0.0005, True)])
+def test_fault_output_delay_sta(blk, tmp_path, margin, passes):
+    """Output delay raised by the worst setup slack plus 0.5 ps fails the STA gate; minus 0.5 ps passes."""
+    c = cons.load()
+    corner = "tt"
+    worst = sta.judge((blk / f"sta_{corner}.log").read_text(), c["limits"], ["VDD", "VSS"])["worst_setup"]
+    _fault("block_sdc_output_delay.py", blk / f"{TOP}.sdc", tmp_path / "fault.sdc", "--add", worst + margin)
+    libs = sorted((blk.parent / "lib").glob(f"unleak_hv_{c.corners[0].liberty_name}.lib"))
+    assert libs
+    text = sta.run(corner, libs, blk / f"{TOP}.routed.v", TOP, tmp_path / "fault.sdc", blk / f"{TOP}.{corner}.spef",
+                   tmp_path / "sta.log")
+    r = sta.judge(text, c["limits"], ["VDD", "VSS"])
+    assert r["pass"] is passes, (r["worst_setup"], r["fails"])
+
+
+def test_fault_truncated_def_merge(blk, tmp_path):
+    _fault("block_def_truncate.py", blk / f"{TOP}.def", tmp_path / "fault.def", "--keep", "0.5")
+    lefs = [Path(x) for x in re.findall(r"lef (.*?);", (blk.parent / "block_summary.txt").read_text())[0].split(", ")]
+    from unleak import kit
+
+    with pytest.raises(merge.MergeError):
+        merge.merge(tmp_path / "fault.def", [kit.kit_file(kit.TECH_LEF)] + lefs, blk.parent / "gds" / "unleak_hv.gds",
+                    tmp_path / "fault.gds")
+
+
+# ---------------------------------------------------------------- inputs removed or garbled (whole CLI)
+def _run_copy(run_dir: Path, tmp: Path) -> Path:
+    d = tmp / "run"
+    for sub in ("gds", "lef", "lib"):
+        shutil.copytree(run_dir / sub, d / sub)
+    return d
+
+
+def _cli(d: Path) -> tuple[int, dict[str, str], str]:
+    p = subprocess.run([sys.executable, "-m", "block.run", "--run", str(d)], capture_output=True, text=True, cwd=ROOT)
+    text = (d / "block_summary.txt").read_text()
+    return p.returncode, _summary(d), text
+
+
+def test_cli_missing_lef_fails(blk, run_dir, tmp_path):
+    d = _run_copy(run_dir, tmp_path)
+    (d / "lef" / "unleak_hv.lef").unlink()
+    rc, steps, text = _cli(d)
+    assert rc == 1 and steps == {"inputs": "FAIL"}, text
+    assert re.search(r"^verdict: FAIL$", text, re.M)
+
+
+def test_cli_garbled_gds_fails(blk, run_dir, tmp_path):
+    d = _run_copy(run_dir, tmp_path)
+    (d / "gds" / "unleak_hv.gds").write_bytes(b"not a GDS file" * 100)
+    rc, steps, text = _cli(d)
+    assert rc == 1 and steps.get("merge") == "FAIL" and "drc" not in steps, text
+
+
+@pytest.mark.parametrize("corner,step", [("tt", "pnr"), ("ss", "sta_ss")])
+def test_cli_garbled_liberty_fails(blk, run_dir, tmp_path, corner, step):
+    """The tt Liberty is read by the placer (the run stops there); the ss Liberty only by STA at ss."""
+    d = _run_copy(run_dir, tmp_path)
+    name = next(c.liberty_name for c in cons.load().corners if c.name == corner)
+    lib = d / "lib" / f"unleak_hv_{name}.lib"
+    lib.write_text(lib.read_text()[: len(lib.read_text()) // 2])
+    rc, steps, text = _cli(d)
+    assert rc == 1 and steps.get(step) == "FAIL", text

@@ -1,0 +1,464 @@
+"""Gates of the routed block, each on small inputs: the router-result reader, the merge step, the LVS
+schematic writer, the STA report reader, the row filler and the block netlist. (The DRC and LVS
+verdicts are the project's kit gates signoff.drc and signoff.lvs, with their own tests.)
+
+Each gate: its input removed or garbled fails; a case just past its limit fails and one just inside
+passes. Inputs are the own cases in tests/cases/block/ or written here into tmp_path.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from block import constraints as cons
+from block import legalize, lvs, merge, netlist, pnr, sta
+from unleak import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "block"
+pytestmark = pytest.mark.ci_stage(0)
+
+
+# ---------------------------------------------------------------- router result
+@pytest.fixture()
+def route_log() -> str:
+    return (CASES / "route_log_pass.txt").read_text()
+
+
+def test_route_pass(route_log, tmp_path):
+    rpt = tmp_path / "route_drc.rpt"
+    rpt.write_text("")
+    assert pnr.route_result(route_log, rpt) == (0, 0)
+    assert pnr.route_ok(route_log, rpt)
+
+
+def test_route_one_violation_fails(route_log, tmp_path):
+    rpt = tmp_path / "route_drc.rpt"
+    rpt.write_text("")
+    past = route_log.replace("Number of violations = 0.", "Number of violations = 1.").replace(
+        "detailed_route_num_drvs 0", "detailed_route_num_drvs 1")
+    assert pnr.route_result(past, rpt)[0] == 1
+    assert not pnr.route_ok(past, rpt)
+
+
+def test_route_count_line_missing_fails(route_log, tmp_path):
+    rpt = tmp_path / "route_drc.rpt"
+    rpt.write_text("")
+    no_count = "\n".join(ln for ln in route_log.splitlines() if "DRT-0199" not in ln)
+    with pytest.raises(pnr.PnrError):
+        pnr.route_result(no_count, rpt)
+    no_drvs = "\n".join(ln for ln in route_log.splitlines() if "num_drvs" not in ln)
+    with pytest.raises(pnr.PnrError):
+        pnr.route_result(no_drvs, rpt)
+    with pytest.raises(pnr.PnrError):
+        pnr.route_result("", rpt)
+
+
+def test_route_log_disagreeing_fails(route_log, tmp_path):
+    rpt = tmp_path / "route_drc.rpt"
+    rpt.write_text("")
+    with pytest.raises(pnr.PnrError):
+        pnr.route_result(route_log.replace("detailed_route_num_drvs 0", "detailed_route_num_drvs 2"), rpt)
+
+
+def test_route_report_missing_or_not_empty_fails(route_log, tmp_path):
+    with pytest.raises(pnr.PnrError):
+        pnr.route_result(route_log, tmp_path / "absent.rpt")
+    rpt = tmp_path / "route_drc.rpt"
+    rpt.write_text("violation type: Short\n")
+    assert not pnr.route_ok(route_log, rpt)
+
+
+# ---------------------------------------------------------------- merge
+LEF_TEXT = """VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+SITE case_site
+  CLASS CORE ;
+  SIZE 0.48 BY 7.56 ;
+END case_site
+MACRO case_cell
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN case_cell 0 0 ;
+  SIZE 0.96 BY 7.56 ;
+  SITE case_site ;
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.38 3.0 0.58 4.0 ;
+    END
+  END A
+END case_cell
+END LIBRARY
+"""
+
+DEF_TEXT = """VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN case_top ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 4800 15120 ) ;
+COMPONENTS 2 ;
+    - u0 case_cell + PLACED ( 960 0 ) N ;
+    - u1 case_cell + PLACED ( 2400 7560 ) FS ;
+END COMPONENTS
+PINS 1 ;
+    - a + NET a + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER Metal2 ( -100 -100 ) ( 100 100 )
+        + PLACED ( 1440 100 ) N ;
+END PINS
+NETS 1 ;
+    - a ( PIN a ) ( u0 A ) + USE SIGNAL
+      + ROUTED Metal2 ( 1440 100 ) ( * 3500 ) ;
+END NETS
+END DESIGN
+"""
+
+
+def _case_gds(path: Path, with_cell: bool = True) -> Path:
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("case_cell" if with_cell else "other_cell")
+    c.shapes(ly.layer(*kit.LAYERS["Metal1"])).insert(db.DBox(0.38, 3.0, 0.58, 4.0))
+    c.shapes(ly.layer(*kit.LAYERS["prBoundary"])).insert(db.DBox(0, 0, 0.96, 7.56))
+    ly.write(str(path))
+    return path
+
+
+@pytest.fixture()
+def merge_case(tmp_path):
+    lef = tmp_path / "case.lef"
+    lef.write_text(LEF_TEXT)
+    d = tmp_path / "case.def"
+    d.write_text(DEF_TEXT)
+    gds = _case_gds(tmp_path / "cells.gds")
+    return {"def": d, "lefs": [kit.kit_file(kit.TECH_LEF), lef], "gds": gds, "out": tmp_path / "merged.gds"}
+
+
+def test_merge_case_passes(merge_case):
+    m = merge.merge(merge_case["def"], merge_case["lefs"], merge_case["gds"], merge_case["out"])
+    assert m["instances"] == 2 and m["masters"] == ["case_cell"] and m["pins"] == 1
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.read(str(merge_case["out"]))
+    top = ly.top_cell()
+    assert top.name == "case_top"
+    m1 = ly.find_layer(*kit.LAYERS["Metal1"])
+    assert not ly.cell("case_cell").shapes(m1).is_empty()  # the GDS content, not the LEF abstract
+
+
+def test_merge_missing_def_fails(merge_case, tmp_path):
+    with pytest.raises(merge.MergeError):
+        merge.merge(tmp_path / "absent.def", merge_case["lefs"], merge_case["gds"], merge_case["out"])
+
+
+@pytest.mark.parametrize("cut", ["END DESIGN", "END COMPONENTS", "    - u1 case_cell"])
+def test_merge_garbled_def_fails(merge_case, cut):
+    text = DEF_TEXT
+    if cut.startswith("END"):
+        text = text.replace(cut, "")
+    else:  # one component line lost: the count no longer matches
+        text = "\n".join(ln for ln in text.splitlines() if not ln.startswith(cut))
+    merge_case["def"].write_text(text)
+    with pytest.raises(merge.MergeError):
+        merge.merge(merge_case["def"], merge_case["lefs"], merge_case["gds"], merge_case["out"])
+
+
+def test_merge_def_syntax_error_fails(merge_case):
+    merge_case["def"].write_text(DEF_TEXT.replace("+ PLACED ( 960 0 ) N ;", "+ PLACED ( 960 ) N ;"))
+    with pytest.raises(merge.MergeError):
+        merge.merge(merge_case["def"], merge_case["lefs"], merge_case["gds"], merge_case["out"])
+
+
+def test_merge_missing_or_garbled_gds_fails(merge_case, tmp_path):
+    with pytest.raises(merge.MergeError):
+        merge.merge(merge_case["def"], merge_case["lefs"], tmp_path / "absent.gds", merge_case["out"])
+    bad = tmp_path / "garbled.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02garbage" * 10)
+    with pytest.raises(merge.MergeError):
+        merge.merge(merge_case["def"], merge_case["lefs"], bad, merge_case["out"])
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    with pytest.raises(merge.MergeError):
+        merge.merge(merge_case["def"], merge_case["lefs"], empty, merge_case["out"])
+
+
+def test_merge_cell_absent_from_gds_fails(merge_case, tmp_path):
+    other = _case_gds(tmp_path / "other.gds", with_cell=False)
+    with pytest.raises(merge.MergeError, match="absent"):
+        merge.merge(merge_case["def"], merge_case["lefs"], other, merge_case["out"])
+
+
+def test_merge_missing_lef_fails(merge_case, tmp_path):
+    with pytest.raises(merge.MergeError):
+        merge.merge(merge_case["def"], [tmp_path / "absent.lef"], merge_case["gds"], merge_case["out"])
+
+
+# ---------------------------------------------------------------- LVS schematic
+DEF_BLOCK = """VERSION 5.8 ;
+DESIGN case_block ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 10000 30240 ) ;
+ROW r0 unleak_hv_site 0 0 N DO 4 BY 1 STEP 480 0 ;
+COMPONENTS 4 ;
+    - t0 hv_tap + FIXED ( 0 0 ) N ;
+    - u0 hv_inv_1 + PLACED ( 960 0 ) N ;
+    - u1 hv_inv_1 + PLACED ( 960 7560 ) FS ;
+    - u2 hv_inv_1 + PLACED ( 960 15120 ) N ;
+END COMPONENTS
+PINS 4 ;
+    - VDD + NET VDD + SPECIAL + DIRECTION INOUT + USE POWER ;
+    - VSS + NET VSS + SPECIAL + DIRECTION INOUT + USE GROUND ;
+    - a + NET a + DIRECTION INPUT + USE SIGNAL ;
+    - y + NET y + DIRECTION OUTPUT + USE SIGNAL ;
+END PINS
+SPECIALNETS 2 ;
+    - VDD ( * VDD ) + USE POWER ;
+    - VSS ( * VSS ) + USE GROUND ;
+END SPECIALNETS
+NETS 3 ;
+    - a ( PIN a ) ( u0 A ) + USE SIGNAL ;
+    - n1 ( u0 Y ) ( u1 A ) ( u2 A ) + USE SIGNAL ;
+    - y ( PIN y ) ( u1 Y ) + USE SIGNAL ;
+END NETS
+END DESIGN
+"""
+
+
+def test_lvs_schematic_case(tmp_path):
+    from template import template as tpl
+
+    d = tmp_path / "b.def"
+    d.write_text(DEF_BLOCK)
+    h = round(tpl.load().height * 1000)
+    with pytest.raises(lvs.LvsError, match="u2"):  # u2/Y drives no net: the schematic is not written
+        lvs.schematic(d, ROOT / "cells", h, tmp_path / "b.cdl")
+    d.write_text(DEF_BLOCK.replace("NETS 3 ;", "NETS 4 ;").replace(
+        "END NETS", "    - n2 ( u2 Y ) + USE SIGNAL ;\nEND NETS"))
+    text = lvs.schematic(d, ROOT / "cells", h, tmp_path / "b.cdl").read_text()
+    from signoff import lvs as slvs
+
+    order = {c: slvs.port_order(slvs.cell_cdl(c, ROOT / "cells")[1]) for c in ("hv_inv_1", "hv_tap")}
+    x = {}
+    for ln in text.splitlines():
+        if ln.startswith("X"):
+            f = ln.split()
+            x[f[0]] = dict(zip(order[f[-1]], f[1:-1]))
+    # rows 0 (N) and 1 (FS) share the VDD edge at y = h: one NWell net; row 2 (N) has its own
+    assert x["Xu0"]["VNW"] == x["Xu1"]["VNW"] == x["Xt0"]["VNW"] != x["Xu2"]["VNW"]
+    assert {v["VSUB"] for v in x.values()} == {"VSUB"}
+    assert (x["Xu0"]["A"], x["Xu0"]["Y"], x["Xu0"]["VDD"], x["Xu0"]["VSS"]) == ("a", "n1", "VDD", "VSS")
+    assert (x["Xu2"]["A"], x["Xu2"]["Y"]) == ("n1", "n2")
+
+
+def test_lvs_schematic_missing_or_truncated_def_fails(tmp_path):
+    with pytest.raises(merge.MergeError):
+        lvs.schematic(tmp_path / "absent.def", ROOT / "cells", 7560, tmp_path / "b.cdl")
+    d = tmp_path / "b.def"
+    d.write_text(DEF_BLOCK.replace("END DESIGN", ""))
+    with pytest.raises(merge.MergeError):
+        lvs.schematic(d, ROOT / "cells", 7560, tmp_path / "b.cdl")
+    d.write_text(DEF_BLOCK.replace("SPECIALNETS 2 ;", "SPECIALNETZ 2 ;"))
+    with pytest.raises(lvs.LvsError):
+        lvs.schematic(d, ROOT / "cells", 7560, tmp_path / "b.cdl")
+
+
+# ---------------------------------------------------------------- STA report
+LIMITS = cons.load()["limits"]
+SUPPLY = ["VDD", "VSS"]
+
+
+@pytest.fixture()
+def sta_text() -> str:
+    return (CASES / "sta_report_pass.txt").read_text()
+
+
+def _set_worst(text: str, kind: str, value: str) -> str:
+    return re.sub(rf"^worst slack {kind} \S+$", f"worst slack {kind} {value}", text, flags=re.M)
+
+
+def test_sta_case_passes(sta_text):
+    r = sta.judge(sta_text, LIMITS, SUPPLY)
+    assert r["pass"], r["fails"]
+    assert r["worst_setup"] > 0 and r["worst_hold"] > 0
+
+
+@pytest.mark.parametrize("kind", ["max", "min"])
+def test_sta_worst_slack_limit(sta_text, kind):
+    assert sta.judge(_set_worst(sta_text, kind, "0.0000"), LIMITS, SUPPLY)["pass"]       # just inside
+    assert not sta.judge(_set_worst(sta_text, kind, "-0.0001"), LIMITS, SUPPLY)["pass"]  # just past
+
+
+def test_sta_violated_path_fails(sta_text):
+    t = sta_text.replace("slack (MET)", "slack (VIOLATED)", 1)
+    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+
+
+@pytest.mark.parametrize("check", ["max_slew", "max_capacitance", "max_fanout"])
+def test_sta_limit_violation_count(sta_text, check):
+    t = sta_text.replace(f"unleak: {check}_violations 0", f"unleak: {check}_violations 1")
+    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+
+
+def test_sta_limit_slack_negative_fails(sta_text):
+    t = re.sub(r"(max slew\n\nPin .*\n.*\n.*\n-+\nSlack\s+)\S+ \(MET\)", r"\g<1>-0.0001 (VIOLATED)", sta_text)
+    assert t != sta_text
+    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+
+
+def test_sta_no_liberty_cap_limit_fails(sta_text):
+    """Without max_capacitance in the Liberty, OpenSTA prints no 'max capacitance' check: undecided."""
+    t = re.sub(r"^max capacitance\n.*?(?=^max (?:slew|fanout)\n|^unleak: section violations)", "", sta_text,
+               flags=re.M | re.S)
+    assert t != sta_text
+    with pytest.raises(sta.StaError, match="max capacitance"):
+        sta.judge(t, LIMITS, SUPPLY)
+
+
+def test_sta_warning_fails(sta_text):
+    t = sta_text.replace("unleak: section setup\n", "unleak: section setup\nWarning: liberty cell hv_inv_1 ...\n")
+    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+
+
+def test_sta_limit_value_differs_fails(sta_text):
+    t = re.sub(r"^max slew(\s+)1\.5000$", r"max slew\g<1>1.6000", sta_text, flags=re.M)
+    assert t != sta_text
+    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+
+
+@pytest.mark.parametrize("section", sta.SECTIONS)
+def test_sta_missing_section_fails(sta_text, section):
+    t = sta_text.replace(f"unleak: section {section}\n", "")
+    with pytest.raises(sta.StaError):
+        sta.judge(t, LIMITS, SUPPLY)
+
+
+def test_sta_empty_or_garbled_fails(sta_text):
+    with pytest.raises(sta.StaError):
+        sta.judge("", LIMITS, SUPPLY)
+    with pytest.raises(sta.StaError):
+        sta.judge(re.sub(r"^worst slack max .*$", "worst slack max n/a", sta_text, flags=re.M), LIMITS, SUPPLY)
+    with pytest.raises(sta.StaError):
+        sta.judge(sta_text.replace("unleak: max_slew_violations 0", "unleak: max_slew_violations"), LIMITS, SUPPLY)
+
+
+def _unannotated(text: str, names: list[str]) -> str:
+    t = re.sub(r"^Found \d+ unannotated drivers\.\n(?: \S+\n)*",
+               f"Found {len(names)} unannotated drivers.\n" + "".join(f" {n}\n" for n in names), text, flags=re.M)
+    assert t != text or not names
+    return t
+
+
+def _unconstrained(text: str, names: list[str]) -> str:
+    t = text.replace("unleak: section check_setup\n", "unleak: section check_setup\n"
+                     f"Warning: There are {len(names)} unconstrained endpoints.\n" + "".join(f"  {n}\n" for n in names))
+    assert t != text
+    return t
+
+
+def test_sta_unannotated_supply_passes_signal_fails(sta_text):
+    assert sta.judge(_unannotated(sta_text, ["VDD", "VSS"]), LIMITS, SUPPLY)["pass"]
+    assert not sta.judge(_unannotated(sta_text, ["VDD", "u_clk0/Y"]), LIMITS, SUPPLY)["pass"]
+
+
+def test_sta_unconstrained_supply_passes_signal_fails(sta_text):
+    assert sta.judge(_unconstrained(sta_text, ["VDD", "VSS"]), LIMITS, SUPPLY)["pass"]
+    assert not sta.judge(_unconstrained(sta_text, ["VDD", "clk_out0"]), LIMITS, SUPPLY)["pass"]
+
+
+def test_sta_other_check_setup_warning_fails(sta_text):
+    t = sta_text.replace("unleak: section check_setup\n",
+                         "unleak: section check_setup\nWarning: There is 1 combinational loop in the design.\n")
+    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+
+
+def test_sta_missing_input_fails(tmp_path):
+    with pytest.raises(sta.StaError):
+        sta.run("tt", [tmp_path / "absent.lib"], tmp_path / "n.v", "top", tmp_path / "s.sdc", tmp_path / "x.spef",
+                tmp_path / "log")
+
+
+# ---------------------------------------------------------------- row filling
+def _rows(counts: list[list[int]], seg: int = 39, tap: int = 2, w: int = 5) -> dict:
+    """Rows of two segments between three tap columns; counts[row][segment] cells of width w."""
+    rows = {}
+    pitch = seg + tap
+    k = 0
+    for r, per in enumerate(counts):
+        cells = []
+        for s, n in enumerate(per):
+            for j in range(n):
+                cells.append(legalize.Cell(f"c{k}", tap + s * pitch + 1 + j * (w + 1), w))
+                k += 1
+        rows[r] = {"sites": 2 * pitch + tap, "fixed": [(0, tap), (pitch, tap), (2 * pitch, tap)], "cells": cells}
+    return rows
+
+
+def _check(rows: dict, where: dict, fills: list, tap: int = 2) -> None:
+    for r, d in rows.items():
+        occ = [(x, w) for x, w in d["fixed"]]
+        occ += [(where[c.name][1], c.w) for c in d["cells"] if where[c.name][0] == r]
+        for rr, d2 in rows.items():
+            occ += [(where[c.name][1], c.w) for c in d2["cells"] if where[c.name][0] == r and rr != r]
+        occ += [(x, tap) for rf, x in fills if rf == r]
+        occ.sort()
+        x = 0
+        for ox, ow in occ:
+            assert ox == x, f"row {r}: gap or overlap at site {x}"
+            x = ox + ow
+        assert x == d["sites"]
+
+
+def test_legalize_odd_counts_no_moves():
+    rows = _rows([[3, 1], [1, 5]])
+    where, fills, moves = legalize.legalize(rows, 2)
+    assert moves == 0 and len(where) == 10
+    _check(rows, where, fills)
+
+
+def test_legalize_even_counts_moved():
+    rows = _rows([[2, 2], [1, 1], [0, 0]])  # even counts and empty segments: cells move
+    where, fills, moves = legalize.legalize(rows, 2)
+    assert moves > 0
+    _check(rows, where, fills)
+
+
+def test_legalize_odd_total_fails():
+    with pytest.raises(legalize.LegalizeError):
+        legalize.legalize(_rows([[3, 1], [1, 4]]), 2)  # 9 cells: one segment must keep a 1-site hole
+
+
+def test_legalize_overfull_fails():
+    rows = _rows([[1, 1]])
+    rows[0]["cells"] += [legalize.Cell(f"x{i}", 3 + 6 * i, 5) for i in range(7)]
+    with pytest.raises(legalize.LegalizeError):
+        legalize.legalize(rows, 2)
+
+
+def test_legalize_cell_on_tap_column_fails():
+    rows = _rows([[1, 1]])
+    rows[0]["cells"].append(legalize.Cell("bad", 39, 5))  # straddles the tap column at site 41
+    with pytest.raises(legalize.LegalizeError):
+        legalize.legalize(rows, 2)
+
+
+# ---------------------------------------------------------------- netlist
+def test_block_netlist_shape():
+    b = netlist.build(cons.load()["clock"]["port"])
+    fo = netlist.fanout(b)
+    assert max(fo.values()) <= cons.load()["limits"]["max_fanout"]
+    assert len(b.insts) % 2 == 0  # see block/legalize.py: even count of 5-site cells
+    assert 20 <= len(b.insts) <= 60
+    drivers = [y for _, _, y in b.insts]
+    assert len(drivers) == len(set(drivers))
+    assert set(b.outputs) <= set(drivers)
+    assert set(b.inputs) <= set(fo)
+    assert "clk_in" in b.inputs and sum(1 for o in b.outputs if o.startswith("clk_out")) >= 4
