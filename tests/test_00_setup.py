@@ -1,0 +1,63 @@
+"""Level 0, set-up: the README's two commands, .ci/run, and the tool check.
+
+.ci/run must call the README's test command; scripts/check_tools.sh (run by `make setup`) must stop
+with one clear line when a tool the flow needs is missing. The tool check is run here with a PATH
+that holds every needed tool but one (links in a tmp folder), once per tool.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOLS = ("klayout", "ngspice", "openroad", "sta", "yosys", "iverilog", "vvp")
+
+
+def test_readme_names_both_commands_and_ci_calls_the_test_command():
+    readme = (ROOT / "README.md").read_text()
+    block = re.search(r"## The two commands.*?```\n(.*?)```", readme, re.S)
+    assert block, "README.md has no code block under 'The two commands'"
+    cmds = [ln.split("#")[0].strip() for ln in block.group(1).splitlines() if ln.strip()]
+    assert cmds == ["make library", "make test"], f"README commands are {cmds}"
+    ci = (ROOT / ".ci" / "run").read_text()
+    assert re.search(r"^make test$", ci, re.M), ".ci/run does not call the README's test command `make test`"
+    assert "UNMET.md" in ci.splitlines()[-2] or "cat UNMET.md" in ci, ".ci/run does not print UNMET.md"
+
+
+def _path_without(tmp: Path, missing: str) -> str:
+    d = tmp / f"bin_without_{missing}"
+    d.mkdir()
+    for t in TOOLS + ("bash", "env", "dirname"):
+        if t == missing:
+            continue
+        w = shutil.which(t)
+        assert w, f"{t} is not on this machine's PATH"
+        (d / t).symlink_to(w)
+    return str(d)
+
+
+def test_tool_check_passes_with_all_tools():
+    p = subprocess.run(["bash", str(ROOT / "scripts" / "check_tools.sh")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("missing", TOOLS)
+def test_tool_check_fails_with_one_line_when_a_tool_is_missing(missing, tmp_path):
+    env = {**os.environ, "PATH": _path_without(tmp_path, missing)}
+    p = subprocess.run([shutil.which("bash"), str(ROOT / "scripts" / "check_tools.sh")], env=env,
+                       capture_output=True, text=True)
+    out = (p.stdout + p.stderr).strip().splitlines()
+    assert p.returncode != 0, f"tool check passed without {missing}"
+    assert len(out) == 1 and missing in out[0], f"expected one line naming {missing}, got {out}"
+
+
+def test_tool_check_fails_without_the_kit(tmp_path):
+    env = {**os.environ, "PDK_ROOT": str(tmp_path)}
+    p = subprocess.run(["bash", str(ROOT / "scripts" / "check_tools.sh")], env=env, capture_output=True, text=True)
+    out = (p.stdout + p.stderr).strip().splitlines()
+    assert p.returncode != 0 and len(out) == 1 and "ihp-sg13g2" in out[0], out
