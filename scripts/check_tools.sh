@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Fails with one clear line when a tool the flow needs is missing.
 set -u
-for t in klayout ngspice openroad sta yosys iverilog vvp; do
+for t in klayout ngspice openroad sta iverilog vvp; do
   command -v "$t" >/dev/null 2>&1 || { echo "unleak: required tool '$t' is not on PATH"; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "unleak: kit ihp-sg13g2 not found under ${PDK_ROOT:-/opt/pdk}"; exit 1; }

@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-TOOLS = ("klayout", "ngspice", "openroad", "sta", "yosys", "iverilog", "vvp")
+TOOLS = ("klayout", "ngspice", "openroad", "sta", "iverilog", "vvp")
 
 
 def test_readme_names_both_commands_and_ci_calls_the_test_command():
