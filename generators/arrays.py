@@ -1,0 +1,117 @@
+"""Abutment test arrays of the unleak row cells, with a parent netlist for each.
+
+``row_tap_inv_tap``: hv_tap | hv_inv_1 | hv_tap abutted in one row.
+``abut_array``: two rows sharing the VDD rail (the upper row flipped, MX), each cell next to each
+other cell in each orientation pairing (R0, MY in the lower row; MX, R180 in the upper row).
+
+Each array carries Metal1 labels (8/25) of its own nets at the parent level, placed on the pins of
+the instances; its parent netlist (written from the same placement list, instantiating the cells by
+position in their .subckt port order) names the same nets.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import gdsfactory as gf
+import klayout.db as kdb
+
+from generators.layers import layer
+
+# (rotation in 90-degree steps, mirror at the x axis first): KLayout Trans(rot, mirror, x, y)
+ORIENT = {"R0": (0, False), "MY": (2, True), "MX": (0, True), "R180": (2, False)}
+
+
+@dataclass(frozen=True)
+class Placement:
+    cell: str
+    orient: str
+    x: int          # left edge of the cell's boundary in the parent (nm)
+    row: int        # 0: y in [0, H]; 1: flipped row y in [H, 2H]
+    nets: dict      # cell pin -> parent net
+
+
+def _trans(orient: str, x: int, w: int, row: int, H: int) -> kdb.Trans:
+    mirror_x = orient in ("MY", "R180")
+    flip_y = orient in ("MX", "R180")
+    if (row == 1) != flip_y:
+        raise ValueError(f"orientation {orient} does not belong in row {row}")
+    rot, mir = ORIENT[orient]
+    return kdb.Trans(rot, mir, x + (w if mirror_x else 0), 2 * H if flip_y else 0)
+
+
+def cell_labels(cell: gf.Component) -> dict[str, kdb.Point]:
+    li = cell.kcl.layer(*layer("Metal1.text"))
+    out = {}
+    for s in cell.shapes(li).each():
+        if s.is_text():
+            out[s.text.string] = kdb.Point(s.text.trans.disp.x, s.text.trans.disp.y)
+    return out
+
+
+def build_array(name: str, cells: dict[str, gf.Component], plan: list[Placement], H: int) -> gf.Component:
+    top = gf.Component(name=name)
+    li = top.kcl.layer(*layer("Metal1.text"))
+    for pl in plan:
+        cell = cells[pl.cell]
+        w = int(round(cell.info["width_um"] * 1000))
+        t = _trans(pl.orient, pl.x, w, pl.row, H)
+        ref = top.add_ref(cell)
+        ref.trans = t
+        for pin, pt in cell_labels(cell).items():
+            net = pl.nets.get(pin)
+            if net is None:
+                raise ValueError(f"{name}: no parent net for pin {pin} of {pl.cell}")
+            top.shapes(li).insert(kdb.Text(net, kdb.Trans(t * pt)))
+    return top
+
+
+def parent_cdl(name: str, plan: list[Placement], ports: dict[str, list[str]],
+               body: tuple[str, ...]) -> str:
+    """Parent .SUBCKT: one X line per placement, nets in each cell's port order (its *.PININFO
+    line); body ports (NWell, substrate) go to internal nets of the same name."""
+    nets = []
+    for pl in plan:
+        for n in pl.nets.values():
+            if n not in nets:
+                nets.append(n)
+    lines = [f".SUBCKT {name} {' '.join(nets)}"]
+    for i, pl in enumerate(plan):
+        row = []
+        for p in ports[pl.cell]:
+            if p in pl.nets:
+                row.append(pl.nets[p])
+            elif p in body:
+                row.append(p)
+            else:
+                raise ValueError(f"{name}: no net for port {p} of {pl.cell}")
+        lines.append(f"X{i} {' '.join(row)} {pl.cell}")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
+    """Placement lists of the two arrays; widths in nm by cell name."""
+    wt, wi = widths["hv_tap"], widths["hv_inv_1"]
+    row3 = [
+        Placement("hv_tap", "R0", 0, 0, {"VDD": "VDD", "VSS": "VSS"}),
+        Placement("hv_inv_1", "R0", wt, 0, {"A": "A", "Y": "Y", "VDD": "VDD", "VSS": "VSS"}),
+        Placement("hv_tap", "R0", wt + wi, 0, {"VDD": "VDD", "VSS": "VSS"}),
+    ]
+    # Each row: T I I' I I T' I' T T I  (I' / T' mirrored): every pairing of the two cells in R0/MY
+    seq = [("hv_tap", False), ("hv_inv_1", False), ("hv_inv_1", True), ("hv_inv_1", False),
+           ("hv_tap", False), ("hv_tap", True), ("hv_inv_1", True), ("hv_tap", False),
+           ("hv_inv_1", False), ("hv_tap", True)]
+    arr = []
+    k = 0
+    for rowi in (0, 1):
+        x = 0
+        vss = f"VSS{rowi}"
+        for cell, mir in seq:
+            orient = {(0, False): "R0", (0, True): "MY", (1, False): "MX", (1, True): "R180"}[(rowi, mir)]
+            nets = {"VDD": "VDD", "VSS": vss}
+            if cell == "hv_inv_1":
+                nets = {"A": f"A{k}", "Y": f"Y{k}", **nets}
+                k += 1
+            arr.append(Placement(cell, orient, x, rowi, nets))
+            x += widths[cell]
+    return {"row_tap_inv_tap": row3, "abut_array": arr}

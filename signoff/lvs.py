@@ -1,0 +1,367 @@
+"""Kit LVS sign-off gate: the kit's run_lvs.py --run_mode=deep against the hand-written CDL.
+
+    python -m signoff.lvs --gds FILE.gds --cell CELL --run-dir DIR [--cells-dir cells]
+    python -m signoff.lvs --gds ARRAYS.gds --cell TOP --parent-cdl TOP.cdl --run-dir DIR
+
+The comparison always runs on a PARENT that instantiates the cells by position, never with
+--ignore_top_ports_mismatch (the kit deck then checks the parent's ports strictly):
+
+* one cell: the gate writes DIR/lvs_layout.gds with a parent cell ``CELL_lvs`` that places the cell
+  at the origin and carries Metal1 labels (8/25) of the parent's nets on the cell's pins, and a
+  parent netlist ``.SUBCKT CELL_lvs <pins>`` / ``X1 <nets in the cell's port order> CELL``. The port
+  order is read from the cell CDL's ``*.PININFO`` line (which must name the same ports as the
+  ``.SUBCKT`` line), so that two ports swapped in the ``.SUBCKT`` line connect the wrong nets;
+* an array: the given parent netlist (written by generators/build.py from the placement list) and
+  the array's own top cell, which carries the parent labels.
+
+Cells and bodies. Every row cell has two body ports in its CDL, ``VNW`` (its NWell) and ``VSUB``
+(the substrate under its p+ guard ring). The parent ties all VNW ports to one internal net VNW and
+all VSUB ports to one internal net VSUB (not ports of the parent: the kit deck cannot name the
+substrate in the layout, and a top-level port it cannot name fails its strict port check).
+In a row of abutted cells the NWell is one shape, and the kit deck extracts the n+ well ties
+(ntap1) of all cells as one device of the parent; to compare that, the gate renames the layout
+cells (CELL -> CELL__layout) so that the deck's alignment step flattens the cells on both sides
+and the parent is compared flat. Parallel ptap1/ntap1 devices combine (A and P add up) on both
+sides.
+
+Verdict PASS only when: run_lvs.py exits 0 within the time-out; its log says
+"Congratulations! Netlists match." and not "Netlists don't match"; the .lvsdb reads, every circuit
+pair in it has status Match and it holds no error message. DIR/lvs_summary.txt holds the verdict.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from unleak.kit import RUN_LVS, KitError, kit_file
+
+ROOT = Path(__file__).resolve().parent.parent
+BODY_PORTS = ("VNW", "VSUB")
+LAYOUT_SUFFIX = "__layout"
+TIMEOUT_S = 1800
+MATCH = "Congratulations! Netlists match."
+NO_MATCH = "Netlists don't match"
+
+
+class LvsError(RuntimeError):
+    """The gate could not decide: missing or garbled input, missing tool or report."""
+
+
+# ---------------------------------------------------------------------------------------------
+# CDL reading (strict: every line must be one of the forms the project's CDL uses)
+# ---------------------------------------------------------------------------------------------
+_DEV = re.compile(r"^[MRXCDQ]\S*\s+\S+", re.I)
+_PARAM = re.compile(r"^[A-Za-z_][\w]*=\S+$")
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    pininfo: list[str] = field(default_factory=list)
+    pin_dirs: dict[str, str] = field(default_factory=dict)
+    lines: list[str] = field(default_factory=list)
+
+
+def parse_cdl(text: str, origin: str = "CDL") -> dict[str, Subckt]:
+    subs: dict[str, Subckt] = {}
+    cur: Subckt | None = None
+    for no, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line:
+            continue
+        if line.startswith("*"):
+            m = re.match(r"\*\.PININFO\s+(.*)$", line, re.I)
+            if m and cur is not None:
+                for tok in m.group(1).split():
+                    if not re.match(r"^[^:\s]+:[IOB]$", tok, re.I):
+                        raise LvsError(f"{origin}:{no}: unparsable PININFO entry '{tok}'")
+                    pname, letter = tok.split(":")
+                    cur.pininfo.append(pname)
+                    cur.pin_dirs[pname] = letter.upper()
+            continue
+        low = line.lower()
+        if low.startswith(".subckt"):
+            toks = line.split()
+            if len(toks) < 2 or cur is not None:
+                raise LvsError(f"{origin}:{no}: unparsable .SUBCKT line: {line}")
+            cur = Subckt(toks[1], toks[2:])
+            continue
+        if low.startswith(".ends"):
+            if cur is None:
+                raise LvsError(f"{origin}:{no}: .ENDS without .SUBCKT")
+            subs[cur.name] = cur
+            cur = None
+            continue
+        if low.startswith(".global") or low.startswith(".param") or low.startswith(".include"):
+            continue
+        if line.startswith("+") and cur is not None:
+            cur.lines.append(line)
+            continue
+        if cur is not None and _DEV.match(line):
+            toks = line.split()
+            kind = toks[0][0].upper()
+            params = [t for t in toks[1:] if "=" in t]
+            if any(not _PARAM.match(p) for p in params):
+                raise LvsError(f"{origin}:{no}: unparsable parameter in: {line}")
+            nodes = [t for t in toks[1:] if "=" not in t]
+            need = {"M": 5, "R": 3, "X": 2, "C": 3, "D": 3, "Q": 4}[kind]
+            if len(nodes) < need:
+                raise LvsError(f"{origin}:{no}: too few nodes in: {line}")
+            cur.lines.append(line)
+            continue
+        raise LvsError(f"{origin}:{no}: unparsable line: {line}")
+    if cur is not None:
+        raise LvsError(f"{origin}: .SUBCKT {cur.name} has no .ENDS")
+    if not subs:
+        raise LvsError(f"{origin}: no .SUBCKT")
+    return subs
+
+
+def cell_cdl(cell: str, cells_dir: Path) -> tuple[Path, Subckt]:
+    path = Path(cells_dir) / cell / f"{cell}.cdl"
+    if not path.is_file():
+        raise LvsError(f"CDL missing: {path}")
+    subs = parse_cdl(path.read_text(), str(path))
+    if cell not in subs:
+        raise LvsError(f"{path}: no .SUBCKT {cell}")
+    return path, subs[cell]
+
+
+def port_order(sub: Subckt, origin: str = "CDL") -> list[str]:
+    """The cell's port order for instantiation by position: its *.PININFO line, which must name the
+    same ports as its .SUBCKT line (the .SUBCKT order itself is what LVS checks)."""
+    if not sub.pininfo:
+        raise LvsError(f"{origin}: .SUBCKT {sub.name} has no *.PININFO line")
+    if sorted(sub.pininfo) != sorted(sub.ports):
+        raise LvsError(f"{origin}: *.PININFO {sub.pininfo} and .SUBCKT ports {sub.ports} differ")
+    return list(sub.pininfo)
+
+
+def parent_netlist(parent: str, cell: str, order: list[str]) -> str:
+    pins = [p for p in order if p not in BODY_PORTS]
+    return (f".SUBCKT {parent} {' '.join(pins)}\n"
+            f"X1 {' '.join(order)} {cell}\n.ENDS\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# layout preparation
+# ---------------------------------------------------------------------------------------------
+def prepare_layout(gds: Path, top: str, out: Path, wrap: bool) -> tuple[str, list[str]]:
+    """Write the LVS layout: the cells under ``top`` renamed CELL__layout; with ``wrap``, a parent
+    CELL_lvs placing ``top`` with the cell's Metal1/Metal2 labels copied to the parent. Returns the
+    top cell name to compare and the original names of the cells below it."""
+    import klayout.db as kdb
+
+    if not Path(gds).is_file():
+        raise LvsError(f"GDS missing: {gds}")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise LvsError(f"GDS does not read: {gds}: {e}") from e
+    tc = ly.cell(top)
+    if tc is None:
+        raise LvsError(f"cell {top} not in {gds}")
+    if wrap:
+        parent = ly.create_cell(f"{top}_lvs")
+        parent.insert(kdb.CellInstArray(tc.cell_index(), kdb.Trans()))
+        n = 0
+        for lname in ((8, 25), (10, 25)):
+            li = ly.find_layer(*lname)
+            if li is None:
+                continue
+            for s in tc.shapes(li).each():
+                if s.is_text():
+                    parent.shapes(ly.layer(*lname)).insert(s.text)
+                    n += 1
+        if not n:
+            raise LvsError(f"cell {top} has no pin labels on 8/25 or 10/25")
+        root = parent
+    else:
+        root = tc
+    below = []
+    for ci in root.called_cells():
+        c = ly.cell(ci)
+        below.append(c.name)
+    for name in below:
+        ly.cell(name).name = name + LAYOUT_SUFFIX
+    opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.add_cell(root.cell_index())
+    ly.write(str(out), opt)
+    return root.name, below
+
+
+# ---------------------------------------------------------------------------------------------
+# result
+# ---------------------------------------------------------------------------------------------
+@dataclass
+class LvsResult:
+    top: str
+    run_dir: Path
+    exit_code: int | None = None
+    seconds: float = 0.0
+    log_match: bool = False
+    log_nomatch: bool = False
+    circuits: list[tuple[str, str, str]] = field(default_factory=list)
+    messages: list[str] = field(default_factory=list)
+    errors: list[str] = field(default_factory=list)
+    lvsdb: Path | None = None
+    extracted: Path | None = None
+
+    @property
+    def passed(self) -> bool:
+        return (not self.errors and self.exit_code == 0 and self.log_match and not self.log_nomatch
+                and bool(self.circuits) and all(s == "Match" for _, _, s in self.circuits)
+                and not any(m.startswith("E ") for m in self.messages))
+
+    def summary(self) -> str:
+        lines = [f"lvs {self.top}: {'PASS' if self.passed else 'FAIL'}",
+                 f"  run dir: {self.run_dir}", f"  exit code: {self.exit_code}",
+                 f"  seconds: {self.seconds:.1f}",
+                 f"  log: {'match' if self.log_match else ''}{' no-match' if self.log_nomatch else ''}"
+                 f"{'' if self.log_match or self.log_nomatch else 'no verdict line'}"]
+        for a, b, s in self.circuits:
+            lines.append(f"  circuit {a} <-> {b}: {s}")
+        for m in self.messages:
+            lines.append(f"  message {m}")
+        for e in self.errors:
+            lines.append(f"  error: {e}")
+        return "\n".join(lines) + "\n"
+
+
+def read_lvsdb(res: LvsResult, path: Path) -> None:
+    import klayout.db as kdb
+
+    if not path.is_file():
+        res.errors.append(f"the run wrote no .lvsdb ({path.name})")
+        return
+    res.lvsdb = path
+    db = kdb.LayoutVsSchematic()
+    try:
+        db.read(str(path))
+    except RuntimeError as e:
+        res.errors.append(f".lvsdb does not read: {e}")
+        return
+    x = db.xref()
+    if x is None:
+        res.errors.append(".lvsdb holds no cross-reference")
+        return
+    names = {kdb.NetlistCrossReference.Match: "Match",
+             kdb.NetlistCrossReference.MatchWithWarning: "MatchWithWarning",
+             kdb.NetlistCrossReference.Mismatch: "Mismatch",
+             kdb.NetlistCrossReference.NoMatch: "NoMatch",
+             kdb.NetlistCrossReference.Skipped: "Skipped",
+             kdb.NetlistCrossReference.None_: "None"}
+    for cp in x.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        res.circuits.append((a.name if a else "-", b.name if b else "-", names.get(cp.status(), str(cp.status()))))
+    text = path.read_text(errors="replace")
+    for m in re.finditer(r"M\(([EWI])\s+B\('((?:[^'\\]|\\.)*)'\)", text):
+        res.messages.append(f"{m.group(1)} {m.group(2)}")
+    for e in db.each_log_entry():
+        res.messages.append(f"{'E' if e.severity == kdb.Severity.Error else 'W'} {e.message}")
+
+
+def python_exe() -> str:
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe or not (Path(exe).is_file() and os.access(exe, os.X_OK)):
+        raise LvsError("PYTHON_EXE (a Python with the klayout module, for the kit's run_lvs.py) is not set or not executable")
+    return exe
+
+
+def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
+        parent_cdl: Path | None = None, timeout_s: int = TIMEOUT_S) -> LvsResult:
+    run_dir = Path(run_dir).resolve()
+    res = LvsResult(top=cell, run_dir=run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    try:
+        exe = python_exe()
+        script = kit_file(RUN_LVS)
+        if shutil.which("klayout") is None:
+            raise LvsError("klayout is not on PATH")
+        lay = run_dir / "lvs_layout.gds"
+        top, below = prepare_layout(Path(gds), cell, lay, wrap=parent_cdl is None)
+        res.top = top
+        parts = []
+        for name in sorted(set(below)):
+            path, _ = cell_cdl(name, cells_dir)
+            parts.append(path.read_text())
+        if parent_cdl is None:
+            path, sub = cell_cdl(cell, cells_dir)
+            parts.append(parent_netlist(top, cell, port_order(sub, str(path))))
+        else:
+            if not Path(parent_cdl).is_file():
+                raise LvsError(f"parent netlist missing: {parent_cdl}")
+            ptext = Path(parent_cdl).read_text()
+            psubs = parse_cdl(ptext, str(parent_cdl))
+            if top not in psubs:
+                raise LvsError(f"{parent_cdl}: no .SUBCKT {top}")
+            parts.append(ptext)
+        netlist = run_dir / "lvs_netlist.cdl"
+        netlist.write_text("\n".join(parts))
+        parse_cdl(netlist.read_text(), str(netlist))
+    except (LvsError, KitError) as e:
+        res.errors.append(str(e))
+        _write_summary(res)
+        return res
+
+    kit_dir = run_dir / "kit"
+    cmd = [exe, str(script), f"--layout={lay}", f"--netlist={netlist}", f"--topcell={top}",
+           f"--run_dir={kit_dir}", "--run_mode=deep"]
+    (run_dir / "command.txt").write_text(" ".join(cmd) + "\n")
+    t0 = time.monotonic()
+    try:
+        with open(run_dir / "run_lvs.out", "w") as out:
+            p = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s, cwd=run_dir,
+                               env={**os.environ, "PDK": os.environ.get("PDK", "ihp-sg13g2")})
+        res.exit_code = p.returncode
+    except subprocess.TimeoutExpired:
+        res.errors.append(f"run_lvs.py did not finish within {timeout_s} s")
+    res.seconds = time.monotonic() - t0
+    log = kit_dir / "lvs_layout.log"
+    if log.is_file():
+        text = log.read_text(errors="replace")
+        res.log_match = MATCH in text
+        res.log_nomatch = NO_MATCH in text
+    else:
+        res.errors.append(f"the run wrote no log ({log.name})")
+    read_lvsdb(res, kit_dir / "lvs_layout.lvsdb")
+    ext = kit_dir / "lvs_layout_extracted.cir"
+    res.extracted = ext if ext.is_file() else None
+    _write_summary(res)
+    return res
+
+
+def _write_summary(res: LvsResult) -> None:
+    try:
+        (res.run_dir / "lvs_summary.txt").write_text(res.summary())
+    except OSError:
+        pass
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description="unleak kit LVS gate (run_lvs.py --run_mode=deep, parent netlist)")
+    ap.add_argument("--gds", required=True, type=Path)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--run-dir", required=True, type=Path)
+    ap.add_argument("--cells-dir", type=Path, default=ROOT / "cells")
+    ap.add_argument("--parent-cdl", type=Path)
+    a = ap.parse_args(argv)
+    res = run(a.gds, a.cell, a.run_dir, a.cells_dir, a.parent_cdl)
+    sys.stdout.write(res.summary())
+    return 0 if res.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

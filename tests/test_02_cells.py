@@ -1,0 +1,354 @@
+"""Level 2: the generated cells hv_inv_1 and hv_tap, measured on the GDS that generators.build wrote.
+
+The unleak specification, sections "The library" (central cells), "Rules of the deck" (ring,
+narrow, thick_oxide, lvs_taps, pin_access) and "Sign-off" (no cell equal to a kit cell).
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+
+import klayout.db as kdb
+import pytest
+import yaml
+
+from cells_support import PY, ROOT, built, env, setup_env
+
+setup_env()
+
+from generators.layers import layer  # noqa: E402
+from generators.row import RowError, nm, r, row  # noqa: E402
+from signoff.lvs import cell_cdl  # noqa: E402
+from template.template import load  # noqa: E402
+from unleak.kit import kit_file  # noqa: E402
+
+CELLS = ("hv_inv_1", "hv_tap")
+RULES = yaml.safe_load((ROOT / "config" / "unleak.yaml").read_text())
+
+
+@pytest.fixture(scope="module")
+def bdir(tmp_path_factory):
+    return built(tmp_path_factory)
+
+
+def _cell(path, name):
+    ly = kdb.Layout()
+    ly.read(str(path))
+    c = ly.cell(name)
+    assert c is not None, f"{name} not in {path}"
+    return ly, c
+
+
+def _reg(ly, c, name):
+    li = ly.find_layer(*layer(name))
+    return kdb.Region(c.begin_shapes_rec(li)) if li is not None else kdb.Region()
+
+
+def _labels(ly, c):
+    li = ly.find_layer(*layer("Metal1.text"))
+    out = {}
+    for s in c.shapes(li).each():
+        if s.is_text():
+            d = s.text.trans.disp
+            out[s.text.string] = kdb.Point(d.x, d.y)
+    return out
+
+
+def test_build_writes_every_file(bdir):
+    for f in ("hv_inv_1.gds", "hv_tap.gds", "unleak_hv.gds", "arrays.gds", "row_tap_inv_tap.cdl",
+              "abut_array.cdl", "geometry.yaml"):
+        assert (bdir / f).is_file(), f
+    ly = kdb.Layout()
+    ly.read(str(bdir / "unleak_hv.gds"))
+    assert sorted(c.name for c in ly.top_cells()) == sorted(CELLS)
+    ly = kdb.Layout()
+    ly.read(str(bdir / "arrays.gds"))
+    assert sorted(c.name for c in ly.top_cells()) == ["abut_array", "row_tap_inv_tap"]
+
+
+def test_build_cli_fails_with_one_line_on_bad_output(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder")
+    p = subprocess.run([PY, "-m", "generators.build", "--out", str(blocker / "sub")], cwd=ROOT, env=env(),
+                       capture_output=True, text=True)
+    assert p.returncode != 0
+    assert p.stderr.strip().count("\n") == 0 and "error" in p.stderr
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_boundary_rails_and_site_grid(bdir, name):
+    t = load()
+    rw = row()
+    ly, c = _cell(bdir / f"{name}.gds", name)
+    bnd = _reg(ly, c, "prBoundary.boundary")
+    assert bnd.count() == 1 and _reg(ly, c, "prBoundary").count() == 1
+    bb = bnd.bbox()
+    assert (bb.left, bb.bottom) == (0, 0)
+    assert bb.height() == nm(t.height)
+    assert bb.width() % rw.site == 0
+    m1 = _reg(ly, c, "Metal1")
+    half = nm(t.rail_width) // 2
+    for y in (0, rw.height):                       # rails centred on the row edges, full width
+        rail = kdb.Region(kdb.Box(0, y - half, bb.width(), y + half))
+        assert (rail - m1).is_empty(), f"rail at y={y} not drawn"
+    lab = _labels(ly, c)
+    assert lab["VSS"].y == 0 and lab["VDD"].y == rw.height
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_shapes_on_grid_inside_the_row(bdir, name):
+    rw = row()
+    ly, c = _cell(bdir / f"{name}.gds", name)
+    W = c.bbox().width()
+    act = _reg(ly, c, "Activ")
+    bb = act.bbox()
+    assert bb.left >= rw.act_in_x and W - bb.right >= rw.act_in_x  # Activ never touches a neighbour's
+    assert bb.bottom >= r("TGO_a") and rw.height - bb.top >= r("TGO_a")
+    tgo = _reg(ly, c, "ThickGateOx").bbox()
+    assert tgo.bottom == 0 and tgo.top == rw.height   # thick oxide ends at the row edges
+    for li in ly.layer_indexes():
+        for s in c.shapes(li).each():
+            if s.is_box():
+                b = s.box
+                assert all(v % 5 == 0 for v in (b.left, b.bottom, b.right, b.top)), (ly.get_info(li), b)
+
+
+def _devices(ly, c):
+    """(kind, L, W) of each gate: GatPoly & Activ; PMOS inside NWell, NMOS outside."""
+    gates = _reg(ly, c, "GatPoly") & _reg(ly, c, "Activ")
+    nw = _reg(ly, c, "NWell")
+    tgo = _reg(ly, c, "ThickGateOx")
+    out = []
+    for g in gates.each():
+        b = g.bbox()
+        kind = "pmos" if not (kdb.Region(g) & nw).is_empty() else "nmos"
+        covered = (kdb.Region(g) - tgo).is_empty()
+        out.append((kind, b.width(), b.height(), covered))
+    return sorted(out)
+
+
+def test_inverter_devices_match_kit_lengths_and_cdl(bdir):
+    ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
+    devs = _devices(ly, c)
+    assert [d[0] for d in devs] == ["nmos", "pmos"]
+    floor = nm(RULES["narrow"]["min_width"])
+    _, sub = cell_cdl("hv_inv_1", ROOT / "cells")
+    cdl = {}
+    for line in sub.lines:
+        m = re.match(r"^(M\S+)\s+.*\s(sg13_hv_[np]mos)\s.*\bw=([\d.]+)u\s+l=([\d.]+)u", line)
+        if m:
+            cdl["nmos" if "nmos" in m.group(2) else "pmos"] = (nm(float(m.group(4))), nm(float(m.group(3))))
+    for kind, L, W, covered in devs:
+        assert covered, f"{kind} gate not under ThickGateOx"
+        assert L == r("Gat_a3" if kind == "nmos" else "Gat_a4")
+        assert W >= floor
+        assert cdl[kind] == (L, W), f"{kind}: layout L/W {(L, W)} vs CDL {cdl[kind]}"
+
+
+def test_tap_has_no_transistor_and_is_as_narrow_as_the_rules_allow(bdir):
+    from generators.hv_tap import hv_tap
+
+    ly, c = _cell(bdir / "hv_tap.gds", "hv_tap")
+    assert _reg(ly, c, "GatPoly").is_empty()
+    rw = row()
+    W = c.bbox_per_layer(ly.find_layer(*layer("prBoundary.boundary"))).width()
+    # one site less cannot hold a tie strip with one Cont (Cnt.a + 2 Cnt.c) inset act_in_x each side
+    assert W - rw.site < 2 * rw.act_in_x + r("Cnt_a") + 2 * r("Cnt_c") <= W
+    with pytest.raises(RowError):
+        hv_tap(sites=W // rw.site - 1)
+
+
+def test_guard_ring_is_closed_and_not_crossed_by_poly(bdir):
+    ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
+    act, sub, psd = _reg(ly, c, "Activ"), _reg(ly, c, "Substrate"), _reg(ly, c, "pSD")
+    ring = (act & sub & psd).merged()
+    assert ring.count() == 1
+    poly = list(ring.each())[0]
+    assert poly.holes() == 1, "the p+ ring is not closed"
+    hole = kdb.Region(kdb.Polygon([p for p in poly.each_point_hole(0)]))
+    nact = (act - psd) - _reg(ly, c, "NWell")
+    assert not nact.is_empty() and (nact - hole).is_empty(), "NMOS n+ Activ not inside the ring"
+    assert (_reg(ly, c, "GatPoly") & ring).is_empty(), "GatPoly crosses the ring"
+    # between the NMOS and the NWell: the ring's top edge lies below the NWell
+    assert ring.bbox().top <= _reg(ly, c, "NWell").bbox().bottom
+    # tied: Cont on the ring under VSS Metal1
+    cont_on_ring = _reg(ly, c, "Cont") & ring
+    assert cont_on_ring.count() >= 1
+    vss = kdb.Region([p for p in _reg(ly, c, "Metal1").merged().each() if p.inside(_labels(ly, c)["VSS"])])
+    assert (cont_on_ring - vss).is_empty()
+
+
+def _tap_ap(ly, c):
+    act, sub, psd, nw = (_reg(ly, c, n) for n in ("Activ", "Substrate", "pSD", "NWell"))
+    ptap = (act & sub & psd).merged()
+    ntap = ((act - psd) & nw).merged()
+    ntap = kdb.Region([p for p in ntap.each() if (kdb.Region(p) & _reg(ly, c, "GatPoly")).is_empty()])
+    return ((ptap.area(), ptap.perimeter()), (ntap.area(), ntap.perimeter()))
+
+
+def _si(v: str) -> float:
+    m = re.match(r"^([\d.eE+-]+)([pu]?)$", v)
+    assert m, v
+    return float(m.group(1)) * {"p": 1e-12, "u": 1e-6, "": 1.0}[m.group(2)]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cdl_tap_devices_equal_drawn_area_and_perimeter(bdir, name):
+    ly, c = _cell(bdir / f"{name}.gds", name)
+    (pa, pp), (na, np_) = _tap_ap(ly, c)
+    _, sub = cell_cdl(name, ROOT / "cells")
+    got = {}
+    for line in sub.lines:
+        m = re.match(r"^R\S*\s+(\S+)\s+(\S+)\s+(ptap1|ntap1)\s+A=(\S+)\s+P=(\S+)", line)
+        if m:
+            got[m.group(3)] = (m.group(1), m.group(2), _si(m.group(4)), _si(m.group(5)))
+    assert got["ptap1"][:2] == ("VSS", "VSUB")
+    assert got["ntap1"][:2] == ("VDD", "VNW")
+    dbu2 = 1e-18  # nm^2 -> m^2
+    assert got["ptap1"][2] == pytest.approx(pa * dbu2, rel=1e-9)
+    assert got["ptap1"][3] == pytest.approx(pp * 1e-9, rel=1e-9)
+    assert got["ntap1"][2] == pytest.approx(na * dbu2, rel=1e-9)
+    assert got["ntap1"][3] == pytest.approx(np_ * 1e-9, rel=1e-9)
+
+
+def _landings(pin: kdb.Region, tracks: list[int]) -> list[int]:
+    """Track x positions where one Via1 (V1.a) with kit Metal1 enclosure (V1.c on two opposite sides,
+    V1.c1 on the other two) fits inside the pin's Metal1."""
+    a, c, c1 = r("V1_a"), r("V1_c"), r("V1_c1")
+    bb = pin.bbox()
+    hits = []
+    for x in tracks:
+        ok = False
+        for ex, ey in ((c, c1), (c1, c)):
+            for y in range(bb.bottom, bb.top + 1, 5):
+                b = kdb.Box(x - a // 2 - ex, y - a // 2 - ey, x + a // 2 + ex, y + a // 2 + ey)
+                if (kdb.Region(b) - pin).is_empty():
+                    ok = True
+                    break
+            if ok:
+                break
+        if ok:
+            hits.append(x)
+    return hits
+
+
+def test_signal_pins_reach_two_metal2_tracks(bdir):
+    rw = row()
+    ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
+    pins = _reg(ly, c, "Metal1.pin").merged()
+    lab = _labels(ly, c)
+    need = int(RULES["pin_access"]["min_landings"])
+    for name in ("A", "Y"):
+        pin = kdb.Region([p for p in pins.each() if p.inside(lab[name])])
+        assert not pin.is_empty()
+        assert (pin - _reg(ly, c, "Metal1")).is_empty(), "pin shape not on drawn Metal1"
+        hits = _landings(pin, rw.tracks(c.bbox().width()))
+        assert len(hits) >= need, f"{name}: landings on tracks {hits}"
+
+
+def test_generator_refuses_narrow_and_unknown_drive():
+    from generators.hv_inv import hv_inv
+
+    with pytest.raises(RowError):
+        hv_inv(drive=1, wn=round(RULES["narrow"]["min_width"] - 0.005, 3))
+    with pytest.raises(RowError):
+        hv_inv(drive=2)
+
+
+def test_arrays_hold_every_orientation_pairing(bdir):
+    ly = kdb.Layout()
+    ly.read(str(bdir / "arrays.gds"))
+    H = row().height
+    top = ly.cell("abut_array")
+    rows: dict[int, list] = {}
+    for i in top.each_inst():
+        t = i.trans
+        orient = {(0, False): "R0", (2, True): "MY", (0, True): "MX", (2, False): "R180"}[(t.angle, t.is_mirror())]
+        cb = kdb.Box(0, 0, i.cell.bbox_per_layer(ly.find_layer(*layer("prBoundary.boundary"))).width(), H)
+        b = cb.transformed(t)
+        rows.setdefault(b.bottom, []).append((b.left, b.right, i.cell.name, orient))
+    assert sorted(rows) == [0, H], "two rows sharing the VDD rail at y = H"
+    pairs = set()
+    for lst in rows.values():
+        lst.sort()
+        for (l0, r0, n0, o0), (l1, r1, n1, o1) in zip(lst, lst[1:]):
+            assert r0 == l1, "cells not abutted"
+            pairs.add((n0, o0, n1, o1))
+    assert {o for lst in rows.values() for *_, o in lst} == {"R0", "MY", "MX", "R180"}
+    assert {o for *_, o in rows[H]} == {"MX", "R180"}
+    for a in ("hv_inv_1", "hv_tap"):
+        for b in ("hv_inv_1", "hv_tap"):
+            for lower, upper in ((("R0", "MY"), ("MX", "R180")),):
+                got = {(o0, o1) for n0, o0, n1, o1 in pairs if (n0, n1) == (a, b)}
+                assert got, f"no {a}|{b} neighbours"
+    for o0, o1 in (("R0", "MY"), ("MY", "R0"), ("MX", "R180"), ("R180", "MX")):
+        assert ("hv_inv_1", o0, "hv_inv_1", o1) in pairs, f"no inverter pair {o0}|{o1}"
+    n = sum(len(v) for v in rows.values())
+    cdl = (bdir / "abut_array.cdl").read_text()
+    assert len(re.findall(r"^X\d+ ", cdl, re.M)) == n
+
+
+# ---------------------------------------------------------------------------------------------
+# no cell equal to a kit cell (the unleak specification, section "Sign-off")
+# ---------------------------------------------------------------------------------------------
+XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+
+
+def _signature(ly, c):
+    regs = []
+    for n in XOR_LAYERS:
+        li = ly.find_layer(*layer(n))
+        regs.append(kdb.Region(c.begin_shapes_rec(li)).merged() if li is not None else kdb.Region())
+    bb = kdb.Box()
+    for rg in regs:
+        bb += rg.bbox()
+    return bb, regs
+
+
+def equal_cells(ours: dict, theirs: dict) -> tuple[list[tuple[str, str]], int]:
+    """Pairs (our cell, other cell) whose Activ, GatPoly and Metal1 XOR to nothing once their
+    bounding boxes are aligned; compared only where the bounding boxes have the same size."""
+    found, compared = [], 0
+    for on, (obb, oregs) in ours.items():
+        for tn, (tbb, tregs) in theirs.items():
+            if obb.empty() or tbb.empty() or (obb.width(), obb.height()) != (tbb.width(), tbb.height()):
+                continue
+            compared += 1
+            d = kdb.Trans(obb.left - tbb.left, obb.bottom - tbb.bottom)
+            if all((a ^ b.transformed(d)).is_empty() for a, b in zip(oregs, tregs)):
+                found.append((on, tn))
+    return found, compared
+
+
+def _sigs(path):
+    ly = kdb.Layout()
+    ly.read(str(path))
+    return {c.name: _signature(ly, c) for c in ly.each_cell()}
+
+
+@pytest.fixture(scope="module")
+def our_sigs(bdir):
+    return {k: v for k, v in _sigs(bdir / "unleak_hv.gds").items() if k in CELLS}
+
+
+@pytest.mark.parametrize("lib", ["sg13g2_stdcell", "sg13g2_io"])
+def test_no_cell_equals_a_kit_cell(our_sigs, lib):
+    kit = _sigs(kit_file(f"libs.ref/{lib}/gds/{lib}.gds"))
+    assert len(kit) > 1
+    found, compared = equal_cells(our_sigs, kit)
+    print(f"{lib}: {len(kit)} kit cells, {compared} of the same bounding-box size as one of ours")
+    assert found == [], f"cells equal to kit cells: {found} ({compared} same-size comparisons)"
+
+
+def test_xor_comparison_finds_an_equal_cell_and_misses_a_changed_one(our_sigs, bdir):
+    """The comparison itself: our cells against themselves are found equal; a copy with one
+    Metal1 shape moved by one grid step is not."""
+    found, compared = equal_cells(our_sigs, our_sigs)
+    assert sorted(found) == sorted((c, c) for c in CELLS) and compared >= 2
+    ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
+    li = ly.find_layer(*layer("Metal1"))
+    s = next(iter(c.shapes(li).each()))
+    c.shapes(li).transform(s, kdb.Trans(5, 0))
+    moved = {"hv_inv_1_moved": _signature(ly, c)}
+    found, _ = equal_cells(our_sigs, moved)
+    assert found == []

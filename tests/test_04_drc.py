@@ -1,0 +1,188 @@
+"""Level 4: the kit DRC gate (signoff/drc.py) on the cells, the 3-cell row and the abutment array.
+
+The unleak specification, section "Sign-off": the kit's run_drc.py with --no_density (the full rule
+set, extra rules included) reports zero errors on each cell and on an abutment array; a damaged
+copy with a spacing cut below the rule is caught.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+from collections import Counter
+
+import pytest
+
+from cells_support import PY, ROOT, built, env, fault, setup_env
+
+setup_env()
+
+from signoff.drc import (DrcError, DrcResult, expected_categories, judge,  # noqa: E402
+                         parse_lyrdb, run)
+from unleak.kit import RUN_DRC, kit_file, rule  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def bdir(tmp_path_factory):
+    return built(tmp_path_factory)
+
+
+# ---------------------------------------------------------------------------------------------
+# the expected category set (stated derivation, see signoff/drc.py)
+# ---------------------------------------------------------------------------------------------
+def test_expected_set_holds_the_extra_deck_thick_oxide_rules():
+    e = expected_categories().names
+    for rid in ("tgo.a", "tgo.b", "tgo.c", "tgo.d", "tgo.e", "tgo.f", "gat.a3", "gat.a4", "nw.c1",
+                "nw.d1", "nw.e1", "nw.f1", "psd.i1", "psd.j1", "lu.a", "lu.b", "m1.b", "act.b"):
+        assert rid in e, rid
+    assert not any(n.startswith("ant.") for n in e)
+    assert "m1.j" not in e and "afil.g" not in e          # density rules are off under --no_density
+    assert "activ_drw_offgrid" in e and "metal1_drw_angle45" in e   # per-layer geometry families
+
+
+def test_expected_set_exclusions_are_the_stated_ones():
+    ex = expected_categories().excluded
+    reasons = Counter(ex.values())
+    assert set(reasons) <= {"density rule (density.drc, off under --no_density)",
+                            "antenna rule (antenna.drc, run only with --antenna)",
+                            "written only when the design holds MIM",
+                            "written only when the design holds a seal ring",
+                            "documented, not written under this id by the deck"}
+    not_written = sorted(k for k, v in ex.items() if v.startswith("documented"))
+    # what the kit documents but writes under other ids (OffGrid.* per layer, EXT.* as EXTB.*) or
+    # not at all (TSV_G.*, PWB.d); a kit change that alters this list must be looked at
+    assert all(k.startswith(("OffGrid.", "EXT.", "TSV_G.")) or k == "PWB.d" for k in not_written), not_written
+    assert len(expected_categories().names) > 700
+
+
+# ---------------------------------------------------------------------------------------------
+# the report parser and the verdict
+# ---------------------------------------------------------------------------------------------
+LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <categories>
+  <category><name>M1.b</name><categories/></category>
+  <category><name>Act.b</name><categories/></category>
+ </categories>
+ <cells><cell><name>top</name></cell></cells>
+ <items>
+  {items}
+ </items>
+</report-database>
+"""
+ITEM = "<item><category>'{c}'</category><cell>top</cell><values/></item>"
+
+
+def test_parser_counts_items_per_category(tmp_path):
+    p = tmp_path / "a.lyrdb"
+    p.write_text(LYRDB.format(items=ITEM.format(c="M1.b") * 2))
+    cats, counts = parse_lyrdb(p)
+    assert cats == ["M1.b", "Act.b"] and counts == Counter({"M1.b": 2})
+
+
+@pytest.mark.parametrize("damage", ["truncated", "not_xml", "no_items", "undeclared"])
+def test_parser_fails_on_a_garbled_report(tmp_path, damage):
+    p = tmp_path / "a.lyrdb"
+    text = LYRDB.format(items=ITEM.format(c="M1.b"))
+    if damage == "truncated":
+        text = text[: len(text) // 2]
+    elif damage == "not_xml":
+        text = "Rule M1.b: 0 error(s)\n"
+    elif damage == "no_items":
+        text = text.replace("<items>", "").replace("</items>", "")
+    elif damage == "undeclared":
+        text = LYRDB.format(items=ITEM.format(c="X.y"))
+    p.write_text(text)
+    with pytest.raises(DrcError):
+        parse_lyrdb(p)
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(DrcError):
+        parse_lyrdb(tmp_path / "none.lyrdb")
+    res = judge(DrcResult(gds=tmp_path / "x.gds", topcell="x", run_dir=tmp_path, exit_code=0),
+                expected={"m1.b"})
+    assert not res.passed and "no .lyrdb" in " ".join(res.errors)
+
+
+def test_missing_category_fails(tmp_path):
+    p = tmp_path / "a_full.lyrdb"
+    p.write_text(LYRDB.format(items=""))
+    ok = judge(DrcResult(gds=p, topcell="t", run_dir=tmp_path, exit_code=0), expected={"m1.b", "act.b"})
+    assert ok.passed
+    bad = judge(DrcResult(gds=p, topcell="t", run_dir=tmp_path, exit_code=0),
+                expected={"m1.b", "act.b", "tgo.a"})
+    assert not bad.passed and bad.missing == ["tgo.a"]
+
+
+def test_exit_code_must_agree_with_the_items(tmp_path):
+    p = tmp_path / "a_full.lyrdb"
+    p.write_text(LYRDB.format(items=ITEM.format(c="M1.b")))
+    r0 = judge(DrcResult(gds=p, topcell="t", run_dir=tmp_path, exit_code=0), expected={"m1.b"})
+    assert not r0.passed and any("exit code 0" in e for e in r0.errors)
+    p.write_text(LYRDB.format(items=""))
+    r1 = judge(DrcResult(gds=p, topcell="t", run_dir=tmp_path, exit_code=1), expected={"m1.b"})
+    assert not r1.passed and any("no item" in e for e in r1.errors)
+
+
+# ---------------------------------------------------------------------------------------------
+# kit runs
+# ---------------------------------------------------------------------------------------------
+CLEAN = [("hv_inv_1.gds", "hv_inv_1"), ("hv_tap.gds", "hv_tap"),
+         ("arrays.gds", "row_tap_inv_tap"), ("arrays.gds", "abut_array")]
+
+
+@pytest.mark.ci_stage(0)
+@pytest.mark.parametrize("gds,top", CLEAN, ids=[t for _, t in CLEAN])
+def test_clean_layouts_pass_the_kit_drc(bdir, tmp_path, gds, top):
+    res = run(bdir / gds, top, tmp_path / top)
+    print(res.summary())
+    assert res.passed, res.summary()
+    assert res.items == 0 and not res.missing and res.exit_code == 0
+    assert (tmp_path / top / "drc_summary.txt").read_text().startswith(f"drc {top}: PASS")
+
+
+@pytest.mark.parametrize("delta,passes", [(-5, False), (0, True)], ids=["past_by_one_grid_step", "exactly_the_rule"])
+def test_metal1_space_cut_below_the_rule_fails(bdir, tmp_path, delta, passes):
+    out = tmp_path / "damaged.gds"
+    msg = fault("drc_m1_space.py", bdir / "hv_inv_1.gds", "hv_inv_1", out, "--delta", delta).stdout
+    assert f"space to Y {int(round(rule('M1_b') * 1000)) + delta} nm" in msg
+    res = run(out, "hv_inv_1", tmp_path / "run")
+    print(res.summary())
+    assert res.passed is passes, res.summary()
+    if not passes:
+        assert res.counts.get("M1.b", 0) >= 1 and res.exit_code == 1
+
+
+def test_missing_gds_fails(tmp_path):
+    res = run(tmp_path / "absent.gds", "hv_inv_1", tmp_path / "run")
+    assert not res.passed and any("GDS missing" in e for e in res.errors)
+    assert (tmp_path / "run" / "drc_summary.txt").read_text().startswith("drc hv_inv_1: FAIL")
+
+
+def test_missing_topcell_fails(bdir, tmp_path):
+    res = run(bdir / "hv_inv_1.gds", "no_such_cell", tmp_path / "run")
+    assert not res.passed
+
+
+def test_cli_exit_codes(bdir, tmp_path):
+    p = subprocess.run([PY, "-m", "signoff.drc", "--gds", str(tmp_path / "absent.gds"), "--topcell", "x",
+                        "--run-dir", str(tmp_path / "r")], cwd=ROOT, env=env(), capture_output=True, text=True)
+    assert p.returncode == 1 and "FAIL" in p.stdout
+
+
+def test_a_run_without_the_extra_deck_fails_the_completeness_check(bdir, tmp_path):
+    """The same kit script run with --disable_extra_rules (which the gate never passes) leaves out
+    the thick-oxide categories; the gate's judgement of that folder is FAIL."""
+    rd = tmp_path / "noextra"
+    cmd = [os.environ["PYTHON_EXE"], str(kit_file(RUN_DRC)), f"--path={bdir / 'hv_inv_1.gds'}",
+           "--topcell=hv_inv_1", f"--run_dir={rd}", "--no_density", "--density_thr=1", "--disable_extra_rules"]
+    p = subprocess.run(cmd, cwd=tmp_path, env=env(), capture_output=True, text=True)
+    res = judge(DrcResult(gds=bdir / "hv_inv_1.gds", topcell="hv_inv_1", run_dir=rd, exit_code=p.returncode))
+    assert not res.passed
+    assert {"tgo.a", "gat.a3", "nw.d1", "psd.j1"} <= set(res.missing)
+
+
+def test_missing_kit_python_fails(bdir, tmp_path, monkeypatch):
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    res = run(bdir / "hv_tap.gds", "hv_tap", tmp_path / "run")
+    assert not res.passed and any("PYTHON_EXE" in e for e in res.errors)

@@ -1,0 +1,133 @@
+"""Level 6: the LEF view (signoff/lef.py): committed equals regenerated, agrees with the template and
+the drawn GDS, antenna areas measured from the shapes.
+
+The unleak specification, sections "Outputs" (LEF ANTENNAGATEAREA / ANTENNADIFFAREA per pin from
+measured shapes) and "Sign-off" (the committed LEF equals the regenerated one; a LEF pin moved off
+its shape is caught).
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+
+import klayout.db as kdb
+import pytest
+
+from cells_support import PY, ROOT, built, env, fault, setup_env
+
+setup_env()
+
+from signoff.lef import (LefError, check_against_gds, check_against_template,  # noqa: E402
+                         parse_lef)
+from signoff.lvs import cell_cdl  # noqa: E402
+from template.template import load  # noqa: E402
+
+CELLS = ("hv_inv_1", "hv_tap")
+
+
+@pytest.fixture(scope="module")
+def bdir(tmp_path_factory):
+    return built(tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def lefdir(bdir, tmp_path_factory):
+    d = tmp_path_factory.mktemp("lef")
+    p = subprocess.run([PY, "-m", "signoff.lef", "--gds", str(bdir / "unleak_hv.gds"), "--out", str(d / "unleak_hv.lef")],
+                       cwd=ROOT, env=env(), capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return d
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_lef_equals_the_regenerated_one(lefdir, cell):
+    committed = ROOT / "cells" / cell / f"{cell}.lef"
+    assert committed.is_file()
+    assert committed.read_text() == (lefdir / f"{cell}.lef").read_text()
+
+
+def test_library_lef_agrees_with_the_template_and_the_gds(lefdir, bdir):
+    lib = parse_lef((lefdir / "unleak_hv.lef").read_text())
+    t = load()
+    assert set(lib.macros) == set(CELLS)
+    assert lib.sites[t.site_name] == pytest.approx((t.site_width, t.height))
+    assert check_against_template(lib, t) == []
+    assert check_against_gds(lib, bdir / "unleak_hv.gds") == []
+    text = (lefdir / "unleak_hv.lef").read_text()
+    assert "CLASS CORE ;" in text and "SYMMETRY Y ;" in text and "SYMMETRY X Y ;" in text
+
+
+@pytest.mark.parametrize("fault_name,expect", [("site_size", "SITE"), ("macro_size", "height")])
+def test_wrong_size_in_a_copy_disagrees_with_the_template(lefdir, tmp_path, fault_name, expect):
+    out = tmp_path / "damaged.lef"
+    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", fault_name)
+    errs = check_against_template(parse_lef(out.read_text()), load())
+    assert errs and any(expect in e for e in errs), errs
+
+
+def test_pin_moved_off_its_shape_is_caught(lefdir, bdir, tmp_path):
+    out = tmp_path / "damaged.lef"
+    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin")
+    errs = check_against_gds(parse_lef(out.read_text()), bdir / "unleak_hv.gds")
+    assert errs and all("PIN A" in e for e in errs), errs
+
+
+def test_pin_moved_by_one_grid_step_is_caught(lefdir, bdir, tmp_path):
+    out = tmp_path / "damaged.lef"
+    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin", "--dx", "-0.005")
+    errs = check_against_gds(parse_lef(out.read_text()), bdir / "unleak_hv.gds")
+    assert errs, "a RECT 5 nm off the drawn Metal1 was not caught"
+
+
+def test_antenna_areas_are_the_measured_ones(lefdir, bdir):
+    lib_text = (lefdir / "unleak_hv.lef").read_text()
+    inv = lib_text[lib_text.index("MACRO hv_inv_1"):lib_text.index("END hv_inv_1")]
+    gate = float(re.search(r"PIN A\b.*?ANTENNAGATEAREA\s+(\S+)", inv, re.S).group(1))
+    diff = float(re.search(r"PIN Y\b.*?ANTENNADIFFAREA\s+(\S+)", inv, re.S).group(1))
+    # gate area: the sum of W x L of the transistors whose gate is A, from the hand-written CDL
+    _, sub = cell_cdl("hv_inv_1", ROOT / "cells")
+    wl = 0.0
+    for line in sub.lines:
+        m = re.match(r"^M\S+\s+(\S+)\s+(\S+)\s+.*\bw=([\d.]+)u\s+l=([\d.]+)u", line)
+        if m and m.group(2) == "A":
+            wl += float(m.group(3)) * float(m.group(4))
+    assert gate == pytest.approx(wl, abs=1e-6)
+    # diffusion area: Activ pieces beside the gates that hold a Cont under Y's Metal1
+    ly = kdb.Layout()
+    ly.read(str(bdir / "hv_inv_1.gds"))
+    c = ly.top_cell()
+    reg = lambda a, b: kdb.Region(c.begin_shapes_rec(ly.find_layer(a, b)))  # noqa: E731
+    pt = [s.text.trans.disp for s in c.shapes(ly.find_layer(8, 25)).each() if s.text.string == "Y"][0]
+    ym1 = kdb.Region([p for p in reg(8, 0).merged().each() if p.inside(kdb.Point(pt.x, pt.y))])
+    sd = (reg(1, 0) - reg(5, 0)).merged()
+    cont_y = reg(6, 0) & ym1
+    want = sum(p.area() for p in sd.each() if not (kdb.Region(p) & cont_y).is_empty()) * 1e-6
+    assert diff == pytest.approx(want, abs=1e-6) and diff > 0
+    assert "ANTENNADIFFAREA" not in inv[inv.index("PIN A"):inv.index("END A")]
+
+
+def test_check_cli_passes_clean_and_fails_on_a_changed_committed_copy(bdir, tmp_path):
+    cells = tmp_path / "cells"
+    for c in CELLS:
+        (cells / c).mkdir(parents=True)
+        for f in (ROOT / "cells" / c).glob(f"{c}.*"):
+            shutil.copy(f, cells / c / f.name)
+    cmd = [PY, "-m", "signoff.lef", "--gds", str(bdir / "unleak_hv.gds"), "--out", str(tmp_path / "o" / "unleak_hv.lef"),
+           "--cells-dir", str(cells), "--check"]
+    ok = subprocess.run(cmd, cwd=ROOT, env=env(), capture_output=True, text=True)
+    assert ok.returncode == 0, ok.stdout + ok.stderr
+    lef = cells / "hv_tap" / "hv_tap.lef"
+    lef.write_text(lef.read_text().replace("SIZE 0.96 BY 7.56", "SIZE 1.44 BY 7.56"))
+    bad = subprocess.run(cmd, cwd=ROOT, env=env(), capture_output=True, text=True)
+    assert bad.returncode == 1 and "differs" in bad.stdout
+
+
+def test_missing_gds_and_garbled_lef_fail(tmp_path):
+    p = subprocess.run([PY, "-m", "signoff.lef", "--gds", str(tmp_path / "absent.gds"), "--out", str(tmp_path / "x.lef")],
+                       cwd=ROOT, env=env(), capture_output=True, text=True)
+    assert p.returncode == 1 and "GDS missing" in p.stderr
+    with pytest.raises(LefError):
+        parse_lef("MACRO x\n  SIZE 1 BY\n")
+    with pytest.raises(LefError):
+        parse_lef("VERSION 5.8 ;\n")
