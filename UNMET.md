@@ -30,18 +30,20 @@ cut while it holds a row.
 | item | reason |
 |---|---|
 | views of every cell not built above | not built with their cells |
+| post-layout Liberty | the Liberty of hv_inv_1 is characterised on the hand-written schematic netlist; on the klayout-pex netlist the input capacitance is 17 % higher (7.63 fF against 6.54 fF) and the cell_fall delay about 1.5 % longer (the re-simulation gate's limit, 5 % or 2 ps, is met) |
+| slow-corner delays in the Verilog model | the specify block holds the typical-corner delays only; the slow corner is judged in Liberty and STA |
 
 ## The block (the unleak specification, section "The block")
 | item | reason |
 |---|---|
 | a block that uses every row cell (clock buffers, buffers of every drive, tie cells, fill, decap) | only hv_inv_1 and hv_tap exist: the block is inverter chains with hv_tap columns |
+| fill cells in the rows | no fill cell exists: gaps of 1 to 3 sites between cells break the kit's NW.b and TGO.e, so block/legalize.py packs each row segment and fills it with 2-site hv_tap; that needs an odd number of inverters per segment, which fixes the block netlist's inverter count |
 
 ## Proof (the unleak specification, section "Proof")
 | item | reason |
 |---|---|
 | pin-access counts compared with OpenROAD's detailed-router pin access | pin_access rule not built |
 | deck verdicts agree with run_drc.py where a deck spacing equals a kit rule | no deck spacing rule built yet (nwell_distance) |
-| decks run on the kit's sg13g2_stdcell and sg13g2_io, findings reported | not run yet |
 | planted patch: an NWell moved just inside twice the minimum | nwell_distance not built |
 | planted patch: a pin moved off track | pin_access not built |
 | planted patch: a tap removed from one buffer | tap_distance and buffers not built |
