@@ -2,7 +2,7 @@
 strict top ports) on the merged GDS against the block schematic written here.
 
 The schematic is written from the routed DEF (components, pins and nets as routed, instances by
-position in the port order of each cell's *.PININFO line) and the cells' hand-written CDL. Body ports:
+position in the port order of each cell's *.PININFO line) and the cells' CDL. Body ports:
 every row cell has VNW (its NWell) and VSUB (the substrate under its guard ring). The template draws the
 NWell on the VDD side of each row, reaching past the row edge so that the two rows sharing a VDD rail
 share one NWell: the schematic ties VNW of all cells of such a row pair to one net VNW_<k>. VSUB of

@@ -7,7 +7,7 @@ and each gets its own verdict. Exit status 0 only when every step passes.
 
 Inputs (defaults, as python -m flow.library lays them out): cell GDS DIR/gds/unleak_hv.gds, library LEF
 DIR/lef/unleak_hv.lef, Liberty DIR/lib/unleak_hv_<liberty_name>.lib per corner of config/corners.yaml,
-and the cells' hand-written CDL cells/<cell>/<cell>.cdl.
+and the cells' CDL cells/<cell>/<cell>.cdl.
 """
 from __future__ import annotations
 
@@ -120,6 +120,12 @@ def extract(odb: Path, rules: Path, spef: Path, log: Path) -> None:
         raise RuntimeError(f"extraction log {log} reports no extracted nets")
 
 
+def worst_counts(counts: dict[str, int], n: int = 8) -> str:
+    """The n DRC categories with the most errors, greatest first (ties in category name order)."""
+    top = sorted(counts.items(), key=lambda kv: (-kv[1], kv[0]))[:n]
+    return ", ".join(f"{k} {v}" for k, v in top if v > 0)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m block.run", description=__doc__.splitlines()[0])
     ap.add_argument("--run", required=True, help="run folder (inputs and outputs)")
@@ -194,7 +200,7 @@ def _main(a, run_dir: Path, work: Path, summ: Summary) -> int:
     status = 0
     # ---- DRC: the project's kit DRC gate (signoff.drc: run_drc.py --no_density, extra rules on) ----
     d = sdrc.run(merged, top, work / "drc")
-    worst = ", ".join(f"{k} {n}" for k, n in d.counts.most_common(8))
+    worst = worst_counts(d.counts)
     summ.step("drc", "PASS" if d.passed else "FAIL",
               f"signoff.drc (run_drc.py --no_density): {len(d.categories)} rule categories "
               f"(expected {d.expected_n}, missing {len(d.missing)}), {d.items} errors"

@@ -1,9 +1,10 @@
 """OpenSTA on the routed block at one corner, and the judge of its report.
 
 The report of block/sta.tcl is read section by section. The gate fails on a missing section, an
-unparsed count, a negative worst slack (setup or hold), a violated path, any max transition / max
-capacitance / max fanout violation, a limit that differs from block/constraints.yaml, a signal net
-without parasitics, or an unconstrained endpoint other than the supply ports.
+unparsed count, a worst slack line that is not the least slack of the reported paths, a negative
+worst slack (setup or hold), a violated path, any max transition / max capacitance / max fanout
+violation, a limit that differs from block/constraints.yaml, a signal net without parasitics, or an
+unconstrained endpoint other than the supply ports.
 """
 from __future__ import annotations
 
@@ -84,13 +85,18 @@ def judge(text: str, limits: dict, supply_nets: list[str]) -> dict:
         slacks = re.findall(r"^\s*" + _NUM + r"\s+slack \((MET|VIOLATED)\)", s, re.M)
         if not slacks:
             raise StaError(f"STA {kind} report has no path with a slack line")
-        paths[kind] = float(slacks[0][0])
+        paths[kind] = min(float(v) for v, _ in slacks)   # the worst path
         if any(v == "VIOLATED" for _, v in slacks):
             fails.append(f"{kind}: violated path")
     w = sec["worst"]
     wmax = float(_one(r"^worst slack max " + _NUM + r"\s*$", w, "worst slack max"))
     wmin = float(_one(r"^worst slack min " + _NUM + r"\s*$", w, "worst slack min"))
     tns = float(_one(r"^tns max " + _NUM + r"\s*$", w, "tns max"))
+    # the worst slack lines must be the least slack of the reported paths (both printed to 4 digits)
+    for kind, wv in (("setup", wmax), ("hold", wmin)):
+        if abs(paths[kind] - wv) > 1.5e-4:
+            raise StaError(f"STA report: worst {kind} slack {wv} differs from the least {kind} path slack "
+                           f"{paths[kind]}")
     if wmax < 0:
         fails.append(f"setup worst slack {wmax} ns is negative")
     if wmin < 0:

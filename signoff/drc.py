@@ -50,6 +50,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from signoff.proc import run_group
 from unleak.kit import RUN_DRC, KitError, kit_file
 
 DRC_DIR = "libs.tech/klayout/tech/drc"
@@ -325,9 +326,8 @@ def run(gds: Path, topcell: str, run_dir: Path, threads: int = 1,
     t0 = time.monotonic()
     try:
         with open(run_dir / "run_drc.out", "w") as out:
-            p = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s,
-                               cwd=run_dir, env={**os.environ, "PDK": os.environ.get("PDK", "ihp-sg13g2")})
-        res.exit_code = p.returncode
+            res.exit_code = run_group(cmd, timeout_s, stdout=out, stderr=subprocess.STDOUT,
+                                       cwd=run_dir, env={**os.environ, "PDK": os.environ.get("PDK", "ihp-sg13g2")})
     except subprocess.TimeoutExpired:
         res.errors.append(f"run_drc.py did not finish within {timeout_s} s")
     res.seconds = time.monotonic() - t0

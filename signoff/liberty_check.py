@@ -7,8 +7,9 @@
         OpenSTA (`sta`) reads the files; any line it prints besides this script's own fails, as do a
         non-zero exit and a cell missing from a library
     python -m signoff.liberty_check sim --liberty LIB --cell hv_inv_1 --corner tt --netlist CDL --work DIR
-        the Liberty's tables, input capacitances, leakage states, cell leakage and max_capacitance
-        against fresh simulations of the independent re-simulation bench (signoff/resim)
+        the Liberty's tables, input capacitances, leakage states, cell leakage, max_capacitance,
+        timing sense and function against fresh simulations of the independent re-simulation bench
+        (signoff/resim)
 
 Each prints one line per finding and `PASS` or `FAIL` last; exit 0 only on PASS.
 Limits: signoff/liberty_limits.yaml; max transition: signoff/charlib/charlib.yaml (a setting, read as
@@ -215,6 +216,37 @@ class Finding:
                 f"allowed [{self.lo:.6g}, {self.hi:.6g}]")
 
 
+@dataclass
+class Agrees:
+    """A Liberty word (timing sense, function) judged against the one the simulation shows."""
+    what: str
+    lib: str
+    sim: str
+
+    @property
+    def ok(self) -> bool:
+        return self.lib == self.sim
+
+    def line(self) -> str:
+        return f"{'pass' if self.ok else 'FAIL'}  {self.what}: Liberty {self.lib!r}, simulation {self.sim!r}"
+
+
+def simulated_sense(follows: list[bool]) -> str:
+    """The timing sense the waveforms show: the output moved with the input at every point, against it
+    at every point, or both."""
+    if follows and all(follows):
+        return "positive_unate"
+    if follows and not any(follows):
+        return "negative_unate"
+    return "non_unate"
+
+
+def simulated_function(pin_in: str, out_high: dict[int, bool]) -> str:
+    """The function of a one-input cell from its DC output levels at input 0 and 1."""
+    table = (out_high[0], out_high[1])
+    return {(True, False): f"!{pin_in}", (False, True): pin_in, (True, True): "1", (False, False): "0"}[table]
+
+
 def within(rel: float, ref: float, floor: float = 0.0) -> float:
     return max(rel * abs(ref), floor)
 
@@ -267,8 +299,9 @@ class Simulations:
                                              f"chk_{self.corner_key}_load{len(self._maxcap)}")
         return self._maxcap[key]
 
-    def judge(self, liberty: Path) -> list[Finding]:
-        """Findings of one Liberty file (same cell, corner, grid, pins and thresholds) against these runs."""
+    def judge(self, liberty: Path) -> list:
+        """Findings (Finding, Agrees) of one Liberty file (same cell, corner, grid, pins and thresholds)
+        against these runs."""
         tc = self.lim["table_check"]
         cv = self._view(liberty)
         a, y = cv.one_arc()
@@ -278,8 +311,20 @@ class Simulations:
         for k, t in tables.items():
             if t.index_1 != self.index_1 or t.index_2 != self.index_2:
                 raise CheckError(f"{liberty}: {k} indices differ from the simulated grid")
-        out: list[Finding] = []
+        out: list = []
         c = self.c
+        # the timing sense and the function: the direction the output moves at every table point, and
+        # the DC output level at each input level (the extraction section's logic levels)
+        out.append(Agrees(f"timing_sense of {a} -> {y}", cv.timing_sense(),
+                          simulated_sense([e.out_follows_input for e in self.edges.values()])))
+        ex = self.lim["extraction"]
+        high = {}
+        for k in (0, 1):
+            yv = self.leak[k][1]
+            if not (yv > ex["high_level"] * c.vdd or yv < ex["low_level"] * c.vdd):
+                raise CheckError(f"{self.cell}: output {yv:.4g} V at input {k} is neither high nor low")
+            high[k] = yv > ex["high_level"] * c.vdd
+        out.append(Agrees(f"function of {y}", cv.function().replace(" ", ""), simulated_function(a, high)))
         for (i, j), e in self.edges.items():
             slew, load = self.index_1[i], self.index_2[j]
             at = f"slew {slew:g} ns, load {load:g} pF"
@@ -325,7 +370,7 @@ class Simulations:
 
 
 def sim_check(liberty: Path, cell: str, corner_key: str, netlist: Path, work: Path,
-              lim: dict | None = None) -> list[Finding]:
+              lim: dict | None = None) -> list:
     return Simulations(liberty, cell, corner_key, netlist, work, lim).judge(liberty)
 
 

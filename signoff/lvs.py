@@ -1,4 +1,5 @@
-"""Kit LVS sign-off gate: the kit's run_lvs.py --run_mode=deep against the hand-written CDL.
+"""Kit LVS sign-off gate: the kit's run_lvs.py --run_mode=deep against the cell's CDL (a schematic
+not derived from the layout).
 
     python -m signoff.lvs --gds FILE.gds --cell CELL --run-dir DIR [--cells-dir cells]
     python -m signoff.lvs --gds ARRAYS.gds --cell TOP --parent-cdl TOP.cdl --run-dir DIR
@@ -40,6 +41,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from signoff.proc import run_group
 from unleak.kit import RUN_LVS, KitError, kit_file
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -323,9 +325,8 @@ def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
     t0 = time.monotonic()
     try:
         with open(run_dir / "run_lvs.out", "w") as out:
-            p = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s, cwd=run_dir,
-                               env={**os.environ, "PDK": os.environ.get("PDK", "ihp-sg13g2")})
-        res.exit_code = p.returncode
+            res.exit_code = run_group(cmd, timeout_s, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir,
+                                       env={**os.environ, "PDK": os.environ.get("PDK", "ihp-sg13g2")})
     except subprocess.TimeoutExpired:
         res.errors.append(f"run_lvs.py did not finish within {timeout_s} s")
     res.seconds = time.monotonic() - t0

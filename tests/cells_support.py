@@ -11,6 +11,7 @@ import fcntl
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,3 +63,22 @@ def fault(script: str, *args) -> subprocess.CompletedProcess:
     if p.returncode != 0:
         raise RuntimeError(f"fault script {script} failed:\n{p.stdout}\n{p.stderr}")
     return p
+
+
+def procs_in(d: Path, wait_s: float = 0.0) -> list[int]:
+    """Process ids whose working folder lies in ``d`` (a kit script and the KLayout it started run
+    there), after waiting up to ``wait_s`` seconds for killed ones to finish exiting."""
+    d = Path(d).resolve()
+    end = time.monotonic() + wait_s
+    while True:
+        found = []
+        for p in Path("/proc").iterdir():
+            if p.name.isdigit():
+                try:
+                    if Path(os.readlink(p / "cwd")).is_relative_to(d):
+                        found.append(int(p.name))
+                except OSError:
+                    pass
+        if not found or time.monotonic() >= end:
+            return found
+        time.sleep(0.2)

@@ -61,3 +61,20 @@ def test_tool_check_fails_without_the_kit(tmp_path):
     p = subprocess.run(["bash", str(ROOT / "scripts" / "check_tools.sh")], env=env, capture_output=True, text=True)
     out = (p.stdout + p.stderr).strip().splitlines()
     assert p.returncode != 0 and len(out) == 1 and "ihp-sg13g2" in out[0], out
+
+
+@pytest.mark.parametrize("value", [None, "/nonexistent/python3", "not_executable"])
+def test_tool_check_fails_without_the_kit_python(tmp_path, value):
+    """PYTHON_EXE (the Python the kit's run_drc.py and run_lvs.py run with) unset, absent or not
+    executable: one line naming it, non-zero exit."""
+    env = {k: v for k, v in os.environ.items() if k != "PYTHON_EXE"}
+    if value == "not_executable":
+        f = tmp_path / "python3"
+        f.write_text("#!/bin/sh\n")
+        f.chmod(0o644)
+        env["PYTHON_EXE"] = str(f)
+    elif value is not None:
+        env["PYTHON_EXE"] = value
+    p = subprocess.run(["bash", str(ROOT / "scripts" / "check_tools.sh")], env=env, capture_output=True, text=True)
+    out = (p.stdout + p.stderr).strip().splitlines()
+    assert p.returncode != 0 and len(out) == 1 and "PYTHON_EXE" in out[0], out

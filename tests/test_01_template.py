@@ -124,3 +124,19 @@ def test_garbled_template_file_fails(tmp_path):
         load(p)
     with pytest.raises(FileNotFoundError):
         load(tmp_path / "missing.yaml")
+
+
+def test_kit_access_fails_on_a_missing_kit_file_or_rule(tmp_path, monkeypatch):
+    """unleak.kit: a rule key the kit's table lacks, a missing kit, an unset PDK_ROOT are errors,
+    never a default value."""
+    from unleak import kit as k
+
+    with pytest.raises(k.KitError, match="not in"):
+        k.rule("No_such_rule")
+    with pytest.raises(k.KitError, match="not installed"):
+        k.kit_dir("nokit")
+    with pytest.raises(k.KitError, match="missing"):
+        k.kit_file("libs.tech/no_such_file")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(k.KitError, match="PDK_ROOT"):
+        k.pdk_root()

@@ -123,7 +123,11 @@ def test_fault_scripts_refuse_to_damage_their_input(built, tmp_path):
 
 
 def test_fault_scripts_say_they_are_deliberate():
-    for f in sorted((ROOT / "tests" / "faults").glob("ring_*.py")) + [ROOT / "tests" / "faults" / "_ring_fault_lib.py"]:
+    """Every script of tests/faults/ (not only the ring ones) opens with the line that says it is a
+    deliberate test bug."""
+    files = sorted((ROOT / "tests" / "faults").glob("*.py"))
+    assert len(files) > 10
+    for f in files:
         assert f.read_text().splitlines()[0].startswith("# DELIBERATE TEST BUG"), f
 
 

@@ -142,3 +142,18 @@ def test_cli_garbled_yaml_exit_2(tmp_path, capsys):
     rc = cli.main(["--gds", "g.gds", "--cell", "c", "--rules", str(p), "--out", str(tmp_path)])
     err = capsys.readouterr().err
     assert rc == 2 and "not valid YAML" in err and err.count("\n") == 1
+
+
+@pytest.mark.parametrize("lu_a,lu_b", [(20.0, 15.0), (15.0, 20.0)], ids=["LU_a_greater", "LU_b_greater"])
+def test_tap_distance_bound_is_the_lesser_of_lu_a_and_lu_b(lu_a, lu_b, tmp_path, monkeypatch):
+    """Unequal kit values in both orders (the kit's own are equal): the bound is the lesser one, so a
+    value just past it is refused and the value at it is accepted, whichever of LU.a and LU.b it is."""
+    real = dict(config.kitmod.drc_rules("ihp-sg13g2"))
+    monkeypatch.setattr(config.kitmod, "drc_rules", lambda name="ihp-sg13g2": {**real, "LU_a": lu_a, "LU_b": lu_b})
+    grid = rule("grid")
+    d = base()
+    d["tap_distance"]["max_distance"] = 15.0
+    config.load(write(tmp_path, d))
+    d["tap_distance"]["max_distance"] = round(15.0 + grid, 4)
+    with pytest.raises(config.ConfigError, match="exceeds the kit's LU.a/LU.b bound 15.0 um"):
+        config.load(write(tmp_path, d))

@@ -167,3 +167,21 @@ def test_bridge_bound_agrees_with_kit_gat_d(case_dir, tmp_path):
     assert found["poly_break_below_bound"] > 0
     assert found["poly_break_at_bound"] == 0
     assert found["poly_break_past_bound"] == 0
+
+
+@pytest.mark.parametrize("case,box,why", [
+    ("two_rings_one_on_signal", "(10.0, 1.0)-(12.0, 2.4) um", "is tied to A, not to a ground net"),
+    ("two_rings_one_holds_nwell", "(9.0, 1.0)-(10.5, 2.4) um", "its ring also encloses NWell on another net"),
+])
+@pytest.mark.parametrize("mode", ["full", "partial"])
+def test_one_of_two_guarded_regions_fails_for_its_own_term(case, box, why, mode, case_dir, tmp_path):
+    """Two n+ regions, each in its own closed ring: the left one meets every term of the verdict, the
+    right one fails one term (ring tied to a signal net; NWell of another net inside the ring).
+    Exactly one marker, on the right region, for that term."""
+    gds, cell = CASES.write_case(case, case_dir)
+    rc, summ, _ = run_deck(gds, cell, mode, tmp_path)
+    assert rc == 1 and summ["rules"]["ring"]["markers"] == 1
+    text = (tmp_path / "run.summary.txt").read_text()
+    assert "n+ regions judged=2" in text and "n+ regions guarded=1" in text, text
+    markers = [ln for ln in text.splitlines() if ln.strip().startswith("marker ")]
+    assert len(markers) == 1 and f"n+ Activ at {box}" in markers[0] and why in markers[0], markers

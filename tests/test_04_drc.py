@@ -2,7 +2,8 @@
 
 The unleak specification, section "Sign-off": the kit's run_drc.py with --no_density (the full rule
 set, extra rules included) reports zero errors on each cell and on an abutment array; a damaged
-copy with a spacing cut below the rule is caught.
+copy with a spacing cut below the rule is caught. The gate's own failures: a missing or garbled
+input or report, a missing tool, a run past its time-out, one category with an error among clean ones.
 """
 from __future__ import annotations
 
@@ -12,7 +13,7 @@ from collections import Counter
 
 import pytest
 
-from cells_support import PY, ROOT, built, env, fault, setup_env
+from cells_support import PY, ROOT, built, env, fault, procs_in, setup_env
 
 setup_env()
 
@@ -186,3 +187,40 @@ def test_missing_kit_python_fails(bdir, tmp_path, monkeypatch):
     monkeypatch.delenv("PYTHON_EXE", raising=False)
     res = run(bdir / "hv_tap.gds", "hv_tap", tmp_path / "run")
     assert not res.passed and any("PYTHON_EXE" in e for e in res.errors)
+
+
+def test_missing_klayout_fails(bdir, tmp_path, monkeypatch):
+    empty = tmp_path / "empty_bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    res = run(bdir / "hv_tap.gds", "hv_tap", tmp_path / "run")
+    assert not res.passed and any("klayout is not on PATH" in e for e in res.errors), res.summary()
+
+
+def test_a_run_past_its_time_out_fails_and_leaves_nothing_running(bdir, tmp_path):
+    """A run of about 10 s cut at 2 s: FAIL, and the kit script and the KLayout it started are gone
+    (signoff/proc.py kills the whole process group)."""
+    res = run(bdir / "hv_tap.gds", "hv_tap", tmp_path / "run", timeout_s=2)
+    assert not res.passed and any("did not finish within 2 s" in e for e in res.errors), res.summary()
+    assert procs_in(tmp_path / "run", wait_s=5) == []
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_one_category_with_an_item_among_clean_ones_fails(tmp_path, where):
+    """Several declared categories, one item in exactly one of them (the first or the last declared),
+    the kit script's exit 1: FAIL, with that one category counted."""
+    cats = ["M1.b", "Act.b", "TGO.a", "NW.d1"]
+    hit = cats[0] if where == "first" else cats[-1]
+    p = tmp_path / "a_full.lyrdb"
+    decl = "".join(f"<category><name>{c}</name><categories/></category>" for c in cats)
+    p.write_text(LYRDB.format(items=ITEM.format(c=hit)).replace(
+        "<category><name>M1.b</name><categories/></category>\n  <category><name>Act.b</name><categories/></category>",
+        decl))
+    exp = {c.lower() for c in cats}
+    res = judge(DrcResult(gds=p, topcell="t", run_dir=tmp_path, exit_code=1), expected=exp)
+    assert not res.passed and res.counts == Counter({hit: 1}) and res.items == 1 and not res.errors
+    assert f"violation {hit}: 1" in res.summary()
+    p.write_text(LYRDB.format(items="").replace(
+        "<category><name>M1.b</name><categories/></category>\n  <category><name>Act.b</name><categories/></category>",
+        decl))
+    assert judge(DrcResult(gds=p, topcell="t", run_dir=tmp_path, exit_code=0), expected=exp).passed

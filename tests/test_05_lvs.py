@@ -1,9 +1,12 @@
-"""Level 5: the kit LVS gate (signoff/lvs.py) against the hand-written CDL through a parent netlist.
+"""Level 5: the kit LVS gate (signoff/lvs.py) against the cell's CDL through a parent netlist.
 
 The unleak specification, sections "Rules of the deck" (lvs_taps: rings and taps appear as ptap1 /
 ntap1 on the right net; a floating ring fails LVS) and "Sign-off" (LVS matches a schematic not
-derived from the layout; damaged copies are caught: the only contact of a node removed, two inputs
-swapped, one device's W just past LVS's tolerance, two ports swapped in the .subckt line).
+derived from the layout; damaged copies are caught: the only contact of a node removed, in a cell
+alone and in one cell of an abutted row of several, the input and output labels swapped (standing
+in for two inputs of an asymmetric cell, none of which is built yet), one device's W or L just
+past LVS's tolerance, two ports swapped in the .subckt line). The gate's own failures: missing or
+garbled inputs, a missing tool, a run past its time-out.
 """
 from __future__ import annotations
 
@@ -13,7 +16,7 @@ import subprocess
 
 import pytest
 
-from cells_support import PY, ROOT, built, env, fault, setup_env
+from cells_support import PY, ROOT, built, env, fault, procs_in, setup_env
 
 setup_env()
 
@@ -124,6 +127,37 @@ def test_swapped_ports_in_a_row_fail(bdir, tmp_path):
     assert not res.passed, res.summary()
 
 
+@pytest.mark.parametrize("fault_name,passes", [("l_past", False), ("l_inside", True)],
+                         ids=["L_0.451u_fails", "L_0.4500001u_passes"])
+def test_device_length_just_past_the_tolerance(bdir, tmp_path, fault_name, passes):
+    """The NMOS's L in the CDL 1 nm past the drawn 0.45 um fails LVS; 0.1 pm off passes (the CDL
+    alone is changed: LVS is the gate that must tell)."""
+    cells = _cells_copy(tmp_path, "hv_inv_1", fault_name)
+    assert ("l=0.451u" if fault_name == "l_past" else "l=0.4500001u") in (cells / "hv_inv_1" / "hv_inv_1.cdl").read_text()
+    res = run(bdir / "hv_inv_1.gds", "hv_inv_1", tmp_path / "lvs", cells_dir=cells)
+    assert res.passed is passes, res.summary()
+    if not passes:
+        assert res.log_nomatch
+
+
+@pytest.mark.parametrize("node,passes", [("none", True), ("nmos_gate", False), ("pmos_gate", False)])
+def test_one_cell_of_an_abutted_row_damaged(bdir, tmp_path, node, passes):
+    """abut_array holds ten inverters and ten taps. One inverter (the fourth, by y then x) is copied
+    into the top cell as flat shapes: with nothing else changed the array still matches; with the
+    only Cont of one of its gates removed the array fails, while its nine sister inverters are
+    untouched."""
+    out = tmp_path / "damaged.gds"
+    fault("lvs_remove_contact_one_instance.py", bdir / "arrays.gds", "abut_array", out, "--cell", "hv_inv_1",
+          "--index", 3, "--node", node)
+    res = run(out, "abut_array", tmp_path / "lvs", parent_cdl=bdir / "abut_array.cdl")
+    assert res.passed is passes, res.summary()
+    if not passes:
+        assert res.log_nomatch
+        # the mismatch is reported on the damaged inverter's input net, no other labelled signal net
+        named = {m.group(1) for m in (re.search(r"Net (\w+) is not matching", x) for x in res.messages) if m}
+        assert "A3" in named and not (named & {f"A{i}" for i in range(10) if i != 3}), res.summary()
+
+
 # ---------------------------------------------------------------------------------------------
 # missing and garbled inputs
 # ---------------------------------------------------------------------------------------------
@@ -195,3 +229,24 @@ def test_missing_kit_python_fails(bdir, tmp_path, monkeypatch):
     monkeypatch.delenv("PYTHON_EXE", raising=False)
     res = run(bdir / "hv_tap.gds", "hv_tap", tmp_path / "lvs")
     assert not res.passed and any("PYTHON_EXE" in e for e in res.errors)
+
+
+def test_garbled_layout_fails(tmp_path):
+    g = tmp_path / "garbled.gds"
+    g.write_bytes(b"\x00\x06\x00\x02garbage" * 10)
+    res = run(g, "hv_inv_1", tmp_path / "lvs")
+    assert not res.passed and any("does not read" in e for e in res.errors), res.summary()
+
+
+def test_missing_klayout_fails(bdir, tmp_path, monkeypatch):
+    empty = tmp_path / "empty_bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    res = run(bdir / "hv_tap.gds", "hv_tap", tmp_path / "lvs")
+    assert not res.passed and any("klayout is not on PATH" in e for e in res.errors), res.summary()
+
+
+def test_a_run_past_its_time_out_fails_and_leaves_nothing_running(bdir, tmp_path):
+    res = run(bdir / "hv_inv_1.gds", "hv_inv_1", tmp_path / "lvs", timeout_s=1)
+    assert not res.passed and any("did not finish within 1 s" in e for e in res.errors), res.summary()
+    assert procs_in(tmp_path / "lvs", wait_s=5) == []

@@ -80,12 +80,29 @@ def test_pin_moved_by_one_grid_step_is_caught(lefdir, bdir, tmp_path):
     assert errs, "a RECT 5 nm off the drawn Metal1 was not caught"
 
 
+@pytest.mark.parametrize("dx,caught", [(-0.005, False), (-0.010, True)], ids=["on_its_shape", "5nm_off"])
+def test_pin_rect_just_inside_and_just_past_its_shape(lefdir, bdir, tmp_path, dx, caught):
+    """PIN A's first RECT with its left edge moved 5 nm in, then shifted left: by 5 nm it still lies on
+    the drawn Metal1 of A (no finding); by 10 nm its left edge is 5 nm off it (caught, on PIN A only,
+    the other pins of the library's macros unchanged and clean)."""
+    out = tmp_path / "edited.lef"
+    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin", "--shrink", "0.005", "--dx", dx)
+    assert out.read_text() != (lefdir / "unleak_hv.lef").read_text()
+    lib = parse_lef(out.read_text())
+    assert sum(len(m.pins) for m in lib.macros.values()) >= 4
+    errs = check_against_gds(lib, bdir / "unleak_hv.gds")
+    if caught:
+        assert errs and all("hv_inv_1 PIN A:" in e for e in errs), errs
+    else:
+        assert errs == [], errs
+
+
 def test_antenna_areas_are_the_measured_ones(lefdir, bdir):
     lib_text = (lefdir / "unleak_hv.lef").read_text()
     inv = lib_text[lib_text.index("MACRO hv_inv_1"):lib_text.index("END hv_inv_1")]
     gate = float(re.search(r"PIN A\b.*?ANTENNAGATEAREA\s+(\S+)", inv, re.S).group(1))
     diff = float(re.search(r"PIN Y\b.*?ANTENNADIFFAREA\s+(\S+)", inv, re.S).group(1))
-    # gate area: the sum of W x L of the transistors whose gate is A, from the hand-written CDL
+    # gate area: the sum of W x L of the transistors whose gate is A, from the cell's CDL
     _, sub = cell_cdl("hv_inv_1", ROOT / "cells")
     wl = 0.0
     for line in sub.lines:
@@ -121,6 +138,24 @@ def test_check_cli_passes_clean_and_fails_on_a_changed_committed_copy(bdir, tmp_
     lef.write_text(lef.read_text().replace("SIZE 0.96 BY 7.56", "SIZE 1.44 BY 7.56"))
     bad = subprocess.run(cmd, cwd=ROOT, env=env(), capture_output=True, text=True)
     assert bad.returncode == 1 and "differs" in bad.stdout
+
+
+def test_check_cli_fails_without_a_committed_lef_or_cdl(bdir, tmp_path):
+    """--check with one cell's committed LEF removed fails; the LEF writer without a cell's CDL (the pin
+    directions come from its *.PININFO) fails."""
+    cells = tmp_path / "cells"
+    for c in CELLS:
+        (cells / c).mkdir(parents=True)
+        for f in (ROOT / "cells" / c).glob(f"{c}.*"):
+            shutil.copy(f, cells / c / f.name)
+    cmd = [PY, "-m", "signoff.lef", "--gds", str(bdir / "unleak_hv.gds"), "--out", str(tmp_path / "o" / "unleak_hv.lef"),
+           "--cells-dir", str(cells), "--check"]
+    (cells / "hv_tap" / "hv_tap.lef").unlink()
+    p = subprocess.run(cmd, cwd=ROOT, env=env(), capture_output=True, text=True)
+    assert p.returncode == 1 and "committed LEF missing" in p.stdout, p.stdout + p.stderr
+    (cells / "hv_inv_1" / "hv_inv_1.cdl").unlink()
+    p = subprocess.run(cmd, cwd=ROOT, env=env(), capture_output=True, text=True)
+    assert p.returncode == 1 and "CDL missing" in p.stderr, p.stdout + p.stderr
 
 
 def test_missing_gds_and_garbled_lef_fail(tmp_path):

@@ -111,6 +111,10 @@ def test_regen_compare_identical_passes():
 @pytest.mark.parametrize("old,new,ok", [
     ("0.0322972", f"{0.0322972 + 0.00049:.7f}", True),    # +0.49 ps on 32 ps (1.5 %): inside 0.5 ps
     ("0.0322972", f"{0.0322972 + 0.00051:.7f}", False),   # +0.51 ps: past both allowances
+    ("0.0322972", f"{0.0322972 - 0.00049:.7f}", True),    # -0.49 ps: inside 0.5 ps
+    ("0.0322972", f"{0.0322972 - 0.00051:.7f}", False),   # -0.51 ps: past both allowances
+    ("0.154341", f"{0.154341 * 0.9901:.6f}", True),       # -0.99 %
+    ("0.154341", f"{0.154341 * 0.9899:.6f}", False),      # -1.01 %
     ("0.154341", f"{0.154341 * 1.0099:.6f}", True),       # 0.99 % of 154 ps (1.5 ps > 0.5 ps)
     ("0.154341", f"{0.154341 * 1.0101:.6f}", False),      # 1.01 %
     ("0.00654", f"{0.00654 * 1.0099:.8f}", True),         # a capacitance: 1 % only
@@ -182,6 +186,27 @@ def test_regen_gate_figure_changed_in_a_copy(regenerated, tmp_path, edit, ok):
     regen = config.liberty_path("hv_inv_1", config.corners()["tt"], regenerated)
     rc = lc.main(["regen", str(tmp_path / "copy.lib"), str(regen)])
     assert (rc == 0) == ok
+
+
+@pytest.mark.xdist_group("liberty_regen")
+@pytest.mark.parametrize("factor,ok", [(1.02, False), (0.98, False), (1.005, True), (0.995, True)])
+@pytest.mark.parametrize("bad_corner", CORNERS)
+def test_regen_gate_one_figure_off_in_one_corner_only(regenerated, tmp_path, bad_corner, factor, ok):
+    """Both corners judged; one figure (cell_fall at the largest slew and load) changed in the copy of
+    ONE corner only, the other corner's copy unchanged: only that corner's verdict follows the change."""
+    fl = fault_lib()
+    verdicts = {}
+    for corner in CORNERS:
+        text = committed("hv_inv_1", corner).read_text()
+        if corner == bad_corner:
+            edited = fl.scale_value(text, "hv_inv_1", "cell_fall", 4, 4, factor)
+            assert edited != text
+            text = edited
+        p = tmp_path / f"{corner}.lib"
+        p.write_text(text)
+        regen = config.liberty_path("hv_inv_1", config.corners()[corner], regenerated)
+        verdicts[corner] = lc.main(["regen", str(p), str(regen)]) == 0
+    assert verdicts == {c: (ok if c == bad_corner else True) for c in CORNERS}
 
 
 @pytest.mark.xdist_group("liberty_regen")
@@ -317,3 +342,56 @@ def test_corner_values_are_the_specification_pairs():
 def test_max_transition_setting_is_the_specification_limit():
     # the unleak specification, section "The block", Limits: max transition 1.5 ns
     assert yaml.safe_load((ROOT / "signoff" / "charlib" / "charlib.yaml").read_text())["max_transition_ns"] == 1.5
+
+
+def test_limit_files_missing_garbled_or_incomplete_fail(tmp_path):
+    """The Liberty gates' limits (signoff/liberty_limits.yaml) and the max transition setting
+    (signoff/charlib/charlib.yaml): absent, garbled or lacking a section is an error, never a default."""
+    with pytest.raises(lc.CheckError):
+        lc.limits(tmp_path / "absent.yaml")
+    bad = tmp_path / "limits.yaml"
+    bad.write_text("regenerated: [unclosed\n")
+    with pytest.raises(lc.CheckError):
+        lc.limits(bad)
+    for section in ("regenerated", "resim_arc", "table_check", "extraction"):
+        d = yaml.safe_load(lc.LIMITS.read_text())
+        del d[section]
+        bad.write_text(yaml.safe_dump(d))
+        with pytest.raises(lc.CheckError, match=section):
+            lc.limits(bad)
+    with pytest.raises(lc.CheckError):
+        lc.max_transition(tmp_path / "absent.yaml")
+    bad.write_text("slew_index_ns: [0.05]\n")
+    with pytest.raises(lc.CheckError):
+        lc.max_transition(bad)
+
+
+def _spec_section(title: str) -> str:
+    import re
+    spec = ROOT.parent / "shared" / "specification.md"
+    assert spec.is_file(), f"the unleak specification is not at {spec}"
+    m = re.search(rf"^## {re.escape(title)}\s*\n(.*?)(?=^## )", spec.read_text(), re.M | re.S)
+    assert m, f"the unleak specification has no section {title!r}"
+    return m.group(1)
+
+
+def test_corners_thresholds_and_max_transition_are_read_from_the_specification():
+    """config/corners.yaml and charlib.yaml against the text of the unleak specification: section "The
+    library" (corner model sections, supplies, temperatures; slews measured 20-80 %) and section "The
+    block" (max transition on every net)."""
+    import re
+    lib = _spec_section("The library")
+    m = re.search(r"typical \(`cornerMOShv` `(\w+)`, ([\d.]+) V, (\d+) °C\) and slow \(`(\w+)`, ([\d.]+) V, "
+                  r"(\d+) °C\)", lib)
+    assert m, "corner sentence not found in the section 'The library'"
+    want = {m.group(1): (float(m.group(2)), float(m.group(3))), m.group(4): (float(m.group(5)), float(m.group(6)))}
+    got = {c.model_section: (c.vdd, c.temperature) for c in config.corners().values()}
+    assert got == want
+    assert all(c.model_lib.endswith("cornerMOShv.lib") for c in config.corners().values())
+    sl = re.search(r"Slews are measured (\d+)–(\d+) %", lib)
+    assert sl, "slew thresholds not found in the section 'The library'"
+    th = config.thresholds()
+    assert (th.lower, th.upper) == (int(sl.group(1)) / 100, int(sl.group(2)) / 100)
+    blk = _spec_section("The block")
+    mt = re.search(r"max transition ([\d.]+) ns on every net", blk)
+    assert mt and float(config.setup()["max_transition_ns"]) == float(mt.group(1))

@@ -1,6 +1,7 @@
 """The Liberty against fresh simulations of the independent re-simulation bench (signoff/liberty_check.py),
 and the damaged copies each entry type must be caught in: a factor of 2, a rise figure given for a fall
-one, the least value written for the greatest, and the specification's "Liberty delay halved"."""
+one, the timing sense or the function turned round, the least value written for the greatest, and the
+unleak specification's "Liberty delay halved" (section "Sign-off")."""
 from __future__ import annotations
 
 import importlib.util
@@ -65,7 +66,7 @@ def test_committed_liberty_matches_independent_simulation(sim_work, corner):
     kinds = {f.what.split(" ")[0] for f in found}
     # every entry type is compared: delay, transition, internal power, capacitance, leakage, max_capacitance
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
-              "pin", "leakage_power", "cell_leakage_power", "max_capacitance"):
+              "pin", "leakage_power", "cell_leakage_power", "max_capacitance", "timing_sense", "function"):
         assert k in kinds, k
     assert len([f for f in found if f.what.startswith("cell_rise")]) == 25
     bad = [f.line() for f in found if not f.ok]
@@ -98,7 +99,17 @@ def _fl_edit(name: str):
     def least_for_greatest(t):
         return fl.set_attr(t, CELL, "cell_leakage_power", min(fl.leakage_states(t, CELL).values()))
 
+    def replace(a, b):
+        def edit(t):
+            assert t.count(a) == 1, a
+            return t.replace(a, b)
+        return edit
+
     return {
+        "timing sense positive for negative": (replace("timing_sense : negative_unate;",
+                                                       "timing_sense : positive_unate;"), False),
+        "function without its inversion": (replace('function : "!A";', 'function : "A";'), False),
+        "fall_capacitance x2": (attr("fall_capacitance", 2.0), False),
         "delay halved (one figure)": (halve_one, False),
         "delay table +0.5 %": (plus_half_percent, True),
         "delay x2": (scale("cell_fall", 2.0), False),
@@ -114,6 +125,9 @@ def _fl_edit(name: str):
         "rise_capacitance x0.5": (attr("rise_capacitance", 0.5), False),
         "capacitance +0.5 %": (attr("capacitance", 1.005), True),
         "leakage state x2": (lambda t: fl.set_leakage_state(t, CELL, "A", fl.leakage_states(t, CELL)["A"] * 2), False),
+        "leakage state +0.5 %": (lambda t: fl.set_leakage_state(t, CELL, "!A", fl.leakage_states(t, CELL)["!A"] * 1.005),
+                                 True),
+        "fall_capacitance +0.5 %": (attr("fall_capacitance", 1.005), True),
         "leakage states swapped": (swap_states, False),
         "cell leakage: least state for greatest": (least_for_greatest, False),
         "cell leakage x2": (attr("cell_leakage_power", 2.0), False),
@@ -121,15 +135,24 @@ def _fl_edit(name: str):
         "max_capacitance x2": (attr("max_capacitance", 2.0), False),
         "max_capacitance x0.5": (attr("max_capacitance", 0.5), False),
         "max_capacitance -0.5 %": (attr("max_capacitance", 0.995), True),
+        # the window is 0.98 to 1.005 x max transition on the slower edge there: at both corners a load
+        # 1 % higher gives about 1.008, 0.4 % higher about 1.003, 3 % lower about 0.974, 2 % lower 0.982
+        "max_capacitance +1 % (just past)": (attr("max_capacitance", 1.01), False),
+        "max_capacitance +0.4 % (just inside)": (attr("max_capacitance", 1.004), True),
+        "max_capacitance -3 % (just past)": (attr("max_capacitance", 0.97), False),
+        "max_capacitance -2 % (just inside)": (attr("max_capacitance", 0.98), True),
     }[name]
 
 
-EDITS = ["delay halved (one figure)", "delay table +0.5 %", "delay x2", "delay rise and fall swapped",
+EDITS = ["timing sense positive for negative", "function without its inversion", "fall_capacitance x2",
+         "delay halved (one figure)", "delay table +0.5 %", "delay x2", "delay rise and fall swapped",
          "transition x2", "transition x0.5", "transition rise and fall swapped", "transition +0.5 %",
          "internal power x2", "internal power rise and fall swapped", "internal power +0.5 %",
          "capacitance x2", "rise_capacitance x0.5", "capacitance +0.5 %", "leakage state x2",
-         "leakage states swapped", "cell leakage: least state for greatest", "cell leakage x2",
-         "cell leakage +0.5 %", "max_capacitance x2", "max_capacitance x0.5", "max_capacitance -0.5 %"]
+         "leakage states swapped", "leakage state +0.5 %", "fall_capacitance +0.5 %", "cell leakage: least state for greatest", "cell leakage x2",
+         "cell leakage +0.5 %", "max_capacitance x2", "max_capacitance x0.5", "max_capacitance -0.5 %",
+         "max_capacitance +1 % (just past)", "max_capacitance +0.4 % (just inside)", "max_capacitance -3 % (just past)",
+         "max_capacitance -2 % (just inside)"]
 
 
 @pytest.mark.xdist_group("liberty_sim")
@@ -142,6 +165,63 @@ def test_liberty_copy_judged_against_simulation(sim_work, tmp_path, corner, name
     assert copy != text
     bad = judge(sims(corner, sim_work), copy, tmp_path)
     assert (bad == []) == ok, "\n".join(f.line() for f in bad) or "nothing caught"
+
+
+def _figure_edit(fl, what: str):
+    """(finding name, edit(text, value)) of one Liberty figure the simulation check judges."""
+    for k in lc.Simulations.TABLES:
+        for (i, j), tag in (((0, 0), "smallest"), ((4, 4), "largest")):
+            if what == f"{k} {tag}":
+                return (i, j, k), (lambda t, v, k=k, i=i, j=j: fl.set_value(t, CELL, k, i, j, v))
+    if what in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        return f"pin A {what}", (lambda t, v: fl.set_attr(t, CELL, what, v))
+    if what in ("leakage A", "leakage !A"):
+        when = what.split()[1]
+        return f"leakage_power when {when}", (lambda t, v: fl.set_leakage_state(t, CELL, when, v))
+    if what == "cell_leakage_power":
+        return "cell_leakage_power (greatest state)", (lambda t, v: fl.set_attr(t, CELL, "cell_leakage_power", v))
+    raise KeyError(what)
+
+
+FIGURES = [f"{k} {tag}" for k in lc.Simulations.TABLES for tag in ("smallest", "largest")] + [
+    "capacitance", "rise_capacitance", "fall_capacitance", "leakage A", "leakage !A", "cell_leakage_power"]
+
+
+@pytest.mark.xdist_group("liberty_sim")
+@pytest.mark.parametrize("corner", list(config.corners()))
+@pytest.mark.parametrize("figure", FIGURES)
+def test_one_figure_just_past_and_just_inside_its_allowance(sim_work, tmp_path, corner, figure):
+    """One figure of the copy set to the simulated value plus or minus its allowance (the time floor
+    governs at the tables' smallest point, the relative one at their largest) times 1.02 (just past:
+    that figure alone fails, every other figure still passes) or 0.98 (just inside: nothing fails)."""
+    fl = fault_lib()
+    s = sims(corner, sim_work)
+    key, edit = _figure_edit(fl, figure)
+    if isinstance(key, tuple):
+        i, j, k = key
+        key = f"{k} at slew {s.index_1[i]:g} ns, load {s.index_2[j]:g} pF"
+    base = {f.what: f for f in s.judge(committed(corner))}
+    f0 = base[key]
+    allow = f0.hi - f0.lib
+    assert allow > 0 and f0.ok
+    text = committed(corner).read_text()
+    for sign in (1, -1):
+        for m, ok in ((1.02, False), (0.98, True)):
+            copy = edit(text, f0.sim + sign * m * allow)
+            assert copy != text
+            bad = judge(s, copy, tmp_path)
+            assert [f.what for f in bad] == ([] if ok else [key]), (sign, m, [f.line() for f in bad])
+
+
+def test_simulated_sense_and_function_in_every_order():
+    assert lc.simulated_sense([False, False, False]) == "negative_unate"
+    assert lc.simulated_sense([True, True]) == "positive_unate"
+    assert lc.simulated_sense([True, False]) == lc.simulated_sense([False, True]) == "non_unate"
+    assert lc.simulated_sense([]) == "non_unate"
+    assert lc.simulated_function("A", {0: True, 1: False}) == "!A"
+    assert lc.simulated_function("A", {0: False, 1: True}) == "A"
+    assert lc.Agrees("x", "negative_unate", "negative_unate").ok
+    assert not lc.Agrees("x", "positive_unate", "negative_unate").ok
 
 
 @pytest.mark.xdist_group("liberty_sim")

@@ -113,6 +113,88 @@ def test_resim_limit_just_past_fails_and_just_inside_passes(extracted, tmp_path,
     assert r_in.ok, r_in.line()
 
 
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("where", ["past", "inside"])
+@pytest.mark.parametrize("side", ["table above simulation", "table below simulation"])
+@pytest.mark.parametrize("bad", CORNERS)
+def test_resim_one_corner_just_past_while_the_other_passes(extracted, tmp_path, bad, side, where):
+    """The arc re-simulated at both corners; the table value of ONE corner's copy set just past (or just
+    inside) the 5 % allowance, on either side of the simulated value; the other corner's file is the
+    committed one. Only the changed corner's verdict follows the change."""
+    rel = float(resim.arc_limits()["rel"])
+    verdicts = {}
+    for corner in CORNERS:
+        src = liberty("hv_inv_1", corner)
+        clean = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", corner, src, tmp_path / corner)
+        if corner != bad:
+            verdicts[corner] = clean.ok
+            continue
+        s = clean.simulated
+        edge = s / (1 - rel) if side == "table above simulation" else s / (1 + rel)   # |s - L| = rel * L
+        assert rel * edge > float(resim.arc_limits()["abs_ns"])    # the 5 % allowance governs here
+        outward = 1.001 if side == "table above simulation" else 0.999
+        value = edge * (outward if where == "past" else 1 / outward)
+        r = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", corner, _with_value(src, value, tmp_path / "e.lib"),
+                            tmp_path / corner)
+        assert r.simulated == s and r.liberty == pytest.approx(value, rel=1e-6)
+        verdicts[corner] = r.ok
+    assert verdicts == {c: (where == "inside" if c == bad else True) for c in CORNERS}
+
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("side", ["model above simulation", "model below simulation"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_verilog_delay_just_past_and_just_inside_the_limit(extracted, tmp_path, edge, side):
+    """The extracted inverter against its Verilog model's specify delays (5 % or 2 ps): one edge's
+    delay in a copy of the model set just past the limit fails that edge only; just inside passes."""
+    import re
+
+    from signoff.resim.libread import CellView, read
+    lib = liberty("hv_inv_1", "tt")
+    cv = CellView(read(lib), "hv_inv_1")
+    a, y = cv.one_arc()
+    e = rb.edges(rb.load_cell(extracted["hv_inv_1"], "hv_inv_1"), rb.corner("tt"), a, y, cv.supply, cv.ground,
+                 0.5, 0.02, cv.th, tmp_path, "verilog_point")
+    d = getattr(e, f"delay_{edge}")
+    rel = float(resim.arc_limits()["rel"])
+    at_limit = d / (1 - rel) if side == "model above simulation" else d / (1 + rel)
+    assert rel * at_limit > float(resim.arc_limits()["abs_ns"])
+    outward = 1.001 if side == "model above simulation" else 0.999
+    model = (ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v").read_text()
+    vr, vf = ex.verilog_delays(ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v", "hv_inv_1", a, y)
+    verdict = {}
+    for where, value in (("past", at_limit * outward), ("inside", at_limit / outward)):
+        r, f = (value, vf) if edge == "rise" else (vr, value)
+        copy = tmp_path / f"{where}.v"
+        copy.write_text(re.sub(r"\(A => Y\) = \([0-9.]+, [0-9.]+\);", f"(A => Y) = ({r:.6f}, {f:.6f});", model))
+        found = ex.functional_check(extracted["hv_inv_1"], "hv_inv_1", "tt", lib, copy, tmp_path, 0.5, 0.02,
+                                    compare_delays=True)
+        lines = {ln.split(" delay ")[0].split()[-1]: ok for ok, ln in found if " delay " in ln and "against" in ln}
+        assert set(lines) == {"rise", "fall"}, found
+        verdict[where] = lines
+    other = "fall" if edge == "rise" else "rise"
+    assert verdict["past"] == {edge: False, other: True}, verdict
+    assert verdict["inside"] == {edge: True, other: True}, verdict
+
+
+def test_resim_limits_missing_or_incomplete_fail(tmp_path, monkeypatch):
+    import yaml
+    monkeypatch.setattr(resim, "LIMITS", tmp_path / "absent.yaml")
+    with pytest.raises(ResimError):
+        resim.arc_limits()
+    full = yaml.safe_load((ROOT / "signoff" / "liberty_limits.yaml").read_text())
+    p = tmp_path / "limits.yaml"
+    monkeypatch.setattr(resim, "LIMITS", p)
+    for key in ("rel", "abs_ns", "table", "point"):
+        d = {**full, "resim_arc": {k: v for k, v in full["resim_arc"].items() if k != key}}
+        p.write_text(yaml.safe_dump(d))
+        with pytest.raises(ResimError):
+            resim.arc_limits()
+    p.write_text(yaml.safe_dump({**full, "resim_arc": {**full["resim_arc"], "table": "rise_power"}}))
+    with pytest.raises(ResimError):
+        resim.arc_limits()
+
+
 def test_resim_allowance_is_the_larger_of_5_percent_and_2_ps():
     lim = resim.arc_limits()
     assert (lim["rel"], lim["abs_ns"]) == (0.05, 0.002)    # the unleak specification, "Sign-off"
@@ -145,13 +227,14 @@ def test_tap_dc_supplies_apart_and_ties_present(extracted, tmp_path, corner):
 
 
 @pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("amps,ok", [(0.9e-9, True), (1.1e-9, False)])
-def test_tap_dc_limit_just_inside_and_past(extracted, tmp_path, amps, ok):
-    vdd = rb.corner("tt").vdd
+def test_tap_dc_limit_just_inside_and_past(extracted, tmp_path, amps, ok, corner):
+    vdd = rb.corner(corner).vdd
     dst = tmp_path / "leak.spice"
     subprocess.run([PY, str(FAULTS / "netlist_supply_leak.py"), str(extracted["hv_tap"]), "hv_tap", "VDD", "VSS",
                     str(vdd), str(amps), str(dst)], check=True)
-    found = ex.tap_dc_check(dst, "hv_tap", "tt", "VDD", "VSS", tmp_path)
+    found = ex.tap_dc_check(dst, "hv_tap", corner, "VDD", "VSS", tmp_path)
     assert found[0][0] == ok, found[0][1]
     assert all(f[0] for f in found[1:])
 

@@ -1,8 +1,9 @@
 """The block's constraints against the unleak specification, section "The block".
 
-Reads the specification from ../shared/specification.md relative to the repository root and compares
-every number of its constraint list with block/constraints.yaml, the SDC written from it, and the corner
-and RC-rule pairs of config/corners.yaml that the block's extraction uses.
+Reads the text of that section (the specification lies in the shared folder beside the repository,
+see SPEC below) and compares every number of its constraint list with block/constraints.yaml, the SDC
+written from it, and the corner and RC-rule pairs of config/corners.yaml that the block's extraction
+uses.
 """
 from __future__ import annotations
 

@@ -231,3 +231,165 @@ def test_cli_garbled_liberty_fails(blk, run_dir, tmp_path, corner, step):
     lib.write_text(lib.read_text()[: len(lib.read_text()) // 2])
     rc, steps, text = _cli(d)
     assert rc == 1 and steps.get(step) == "FAIL", text
+
+
+@pytest.mark.parametrize("margin,passes", [(0.0005, False), (-0.0005, True)], ids=["past", "inside"])
+@pytest.mark.parametrize("bad", ["tt", "ss"])
+def test_fault_output_delay_in_one_corner_only(blk, tmp_path, bad, margin, passes):
+    """STA at both corners; at ONE corner the SDC copy raises the output delay by that corner's worst
+    setup slack plus (past) or minus (inside) 0.5 ps, the other corner reads the block's own SDC.
+    Only the changed corner's verdict follows the change."""
+    c = cons.load()
+    verdicts = {}
+    for corner in c.corners:
+        sdc = blk / f"{TOP}.sdc"
+        if corner.name == bad:
+            worst = sta.judge((blk / f"sta_{bad}.log").read_text(), c["limits"], ["VDD", "VSS"])["worst_setup"]
+            _fault("block_sdc_output_delay.py", sdc, tmp_path / "fault.sdc", "--add", worst + margin)
+            sdc = tmp_path / "fault.sdc"
+        lib = blk.parent / "lib" / f"unleak_hv_{corner.liberty_name}.lib"
+        text = sta.run(corner.name, [lib], blk / f"{TOP}.routed.v", TOP, sdc, blk / f"{TOP}.{corner.name}.spef",
+                       tmp_path / f"sta_{corner.name}.log")
+        verdicts[corner.name] = sta.judge(text, c["limits"], ["VDD", "VSS"])["pass"]
+    assert verdicts == {cn.name: (passes if cn.name == bad else True) for cn in c.corners}
+
+
+@pytest.mark.parametrize("failing", [["sta_tt"], ["sta_ss"], []])
+def test_block_verdict_fails_when_one_corner_fails(tmp_path, failing):
+    """The block summary's final verdict: PASS only when every step passed; one corner's STA step
+    failing (either one) makes it FAIL."""
+    from block.run import Summary
+    s = Summary(tmp_path / "block_summary.txt", tmp_path)
+    for step in STEPS:
+        s.step(step, "FAIL" if step in failing else "PASS", "")
+    s.flush(final=True)
+    text = (tmp_path / "block_summary.txt").read_text()
+    assert s.ok is (not failing)
+    assert re.search(rf"^verdict: {'FAIL' if failing else 'PASS'}$", text, re.M)
+
+
+def _bilinear(table, x: float, y: float) -> float:
+    """The table at (index_1 x, index_2 y): bilinear between the two grid points around each value,
+    straight-line beyond the ends (as OpenSTA reads a table)."""
+    import bisect
+
+    def seg(idx, q):
+        k = max(1, min(len(idx) - 1, bisect.bisect_left(idx, q)))
+        return k - 1, k
+    i1, i2, v = table.index_1, table.index_2, table.values
+    a, b = seg(i1, x)
+    c, d = seg(i2, y)
+    fx = (x - i1[a]) / (i1[b] - i1[a])
+    fy = (y - i2[c]) / (i2[d] - i2[c])
+    return (v[a][c] * (1 - fx) * (1 - fy) + v[b][c] * fx * (1 - fy) + v[a][d] * (1 - fx) * fy
+            + v[b][d] * fx * fy)
+
+
+def _path_rows(sec: str) -> list[tuple[list[float], str]]:
+    """(numbers, description) of each row of a full_clock_expanded path up to its data arrival time."""
+    rows = []
+    for ln in sec.splitlines():
+        m = re.match(r"^\s*((?:-?\d+(?:\.\d+)?\s+)+)(\S.*)$", ln)
+        if not m:
+            continue
+        if m.group(2).strip() == "data arrival time":
+            break
+        rows.append(([float(x) for x in m.group(1).split()], m.group(2).strip()))
+    return rows
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sta_worst_path_recomputed_from_the_liberty(blk, corner, kind):
+    """The worst path STA reports, recomputed here: each hv_inv_1 stage delay is the corner's Liberty
+    table (bilinear at the reported input slew and output load) times the specification's cell derate
+    (late 1.05 for setup, early 0.95 for hold) within 2 % or 1 ps; the arrival is the sum of the delay
+    column; the required time is period - uncertainty - output delay (setup) or uncertainty - output
+    delay (hold), from the constraint file; the slack is their difference and the worst slack line."""
+    from signoff.resim.libread import CellView, read
+    c = cons.load()
+    cn = next(x for x in c.corners if x.name == corner)
+    cv = CellView(read(blk.parent / "lib" / f"unleak_hv_{cn.liberty_name}.lib"), "hv_inv_1")
+    text = (blk / f"sta_{corner}.log").read_text()
+    sec = sta.split_sections(text)[kind]
+    derate = c["derate"]["cell_late"] if kind == "setup" else c["derate"]["cell_early"]
+    stages, delays, slew_in = 0, 0.0, None
+    for nums, desc in _path_rows(sec):
+        delays += nums[-2]                        # the Delay column (Time is the last)
+        m = re.match(r"^([v^]) (\S+) \((\S+)\)$", desc)
+        if not m or m.group(3) != "hv_inv_1":
+            continue
+        edge, pin = m.group(1), m.group(2)
+        if pin.endswith("/A"):
+            slew_in = nums[-3]
+        elif pin.endswith("/Y"):
+            assert len(nums) == 5, (desc, nums)   # fanout, cap, slew, delay, time
+            load, delay = nums[1], nums[3]
+            want = derate * _bilinear(cv.table("cell_rise" if edge == "^" else "cell_fall"), slew_in, load)
+            assert delay == pytest.approx(want, rel=0.02, abs=0.001), (corner, kind, pin, delay, want)
+            stages += 1
+    assert stages >= 1, sec
+    arrival = float(re.search(r"^\s*(-?[\d.]+)\s+data arrival time", sec, re.M).group(1))
+    required = float(re.search(r"^\s*(-?[\d.]+)\s+data required time", sec, re.M).group(1))
+    slack = float(re.search(r"^\s*(-?[\d.]+)\s+slack \(", sec, re.M).group(1))
+    ck, io = c["clock"], c["io"]
+    want_req = (ck["period"] - ck["uncertainty_setup"] - io["output_delay"] if kind == "setup"
+                else ck["uncertainty_hold"] - io["output_delay"])
+    assert required == pytest.approx(want_req, abs=1e-4)
+    assert arrival == pytest.approx(delays, abs=5e-4)       # the column's 4-digit figures summed
+    want_slack = required - arrival if kind == "setup" else arrival - required
+    assert slack == pytest.approx(want_slack, abs=1.5e-4)
+    worst = sta.judge(text, c["limits"], ["VDD", "VSS"])["worst_setup" if kind == "setup" else "worst_hold"]
+    assert worst == pytest.approx(slack, abs=1.5e-4)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sta_max_capacitance_limit_is_the_liberty_figure(blk, corner):
+    """The unleak specification, section "The block": max capacitance per output pin as in the Liberty.
+    The limit STA judged at each corner is that corner's hv_inv_1 max_capacitance (the two differ)."""
+    from signoff.resim.libread import CellView, read
+    c = cons.load()
+    figs = {cn.name: CellView(read(blk.parent / "lib" / f"unleak_hv_{cn.liberty_name}.lib"), "hv_inv_1").max_capacitance()
+            for cn in c.corners}
+    assert figs["tt"] != figs["ss"]
+    r = sta.judge((blk / f"sta_{corner}.log").read_text(), c["limits"], ["VDD", "VSS"])
+    assert r["limits"]["max capacitance"]["limit"] == pytest.approx(figs[corner], abs=5e-5)
+
+
+def test_reported_max_fanout_is_the_netlist_count(blk, run_dir):
+    """The netlist step's "max fanout N" equals the largest count of cell inputs on one net of the
+    routed Verilog, and the fanout of the pin STA judged against max fanout at each corner."""
+    text = (blk / f"{TOP}.routed.v").read_text()
+    counts: dict[str, int] = {}
+    for net in re.findall(r"\.A\((\S+?)\)", text):
+        counts[net] = counts.get(net, 0) + 1
+    assert counts
+    reported = int(re.search(r"^step netlist: PASS .* max fanout (\d+)\s*$",
+                             (run_dir / "block_summary.txt").read_text(), re.M).group(1))
+    assert reported == max(counts.values())
+    for corner in ("tt", "ss"):
+        lim = sta.split_sections((blk / f"sta_{corner}.log").read_text())["limits"]
+        fo = re.search(r"^max fanout\s*\n\s*\nPin .*\nmax fanout\s+\d+\s*\nfanout\s+(\d+)", lim, re.M)
+        assert fo and int(fo.group(1)) == reported, lim
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sta_worst_limit_pins_are_no_better_than_any_pin_seen(blk, corner):
+    """The max slew and max capacitance checks report the worst pin: their slack is no larger than the
+    slack of any hv_inv_1 pin slew, or hv_inv_1 output load, printed on the worst setup and hold paths
+    (the best pin taken for the worst would break this)."""
+    c = cons.load()
+    text = (blk / f"sta_{corner}.log").read_text()
+    r = sta.judge(text, c["limits"], ["VDD", "VSS"])
+    secs = sta.split_sections(text)
+    slews, caps = [], []
+    for kind in ("setup", "hold"):
+        for nums, desc in _path_rows(secs[kind]):
+            if desc.endswith("(hv_inv_1)"):
+                slews.append(nums[-3])
+                if len(nums) == 5:
+                    caps.append(nums[1])
+    assert slews and caps
+    lim = r["limits"]
+    assert lim["max slew"]["slack"] <= lim["max slew"]["limit"] - max(slews) + 1e-4, (lim, max(slews))
+    assert lim["max capacitance"]["slack"] <= lim["max capacitance"]["limit"] - max(caps) + 1e-4, (lim, max(caps))

@@ -282,7 +282,27 @@ def sta_text() -> str:
 
 
 def _set_worst(text: str, kind: str, value: str) -> str:
-    return re.sub(rf"^worst slack {kind} \S+$", f"worst slack {kind} {value}", text, flags=re.M)
+    """The worst slack line and the slack of the one reported path of that kind, both set to value."""
+    t = re.sub(rf"^worst slack {kind} \S+$", f"worst slack {kind} {value}", text, flags=re.M)
+    sec = "setup" if kind == "max" else "hold"
+    a = t.index(f"unleak: section {sec}\n")
+    b = t.index("unleak: section ", a + 1)
+    verdict = "MET" if float(value) >= 0 else "VIOLATED"
+    body = re.sub(r"^(\s*)\S+(\s+)slack \((MET|VIOLATED)\)", rf"\g<1>{value}\g<2>slack ({verdict})", t[a:b],
+                  flags=re.M)
+    return t[:a] + body + t[b:]
+
+
+def _two_paths(text: str, kind: str, other: str, first: bool) -> str:
+    """The report's one path of this kind (setup or hold) and a copy of it with slack `other`, the copy
+    placed first or last."""
+    a = text.index(f"unleak: section {kind}\n") + len(f"unleak: section {kind}\n")
+    b = text.index("unleak: section ", a)
+    path = text[a:b]
+    copy = re.sub(r"^(\s*)\S+(\s+)slack \((MET|VIOLATED)\)",
+                  rf"\g<1>{other}\g<2>slack ({'MET' if float(other) >= 0 else 'VIOLATED'})", path, flags=re.M)
+    assert copy != path
+    return text[:a] + (copy + path if first else path + copy) + text[b:]
 
 
 def test_sta_case_passes(sta_text):
@@ -295,6 +315,26 @@ def test_sta_case_passes(sta_text):
 def test_sta_worst_slack_limit(sta_text, kind):
     assert sta.judge(_set_worst(sta_text, kind, "0.0000"), LIMITS, SUPPLY)["pass"]       # just inside
     assert not sta.judge(_set_worst(sta_text, kind, "-0.0001"), LIMITS, SUPPLY)["pass"]  # just past
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["smaller_first", "smaller_last"])
+@pytest.mark.parametrize("kind,worst", [("setup", "max"), ("hold", "min")])
+def test_sta_worst_slack_is_the_least_of_several_paths(sta_text, kind, worst, first):
+    """Two paths of one kind with unequal slacks, in both orders: a worst slack line giving the smaller
+    passes; one giving the greater (max taken for min) is refused; a negative smaller one fails."""
+    t = _two_paths(sta_text, kind, "1.2345", first)
+    assert sta.judge(_set_worst_line(t, worst, "1.2345"), LIMITS, SUPPLY)["pass"]
+    greater = re.search(rf"^worst slack {worst} (\S+)$", sta_text, re.M).group(1)
+    assert float(greater) > 1.2345
+    with pytest.raises(sta.StaError, match="least"):
+        sta.judge(_set_worst_line(t, worst, greater), LIMITS, SUPPLY)
+    t = _two_paths(sta_text, kind, "-0.0001", first)
+    r = sta.judge(_set_worst_line(t, worst, "-0.0001"), LIMITS, SUPPLY)
+    assert not r["pass"] and any("violated path" in f for f in r["fails"]), r["fails"]
+
+
+def _set_worst_line(text: str, kind: str, value: str) -> str:
+    return re.sub(rf"^worst slack {kind} \S+$", f"worst slack {kind} {value}", text, flags=re.M)
 
 
 def test_sta_violated_path_fails(sta_text):
@@ -312,6 +352,22 @@ def test_sta_limit_slack_negative_fails(sta_text):
     t = re.sub(r"(max slew\n\nPin .*\n.*\n.*\n-+\nSlack\s+)\S+ \(MET\)", r"\g<1>-0.0001 (VIOLATED)", sta_text)
     assert t != sta_text
     assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+
+
+@pytest.mark.parametrize("check,inside,past", [("max slew", "0.0000", "-0.0001"),
+                                               ("max capacitance", "0.0000", "-0.0001"),
+                                               ("max fanout", "0", "-1")])
+def test_sta_limit_slack_just_inside_and_past(sta_text, check, inside, past):
+    """One of the three limit checks (the others untouched) at slack 0 passes; just below 0 fails."""
+    def with_slack(value):
+        verdict = "MET" if float(value) >= 0 else "VIOLATED"
+        t = re.sub(rf"(^{check}\n\nPin .*\n.*\n.*\n-+\nSlack\s+)\S+ \((?:MET|VIOLATED)\)",
+                   rf"\g<1>{value} ({verdict})", sta_text, flags=re.M)
+        assert t != sta_text
+        return t
+    assert sta.judge(with_slack(inside), LIMITS, SUPPLY)["pass"]
+    r = sta.judge(with_slack(past), LIMITS, SUPPLY)
+    assert not r["pass"] and r["fails"] == [f"{check} violated (slack {float(past)})"], r["fails"]
 
 
 def test_sta_no_liberty_cap_limit_fails(sta_text):
@@ -462,3 +518,26 @@ def test_block_netlist_shape():
     assert set(b.outputs) <= set(drivers)
     assert set(b.inputs) <= set(fo)
     assert "clk_in" in b.inputs and sum(1 for o in b.outputs if o.startswith("clk_out")) >= 4
+
+
+# ---------------------------------------------------------------- the block summary's DRC figures
+@pytest.mark.parametrize("order", [["M1.b", "M2.b", "Act.b"], ["Act.b", "M2.b", "M1.b"]])
+def test_drc_worst_counts_greatest_first(order):
+    """block.run writes the categories with the most DRC errors into its summary: unequal counts given
+    in both orders come out greatest first, and only the n greatest."""
+    from block.run import worst_counts
+    counts = {"M1.b": 7, "M2.b": 2, "Act.b": 30}
+    given = {k: counts[k] for k in order}
+    assert worst_counts(given) == "Act.b 30, M1.b 7, M2.b 2"
+    assert worst_counts(given, 1) == "Act.b 30"
+    assert worst_counts({}) == ""
+
+
+def test_block_extraction_fails_without_its_database(tmp_path):
+    """The block's RC extraction (block.run.extract, OpenROAD) on a missing database: an error, never
+    an empty SPEF taken as extracted."""
+    from block.run import extract
+    rules = kit.kit_file(cons.load().corners[0].rc_rules)
+    with pytest.raises(RuntimeError, match="extraction"):
+        extract(tmp_path / "absent.odb", rules, tmp_path / "x.spef", tmp_path / "extract.log")
+    assert not (tmp_path / "x.spef").exists() or (tmp_path / "x.spef").stat().st_size == 0

@@ -1,4 +1,4 @@
-* hv_inv_1: 3.3 V thick-oxide inverter, drive 1. Hand-written schematic (not derived from layout).
+* hv_inv_1: 3.3 V thick-oxide inverter, drive 1. Schematic written as text (not derived from the layout).
 * Devices: sg13_hv_nmos at L = kit Gat.a3 (0.45 um), sg13_hv_pmos at L = kit Gat.a4 (0.40 um);
 * W at or above the rule file's narrow floor (config/unleak.yaml, narrow.min_width).
 * Body ports: VNW is the NWell, VSUB the substrate under the guard ring; a parent ties all VNW of one

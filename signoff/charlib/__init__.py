@@ -1,3 +1,3 @@
-"""The unleak characterizer: ngspice 45 on each cell's hand-written CDL, Liberty per cell and corner.
+"""The unleak characterizer: ngspice 45 on each cell's CDL, Liberty per cell and corner.
 
 Run it as `python -m signoff.charlib` (see signoff/charlib/__main__.py)."""

@@ -1,5 +1,5 @@
 """Characterise one cell at one corner: NLDM tables, input capacitance, leakage, internal power and
-max_capacitance, from ngspice runs of the cell's hand-written CDL."""
+max_capacitance, from ngspice runs of the cell's CDL."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field

@@ -1,4 +1,4 @@
-"""The cell's hand-written CDL turned into an ngspice subcircuit for characterisation.
+"""The cell's CDL turned into an ngspice subcircuit for characterisation.
 
 - `M` lines become `X` calls of the kit's device subcircuits (`sg13_hv_nmos d g s b ...`), their
   parameters kept (w, l, ng, m, ...). A device line without `l` is refused: the kit devices' default

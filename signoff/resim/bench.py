@@ -1,6 +1,6 @@
 """ngspice decks and waveform arithmetic of the re-simulation bench.
 
-Netlists: a cell's hand-written CDL (M lines become calls of the kit device subcircuits; each LVS tie
+Netlists: a cell's CDL (M lines become calls of the kit device subcircuits; each LVS tie
 device `R.. <tie net> <bulk net> ptap1|ntap1` becomes a call of the kit's ptap1/ntap1 model, a
 262.8 Ohm resistor in `cornerRES.lib` res_typ, as in an extracted netlist) or an extracted SPICE netlist (klayout-pex: X device calls, C and R parasitics), used as
 they are.

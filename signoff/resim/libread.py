@@ -187,6 +187,14 @@ class CellView:
         host = y.one("internal_power") if kind.endswith("_power") else y.one("timing")
         return Table(host.one(kind))
 
+    def timing_sense(self) -> str:
+        _, out = self.one_arc()
+        return self.pins[out].one("timing").get("timing_sense")
+
+    def function(self) -> str:
+        _, out = self.one_arc()
+        return self.pins[out].get("function")
+
     def input_cap(self, kind: str) -> float:
         a, _ = self.one_arc()
         return self.pins[a].num(kind)

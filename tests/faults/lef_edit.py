@@ -1,6 +1,8 @@
 # DELIBERATE TEST BUG: writes a damaged COPY of a LEF for the LEF gate tests.
 #   --fault move_pin   the first RECT of PIN A (of the first MACRO that has one) moves +dx um in x,
-#                      off the drawn Metal1 of net A (default dx 1.0)
+#                      off the drawn Metal1 of net A (default dx 1.0); with --shrink S its left edge
+#                      first moves S um to the right (S 0.005, dx -0.005: the RECT stays on its shape,
+#                      the gate must PASS; dx -0.010: 5 nm off it, the gate must FAIL)
 #   --fault site_size  the SITE SIZE width becomes 0.42 (not the template's site width)
 #   --fault macro_size the first MACRO SIZE height becomes 7.14 (not the template's height)
 #   python tests/faults/lef_edit.py IN.lef OUT.lef --fault move_pin
@@ -16,6 +18,7 @@ def main():
     ap.add_argument("out")
     ap.add_argument("--fault", required=True, choices=["move_pin", "site_size", "macro_size"])
     ap.add_argument("--dx", type=float, default=1.0)
+    ap.add_argument("--shrink", type=float, default=0.0)
     a = ap.parse_args()
     lines = open(a.lef).read().splitlines()
     out, done, in_pin_a, in_site = [], False, False, False
@@ -29,7 +32,9 @@ def main():
             elif in_pin_a and s.startswith("RECT") and not done:
                 v = s.split()
                 x0, y0, x1, y1 = (float(t) for t in v[1:5])
-                line = line[: len(line) - len(line.lstrip())] + f"RECT {x0 + a.dx:g} {y0:g} {x1 + a.dx:g} {y1:g} ;"
+                x0 += a.shrink
+                line = (line[: len(line) - len(line.lstrip())]
+                        + f"RECT {round(x0 + a.dx, 4):g} {y0:g} {round(x1 + a.dx, 4):g} {y1:g} ;")
                 done = True
         elif a.fault == "site_size":
             if s.startswith("SITE ") and not s.endswith(";"):

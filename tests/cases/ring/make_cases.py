@@ -78,6 +78,17 @@ CASES: dict[str, dict] = {
     "two_crossings_piece_floating": dict(full=("fail", 2), partial=("fail", 2),
                                          text="as two_crossings, but the top piece between the cuts has no "
                                               "Cont and its Metal1 is cut off"),
+    "crossings_wide_first": dict(full=("fail", 2), partial=("pass", 0),
+                                 text="two NMOS/PMOS pairs whose crossing polys differ in width (the left one "
+                                      "twice as wide); the ring top cut at each at Gat_d from the poly"),
+    "crossings_wide_last": dict(full=("fail", 2), partial=("pass", 0),
+                                text="as crossings_wide_first, but the right crossing poly is the wide one"),
+    "two_rings_one_on_signal": dict(full=("fail", 1), partial=("fail", 1),
+                                    text="two closed rings, each around an NMOS; the left ring on VSS, the right "
+                                         "ring's Metal1 labelled A (one marker: the right NMOS)"),
+    "two_rings_one_holds_nwell": dict(full=("fail", 1), partial=("fail", 1),
+                                      text="two closed rings, each around an NMOS; the right ring's hole also "
+                                           "holds an NWell on VDD (one marker: the right NMOS)"),
     "multicell": dict(full=("pass", 0), partial=("pass", 0),
                       text="top cell of two half-ring cells that close the ring only together"),
     "multicell_half": dict(full=("fail", 1), partial=("fail", 1),
@@ -265,6 +276,34 @@ def build(name: str, layout) -> None:
             draw_pmos(d, act=pact, poly_x=px)
             crossing_poly(d, px)
         draw_well(d, nwell=(NWELL[0], NWELL[1], NWELL[2] + 2.0, NWELL[3]), ntap=(7.0, 7.3, 7.6, 7.7))
+    elif name in ("crossings_wide_first", "crossings_wide_last"):
+        narrow, wide = POLY_X[1] - POLY_X[0], 2 * (POLY_X[1] - POLY_X[0])
+        w1, w2 = (wide, narrow) if name == "crossings_wide_first" else (narrow, wide)
+        px1 = (POLY_X[0], POLY_X[0] + w1)
+        px2 = (POLY_X[0] + 2.8, POLY_X[0] + 2.8 + w2)
+        outer = (RING[0], RING[1], RING[2] + 2.5, RING[3])
+        draw_ring(d, ring_region(outer=outer, cuts=[top_cut(gd, gd, px1), top_cut(gd, gd, px2)]), outer=outer,
+                  metal_region=ring_region(outer=outer))
+        for px in (px1, px2):
+            draw_nmos(d, act=(px[0] - 0.8, NMOS[1], px[1] + 0.75, NMOS[3]), poly_x=px, drn=None)
+            draw_pmos(d, act=(px[0] - 0.8, PMOS[1], px[1] + 0.75, PMOS[3]), poly_x=px)
+            crossing_poly(d, px)
+        draw_well(d, nwell=(NWELL[0], NWELL[1], NWELL[2] + 2.5, NWELL[3]), ntap=(7.6, 7.3, 8.2, 7.7))
+    elif name in ("two_rings_one_on_signal", "two_rings_one_holds_nwell"):
+        dx = RING[2] + 2.0
+        outer2 = (RING[0] + dx, RING[1], RING[2] + dx, RING[3])
+        draw_ring(d, ring_region()); draw_nmos(d)
+        if name == "two_rings_one_on_signal":
+            draw_ring(d, ring_region(outer=outer2), outer=outer2, label="A",
+                      label_at=((outer2[0] + outer2[2]) / 2, outer2[1] + RING_W / 2))
+            draw_nmos(d, act=(NMOS[0] + dx, NMOS[1], NMOS[2] + dx, NMOS[3]), poly_x=(POLY_X[0] + dx, POLY_X[1] + dx),
+                      drn="Y2")
+        else:
+            draw_ring(d, ring_region(outer=outer2), outer=outer2,
+                      label_at=((outer2[0] + outer2[2]) / 2, outer2[1] + RING_W / 2))
+            draw_nmos(d, act=(1.0 + dx, 1.0, 2.5 + dx, 2.4), poly_x=(1.5 + dx, 1.95 + dx), drn="Y2")
+            draw_well(d, nwell=(3.6 + dx, 1.0, 5.2 + dx, 3.0), ntap=(4.1 + dx, 1.5, 4.7 + dx, 2.1))
+        draw_well(d, nwell=(NWELL[0], NWELL[1], NWELL[2] + dx, NWELL[3]), ntap=NTAP)
     elif name == "multicell":
         half = layout.create_cell("multicell_half")
         h = Drawer(layout, half)

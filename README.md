@@ -31,7 +31,7 @@ missing tool. `.ci/run` runs `make test` and prints UNMET.md at the end.
 |---|---|
 | `template/` | the row template: one file of numbers (`template.yaml`) and its loader |
 | `generators/` | gdsfactory cell functions (the project's own layout code), `python -m generators.build` |
-| `cells/<cell>/` | each cell's hand-written CDL, Verilog model, LEF and per-corner Liberty |
+| `cells/<cell>/` | each cell's CDL (a schematic written as text, not derived from the layout), Verilog model, LEF and per-corner Liberty |
 | `unleak/` | the deck: rule file loader, one file per rule in `unleak/rules/`, report writers, CLI |
 | `config/` | the deck's YAML rule file (`unleak.yaml`) and the library corners (`corners.yaml`) |
 | `signoff/` | kit DRC and LVS gates, LEF writer, characterizer, extraction, re-simulation bench |

@@ -8,7 +8,7 @@ kit's DRC and LVS and whose routed netlist meets the block's constraints in Open
 
 Inputs (defaults, as `python -m flow.library` lays out DIR): `DIR/gds/unleak_hv.gds` (cell GDS),
 `DIR/lef/unleak_hv.lef` (library LEF with the SITE), `DIR/lib/unleak_hv_<liberty_name>.lib` per corner of
-`config/corners.yaml`, and the cells' hand-written CDL `cells/<cell>/<cell>.cdl`.
+`config/corners.yaml`, and the cells' CDL `cells/<cell>/<cell>.cdl`.
 
 Writes `DIR/block/` and `DIR/block_summary.txt` (one line per step: verdict, seconds, figures; last line
 `verdict: PASS|FAIL`). Exit status 0 only when every step passes. Inputs, place and route, and the merge
@@ -76,11 +76,15 @@ The run folder `DIR/block/` is emptied at the start of each run.
 
 ## Tests
 
-- `tests/test_08_block_constraints.py`: every number of the specification's section "The block"
-  (read from `../shared/specification.md`) against `block/constraints.yaml`, the SDC and the RC pairs.
+- `tests/test_08_block_constraints.py`: every number of the unleak specification, section "The block"
+  (its text, read from the shared folder beside the repository) against `block/constraints.yaml`, the
+  SDC and the RC pairs.
 - `tests/test_08_block_gates.py`: each gate on small own cases (`tests/cases/block/`, or written in the
   test): router log, merge, LVS schematic, STA report, row filling, netlist.
 - `tests/test_08_block_flow.py` (xdist group `block`): the run folder's results, and the deliberate
   faults of `tests/faults/block_*.py` on copies: a Metal2 bar one grid step inside the kit's Metal2
   space (DRC fails; at the rule it passes), two pin labels swapped (LVS fails), the output delay raised
-  by the worst setup slack plus / minus 0.5 ps (STA fails / passes), a truncated DEF (merge fails).
+  by the worst setup slack plus / minus 0.5 ps (STA fails / passes; at either corner alone, the other
+  corner passing), a truncated DEF (merge fails). The worst setup and hold paths are recomputed from the
+  corner's Liberty tables and the derates; the max capacitance limit STA judged is the corner's Liberty
+  figure; the reported max fanout is the routed netlist's count.

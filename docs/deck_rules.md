@@ -67,6 +67,10 @@ Cases (`tests/cases/ring/make_cases.py`; expected verdicts full / partial):
 | p_island_inside | pass | pass | an uncontacted p+ island inside the ring's hole |
 | two_crossings | fail | pass | two legal poly crossings; the top piece between them has its own Cont |
 | two_crossings_piece_floating | fail | fail | as two_crossings, the piece between the crossings floating |
+| crossings_wide_first | fail (2 markers) | pass | two legal poly crossings of unequal width, the wide one left (the bridge search reaches across the widest crossing poly) |
+| crossings_wide_last | fail (2 markers) | pass | as crossings_wide_first, the wide one right |
+| two_rings_one_on_signal | fail (1 marker) | fail (1 marker) | two rings, each around an NMOS; only the right ring tied to net A |
+| two_rings_one_holds_nwell | fail (1 marker) | fail (1 marker) | two rings, each around an NMOS; only the right ring also encloses NWell on VDD |
 | multicell | pass | pass | two half-ring cells that close the ring only together |
 | multicell_half | fail | fail | one half-ring cell alone |
 
