@@ -28,8 +28,10 @@ def read_def(def_path: Path) -> dict:
     text = Path(def_path).read_text(errors="replace")
     comps = {}
     sec = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.M | re.S).group(1)
-    for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)\s+\+\s+(?:PLACED|FIXED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)",
-                         sec, re.M):
+    # an optional "+ SOURCE DIST|NETLIST|TIMING|USER" before the placement (OpenROAD's fill instances carry
+    # SOURCE DIST)
+    for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)(?:\s+\+\s+SOURCE\s+\S+)?\s+\+\s+(?:PLACED|FIXED|FIRM|COVER)"
+                         r"\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)", sec, re.M):
         comps[m.group(1)] = {"master": m.group(2), "x": int(m.group(3)), "y": int(m.group(4)), "orient": m.group(5)}
     if len(comps) != len(summ["components"]):
         raise LvsError(f"DEF {def_path}: {len(summ['components'])} components, {len(comps)} placed")

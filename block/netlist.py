@@ -1,13 +1,11 @@
 """Structural Verilog of the routed block (the unleak specification, section "The block").
 
-This release has two row cells, hv_inv_1 and hv_tap. The block is a clock fan-out and slow-control
-block built from hv_inv_1 only: clk_in fans out through a three-level inverter tree (1, 3, 9 inverters)
-to nine clock outputs; slow-control inputs pass through inverter pairs, one through a chain of four,
-and one through a single inverter (an inverted control output). hv_tap columns and the hv_tap that fill
-the rows are added at placement, not here.
-The inverter count is even (28): the rows are filled without gaps by 2-site hv_tap between tap columns
-39 sites apart, which needs an odd count of 5-site inverters per segment, so an even total
-(block/legalize.py).
+This release has four row cells: hv_inv_1, hv_tap and the fill cells hv_fill_1 and hv_fill_2. The block
+is a clock fan-out and slow-control block built from hv_inv_1 only: clk_in fans out through a three-level
+inverter tree (1, 3, 9 inverters) to nine clock outputs; slow-control inputs pass through inverter pairs,
+one through a chain of four, and one through a single inverter (an inverted control output). The hv_tap
+columns and the fill cells are added at placement (block/pnr_place.tcl), not here; the fill cells take
+any free run of sites, so the inverter count is not tied to the row lengths.
 The netlist is written, not read from a file, so that its shape is fixed by this code alone.
 """
 from __future__ import annotations
@@ -19,6 +17,8 @@ TOP = "unleak_block"
 INV = "hv_inv_1"
 INV_IN, INV_OUT = "A", "Y"
 TAP = "hv_tap"
+FILLS = ("hv_fill_2", "hv_fill_1")   # fill cells, widest first (filler_placement takes them in this order)
+FILL_PREFIX = "fill_"                # instance name prefix of the fill cells OpenROAD places
 
 CLOCK_BRANCHES = 3      # inverters on level 2 (each driven by the level-1 inverter)
 CLOCK_LEAVES = 3        # inverters on level 3 per level-2 inverter; each drives one clock output
@@ -78,7 +78,7 @@ def fanout(b: Block) -> dict[str, int]:
 
 def verilog(b: Block) -> str:
     ports = b.inputs + b.outputs
-    lines = [f"// {TOP}: written by block/netlist.py (structural; cells {INV}, taps added at placement)",
+    lines = [f"// {TOP}: written by block/netlist.py (structural; cells {INV}, taps and fill added at placement)",
              f"module {TOP} ({', '.join(ports)});"]
     lines += [f"  input {p};" for p in b.inputs]
     lines += [f"  output {p};" for p in b.outputs]

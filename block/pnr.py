@@ -1,7 +1,7 @@
 """Place and route of the block: writes the OpenROAD configuration from the template, the rule file
-and the kit; runs block/pnr_place.tcl (floorplan, tap columns, power, placement), block/legalize.py
-(rows filled without gaps) and block/pnr_route.tcl (routing, outputs); judges the router's result from
-its log and DRC report."""
+and the kit; runs block/pnr_place.tcl (floorplan, tap columns, power, placement, fill cells in every
+free site), checks with block/rows.py that every site of every row is covered once, and runs
+block/pnr_route.tcl (routing, outputs); judges the router's result from its log and DRC report."""
 from __future__ import annotations
 
 import os
@@ -14,7 +14,7 @@ import yaml
 from template import template as tpl
 from unleak import kit
 
-from . import legalize, netlist
+from . import netlist, rows
 
 ROOT = Path(__file__).resolve().parent.parent
 PLACE_TCL = Path(__file__).resolve().parent / "pnr_place.tcl"
@@ -81,6 +81,8 @@ def config(out_dir: Path, cell_lefs: list[Path], liberty: list[Path], netlist_v:
         "sdc": str(sdc),
         "top": netlist.TOP,
         "tap_cell": netlist.TAP,
+        "fill_cells": list(netlist.FILLS),
+        "fill_prefix": netlist.FILL_PREFIX,
         "site": t.site_name,
         "site_width": t.site_width,
         "row_height": t.height,
@@ -130,86 +132,20 @@ def _openroad(script: Path, env: dict, cwd: Path, log: Path, done: str) -> str:
     return text
 
 
-def read_dump(path: Path, tap: str) -> tuple[dict, dict]:
-    """Rows and instances of the placement dump -> (legalize rows, row geometry)."""
-    rows, geo, insts = {}, {}, []
-    dbu = None
-    for ln in Path(path).read_text().splitlines():
-        f = ln.split()
-        if not f:
-            continue
-        if f[0] == "dbu":
-            dbu = int(f[1])
-        elif f[0] == "row":
-            geo[int(f[1])] = {"x": int(f[2]), "y": int(f[3]), "orient": f[4], "sites": int(f[5]), "site": int(f[6])}
-        elif f[0] == "inst":
-            insts.append((f[1], f[2], int(f[3]), int(f[4]), int(f[5]), f[6]))
-        else:
-            raise PnrError(f"placement dump {path}: unparsed line {ln!r}")
-    if dbu is None or not geo or not insts:
-        raise PnrError(f"placement dump {path} lacks dbu, rows or instances")
-    by_y = {g["y"]: r for r, g in geo.items()}
-    for r, g in geo.items():
-        rows[r] = {"sites": g["sites"], "fixed": [], "cells": []}
-    for name, master, x, y, w, status in insts:
-        if y not in by_y:
-            raise PnrError(f"instance {name} at y {y} is on no row")
-        r = by_y[y]
-        g = geo[r]
-        if (x - g["x"]) % g["site"] or w % g["site"]:
-            raise PnrError(f"instance {name} is off the site grid")
-        xs, ws = (x - g["x"]) // g["site"], w // g["site"]
-        if status in ("FIRM", "FIXED", "LOCKED", "COVER"):
-            rows[r]["fixed"].append((xs, ws))
-        elif status == "PLACED":
-            rows[r]["cells"].append(legalize.Cell(name, xs, ws))
-        else:
-            raise PnrError(f"instance {name} has placement status {status}")
-    return rows, geo
-
-
-def legal_tcl(rows: dict, geo: dict, tap: str, tap_sites: int, out: Path) -> dict:
-    where, fills, moves = legalize.legalize(rows, tap_sites)
-    lines = ["# written by block/pnr.py from block/legalize.py: gap-free rows"]
-    for name, (r, xs) in sorted(where.items()):
-        g = geo[r]
-        lines.append(f"set i [$block findInst {{{name}}}]; $i setOrient {g['orient']}; "
-                     f"$i setLocation {g['x'] + xs * g['site']} {g['y']}; $i setPlacementStatus PLACED")
-    for k, (r, xs) in enumerate(fills):
-        g = geo[r]
-        lines.append(f"set i [odb::dbInst_create $block $tap_master fill_{k}]; $i setOrient {g['orient']}; "
-                     f"$i setLocation {g['x'] + xs * g['site']} {g['y']}; $i setPlacementStatus FIRM")
-    lines.append(f'puts "unleak: legalized: {len(where)} cells, {moves} moved between segments, '
-                 f'{len(fills)} fill {tap}"')
-    Path(out).write_text("\n".join(lines) + "\n")
-    return {"cells": len(where), "moves": moves, "fills": len(fills)}
-
-
 def run(out_dir: Path, cfg: dict, log: Path) -> dict:
+    """Placement (with fill), the row coverage check, routing. Returns the instance count per master."""
     cfg_path = write_config(out_dir / "pnr_config.tcl", cfg)
     env = dict(os.environ, UNLEAK_BLOCK_CFG=str(cfg_path))
     place_log = log.with_name("pnr_place.log")
     _openroad(PLACE_TCL, env, out_dir, place_log, "unleak: placement done")
-    rows, geo = read_dump(out_dir / "placed_dump.txt", cfg["tap_cell"])
-    site = next(iter(geo.values()))["site"]
-    tap_w = _master_width(place_log)
-    if tap_w % site:
-        raise PnrError("tap cell width is not a whole number of sites")
     try:
-        info = legal_tcl(rows, geo, cfg["tap_cell"], tap_w // site, out_dir / "legal_place.tcl")
-    except legalize.LegalizeError as e:
-        raise PnrError(f"row filling: {e}") from None
-    env["UNLEAK_BLOCK_LEGAL"] = str(out_dir / "legal_place.tcl")
+        placed, _ = rows.read_dump(out_dir / "placed_dump.txt")
+        per_master = rows.check(placed, tuple(cfg["fill_cells"]), cfg["fill_prefix"])
+    except rows.RowsError as e:
+        raise PnrError(f"row coverage: {e}") from None
     text = _openroad(ROUTE_TCL, env, out_dir, log, "unleak: pnr done")
     log.write_text(place_log.read_text(errors="replace") + text)
-    return info
-
-
-def _master_width(place_log: Path) -> int:
-    m = re.search(r"^unleak: tap cell width (\d+) dbu", place_log.read_text(errors="replace"), re.M)
-    if not m:
-        raise PnrError(f"placement log {place_log} lacks the tap cell width line")
-    return int(m.group(1))
+    return dict(per_master)
 
 
 def route_result(log_text: str, drc_report: Path) -> tuple[int, int]:

@@ -1,4 +1,4 @@
-# unleak routed block, phase 1: floorplan, hv_tap columns, power rails and placement in OpenROAD.
+# unleak routed block, phase 1: floorplan, hv_tap columns, power rails, placement and fill in OpenROAD.
 # Run as `openroad -no_init -exit block/pnr_place.tcl` with UNLEAK_BLOCK_CFG naming a Tcl file of
 # `set cfg(KEY) VALUE` lines that block/run.py writes from the template, the rule file and the kit.
 # Every number used below comes from that file; this script holds none of its own.
@@ -91,9 +91,12 @@ place_pins -hor_layers $cfg(pin_hor_layer) -ver_layers $cfg(pin_ver_layer) \
   -min_distance $cfg(pin_min_distance_tracks) -min_distance_in_tracks
 global_placement -density $cfg(place_density) -skip_io
 detailed_placement
+# ---- fill: every site left free between cells gets a fill cell (widest first), so that no gap of
+# the rows' NWell and ThickGateOx is left between neighbours ----
+filler_placement -prefix $cfg(fill_prefix) $cfg(fill_cells)
 check_placement -verbose
 
-# dump of rows and instances for block/legalize.py (units: database units)
+# dump of rows and instances for block/rows.py (units: database units)
 set fh [open $cfg(out_dir)/placed_dump.txt w]
 puts $fh "dbu $dbu"
 set r 0

@@ -1,15 +1,11 @@
-# unleak routed block, phase 2: the placement made gap-free by block/legalize.py, then routing.
-# Run as `openroad -no_init -exit block/pnr_route.tcl` with UNLEAK_BLOCK_CFG as for phase 1 and
-# UNLEAK_BLOCK_LEGAL naming the Tcl file of placements that block/pnr.py writes.
+# unleak routed block, phase 2: routing of the placement that phase 1 filled (block/pnr_place.tcl) and
+# block/rows.py found gap-free. Run as `openroad -no_init -exit block/pnr_route.tcl` with
+# UNLEAK_BLOCK_CFG as for phase 1.
 source $::env(UNLEAK_BLOCK_CFG)
 set_thread_count $cfg(threads)
 read_db $cfg(out_dir)/placed.odb
 foreach f $cfg(liberty) { read_liberty $f }
 read_sdc $cfg(sdc)
-set block [ord::get_db_block]
-set db [ord::get_db]
-set tap_master [$db findMaster $cfg(tap_cell)]
-source $::env(UNLEAK_BLOCK_LEGAL)
 global_connect
 check_placement -verbose
 

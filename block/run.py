@@ -27,7 +27,7 @@ from signoff import drc as sdrc
 from . import lvs, merge, netlist, pnr, sta
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = (netlist.INV, netlist.TAP)
+CELLS = (netlist.INV, netlist.TAP, *netlist.FILLS)
 EXTRACT_TCL = Path(__file__).resolve().parent / "extract.tcl"
 
 
@@ -175,7 +175,7 @@ def _main(a, run_dir: Path, work: Path, summ: Summary) -> int:
     log = work / "pnr.log"
     try:
         cfg = pnr.config(work, lefs, inp["libs"][tt], work / f"{top}.v", work / f"{top}.sdc")
-        legal = pnr.run(work, cfg, log)
+        placed = pnr.run(work, cfg, log)
         text = log.read_text(errors="replace")
         drc_rpt = work / "route_drc.rpt"
         viol, rpt_n = pnr.route_result(text, drc_rpt)
@@ -187,8 +187,9 @@ def _main(a, run_dir: Path, work: Path, summ: Summary) -> int:
         summ.step("pnr", "FAIL", f"router violations {viol} (log {log}); DRC report {drc_rpt} "
                   f"{'not empty' if rpt_n else 'empty'}")
         return 1
-    summ.step("pnr", "PASS", f"{info}; rows filled with {legal['fills']} hv_tap, {legal['moves']} cells moved "
-              f"between segments; router violations 0 (log {log})")
+    fills = ", ".join(f"{placed.get(f, 0)} {f}" for f in netlist.FILLS)
+    summ.step("pnr", "PASS", f"{info}; rows covered site by site: {placed.get(netlist.INV, 0)} {netlist.INV}, "
+              f"{placed.get(netlist.TAP, 0)} {netlist.TAP}, {fills}; router violations 0 (log {log})")
     # ---- merge ----
     merged = work / f"{top}.gds"
     try:

@@ -24,7 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("hv_inv_1", "hv_tap")
+CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 MODES = ("full", "partial")
 
 

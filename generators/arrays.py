@@ -1,8 +1,11 @@
 """Abutment test arrays of the unleak row cells, with a parent netlist for each.
 
 ``row_tap_inv_tap``: hv_tap | hv_inv_1 | hv_tap abutted in one row.
+``row_tap_fill_inv_tap``: hv_tap | hv_fill_1 | hv_inv_1 | hv_fill_2 | hv_inv_1 (MY) | hv_fill_1 |
+hv_fill_2 | hv_tap: gaps of one, two and three sites between cells, each filled with fill cells.
 ``abut_array``: two rows sharing the VDD rail (the upper row flipped, MX), each cell next to each
-other cell in each orientation pairing (R0, MY in the lower row; MX, R180 in the upper row).
+other cell in each orientation pairing (R0, MY in the lower row; MX, R180 in the upper row), the
+fill cells included (each fill width next to each other cell on both sides, and next to each fill).
 
 Each array carries Metal1 labels (8/25) of its own nets at the parent level, placed on the pins of
 the instances; its parent netlist (written from the same placement list, instantiating the cells by
@@ -90,17 +93,35 @@ def parent_cdl(name: str, plan: list[Placement], ports: dict[str, list[str]],
 
 
 def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
-    """Placement lists of the two arrays; widths in nm by cell name."""
+    """Placement lists of the arrays; widths in nm by cell name."""
     wt, wi = widths["hv_tap"], widths["hv_inv_1"]
     row3 = [
         Placement("hv_tap", "R0", 0, 0, {"VDD": "VDD", "VSS": "VSS"}),
         Placement("hv_inv_1", "R0", wt, 0, {"A": "A", "Y": "Y", "VDD": "VDD", "VSS": "VSS"}),
         Placement("hv_tap", "R0", wt + wi, 0, {"VDD": "VDD", "VSS": "VSS"}),
     ]
-    # Each row: T I I' I I T' I' T T I  (I' / T' mirrored): every pairing of the two cells in R0/MY
+    supplies = {"VDD": "VDD", "VSS": "VSS"}
+    fill_row = []
+    x, k = 0, 0
+    for cell, orient in (("hv_tap", "R0"), ("hv_fill_1", "R0"), ("hv_inv_1", "R0"), ("hv_fill_2", "R0"),
+                         ("hv_inv_1", "MY"), ("hv_fill_1", "R0"), ("hv_fill_2", "R0"), ("hv_tap", "R0")):
+        nets = dict(supplies)
+        if cell == "hv_inv_1":
+            nets = {"A": f"A{k}", "Y": f"Y{k}", **nets}
+            k += 1
+        fill_row.append(Placement(cell, orient, x, 0, nets))
+        x += widths[cell]
+    # Each row: T I I' I T T' I' T I T' (I' / T' mirrored): every pairing of the two cells in R0/MY;
+    # then the fill cells F1, F2 (F' mirrored): each of T, T', I, I' on either side of each fill width,
+    # and each fill width beside each other.
     seq = [("hv_tap", False), ("hv_inv_1", False), ("hv_inv_1", True), ("hv_inv_1", False),
            ("hv_tap", False), ("hv_tap", True), ("hv_inv_1", True), ("hv_tap", False),
            ("hv_inv_1", False), ("hv_tap", True)]
+    for f in ("hv_fill_1", "hv_fill_2"):
+        seq += [(f, False), ("hv_inv_1", False), (f, True), ("hv_inv_1", True), (f, False), ("hv_tap", False),
+                (f, True), ("hv_tap", True)]
+    seq += [("hv_fill_1", False), ("hv_fill_1", True), ("hv_fill_2", False), ("hv_fill_2", True),
+            ("hv_fill_1", False), ("hv_tap", False)]
     arr = []
     k = 0
     for rowi in (0, 1):
@@ -114,4 +135,4 @@ def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
                 k += 1
             arr.append(Placement(cell, orient, x, rowi, nets))
             x += widths[cell]
-    return {"row_tap_inv_tap": row3, "abut_array": arr}
+    return {"row_tap_inv_tap": row3, "row_tap_fill_inv_tap": fill_row, "abut_array": arr}

@@ -2,10 +2,10 @@
 
     python -m generators.build --out DIR
 
-writes DIR/hv_inv_1.gds, DIR/hv_tap.gds, DIR/unleak_hv.gds (both cells), DIR/arrays.gds (top cells
-row_tap_inv_tap and abut_array), the parent netlists DIR/row_tap_inv_tap.cdl and DIR/abut_array.cdl
-(the parent .SUBCKT only; the cells' own CDL is in cells/<cell>/<cell>.cdl) and DIR/geometry.yaml
-(the row and cell numbers the generators used, in um).
+writes DIR/<cell>.gds for each cell of CELLS, DIR/unleak_hv.gds (every cell as a top cell),
+DIR/arrays.gds (top cells row_tap_inv_tap, row_tap_fill_inv_tap and abut_array), the parent
+netlists DIR/<array>.cdl (the parent .SUBCKT only; the cells' own CDL is in cells/<cell>/<cell>.cdl)
+and DIR/geometry.yaml (the row and cell numbers the generators used, in um).
 """
 from __future__ import annotations
 
@@ -16,7 +16,7 @@ from pathlib import Path
 import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("hv_inv_1", "hv_tap")
+CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 
 
 def cdl_ports(cell: str, cells_dir: Path) -> list[str]:
@@ -29,6 +29,7 @@ def cdl_ports(cell: str, cells_dir: Path) -> list[str]:
 
 def build(out: Path, cells_dir: Path = ROOT / "cells") -> dict[str, Path]:
     from generators.arrays import build_array, parent_cdl, plans
+    from generators.hv_fill import fill_tgo_overhang, hv_fill
     from generators.hv_inv import hv_inv_1
     from generators.hv_tap import hv_tap
     from generators.row import row
@@ -36,7 +37,9 @@ def build(out: Path, cells_dir: Path = ROOT / "cells") -> dict[str, Path]:
 
     out.mkdir(parents=True, exist_ok=True)
     rw = row()
-    cells = {"hv_inv_1": hv_inv_1(), "hv_tap": hv_tap()}
+    cells = {"hv_inv_1": hv_inv_1(), "hv_tap": hv_tap(), "hv_fill_1": hv_fill(1), "hv_fill_2": hv_fill(2)}
+    if tuple(cells) != CELLS:
+        raise ValueError(f"built cells {tuple(cells)} differ from CELLS {CELLS}")
     written = {}
     for name, c in cells.items():
         written[name] = out / f"{name}.gds"
@@ -58,6 +61,9 @@ def build(out: Path, cells_dir: Path = ROOT / "cells") -> dict[str, Path]:
 
     geo = {"row": {k: (list(v) if isinstance(v, tuple) else v) for k, v in rw.as_dict().items()},
            "cells": {n: {"width": widths[n]} for n in cells}}
+    for n in cells:
+        if n.startswith("hv_fill_"):
+            geo["cells"][n]["tgo_overhang"] = fill_tgo_overhang(rw, widths[n])
     geo = _to_um(geo)
     (out / "geometry.yaml").write_text("# unleak row geometry in um, written by generators/build.py\n"
                                        + yaml.safe_dump(geo, sort_keys=False))

@@ -50,24 +50,33 @@ class Pen:
         self.text("Metal1.text", net, *label_at)
 
 
-def row_frame(p: Pen, rw: Row, width: int) -> dict[str, list[kdb.Box]]:
-    """Bands every cell of the row draws: rails, NWell, ThickGateOx, pSD bands, n+ well tie (ntap1),
-    boundary. Returns the rail Metal1 boxes by net."""
+def row_bands(p: Pen, rw: Row, width: int, tgo_ovx: int | None = None) -> dict[str, list[kdb.Box]]:
+    """The row's continuous bands, drawn by every cell of the row so that neighbours merge: Metal1
+    VSS/VDD rails, NWell, ThickGateOx (overhanging the left/right edges by ``tgo_ovx``, default the
+    row's), the PMOS pSD band, boundary. No Activ. Returns the rail Metal1 boxes by net."""
     H = rw.height
+    ovx = rw.tgo_ovx if tgo_ovx is None else tgo_ovx
     vss = p.rect("Metal1", 0, -rw.rail_w // 2, width, rw.vss_m1_top)
     vdd = p.rect("Metal1", 0, rw.vdd_m1_bot, width, H + rw.rail_w // 2)
     p.rect("NWell", -rw.nwell_ovx, rw.nwell_bot, width + rw.nwell_ovx, rw.nwell_top)
-    p.rect("ThickGateOx", -rw.tgo_ovx, 0, width + rw.tgo_ovx, H)
+    p.rect("ThickGateOx", -ovx, 0, width + ovx, H)
     p.rect("pSD", 0, rw.psd_pmos[0], width, rw.psd_pmos[1])
+    p.rect("prBoundary", 0, 0, width, H)
+    p.rect("prBoundary.boundary", 0, 0, width, H)
+    return {"VSS": [vss], "VDD": [vdd]}
+
+
+def row_frame(p: Pen, rw: Row, width: int) -> dict[str, list[kdb.Box]]:
+    """Bands every cell with devices or ties draws: the row bands (``row_bands``) and the n+ well tie
+    (ntap1) under the VDD rail. Returns the rail Metal1 boxes by net."""
+    rails = row_bands(p, rw, width)
     # n+ well tie under the VDD rail, marked as a kit ntap1 device by the 'well' text in the NWell
     x0, x1 = rw.act_in_x, width - rw.act_in_x
     p.rect("Activ", x0, rw.ntap[0], x1, rw.ntap[1])
     for cx0, cx1 in contacts_1d(x0, x1):
         p.rect("Cont", cx0, rw.ntap[0] + r("Cnt_c"), cx1, rw.ntap[0] + r("Cnt_c") + r("Cnt_a"))
     p.text("TEXT", "well", width // 2, (rw.ntap[0] + rw.ntap[1]) // 2)
-    p.rect("prBoundary", 0, 0, width, H)
-    p.rect("prBoundary.boundary", 0, 0, width, H)
-    return {"VSS": [vss], "VDD": [vdd]}
+    return rails
 
 
 def ptap1(p: Pen, rw: Row, outer: kdb.Box, inner: kdb.Box | None, width: int) -> None:

@@ -1,11 +1,12 @@
 """Parasitic extraction of unleak cells with klayout-pex (kpex, 2.5D engine).
 
-    python -m signoff.extract --gds DIR/hv_inv_1.gds --cell hv_inv_1 --out OUT [--mode RC|CC]
+    python -m signoff.extract --gds DIR/hv_inv_1.gds --cell hv_inv_1 --out OUT [--mode RC|CC] [--no-devices]
 
 runs `kpex extract --pdk ihp-sg13g2 --2.5D --mode MODE --gds GDS --cell CELL --out-dir OUT/CELL_MODE
 --threads 1` and copies its SPICE netlist to OUT/CELL.MODE.pex.spice (also printed). Default mode RC
 (coupling capacitors and wire resistors). It fails when kpex exits non-zero, writes no netlist, or
-the netlist lacks the cell's .SUBCKT or a device line.
+the netlist lacks the cell's .SUBCKT or a device line; with --no-devices (a fill cell) it fails when
+the netlist holds a device line instead.
 """
 from __future__ import annotations
 
@@ -35,7 +36,7 @@ def kpex_exe() -> str:
     return found
 
 
-def extract(gds: Path, cell: str, out: Path, mode: str = "RC") -> Path:
+def extract(gds: Path, cell: str, out: Path, mode: str = "RC", devices: bool = True) -> Path:
     if mode not in MODES:
         raise ExtractError(f"mode {mode} is not one of {MODES}")
     gds = Path(gds).resolve()
@@ -59,17 +60,24 @@ def extract(gds: Path, cell: str, out: Path, mode: str = "RC") -> Path:
     if len(found) != 1:
         raise ExtractError(f"kpex wrote {len(found)} netlists named {cell}_k25d_pex_netlist.spice under {run}")
     text = found[0].read_text()
-    check_netlist(text, cell)
+    check_netlist(text, cell, devices)
     dest = out / f"{cell}.{mode}.pex.spice"
     dest.write_text(text)
     return dest
 
 
-def check_netlist(text: str, cell: str) -> None:
+_DEVICE_LINE = re.compile(r"^(X\S*\s.*\b(sg13_\w+|ptap1|ntap1)\b|[MDQ]\S*\s)", re.M | re.I)
+
+
+def check_netlist(text: str, cell: str, devices: bool = True) -> None:
+    """The cell's .SUBCKT is there; it holds a device line (devices=True) or none (devices=False)."""
     if not re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b", text, re.M | re.I):
         raise ExtractError(f"extracted netlist has no .SUBCKT {cell}")
-    if not re.search(r"^X\S*\s.*\b(sg13_\w+|ptap1|ntap1)\b", text, re.M):
+    found = _DEVICE_LINE.search(text)
+    if devices and not found:
         raise ExtractError(f"extracted netlist of {cell} holds no device")
+    if not devices and found:
+        raise ExtractError(f"extracted netlist of {cell} holds a device line: {found.group(0).strip()}")
 
 
 # --- tests on an extracted netlist (the unleak specification, section "Sign-off", Extraction) -----
@@ -177,15 +185,59 @@ def tap_dc_check(netlist: Path, cell: str, corner_key: str, supply: str, ground:
     return out
 
 
+def fill_dc_check(netlist: Path, cell: str, supply: str, ground: str) -> list[tuple[bool, str]]:
+    """The stated DC test of a fill cell (no logic, no device): the extracted netlist holds no device
+    (no transistor, no ptap1/ntap1 tie); the supply and the ground are ports of it; and no chain of its
+    resistors joins them (a netlist without devices is resistors and capacitors, and capacitors are
+    open at DC), so no DC current flows between the supply and the ground. A bench simulation would not
+    decide this: the NWell of a fill is a node with capacitors only, which ngspice's DC operating point
+    rejects as a singular matrix."""
+    from signoff.resim import bench as rb
+    dut = rb.load_cell(netlist, cell)   # raises on a line it does not understand
+    out = [(dut.devices == 0 and not dut.ties,
+            f"devices in the extracted netlist: {dut.devices} transistors, {len(dut.ties)} ties (wanted none)")]
+
+    def safe(x: str) -> str:
+        return re.sub(r"[^A-Za-z0-9_]", lambda m: f"_{ord(m.group(0)):x}_", x)
+
+    sup, gnd = safe(supply), safe(ground)
+    ports_ok = sup in dut.ports and gnd in dut.ports and sup != gnd
+    out.append((ports_ok, f"ports {', '.join(dut.ports)}: {supply} and {ground} "
+                          f"{'both present' if ports_ok else 'not both present'}"))
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    n_res = 0
+    for line in dut.text.splitlines()[1:-1]:
+        w = line.split()
+        if w[0][0].upper() == "C":
+            continue
+        # resistors, and any tie device (a resistor in the kit's model): conducting at DC
+        n_res += 1
+        parent[find(w[1])] = find(w[2])
+    joined = find(sup) == find(gnd)
+    out.append((ports_ok and not joined,
+                f"DC path {supply}-{ground} through the {n_res} resistors and ties of the netlist: "
+                f"{'present' if joined else 'none'}"))
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m signoff.extract", description=__doc__.splitlines()[0])
     ap.add_argument("--gds", type=Path, required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("--mode", default="RC", choices=MODES)
+    ap.add_argument("--no-devices", action="store_true", help="a cell without devices (fill): its netlist must hold none")
     a = ap.parse_args(argv)
     try:
-        print(extract(a.gds, a.cell, a.out, a.mode))
+        print(extract(a.gds, a.cell, a.out, a.mode, devices=not a.no_devices))
         return 0
     except (ExtractError, OSError) as e:
         print(f"signoff.extract: error: {e}", file=sys.stderr)

@@ -9,7 +9,9 @@ into cells/<cell>/<cell>.lef (the committed copies); ``--check`` compares the re
 LEF with the committed one and runs the LEF-vs-GDS and LEF-vs-template checks; any difference or
 finding is exit 1.
 
-What a MACRO holds: CLASS CORE, SIZE from the cell's prBoundary (189/4, else 189/0), SYMMETRY X Y,
+What a MACRO holds: CLASS CORE (CLASS CORE SPACER for a cell that draws no Activ and no GatPoly, a
+fill cell; its CDL must then hold no device, and a cell that draws them must have devices in its
+CDL), SIZE from the cell's prBoundary (189/4, else 189/0), SYMMETRY X Y,
 the template's SITE; one PIN per Metal1 label (8/25) with DIRECTION from the cell CDL's *.PININFO
 (I INPUT, O OUTPUT, B INOUT) and USE POWER/GROUND for the template's supply/ground nets (the rule
 file's nets.supply / nets.ground), SIGNAL otherwise; PORT rectangles = the Metal1 pin shapes (8/2)
@@ -65,6 +67,7 @@ class MacroData:
     name: str
     width: int
     height: int
+    cls: str = "CORE"
     pins: list[PinData] = field(default_factory=list)
     obs: list[tuple[int, int, int, int]] = field(default_factory=list)
 
@@ -152,6 +155,12 @@ def _measure_cell(ly, cell, layer, sub, supply, ground) -> MacroData:
     act_all = region("Activ")
 
     macro = MacroData(cell.name, bb.width(), bb.height())
+    drawn = not (act_all.is_empty() and region("GatPoly").is_empty())
+    if not drawn and sub.lines:
+        raise LefError(f"{cell.name}: draws no Activ or GatPoly, but its CDL holds devices")
+    if drawn and not sub.lines:
+        raise LefError(f"{cell.name}: draws Activ or GatPoly, but its CDL holds no device")
+    macro.cls = "CORE" if drawn else "CORE SPACER"
     covered = kdb.Region()
     for name, disp in sorted(labels):
         pt = kdb.Point(disp.x, disp.y)
@@ -195,7 +204,7 @@ def site_text(tpl) -> str:
 
 
 def macro_text(m: MacroData, site: str) -> str:
-    o = [f"MACRO {m.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {m.name} 0 0 ;",
+    o = [f"MACRO {m.name}", f"  CLASS {m.cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {m.name} 0 0 ;",
          f"  SIZE {fmt(m.width)} BY {fmt(m.height)} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for p in m.pins:
         o += [f"  PIN {p.name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;"]
@@ -249,6 +258,7 @@ class LefMacro:
     name: str
     size: tuple[float, float] | None = None
     site: str | None = None
+    cls: str | None = None
     pins: dict[str, list[tuple[str, tuple[float, float, float, float]]]] = field(default_factory=dict)
 
 
@@ -303,6 +313,13 @@ def parse_lef(text: str, origin: str = "LEF") -> LefLib:
                 if toks[j] == "SITE":
                     m.site = need(j + 1)
                     j += 2
+                    continue
+                if toks[j] == "CLASS":
+                    k = j + 1
+                    while need(k) != ";":
+                        k += 1
+                    m.cls = " ".join(toks[j + 1:k])
+                    j = k + 1
                     continue
                 if toks[j] == "PIN":
                     pname = need(j + 1)
@@ -363,7 +380,8 @@ def check_against_template(lib: LefLib, tpl, require_site: bool = True) -> list[
 
 def check_against_gds(lib: LefLib, gds: Path) -> list[str]:
     """Every LEF pin RECT lies on drawn Metal1 of that pin's net in the GDS (the Metal1 shapes
-    connected to the pin's 8/25 label), and each MACRO SIZE equals the cell's prBoundary."""
+    connected to the pin's 8/25 label), each MACRO SIZE equals the cell's prBoundary, and each MACRO
+    CLASS is CORE SPACER exactly when the cell draws no Activ and no GatPoly (else CORE)."""
     import klayout.db as kdb
 
     from generators.layers import layer
@@ -380,6 +398,15 @@ def check_against_gds(lib: LefLib, gds: Path) -> list[str]:
             continue
         li_m1 = ly.find_layer(*layer("Metal1"))
         li_t = ly.find_layer(*layer("Metal1.text"))
+        drawn = False
+        for nm_ in ("Activ", "GatPoly"):
+            li = ly.find_layer(*layer(nm_))
+            if li is not None and not kdb.Region(cell.begin_shapes_rec(li)).is_empty():
+                drawn = True
+        want = "CORE" if drawn else "CORE SPACER"
+        if m.cls != want:
+            errs.append(f"MACRO {m.name}: CLASS {m.cls}, the GDS wants {want} "
+                        f"({'Activ or GatPoly drawn' if drawn else 'no Activ, no GatPoly'})")
         m1 = kdb.Region(cell.begin_shapes_rec(li_m1)).merged() if li_m1 is not None else kdb.Region()
         bnd = kdb.Region()
         for nm_ in ("prBoundary.boundary", "prBoundary"):

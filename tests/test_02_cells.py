@@ -1,7 +1,8 @@
-"""Level 2: the generated cells hv_inv_1 and hv_tap, measured on the GDS that generators.build wrote.
+"""Level 2: the generated cells hv_inv_1, hv_tap, hv_fill_1 and hv_fill_2, measured on the GDS that
+generators.build wrote.
 
-The unleak specification, sections "The library" (central cells), "Rules of the deck" (ring,
-narrow, thick_oxide, lvs_taps, pin_access) and "Sign-off" (no cell equal to a kit cell).
+The unleak specification, sections "The library" (central cells; core cells: fill), "Rules of the
+deck" (ring, narrow, thick_oxide, lvs_taps, pin_access) and "Sign-off" (no cell equal to a kit cell).
 """
 from __future__ import annotations
 
@@ -16,13 +17,16 @@ from cells_support import PY, ROOT, built, env, setup_env
 
 setup_env()
 
-from generators.layers import layer  # noqa: E402
+from generators.layers import layer, layer_map  # noqa: E402
 from generators.row import RowError, nm, r, row  # noqa: E402
 from signoff.lvs import cell_cdl  # noqa: E402
 from template.template import load  # noqa: E402
 from unleak.kit import kit_file  # noqa: E402
 
-CELLS = ("hv_inv_1", "hv_tap")
+CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
+FILLS = ("hv_fill_1", "hv_fill_2")
+TIE_CELLS = ("hv_inv_1", "hv_tap")      # cells with tie devices (ptap1, ntap1)
+ARRAYS = ["abut_array", "row_tap_fill_inv_tap", "row_tap_inv_tap"]
 RULES = yaml.safe_load((ROOT / "config" / "unleak.yaml").read_text())
 
 
@@ -55,15 +59,14 @@ def _labels(ly, c):
 
 
 def test_build_writes_every_file(bdir):
-    for f in ("hv_inv_1.gds", "hv_tap.gds", "unleak_hv.gds", "arrays.gds", "row_tap_inv_tap.cdl",
-              "abut_array.cdl", "geometry.yaml"):
+    for f in [f"{c}.gds" for c in CELLS] + ["unleak_hv.gds", "arrays.gds", "geometry.yaml"] + [f"{a}.cdl" for a in ARRAYS]:
         assert (bdir / f).is_file(), f
     ly = kdb.Layout()
     ly.read(str(bdir / "unleak_hv.gds"))
     assert sorted(c.name for c in ly.top_cells()) == sorted(CELLS)
     ly = kdb.Layout()
     ly.read(str(bdir / "arrays.gds"))
-    assert sorted(c.name for c in ly.top_cells()) == ["abut_array", "row_tap_inv_tap"]
+    assert sorted(c.name for c in ly.top_cells()) == ARRAYS
 
 
 def test_build_cli_fails_with_one_line_on_bad_output(tmp_path):
@@ -99,11 +102,14 @@ def test_boundary_rails_and_site_grid(bdir, name):
 def test_shapes_on_grid_inside_the_row(bdir, name):
     rw = row()
     ly, c = _cell(bdir / f"{name}.gds", name)
-    W = c.bbox().width()
+    W = _reg(ly, c, "prBoundary.boundary").bbox().width()
     act = _reg(ly, c, "Activ")
-    bb = act.bbox()
-    assert bb.left >= rw.act_in_x and W - bb.right >= rw.act_in_x  # Activ never touches a neighbour's
-    assert bb.bottom >= r("TGO_a") and rw.height - bb.top >= r("TGO_a")
+    if name in FILLS:
+        assert act.is_empty(), "a fill cell draws no Activ"
+    else:
+        bb = act.bbox()
+        assert bb.left >= rw.act_in_x and W - bb.right >= rw.act_in_x  # Activ never touches a neighbour's
+        assert bb.bottom >= r("TGO_a") and rw.height - bb.top >= r("TGO_a")
     tgo = _reg(ly, c, "ThickGateOx").bbox()
     assert tgo.bottom == 0 and tgo.top == rw.height   # thick oxide ends at the row edges
     for li in ly.layer_indexes():
@@ -158,6 +164,73 @@ def test_tap_has_no_transistor_and_is_as_narrow_as_the_rules_allow(bdir):
         hv_tap(sites=W // rw.site - 1)
 
 
+FILL_LAYERS = {"Metal1", "Metal1.pin", "Metal1.text", "NWell", "ThickGateOx", "pSD", "prBoundary",
+               "prBoundary.boundary"}
+
+
+def _drawn(ly, c):
+    """Project names of the layers holding a shape or text in the cell or below."""
+    names = {v: k for k, v in layer_map().items()}
+    out = set()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if not c.begin_shapes_rec(li).at_end():
+            out.add(names.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}"))
+    return out
+
+
+@pytest.mark.parametrize("name,sites", [("hv_fill_1", 1), ("hv_fill_2", 2)])
+def test_fill_draws_the_row_bands_of_its_neighbours_and_nothing_else(bdir, name, sites):
+    """A fill cell draws only the row's continuous layers (no Activ, GatPoly, Cont, Substrate or tie
+    text), each over the same rows as hv_tap draws it, so that it continues its neighbours' bands."""
+    rw = row()
+    ly, c = _cell(bdir / f"{name}.gds", name)
+    assert _drawn(ly, c) == FILL_LAYERS
+    W = _reg(ly, c, "prBoundary.boundary").bbox().width()
+    assert W == sites * rw.site
+    tly, tap = _cell(bdir / "hv_tap.gds", "hv_tap")
+    TW = _reg(tly, tap, "prBoundary.boundary").bbox().width()
+
+    def y_bands(reg):
+        return sorted((p.bbox().bottom, p.bbox().top) for p in reg.merged().each())
+
+    # Metal1 rails, pSD bands: the same y extents as the tap's, over the fill's full width
+    for layer_name in ("Metal1", "pSD"):
+        want = [(b, t) for b, t in y_bands(_reg(tly, tap, layer_name) & kdb.Region(kdb.Box(0, -10 ** 6, TW, 10 ** 6)))]
+        got = _reg(ly, c, layer_name).merged()
+        assert y_bands(got) == want, layer_name
+        assert got.area() == sum((t - b) * W for b, t in want), f"{layer_name} not over the full width"
+    # NWell: the tap's y extent and side overhang
+    nw, tnw = _reg(ly, c, "NWell").bbox(), _reg(tly, tap, "NWell").bbox()
+    assert (nw.bottom, nw.top) == (tnw.bottom, tnw.top)
+    assert (nw.left, W - nw.right) == (tnw.left, TW - tnw.right)
+    # ThickGateOx: the full row height; the tap's side overhang, or wider where the fill alone would be
+    # narrower than the kit's TGO.f
+    tgo, ttgo = _reg(ly, c, "ThickGateOx").bbox(), _reg(tly, tap, "ThickGateOx").bbox()
+    assert (tgo.bottom, tgo.top) == (0, rw.height) and _reg(ly, c, "ThickGateOx").count() == 1
+    ov = -tgo.left
+    assert tgo.right - W == -tgo.left and ov >= -ttgo.left
+    assert tgo.width() >= r("TGO_f")
+    assert ov == -ttgo.left or tgo.width() - 10 < r("TGO_f"), "overhang wider than TGO.f needs"
+    # pins: the supplies only, labels on the rail centre lines
+    lab = _labels(ly, c)
+    assert sorted(lab) == ["VDD", "VSS"] and lab["VSS"].y == 0 and lab["VDD"].y == rw.height
+    # CDL: the supply and body ports, no device line
+    _, sub = cell_cdl(name, ROOT / "cells")
+    assert sub.ports == ["VDD", "VSS", "VNW", "VSUB"] and sub.lines == []
+
+
+def test_fill_generator_widths():
+    """One and two sites make every gap of one site or more; no fill narrower than a site."""
+    from generators.hv_fill import hv_fill
+
+    rw = row()
+    assert round(hv_fill(sites=3).info["width_um"] * 1000) == 3 * rw.site
+    for bad in (0, -1):
+        with pytest.raises(RowError):
+            hv_fill(sites=bad)
+
+
 def test_guard_ring_is_closed_and_not_crossed_by_poly(bdir):
     ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
     act, sub, psd = _reg(ly, c, "Activ"), _reg(ly, c, "Substrate"), _reg(ly, c, "pSD")
@@ -192,7 +265,7 @@ def _si(v: str) -> float:
     return float(m.group(1)) * {"p": 1e-12, "u": 1e-6, "": 1.0}[m.group(2)]
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", TIE_CELLS)
 def test_cdl_tap_devices_equal_drawn_area_and_perimeter(bdir, name):
     ly, c = _cell(bdir / f"{name}.gds", name)
     (pa, pp), (na, np_) = _tap_ap(ly, c)
@@ -276,16 +349,47 @@ def test_arrays_hold_every_orientation_pairing(bdir):
             pairs.add((n0, o0, n1, o1))
     assert {o for lst in rows.values() for *_, o in lst} == {"R0", "MY", "MX", "R180"}
     assert {o for *_, o in rows[H]} == {"MX", "R180"}
-    for a in ("hv_inv_1", "hv_tap"):
-        for b in ("hv_inv_1", "hv_tap"):
+    for a in CELLS:
+        for b in CELLS:
             for lower, upper in ((("R0", "MY"), ("MX", "R180")),):
                 got = {(o0, o1) for n0, o0, n1, o1 in pairs if (n0, n1) == (a, b)}
                 assert got, f"no {a}|{b} neighbours"
     for o0, o1 in (("R0", "MY"), ("MY", "R0"), ("MX", "R180"), ("R180", "MX")):
         assert ("hv_inv_1", o0, "hv_inv_1", o1) in pairs, f"no inverter pair {o0}|{o1}"
+    # each fill width beside each other cell in each orientation of that cell, on either side
+    for f in FILLS:
+        for x in ("hv_inv_1", "hv_tap"):
+            for orients in (("R0", "MY"), ("MX", "R180")):
+                for o in orients:
+                    assert any(p[:2] == (x, o) and p[2] == f for p in pairs), f"no {x} {o} left of {f}"
+                    assert any(p[0] == f and p[2:] == (x, o) for p in pairs), f"no {x} {o} right of {f}"
     n = sum(len(v) for v in rows.values())
     cdl = (bdir / "abut_array.cdl").read_text()
     assert len(re.findall(r"^X\d+ ", cdl, re.M)) == n
+
+
+def test_fill_row_fills_gaps_of_one_two_and_three_sites(bdir):
+    """row_tap_fill_inv_tap: taps and inverters with gaps of one, two and three sites between them,
+    every gap covered by fill cells, the row abutted from end to end."""
+    ly = kdb.Layout()
+    ly.read(str(bdir / "arrays.gds"))
+    rw = row()
+    top = ly.cell("row_tap_fill_inv_tap")
+    bl = ly.find_layer(*layer("prBoundary.boundary"))
+    spans = sorted((i.bbox_per_layer(bl).left, i.bbox_per_layer(bl).right, i.cell.name) for i in top.each_inst())
+    assert all(a[1] == b[0] for a, b in zip(spans, spans[1:])), "cells not abutted"
+    gaps, run = [], 0
+    for left, right, name in spans:
+        if name in FILLS:
+            run += (right - left) // rw.site
+        else:
+            if run:
+                gaps.append(run)
+            run = 0
+    assert sorted(gaps) == [1, 2, 3], gaps
+    assert {n for *_, n in spans} == set(CELLS)
+    cdl = (bdir / "row_tap_fill_inv_tap.cdl").read_text()
+    assert len(re.findall(r"^X\d+ ", cdl, re.M)) == len(spans)
 
 
 # ---------------------------------------------------------------------------------------------

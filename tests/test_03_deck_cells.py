@@ -25,7 +25,7 @@ from unleak import report, rules
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
 ENV = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": "ihp-sg13g2"}
-CELLS = ("hv_inv_1", "hv_tap")
+CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 MODES = ("full", "partial")
 
 pytestmark = pytest.mark.xdist_group("deck_cells")
@@ -64,15 +64,19 @@ def test_cells_pass_ring(mode, built, tmp_path):
     # the inverter's NMOS is judged (not skipped), and every judged n+ region is guarded
     m = re.search(r"cell hv_inv_1: PASS markers=0 \(n\+ regions judged=(\d+),.*n\+ regions guarded=(\d+)\)", text)
     assert m and int(m.group(1)) >= 1 and m.group(1) == m.group(2), text
-    assert "cell hv_tap: PASS markers=0" in text
+    for c in ("hv_tap", "hv_fill_1", "hv_fill_2"):
+        assert f"cell {c}: PASS markers=0" in text, text
+    # a fill cell holds no n+ Activ: nothing is judged in it
+    for c in ("hv_fill_1", "hv_fill_2"):
+        assert re.search(rf"cell {c}: PASS markers=0 \(n\+ regions judged=0,", text), text
     report.read_lyrdb(tmp_path / f"cells.{mode}.lyrdb")
 
 
 @pytest.mark.parametrize("mode", MODES)
 def test_arrays_pass_ring(mode, built, tmp_path):
     """Top cells made of placed cells (generators.build's abutment arrays) are judged flat and pass."""
-    rc, s, log = deck(built / "arrays.gds", [], mode, tmp_path, f"arrays.{mode}", cells_no_cdl=["row_tap_inv_tap",
-                                                                                                 "abut_array"])
+    rc, s, log = deck(built / "arrays.gds", [], mode, tmp_path, f"arrays.{mode}",
+                      cells_no_cdl=["row_tap_inv_tap", "row_tap_fill_inv_tap", "abut_array"])
     assert rc == 0, log
     assert s["rules"]["ring"] == {"verdict": "pass", "markers": 0, "reason": ""}
 

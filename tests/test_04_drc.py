@@ -1,8 +1,11 @@
-"""Level 4: the kit DRC gate (signoff/drc.py) on the cells, the 3-cell row and the abutment array.
+"""Level 4: the kit DRC gate (signoff/drc.py) on the cells, the 3-cell row, the row with fill cells and
+the abutment array.
 
 The unleak specification, section "Sign-off": the kit's run_drc.py with --no_density (the full rule
 set, extra rules included) reports zero errors on each cell and on an abutment array; a damaged
-copy with a spacing cut below the rule is caught. The gate's own failures: a missing or garbled
+copy with a spacing cut below the rule is caught. The fill cells: clean alone, between cells and in
+the abutment array; a 1-site fill whose ThickGateOx overhang is one grid step short of the built one
+fails TGO.f alone; a row whose fill cells are removed fails (the gaps the fill exists for). The gate's own failures: a missing or garbled
 input or report, a missing tool, a run past its time-out, one category with an error among clean ones.
 """
 from __future__ import annotations
@@ -128,8 +131,9 @@ def test_exit_code_must_agree_with_the_items(tmp_path):
 # ---------------------------------------------------------------------------------------------
 # kit runs
 # ---------------------------------------------------------------------------------------------
-CLEAN = [("hv_inv_1.gds", "hv_inv_1"), ("hv_tap.gds", "hv_tap"),
-         ("arrays.gds", "row_tap_inv_tap"), ("arrays.gds", "abut_array")]
+CLEAN = [("hv_inv_1.gds", "hv_inv_1"), ("hv_tap.gds", "hv_tap"), ("hv_fill_1.gds", "hv_fill_1"),
+         ("hv_fill_2.gds", "hv_fill_2"), ("arrays.gds", "row_tap_inv_tap"), ("arrays.gds", "row_tap_fill_inv_tap"),
+         ("arrays.gds", "abut_array")]
 
 
 @pytest.mark.ci_stage(0)
@@ -152,6 +156,44 @@ def test_metal1_space_cut_below_the_rule_fails(bdir, tmp_path, delta, passes):
     assert res.passed is passes, res.summary()
     if not passes:
         assert res.counts.get("M1.b", 0) >= 1 and res.exit_code == 1
+
+
+@pytest.mark.parametrize("delta,passes", [(-5, False), (0, True)], ids=["past_by_one_grid_step", "as_built"])
+def test_one_site_fill_thick_oxide_overhang(bdir, tmp_path, delta, passes):
+    """hv_fill_1 alone: its ThickGateOx overhangs each side by more than the row's, just enough for the
+    kit's TGO.f; one 5 nm step less on each side fails TGO.f (and nothing else)."""
+    import yaml
+
+    from generators.hv_fill import fill_tgo_overhang
+    from generators.row import row
+
+    built_ov = round(yaml.safe_load((bdir / "geometry.yaml").read_text())["cells"]["hv_fill_1"]["tgo_overhang"] * 1000)
+    assert built_ov == fill_tgo_overhang(row(), row().site) > row().tgo_ovx
+    out = tmp_path / "damaged.gds"
+    msg = fault("drc_fill_tgo.py", bdir / "hv_fill_1.gds", "hv_fill_1", out, "--overhang", built_ov + delta).stdout
+    assert f"width {row().site + 2 * (built_ov + delta)} nm" in msg
+    res = run(out, "hv_fill_1", tmp_path / "run")
+    print(res.summary())
+    assert res.passed is passes, res.summary()
+    if not passes:
+        assert set(res.counts) == {"TGO.f"} and res.exit_code == 1, res.summary()
+
+
+@pytest.mark.parametrize("cell,index,rules", [("hv_fill_1", 0, {"TGO.e"}), (None, None, {"TGO.e", "NW.b1"})],
+                         ids=["one_site_gap", "every_fill_removed"])
+def test_fill_row_with_fill_removed_fails(bdir, tmp_path, cell, index, rules):
+    """row_tap_fill_inv_tap with its first hv_fill_1 removed (a 1-site gap), or with every fill cell
+    removed (gaps of 1, 2 and 3 sites): the kit DRC fails on the gaps."""
+    src = bdir / "arrays.gds"
+    for k, c in enumerate([cell] if cell else ["hv_fill_1", "hv_fill_2"]):
+        out = tmp_path / f"damaged{k}.gds"
+        args = ["--cell", c] + (["--index", index] if index is not None else [])
+        fault("drc_fill_removed.py", src, "row_tap_fill_inv_tap", out, *args)
+        src = out
+    res = run(src, "row_tap_fill_inv_tap", tmp_path / "run")
+    print(res.summary())
+    assert not res.passed and res.exit_code == 1, res.summary()
+    assert rules <= set(res.counts), res.summary()
 
 
 def test_missing_gds_fails(tmp_path):

@@ -6,7 +6,11 @@ derived from the layout; damaged copies are caught: the only contact of a node r
 alone and in one cell of an abutted row of several, the input and output labels swapped (standing
 in for two inputs of an asymmetric cell, none of which is built yet), one device's W or L just
 past LVS's tolerance, two ports swapped in the .subckt line). The gate's own failures: missing or
-garbled inputs, a missing tool, a run past its time-out.
+garbled inputs, a missing tool, a run past its time-out. The fill cells are judged in rows: the row
+with fill cells between the cells and the abutment array match their parent netlists; a fill whose
+rails are joined by Metal1 fails the row. (A fill cell alone has no device: after the kit deck's
+netlist simplification neither side holds a circuit, and the deck reports "Netlists don't match";
+see UNMET.md.)
 """
 from __future__ import annotations
 
@@ -33,7 +37,7 @@ def bdir(tmp_path_factory):
 def _cells_copy(tmp_path, cell, fault_name=None):
     """cells/ copy for one test; with ``fault_name`` the cell's CDL is a damaged copy."""
     d = tmp_path / "cells"
-    for c in ("hv_inv_1", "hv_tap"):
+    for c in ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2"):
         (d / c).mkdir(parents=True)
         shutil.copy(CELLS_DIR / c / f"{c}.cdl", d / c / f"{c}.cdl")
     if fault_name:
@@ -65,7 +69,7 @@ def test_cells_match_their_cdl_through_a_parent(bdir, tmp_path, cell):
 
 
 @pytest.mark.ci_stage(0)
-@pytest.mark.parametrize("top", ["row_tap_inv_tap", "abut_array"])
+@pytest.mark.parametrize("top", ["row_tap_inv_tap", "row_tap_fill_inv_tap", "abut_array"])
 def test_abutted_rows_match_their_parent_netlist(bdir, tmp_path, top):
     res = run(bdir / "arrays.gds", top, tmp_path / "lvs", parent_cdl=bdir / f"{top}.cdl")
     print(res.summary())
@@ -75,6 +79,16 @@ def test_abutted_rows_match_their_parent_netlist(bdir, tmp_path, top):
 # ---------------------------------------------------------------------------------------------
 # damaged layouts
 # ---------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", ["hv_fill_1", "hv_fill_2"])
+def test_fill_with_its_rails_joined_fails_the_row(bdir, tmp_path, cell):
+    """A Metal1 bar from VSS to VDD inside a fill cell (a damaged copy): the row holding it no longer
+    matches its parent netlist."""
+    out = tmp_path / "damaged.gds"
+    fault("lvs_fill_short.py", bdir / "arrays.gds", cell, out)
+    res = run(out, "row_tap_fill_inv_tap", tmp_path / "lvs", parent_cdl=bdir / "row_tap_fill_inv_tap.cdl")
+    assert not res.passed and res.log_nomatch, res.summary()
+
+
 @pytest.mark.parametrize("node", ["pmos_gate", "nmos_gate"])
 def test_only_contact_of_a_node_removed_fails(bdir, tmp_path, node):
     out = tmp_path / "damaged.gds"
@@ -142,10 +156,10 @@ def test_device_length_just_past_the_tolerance(bdir, tmp_path, fault_name, passe
 
 @pytest.mark.parametrize("node,passes", [("none", True), ("nmos_gate", False), ("pmos_gate", False)])
 def test_one_cell_of_an_abutted_row_damaged(bdir, tmp_path, node, passes):
-    """abut_array holds ten inverters and ten taps. One inverter (the fourth, by y then x) is copied
-    into the top cell as flat shapes: with nothing else changed the array still matches; with the
-    only Cont of one of its gates removed the array fails, while its nine sister inverters are
-    untouched."""
+    """abut_array holds eighteen inverters, twenty taps and the fill cells. One inverter (the fourth, by
+    y then x) is copied into the top cell as flat shapes: with nothing else changed the array still
+    matches; with the only Cont of one of its gates removed the array fails, while its sister inverters
+    are untouched."""
     out = tmp_path / "damaged.gds"
     fault("lvs_remove_contact_one_instance.py", bdir / "arrays.gds", "abut_array", out, "--cell", "hv_inv_1",
           "--index", 3, "--node", node)

@@ -3,7 +3,8 @@ the drawn GDS, antenna areas measured from the shapes.
 
 The unleak specification, sections "Outputs" (LEF ANTENNAGATEAREA / ANTENNADIFFAREA per pin from
 measured shapes) and "Sign-off" (the committed LEF equals the regenerated one; a LEF pin moved off
-its shape is caught).
+its shape is caught). The fill cells are CLASS CORE SPACER (no Activ, no GatPoly, no device in the
+CDL), every other cell CLASS CORE; a CLASS swapped in a copy is caught.
 """
 from __future__ import annotations
 
@@ -23,7 +24,8 @@ from signoff.lef import (LefError, check_against_gds, check_against_template,  #
 from signoff.lvs import cell_cdl  # noqa: E402
 from template.template import load  # noqa: E402
 
-CELLS = ("hv_inv_1", "hv_tap")
+CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
+FILLS = ("hv_fill_1", "hv_fill_2")
 
 
 @pytest.fixture(scope="module")
@@ -56,6 +58,22 @@ def test_library_lef_agrees_with_the_template_and_the_gds(lefdir, bdir):
     assert check_against_gds(lib, bdir / "unleak_hv.gds") == []
     text = (lefdir / "unleak_hv.lef").read_text()
     assert "CLASS CORE ;" in text and "SYMMETRY Y ;" in text and "SYMMETRY X Y ;" in text
+    assert {n: m.cls for n, m in lib.macros.items()} == {c: "CORE SPACER" if c in FILLS else "CORE" for c in CELLS}
+    for f in FILLS:
+        m = lib.macros[f]
+        assert sorted(m.pins) == ["VDD", "VSS"]
+        macro = text[text.index(f"MACRO {f}"):text.index(f"END {f}")]
+        assert "OBS" not in macro and "ANTENNA" not in macro and macro.count("USE SIGNAL") == 0
+
+
+@pytest.mark.parametrize("macro", ["hv_fill_1", "hv_tap"])
+def test_class_swapped_in_a_copy_is_caught(lefdir, bdir, tmp_path, macro):
+    """A fill cell written CLASS CORE, or a tap cell written CLASS CORE SPACER (a cell with devices that a
+    placer would take for fill): the LEF-vs-GDS check names that macro's CLASS, and nothing else."""
+    out = tmp_path / "damaged.lef"
+    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "class", "--macro", macro)
+    errs = check_against_gds(parse_lef(out.read_text()), bdir / "unleak_hv.gds")
+    assert errs and all(e.startswith(f"MACRO {macro}: CLASS") for e in errs), errs
 
 
 @pytest.mark.parametrize("fault_name,expect", [("site_size", "SITE"), ("macro_size", "height")])

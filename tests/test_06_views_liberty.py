@@ -18,7 +18,7 @@ from signoff.charlib.config import CharError
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
-CELLS = ("hv_inv_1", "hv_tap")
+CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 CORNERS = tuple(config.corners())
 pytestmark = pytest.mark.ci_stage(0)
 
@@ -311,13 +311,28 @@ def test_liberty_states_corner_units_thresholds_and_the_inverter(corner):
     assert float(pins["A"].attr("max_transition")) == float(s["max_transition_ns"])
 
 
-def test_tap_is_area_and_supply_pins_only():
+@pytest.mark.parametrize("name", ["hv_tap", "hv_fill_1", "hv_fill_2"])
+def test_tap_and_fill_are_area_and_supply_pins_only(name):
     for corner in CORNERS:
-        lib = liberty.read(committed("hv_tap", corner))
-        cell = [g for g in lib.groups("cell") if g.args == ["hv_tap"]][0]
+        lib = liberty.read(committed(name, corner))
+        cell = [g for g in lib.groups("cell") if g.args == [name]][0]
         assert not cell.groups("pin")
         assert sorted(g.args[0] for g in cell.groups("pg_pin")) == ["VDD", "VSS"]
         assert float(cell.attr("area")) > 0
+        assert cell.attr("dont_touch") == "true" and cell.attr("dont_use") == "true"
+        assert not cell.groups("leakage_power") and not lib.groups("lu_table_template")
+
+
+def test_fill_kind_refuses_a_cdl_with_a_device(tmp_path):
+    """The characterizer's fill kind: a CDL with a tie device (the tap's) is not a fill cell."""
+    from signoff.charlib.characterize import characterize
+
+    src = (ROOT / "cells" / "hv_tap" / "hv_tap.cdl").read_text().replace("hv_tap", "hv_fill_1")
+    (tmp_path / "hv_fill_1.cdl").write_text(src)
+    with pytest.raises(CharError, match="a fill cell holds no device"):
+        characterize("hv_fill_1", config.corners()["tt"], tmp_path / "work", cdl=tmp_path / "hv_fill_1.cdl")
+    with pytest.raises(CharError, match="kind must be comb, tap or fill"):
+        config.cell_setup("hv_x", {"cells": {"hv_x": {"kind": "decap"}}})
 
 
 @pytest.mark.parametrize("cell", CELLS)

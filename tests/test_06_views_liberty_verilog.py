@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 pytestmark = pytest.mark.ci_stage(0)
 
 
-@pytest.mark.parametrize("cell", ["hv_inv_1", "hv_tap"])
+@pytest.mark.parametrize("cell", ["hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2"])
 def test_committed_verilog_equals_regenerated(cell):
     path = ROOT / "cells" / cell / f"{cell}.v"
     assert path.is_file(), f"missing {path}"
@@ -61,6 +61,8 @@ module tb;
   wire y;
   hv_inv_1 dut (.A(a), .Y(y));
   hv_tap tap (.VDD(), .VSS());
+  hv_fill_1 fill1 (.VDD(), .VSS());
+  hv_fill_2 fill2 (.VDD(), .VSS());
   real t_in;
   initial begin
     a = 1'b0;
@@ -81,9 +83,9 @@ def test_verilog_models_simulate_both_levels_and_the_specify_delays(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog/vvp not on PATH"
     (tmp_path / "tb.v").write_text(TB)
     inv = ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v"
-    tap = ROOT / "cells" / "hv_tap" / "hv_tap.v"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "tb.vvp"), str(tmp_path / "tb.v"), str(inv), str(tap)],
-                   check=True, capture_output=True, text=True)
+    others = [ROOT / "cells" / c / f"{c}.v" for c in ("hv_tap", "hv_fill_1", "hv_fill_2")]
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "tb.vvp"), str(tmp_path / "tb.v"), str(inv)]
+                   + [str(p) for p in others], check=True, capture_output=True, text=True)
     out = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True).stdout
     levels = re.findall(r"LEVEL A=(\S) Y=(\S)", out)
     assert levels == [("0", "1"), ("1", "0"), ("0", "1")], out

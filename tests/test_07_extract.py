@@ -1,8 +1,9 @@
 """Extraction (klayout-pex) of the built cells, ngspice on the extracted netlists against the Verilog
-models, the re-simulation of one arc against its Liberty table, and the tap cell's stated DC test
-(the unleak specification, section "Sign-off")."""
+models, the re-simulation of one arc against its Liberty table, and the stated DC tests of the cells
+without logic, the tap and the fill cells (the unleak specification, section "Sign-off")."""
 from __future__ import annotations
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +20,7 @@ PY = sys.executable
 FAULTS = ROOT / "tests" / "faults"
 CORNERS = ("tt", "ss")
 LIBNAME = {"tt": "tt_3p30v_25c", "ss": "ss_3p00v_125c"}
+FILLS = ("hv_fill_1", "hv_fill_2")
 pytestmark = pytest.mark.ci_stage(0)
 
 
@@ -30,13 +32,15 @@ def liberty(cell: str, corner: str) -> Path:
 
 @pytest.fixture(scope="session")
 def extracted(run_dir, tmp_path_factory) -> dict[str, Path]:
-    """hv_inv_1 and hv_tap from the run folder's GDS through kpex (2.5D, RC), about 5 s each."""
+    """hv_inv_1, hv_tap and the fill cells from the run folder's GDS through kpex (2.5D, RC), about 5 s
+    each; the fill cells with --no-devices (their netlist must hold no device line)."""
     out = tmp_path_factory.mktemp("pex")
     nets = {}
-    for cell in ("hv_inv_1", "hv_tap"):
+    for cell in ("hv_inv_1", "hv_tap") + FILLS:
         gds = run_dir / "gds" / f"{cell}.gds"
         assert gds.is_file(), f"flow.library did not write {gds}"
-        p = subprocess.run([PY, "-m", "signoff.extract", "--gds", str(gds), "--cell", cell, "--out", str(out)],
+        p = subprocess.run([PY, "-m", "signoff.extract", "--gds", str(gds), "--cell", cell, "--out", str(out)]
+                           + (["--no-devices"] if cell in FILLS else []),
                            cwd=ROOT, capture_output=True, text=True)
         assert p.returncode == 0, p.stdout + p.stderr
         nets[cell] = Path(p.stdout.strip().splitlines()[-1])
@@ -249,6 +253,53 @@ def test_tap_dc_fails_without_a_tie(extracted, tmp_path, kind):
     except ResimError:
         return   # a body port left with no tie has no bench role: the check cannot run, which fails it
     assert not all(ok for ok, _ in found)
+
+
+# --- the fill cells: stated DC test ----------------------------------------------------------------------
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("cell", FILLS)
+def test_fill_dc_no_device_and_supplies_apart(extracted, cell):
+    """The extracted netlist of a fill cell holds no device (no transistor, no ptap1/ntap1), and no
+    resistor chain joins VDD and VSS (no DC current between them)."""
+    found = ex.fill_dc_check(extracted[cell], cell, "VDD", "VSS")
+    assert len(found) == 3
+    assert all(ok for ok, _ in found), "\n".join(line for _, line in found)
+    text = extracted[cell].read_text()
+    assert not re.search(r"^[XMDQ]", text, re.M | re.I), "a device line in the fill's netlist"
+
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("cell", FILLS)
+def test_fill_dc_fails_on_a_supply_leak_or_a_tie(extracted, tmp_path, cell):
+    """Damaged copies of the fill's extracted netlist: a resistor from VDD to VSS (3.3e15 ohm, 1 fA at
+    3.3 V: a fill has no reason to conduct at all) fails the DC path finding; a ptap1 tie added fails
+    the no-device finding."""
+    leak = tmp_path / "leak.spice"
+    subprocess.run([PY, str(FAULTS / "netlist_supply_leak.py"), str(extracted[cell]), cell, "VDD", "VSS", "3.3",
+                    "1e-15", str(leak)], check=True)
+    found = ex.fill_dc_check(leak, cell, "VDD", "VSS")
+    assert [ok for ok, _ in found] == [True, True, False], found
+    tie = tmp_path / "tie.spice"
+    subprocess.run([PY, str(FAULTS / "netlist_add_tie.py"), str(extracted[cell]), cell, "ptap1", "VSS", "sub!",
+                    str(tie)], check=True)
+    found = ex.fill_dc_check(tie, cell, "VDD", "VSS")
+    assert [ok for ok, _ in found] == [False, True, True], found
+
+
+@pytest.mark.xdist_group("extract")
+def test_device_expectation_of_the_extraction_both_ways(extracted, run_dir, tmp_path):
+    """A netlist with a device is refused where none is wanted (--no-devices on the tap), and a fill's
+    netlist (no device) where one is wanted; the fill DC test refuses a netlist without the cell."""
+    with pytest.raises(ex.ExtractError, match="holds a device line"):
+        ex.check_netlist(extracted["hv_tap"].read_text(), "hv_tap", devices=False)
+    with pytest.raises(ex.ExtractError, match="holds no device"):
+        ex.check_netlist(extracted["hv_fill_1"].read_text(), "hv_fill_1", devices=True)
+    assert ex.main(["--gds", str(run_dir / "gds" / "hv_fill_1.gds"), "--cell", "hv_fill_1", "--out", str(tmp_path)]) == 1
+    with pytest.raises(ResimError):
+        ex.fill_dc_check(tmp_path / "absent.spice", "hv_fill_1", "VDD", "VSS")
+    with pytest.raises(ResimError):
+        ex.fill_dc_check(extracted["hv_fill_1"], "hv_fill_2", "VDD", "VSS")
 
 
 # --- extraction input ---------------------------------------------------------------------------------

@@ -89,7 +89,8 @@ def test_rows_tracks_and_tap_columns(blk):
 
 
 def test_rows_full_no_gaps(blk):
-    """Every site of every row is covered by exactly one cell (block/legalize.py)."""
+    """Every site of every row is covered by exactly one cell (OpenROAD's filler_placement with the
+    library's fill cells, checked by block/rows.py)."""
     text = (blk / f"{TOP}.def").read_text()
     lef = {}
     for lp in sorted((blk.parent / "lef").glob("*.lef")):
@@ -98,7 +99,8 @@ def test_rows_full_no_gaps(blk):
     dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
     rows = [(int(x), int(y), int(n) * int(s)) for x, y, n, s in
             re.findall(r"^ROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY 1 STEP (\d+) 0", text, re.M)]
-    comps = re.findall(r"^\s*- (\S+) (\S+) \+ (?:PLACED|FIXED|FIRM) \( (\d+) (\d+) \)", text, re.M)
+    comps = re.findall(r"^\s*- (\S+) (\S+) (?:\+ SOURCE \S+ )?\+ (?:PLACED|FIXED|FIRM) \( (\d+) (\d+) \)", text, re.M)
+    assert len(comps) == int(re.search(r"^COMPONENTS (\d+) ;", text, re.M).group(1))
     for x0, y, length in rows:
         spans = sorted((int(cx), int(cx) + round(lef[m] * dbu)) for _, m, cx, cy in comps if int(cy) == y)
         pos = x0
@@ -106,6 +108,25 @@ def test_rows_full_no_gaps(blk):
             assert a == pos, f"row at y {y}: gap or overlap at x {pos}"
             pos = b
         assert pos == x0 + length
+
+
+def test_taps_only_in_columns_and_gaps_filled_with_fill_cells(blk, run_dir):
+    """hv_tap appears only in the tap columns (one per row and column: no tap fills a gap); every other
+    instance is an hv_inv_1 of the netlist or a fill cell named with the fill prefix; the fill cells
+    cover runs of one or more sites, and segments between tap columns hold any number of inverters."""
+    text = (blk / f"{TOP}.def").read_text()
+    comps = re.findall(r"^\s*- (\S+) (\S+) (?:\+ SOURCE \S+ )?\+ (?:PLACED|FIXED|FIRM) \( (\d+) (\d+) \)", text, re.M)
+    nrows = len(re.findall(r"^ROW ", text, re.M))
+    taps = [n for n, m, *_ in comps if m == netlist.TAP]
+    assert len(taps) == nrows * pnr.SETTINGS["tap_columns"] and all(n.startswith("tap_r") for n in taps)
+    invs = [n for n, m, *_ in comps if m == netlist.INV]
+    assert len(invs) == len(netlist.build().insts)
+    fills = [(n, m) for n, m, *_ in comps if m not in (netlist.TAP, netlist.INV)]
+    assert fills and all(m in netlist.FILLS and n.startswith(netlist.FILL_PREFIX) for n, m in fills), fills
+    summ = (run_dir / "block_summary.txt").read_text()
+    for m in (netlist.INV, netlist.TAP, *netlist.FILLS):
+        n = sum(1 for _, mm, *_ in comps if mm == m)
+        assert re.search(rf"\b{n} {m}\b", summ), (m, n)
 
 
 def test_drc_result(blk):

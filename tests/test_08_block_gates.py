@@ -1,5 +1,5 @@
 """Gates of the routed block, each on small inputs: the router-result reader, the merge step, the LVS
-schematic writer, the STA report reader, the row filler and the block netlist. (The DRC and LVS
+schematic writer, the STA report reader, the row coverage check and the block netlist. (The DRC and LVS
 verdicts are the project's kit gates signoff.drc and signoff.lvs, with their own tests.)
 
 Each gate: its input removed or garbled fails; a case just past its limit fails and one just inside
@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from block import constraints as cons
-from block import legalize, lvs, merge, netlist, pnr, sta
+from block import lvs, merge, netlist, pnr, rows, sta
 from unleak import kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -208,8 +208,9 @@ DESIGN case_block ;
 UNITS DISTANCE MICRONS 1000 ;
 DIEAREA ( 0 0 ) ( 10000 30240 ) ;
 ROW r0 unleak_hv_site 0 0 N DO 4 BY 1 STEP 480 0 ;
-COMPONENTS 4 ;
+COMPONENTS 5 ;
     - t0 hv_tap + FIXED ( 0 0 ) N ;
+    - fill_0_7 hv_fill_1 + SOURCE DIST + PLACED ( 3360 0 ) N ;
     - u0 hv_inv_1 + PLACED ( 960 0 ) N ;
     - u1 hv_inv_1 + PLACED ( 960 7560 ) FS ;
     - u2 hv_inv_1 + PLACED ( 960 15120 ) N ;
@@ -246,14 +247,16 @@ def test_lvs_schematic_case(tmp_path):
     text = lvs.schematic(d, ROOT / "cells", h, tmp_path / "b.cdl").read_text()
     from signoff import lvs as slvs
 
-    order = {c: slvs.port_order(slvs.cell_cdl(c, ROOT / "cells")[1]) for c in ("hv_inv_1", "hv_tap")}
+    order = {c: slvs.port_order(slvs.cell_cdl(c, ROOT / "cells")[1]) for c in ("hv_inv_1", "hv_tap", "hv_fill_1")}
     x = {}
     for ln in text.splitlines():
         if ln.startswith("X"):
             f = ln.split()
             x[f[0]] = dict(zip(order[f[-1]], f[1:-1]))
     # rows 0 (N) and 1 (FS) share the VDD edge at y = h: one NWell net; row 2 (N) has its own
-    assert x["Xu0"]["VNW"] == x["Xu1"]["VNW"] == x["Xt0"]["VNW"] != x["Xu2"]["VNW"]
+    assert x["Xu0"]["VNW"] == x["Xu1"]["VNW"] == x["Xt0"]["VNW"] == x["Xfill_0_7"]["VNW"] != x["Xu2"]["VNW"]
+    # a fill instance (written with "+ SOURCE DIST" by OpenROAD): supplies and body nets only
+    assert x["Xfill_0_7"] == {"VDD": "VDD", "VSS": "VSS", "VNW": x["Xu0"]["VNW"], "VSUB": "VSUB"}
     assert {v["VSUB"] for v in x.values()} == {"VSUB"}
     assert (x["Xu0"]["A"], x["Xu0"]["Y"], x["Xu0"]["VDD"], x["Xu0"]["VSS"]) == ("a", "n1", "VDD", "VSS")
     assert (x["Xu2"]["A"], x["Xu2"]["Y"]) == ("n1", "n2")
@@ -442,68 +445,88 @@ def test_sta_missing_input_fails(tmp_path):
                 tmp_path / "log")
 
 
-# ---------------------------------------------------------------- row filling
-def _rows(counts: list[list[int]], seg: int = 39, tap: int = 2, w: int = 5) -> dict:
-    """Rows of two segments between three tap columns; counts[row][segment] cells of width w."""
-    rows = {}
-    pitch = seg + tap
-    k = 0
-    for r, per in enumerate(counts):
-        cells = []
-        for s, n in enumerate(per):
-            for j in range(n):
-                cells.append(legalize.Cell(f"c{k}", tap + s * pitch + 1 + j * (w + 1), w))
-                k += 1
-        rows[r] = {"sites": 2 * pitch + tap, "fixed": [(0, tap), (pitch, tap), (2 * pitch, tap)], "cells": cells}
-    return rows
+# ---------------------------------------------------------------- row coverage
+FILLS = ("hv_fill_2", "hv_fill_1")
 
 
-def _check(rows: dict, where: dict, fills: list, tap: int = 2) -> None:
-    for r, d in rows.items():
-        occ = [(x, w) for x, w in d["fixed"]]
-        occ += [(where[c.name][1], c.w) for c in d["cells"] if where[c.name][0] == r]
-        for rr, d2 in rows.items():
-            occ += [(where[c.name][1], c.w) for c in d2["cells"] if where[c.name][0] == r and rr != r]
-        occ += [(x, tap) for rf, x in fills if rf == r]
-        occ.sort()
-        x = 0
-        for ox, ow in occ:
-            assert ox == x, f"row {r}: gap or overlap at site {x}"
-            x = ox + ow
-        assert x == d["sites"]
+def _row(*spans, sites=None) -> rows.Row:
+    """A row of (name, master, x, w) spans; its length the end of the last span unless given."""
+    insts = [rows.Inst(n, m, x, w, "FIRM" if m == "hv_tap" else "PLACED") for n, m, x, w in spans]
+    return rows.Row(sites if sites is not None else max(x + w for _, _, x, w in spans), insts)
 
 
-def test_legalize_odd_counts_no_moves():
-    rows = _rows([[3, 1], [1, 5]])
-    where, fills, moves = legalize.legalize(rows, 2)
-    assert moves == 0 and len(where) == 10
-    _check(rows, where, fills)
+FULL = [("t0", "hv_tap", 0, 2), ("u0", "hv_inv_1", 2, 5), ("fill_0_7", "hv_fill_1", 7, 1),
+        ("u1", "hv_inv_1", 8, 5), ("fill_0_13", "hv_fill_2", 13, 2), ("fill_0_15", "hv_fill_1", 15, 1),
+        ("t1", "hv_tap", 16, 2)]
 
 
-def test_legalize_even_counts_moved():
-    rows = _rows([[2, 2], [1, 1], [0, 0]])  # even counts and empty segments: cells move
-    where, fills, moves = legalize.legalize(rows, 2)
-    assert moves > 0
-    _check(rows, where, fills)
+def test_rows_covered_once_pass_with_their_counts():
+    got = rows.check({0: _row(*FULL), 1: _row(*FULL)}, FILLS, "fill_")
+    assert got == {"hv_tap": 4, "hv_inv_1": 4, "hv_fill_1": 4, "hv_fill_2": 2}
 
 
-def test_legalize_odd_total_fails():
-    with pytest.raises(legalize.LegalizeError):
-        legalize.legalize(_rows([[3, 1], [1, 4]]), 2)  # 9 cells: one segment must keep a 1-site hole
+@pytest.mark.parametrize("drop", ["fill_0_7", "fill_0_13", "fill_0_15"])
+def test_rows_one_fill_missing_fails(drop):
+    """A gap of one or two sites (a fill left out) fails, and names the free sites."""
+    spans = [sp for sp in FULL if sp[0] != drop]
+    with pytest.raises(rows.RowsError, match=r"row 0: sites \d+\.\.\d+ free"):
+        rows.check({0: _row(*spans, sites=18)}, FILLS, "fill_")
 
 
-def test_legalize_overfull_fails():
-    rows = _rows([[1, 1]])
-    rows[0]["cells"] += [legalize.Cell(f"x{i}", 3 + 6 * i, 5) for i in range(7)]
-    with pytest.raises(legalize.LegalizeError):
-        legalize.legalize(rows, 2)
+def test_rows_free_row_end_overlap_and_overrun_fail():
+    assert rows.problems({0: _row(*FULL, sites=19)}) == ["row 0: sites 18..18 free (1 sites) at the row end"]
+    over = FULL[:2] + [("u9", "hv_inv_1", 6, 5)] + FULL[4:]
+    assert any("overlaps" in p for p in rows.problems({0: _row(*over, sites=18)}))
+    assert any("past the row end" in p for p in rows.problems({0: _row(*FULL, sites=17)}))
+    assert rows.problems({0: _row(*FULL, sites=18)}) == []
 
 
-def test_legalize_cell_on_tap_column_fails():
-    rows = _rows([[1, 1]])
-    rows[0]["cells"].append(legalize.Cell("bad", 39, 5))  # straddles the tap column at site 41
-    with pytest.raises(legalize.LegalizeError):
-        legalize.legalize(rows, 2)
+def test_rows_fill_name_and_master_must_agree():
+    """A fill-prefixed instance of another master (a tap used as fill), or a fill cell without the prefix,
+    fails."""
+    tap_as_fill = [sp if sp[0] != "fill_0_13" else ("fill_0_13", "hv_tap", 13, 2) for sp in FULL]
+    with pytest.raises(rows.RowsError, match="fill_0_13 of hv_tap"):
+        rows.check({0: _row(*tap_as_fill)}, FILLS, "fill_")
+    unnamed = [sp if sp[0] != "fill_0_7" else ("x7", "hv_fill_1", 7, 1) for sp in FULL]
+    with pytest.raises(rows.RowsError, match="x7 of hv_fill_1"):
+        rows.check({0: _row(*unnamed)}, FILLS, "fill_")
+
+
+def test_rows_dump_reader(tmp_path):
+    d = tmp_path / "dump.txt"
+    lines = ["dbu 1000", "row 0 4800 7560 R0 18 480", "row 1 4800 15120 MX 18 480"]
+    for y in (7560, 15120):
+        for n, m, x, w in FULL:
+            lines.append(f"inst {n}_{y} {m} {4800 + x * 480} {y} {w * 480} {'FIRM' if m == 'hv_tap' else 'PLACED'}")
+    d.write_text("\n".join(lines) + "\n")
+    placed, geo = rows.read_dump(d)
+    assert sorted(placed) == [0, 1] and geo[1]["orient"] == "MX"
+    assert rows.problems(placed) == []
+    d.write_text("\n".join(lines + ["inst off hv_fill_1 4805 7560 480 PLACED"]) + "\n")
+    with pytest.raises(rows.RowsError, match="off the site grid"):
+        rows.read_dump(d)
+    d.write_text("\n".join(lines + ["inst up hv_fill_1 4800 100 480 PLACED"]) + "\n")
+    with pytest.raises(rows.RowsError, match="on no row"):
+        rows.read_dump(d)
+    d.write_text("\n".join(lines + ["garbage"]) + "\n")
+    with pytest.raises(rows.RowsError, match="unparsed line"):
+        rows.read_dump(d)
+    d.write_text("dbu 1000\n")
+    with pytest.raises(rows.RowsError, match="lacks"):
+        rows.read_dump(d)
+
+
+def test_fill_cells_of_the_block_are_the_library_fill_cells():
+    """The cells OpenROAD fills with are the library's fill cells, widest first, and the LEF of each
+    is CLASS CORE SPACER."""
+    from signoff.lef import parse_lef
+
+    assert netlist.FILLS == FILLS
+    for c in netlist.FILLS:
+        lef = parse_lef((ROOT / "cells" / c / f"{c}.lef").read_text())
+        assert lef.macros[c].cls == "CORE SPACER"
+    widths = [parse_lef((ROOT / "cells" / c / f"{c}.lef").read_text()).macros[c].size[0] for c in netlist.FILLS]
+    assert widths == sorted(widths, reverse=True)
 
 
 # ---------------------------------------------------------------- netlist
@@ -511,7 +534,6 @@ def test_block_netlist_shape():
     b = netlist.build(cons.load()["clock"]["port"])
     fo = netlist.fanout(b)
     assert max(fo.values()) <= cons.load()["limits"]["max_fanout"]
-    assert len(b.insts) % 2 == 0  # see block/legalize.py: even count of 5-site cells
     assert 20 <= len(b.insts) <= 60
     drivers = [y for _, _, y in b.insts]
     assert len(drivers) == len(set(drivers))

@@ -13,7 +13,7 @@ from .config import CharError, Corner
 class CellResult:
     cell: str
     corner: Corner
-    kind: str                       # comb / tap
+    kind: str                       # comb / tap / fill
     area: float                     # um^2
     supply: str
     ground: str
@@ -69,6 +69,16 @@ def characterize(cell: str, corner: Corner, work: Path, lef: Path | None = None,
         others = set(sub.ports) - {supply, ground} - set(netlist.body_ports(sub))
         if others:
             raise CharError(f"{cell}: a tap cell has only supply and body ports, CDL has also {sorted(others)}")
+        return r
+    if cs["kind"] == "fill":
+        # no device at all (no transistor, no tie); ports: the supplies and the row cells' body ports
+        from signoff.lvs import BODY_PORTS
+        if sub.devices or sub.ties:
+            raise CharError(f"{cell}: a fill cell holds no device, its CDL has {len(sub.devices)} transistors "
+                            f"and {len(sub.ties)} ties")
+        others = set(sub.ports) - {supply, ground} - set(BODY_PORTS)
+        if others:
+            raise CharError(f"{cell}: a fill cell has only supply and body ports, CDL has also {sorted(others)}")
         return r
 
     r.input, r.output, r.function = str(cs["input"]), str(cs["output"]), str(cs["function"])

@@ -108,8 +108,8 @@ def cell_setup(cell: str, s: dict | None = None) -> dict:
     if cell not in cells:
         raise CharError(f"cell '{cell}' is not in {SETUP_YAML.name} (cells: {', '.join(cells)})")
     c = dict(cells[cell])
-    if c.get("kind") not in ("comb", "tap"):
-        raise CharError(f"cell '{cell}': kind must be comb or tap")
+    if c.get("kind") not in ("comb", "tap", "fill"):
+        raise CharError(f"cell '{cell}': kind must be comb, tap or fill")
     return c
 
 

@@ -14,6 +14,7 @@ from . import config, select
 from .config import CharError, Corner
 
 NUM_DIGITS = 6
+NO_LOGIC = ("tap", "fill")   # cell kinds with no pins but the supplies: area, dont_touch, dont_use, pg_pins
 
 
 @dataclass
@@ -253,14 +254,14 @@ def _table(parent: Group, kind: str, template: str, r, values: list[list[float]]
 def cell_group(r) -> Group:
     c = Group("cell", [r.cell])
     c.add("area", num(r.area))
-    if r.kind == "tap":
+    if r.kind in NO_LOGIC:
         c.add("dont_touch", "true")
         c.add("dont_use", "true")
     for pin, typ in ((r.supply, "primary_power"), (r.ground, "primary_ground")):
         g = c.group("pg_pin", pin)
         g.add("voltage_name", pin)
         g.add("pg_type", typ)
-    if r.kind == "tap":
+    if r.kind in NO_LOGIC:
         return c
     _, worst = select.worst_leakage(r.leakage)
     c.add("cell_leakage_power", num(worst))
@@ -300,7 +301,7 @@ def cell_group(r) -> Group:
 def cell_library(r) -> str:
     """A whole library holding one cell (the committed per-cell, per-corner file)."""
     lib = library_group(r.corner, r.max_transition, r.supply, r.ground)
-    if r.kind != "tap":
+    if r.kind not in NO_LOGIC:
         lib.items += templates(r)
     lib.items.append(cell_group(r))
     return banner(r.corner) + write(lib) + "\n"

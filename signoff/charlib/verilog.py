@@ -7,7 +7,7 @@
 A one-input cell gets `assign` of its Liberty function and a specify path whose rise and fall delays
 are the Liberty cell_rise and cell_fall values at the point charlib.yaml's `verilog_point` names (a
 corner, an input slew and a load that must be table indices; no interpolation), rounded to 1 ps. A tap
-cell gets an empty module with its supply pins.
+or fill cell gets an empty module with its supply pins.
 """
 from __future__ import annotations
 
@@ -41,7 +41,7 @@ def model(cell: str, lib_file: Path | None = None) -> str:
     s = config.setup()
     cs = config.cell_setup(cell, s)
     supply, ground = config.supply_nets()
-    if cs["kind"] == "tap":
+    if cs["kind"] in ("tap", "fill"):
         return (f"// {cell}: no logic; supply pins only. Written by signoff.charlib.verilog; regenerate, do not edit.\n"
                 f"`timescale 1ns/1ps\n`celldefine\nmodule {cell} (\n    inout {supply},\n    inout {ground}\n);\n"
                 f"endmodule\n`endcelldefine\n")

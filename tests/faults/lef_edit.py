@@ -5,6 +5,8 @@
 #                      the gate must PASS; dx -0.010: 5 nm off it, the gate must FAIL)
 #   --fault site_size  the SITE SIZE width becomes 0.42 (not the template's site width)
 #   --fault macro_size the first MACRO SIZE height becomes 7.14 (not the template's height)
+#   --fault class      the CLASS of MACRO --macro NAME swaps: CORE SPACER becomes CORE (a fill cell
+#                      no longer a spacer), CORE becomes CORE SPACER (a cell with devices taken for fill)
 #   python tests/faults/lef_edit.py IN.lef OUT.lef --fault move_pin
 from __future__ import annotations
 
@@ -16,15 +18,28 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("lef")
     ap.add_argument("out")
-    ap.add_argument("--fault", required=True, choices=["move_pin", "site_size", "macro_size"])
+    ap.add_argument("--fault", required=True, choices=["move_pin", "site_size", "macro_size", "class"])
+    ap.add_argument("--macro", help="MACRO whose CLASS --fault class changes")
     ap.add_argument("--dx", type=float, default=1.0)
     ap.add_argument("--shrink", type=float, default=0.0)
     a = ap.parse_args()
     lines = open(a.lef).read().splitlines()
     out, done, in_pin_a, in_site = [], False, False, False
+    in_macro = False
+    if a.fault == "class" and not a.macro:
+        raise SystemExit("--fault class needs --macro NAME")
     for line in lines:
         s = line.strip()
-        if a.fault == "move_pin":
+        if a.fault == "class":
+            if s == f"MACRO {a.macro}":
+                in_macro = True
+            elif in_macro and s.startswith("CLASS ") and not done:
+                new = "CORE" if s == "CLASS CORE SPACER ;" else "CORE SPACER" if s == "CLASS CORE ;" else None
+                if new is None:
+                    raise SystemExit(f"fault class: unexpected line {s!r}")
+                line = line[: len(line) - len(line.lstrip())] + f"CLASS {new} ;"
+                done, in_macro = True, False
+        elif a.fault == "move_pin":
             if s == "PIN A":
                 in_pin_a = True
             elif s == "END A":

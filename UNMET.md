@@ -13,7 +13,8 @@ cut while it holds a row.
 | inverters 2, 4, 8, 16 | not built yet: the generator takes drive as a parameter; only drive 1 is drawn, checked and characterised |
 | buffers 1, 2, 4, 8, 16 | not built yet |
 | clock buffers 2, 4, 8, 16 with balanced rise and fall | not built yet |
-| fill, decap | not built yet |
+| decap | not built yet |
+| LVS of a fill cell alone (hv_fill_1, hv_fill_2) | the kit LVS deck cannot judge a cell without devices: after its netlist simplification neither the extracted netlist nor the schematic holds a circuit, and it reports "Netlists don't match" (seen on hv_fill_1 and hv_fill_2 alone). The fill cells are LVS-checked in rows instead: row_tap_fill_inv_tap, abut_array and the routed block match their parent netlists, and a fill with its rails joined fails the row |
 
 ## Rules of the deck (the unleak specification, section "Rules of the deck")
 | rule | reason |
@@ -36,8 +37,7 @@ cut while it holds a row.
 ## The block (the unleak specification, section "The block")
 | item | reason |
 |---|---|
-| a block that uses every row cell (clock buffers, buffers of every drive, tie cells, fill, decap) | only hv_inv_1 and hv_tap exist: the block is inverter chains with hv_tap columns |
-| fill cells in the rows | no fill cell exists: gaps of 1 to 3 sites between cells break the kit's NW.b and TGO.e, so block/legalize.py packs each row segment and fills it with 2-site hv_tap; that needs an odd number of inverters per segment, which fixes the block netlist's inverter count |
+| a block that uses every row cell (clock buffers, buffers of every drive, tie cells, decap) | only hv_inv_1, hv_tap and the fill cells exist: the block is inverter chains with hv_tap columns, its rows filled with hv_fill_1 and hv_fill_2 |
 
 ## Proof (the unleak specification, section "Proof")
 | item | reason |

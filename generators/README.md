@@ -1,15 +1,15 @@
 # generators: the unleak 3.3 V row cells
 
 `python -m generators.build --out DIR` writes `DIR/hv_inv_1.gds`, `DIR/hv_tap.gds`,
-`DIR/unleak_hv.gds` (both cells as top cells), `DIR/arrays.gds` (top cells `row_tap_inv_tap` and
-`abut_array`), the parent netlists `DIR/row_tap_inv_tap.cdl` and `DIR/abut_array.cdl`, and
-`DIR/geometry.yaml` (the numbers below, as the build used them).
+`DIR/hv_fill_1.gds`, `DIR/hv_fill_2.gds`, `DIR/unleak_hv.gds` (the four cells as top cells),
+`DIR/arrays.gds` (top cells `row_tap_inv_tap`, `row_tap_fill_inv_tap` and `abut_array`), the parent
+netlists `DIR/<array>.cdl`, and `DIR/geometry.yaml` (the numbers below, as the build used them).
 
 Every number is derived at run time from the template (`template/template.yaml`), the rule file
 (`config/unleak.yaml`) and the kit rules (`unleak.kit.rule`); `generators/row.py` states how.
 The values below are those of the current template and kit.
 
-## Row (all cells), um, y from the VSS row edge
+## Row (all cells; the fill cells draw only its bands, see below), um, y from the VSS row edge
 
 | item | value | from |
 | --- | --- | --- |
@@ -50,9 +50,34 @@ The row bands plus a solid p+ tie (ptap1) x 0.105 .. 0.855, y 0.27 .. 3.16 with 
 VSS band, and the n+ well tie (ntap1) x 0.105 .. 0.855. One site (0.48) cannot hold a tie strip with
 one Cont (Cnt.a + 2 Cnt.c = 0.30) inset 0.105 from both edges.
 
+## hv_fill_1, hv_fill_2 (fill: W = 0.48 um, 1 site; W = 0.96 um, 2 sites)
+
+`generators/hv_fill.py`, `hv_fill(sites)`: the row's continuous bands and nothing else, so that a
+fill between two cells continues what each of them draws edge to edge (`generators/draw.py`,
+`row_bands`, which the other cells draw as well):
+
+| item | value | from |
+| --- | --- | --- |
+| Metal1 VSS band | y -0.22 .. 0.55, x 0 .. W | the row's VSS band (pin VSS, label at W/2, y 0) |
+| Metal1 VDD band | y 7.01 .. 7.78, x 0 .. W | the row's VDD band (pin VDD, label at W/2, y 7.56) |
+| NWell | y 3.78 .. 7.91, x -0.515 .. W + 0.515 | the row's NWell and side overhang |
+| ThickGateOx | y 0 .. 7.56, x -0.19 .. W + 0.19 (1 site), -0.165 .. W + 0.165 (2 sites) | see below |
+| pSD over the ring region | y 0 .. 3.19, x 0 .. W | as hv_tap draws it (template psd.ring_top) |
+| pSD over the PMOS region | y 4.00 .. 6.96, x 0 .. W | template psd.pmos_bottom / pmos_top |
+| prBoundary | 0 .. W, 0 .. 7.56 | 189/0 and 189/4 |
+
+No Activ, GatPoly, Cont, Substrate or tie text: no device and no tie, and the CDL
+(`cells/hv_fill_N/hv_fill_N.cdl`) holds no device line. ThickGateOx overhangs each side by the row's
+0.165 um (TGO.a - the Activ inset), or by more when the cell alone would be narrower than the kit's TGO.f
+(minimum ThickGateOx width, 0.86 um): half the shortfall, on the 5 nm grid (`fill_tgo_overhang`). A
+1-site fill with the row's overhang is 0.81 um wide and fails TGO.f alone (seen with the kit DRC on a
+copy: one TGO.f error); at 0.19 um it is 0.86 um. The extra 0.025 um lies over a neighbour's own
+ThickGateOx, which covers that neighbour's full row height, so the merged shape is the same. One and two
+sites make every gap of one site or more; `hv_fill(sites)` takes any whole number from 1.
+
 ## CDL body ports
 
-Every cell's CDL has two body ports after its pins: `VNW` (the NWell) and `VSUB` (the substrate
+Every cell's CDL has two body ports after its pins (the fill cells too, connected to nothing inside): `VNW` (the NWell) and `VSUB` (the substrate
 under the ring). A parent ties all VNW of one NWell to one net and all VSUB to one net. See
 `signoff/lvs.py` for why (the kit deck names neither the substrate nor a merged NWell's tie devices
 per cell).
