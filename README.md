@@ -46,3 +46,25 @@ OpenSTA 3.1.0, Yosys 0.69, Magic 8.3.629, Icarus Verilog 13.0; kit IHP SG13G2 0.
 `$PDK_ROOT/ihp-sg13g2`. Python 3.12 venv: gdsfactory 9.51.0, ihp-gdsfactory 2.0.1, klayout 0.30.12
 (Python module), klayout-pex 0.6.12, pytest 9.2.0 (see `requirements.lock`). The characterizer is the
 project's own on ngspice (the registry does not serve `lctime`).
+
+## Results
+
+Figures from one run of `bash .ci/run` on a clean clone of commit `9eb6bfa` with an empty `HOME`, on
+8 cores (whole run 3 min 2 s, venv set-up included; pytest 607 passed in 127 s). They are read from
+that run's `runs/ci/block_summary.txt`, `runs/ci/library_summary.txt` and deck summaries; the
+Liberty figures are the committed files, which that run regenerated and compared within 1 % or 0.5 ps.
+
+| what | figure |
+|---|---|
+| cells | hv_inv_1, hv_tap, hv_fill_1, hv_fill_2: the kit DRC gate (`run_drc.py --no_density`, extra rules on, 0 errors required) passed in that run's tests, and the kit LVS gate for hv_inv_1 and hv_tap (the fill cells are LVS-checked in rows, see UNMET.md); deck rule ring PASS in modes full and partial |
+| block | 28 hv_inv_1, 12 hv_tap in 3 columns at 19.68 µm, 82 hv_fill_2, 8 hv_fill_1; 4 rows, die 49.920 × 45.360 µm; router violations 0 |
+| block sign-off | merged GDS: kit DRC 862 rule categories, 0 errors; kit LVS (`run_lvs.py --run_mode=deep`) netlists match |
+| block STA, typical (`mos_tt` 3.3 V 25 °C, nominal RC rules) | worst setup slack 14.170 ns, worst hold slack 9.952 ns, max slew slack 0.998 ns, max cap slack 0.247 pF |
+| block STA, slow (`mos_ss` 3.0 V 125 °C, maximum RC rules) | worst setup slack 13.953 ns, worst hold slack 10.041 ns, max slew slack 0.998 ns, max cap slack 0.140 pF |
+| hv_inv_1 Liberty | max_capacitance 0.2842 pF typical, 0.1793 pF slow; cell_leakage_power 1.638 pW typical, 118.9 pW slow |
+| hv_inv_1 re-simulation from the klayout-pex netlist (`python -m signoff.extract` then `python -m signoff.resim`, same clone and commit) | cell_fall at slew 0.5 ns, load 0.05 pF: typical Liberty 0.3034 ns, re-simulated 0.3081 ns (+1.5 %, allowed 0.0152 ns); slow Liberty 0.4075 ns, re-simulated 0.4135 ns (+1.5 %, allowed 0.0204 ns) |
+
+The Liberty of hv_inv_1 is characterised on the cell's CDL (the schematic netlist), not on the
+extracted one; the re-simulation above is how far the extracted cell lies from it on the one arc the
+unleak specification, section "Sign-off", asks for. The input capacitance was not measured on the
+extracted netlist in this run.

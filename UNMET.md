@@ -31,7 +31,6 @@ cut while it holds a row.
 | item | reason |
 |---|---|
 | views of every cell not built above | not built with their cells |
-| post-layout Liberty | the Liberty of hv_inv_1 is characterised on the schematic netlist (the cell's CDL); on the klayout-pex netlist the input capacitance is 17 % higher (7.63 fF against 6.54 fF) and the cell_fall delay about 1.5 % longer (the re-simulation gate's limit, 5 % or 2 ps, is met) |
 | slow-corner delays in the Verilog model | the specify block holds the typical-corner delays only; the slow corner is judged in Liberty and STA |
 
 ## The block (the unleak specification, section "The block")
