@@ -38,19 +38,16 @@ Expected categories, derived at run time from the kit (stated rule, checked by t
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
-import time
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from signoff.proc import run_group
+from signoff.proc import kit_script, run_kit_script
 from unleak.kit import RUN_DRC, KitError, kit_file
 
 DRC_DIR = "libs.tech/klayout/tech/drc"
@@ -293,13 +290,6 @@ def judge(res: DrcResult, expected: set[str] | None = None) -> DrcResult:
     return res
 
 
-def python_exe() -> str:
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe or not (Path(exe).is_file() and os.access(exe, os.X_OK)):
-        raise DrcError("PYTHON_EXE (a Python with the klayout module, for the kit's run_drc.py) is not set or not executable")
-    return exe
-
-
 def run(gds: Path, topcell: str, run_dir: Path, threads: int = 1,
         timeout_s: int = TIMEOUT_S) -> DrcResult:
     gds = Path(gds).resolve()
@@ -308,10 +298,7 @@ def run(gds: Path, topcell: str, run_dir: Path, threads: int = 1,
     try:
         if not gds.is_file():
             raise DrcError(f"GDS missing: {gds}")
-        exe = python_exe()
-        script = kit_file(RUN_DRC)
-        if shutil.which("klayout") is None:
-            raise DrcError("klayout is not on PATH")
+        exe, script = kit_script(RUN_DRC)
         expected = expected_categories().names
     except (DrcError, KitError) as e:
         res.errors.append(str(e))
@@ -322,15 +309,9 @@ def run(gds: Path, topcell: str, run_dir: Path, threads: int = 1,
     run_dir.mkdir(parents=True)
     cmd = [exe, str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
            "--no_density", f"--density_thr={threads}"]
-    (run_dir / "command.txt").write_text(" ".join(cmd) + "\n")
-    t0 = time.monotonic()
-    try:
-        with open(run_dir / "run_drc.out", "w") as out:
-            res.exit_code = run_group(cmd, timeout_s, stdout=out, stderr=subprocess.STDOUT,
-                                       cwd=run_dir, env={**os.environ, "PDK": os.environ.get("PDK", "ihp-sg13g2")})
-    except subprocess.TimeoutExpired:
-        res.errors.append(f"run_drc.py did not finish within {timeout_s} s")
-    res.seconds = time.monotonic() - t0
+    res.exit_code, res.seconds, err = run_kit_script(cmd, run_dir, "run_drc.out", timeout_s)
+    if err:
+        res.errors.append(err)
     judge(res, expected)
     _write_summary(res)
     return res

@@ -32,17 +32,14 @@ pair in it has status Match and it holds no error message. DIR/lvs_summary.txt h
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from signoff.proc import run_group
-from unleak.kit import RUN_LVS, KitError, kit_file
+from signoff.proc import kit_script, run_kit_script
+from unleak.kit import RUN_LVS, KitError
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY_PORTS = ("VNW", "VSUB")
@@ -273,13 +270,6 @@ def read_lvsdb(res: LvsResult, path: Path) -> None:
         res.messages.append(f"{'E' if e.severity == kdb.Severity.Error else 'W'} {e.message}")
 
 
-def python_exe() -> str:
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe or not (Path(exe).is_file() and os.access(exe, os.X_OK)):
-        raise LvsError("PYTHON_EXE (a Python with the klayout module, for the kit's run_lvs.py) is not set or not executable")
-    return exe
-
-
 def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
         parent_cdl: Path | None = None, timeout_s: int = TIMEOUT_S) -> LvsResult:
     run_dir = Path(run_dir).resolve()
@@ -288,10 +278,7 @@ def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     try:
-        exe = python_exe()
-        script = kit_file(RUN_LVS)
-        if shutil.which("klayout") is None:
-            raise LvsError("klayout is not on PATH")
+        exe, script = kit_script(RUN_LVS)
         lay = run_dir / "lvs_layout.gds"
         top, below = prepare_layout(Path(gds), cell, lay, wrap=parent_cdl is None)
         res.top = top
@@ -321,15 +308,9 @@ def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
     kit_dir = run_dir / "kit"
     cmd = [exe, str(script), f"--layout={lay}", f"--netlist={netlist}", f"--topcell={top}",
            f"--run_dir={kit_dir}", "--run_mode=deep"]
-    (run_dir / "command.txt").write_text(" ".join(cmd) + "\n")
-    t0 = time.monotonic()
-    try:
-        with open(run_dir / "run_lvs.out", "w") as out:
-            res.exit_code = run_group(cmd, timeout_s, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir,
-                                       env={**os.environ, "PDK": os.environ.get("PDK", "ihp-sg13g2")})
-    except subprocess.TimeoutExpired:
-        res.errors.append(f"run_lvs.py did not finish within {timeout_s} s")
-    res.seconds = time.monotonic() - t0
+    res.exit_code, res.seconds, err = run_kit_script(cmd, run_dir, "run_lvs.out", timeout_s)
+    if err:
+        res.errors.append(err)
     log = kit_dir / "lvs_layout.log"
     if log.is_file():
         text = log.read_text(errors="replace")

@@ -1,4 +1,5 @@
-"""Shared helpers of the cell, DRC, LVS and LEF tests (test_01/02/04/05/06).
+"""Shared helpers of the tests: the environment, the cell build, the fault scripts and the helper
+modules loaded from their files (the ring cases, the Liberty fault library).
 
 ``built()`` runs ``python -m generators.build`` once per test session into a folder shared by the
 pytest-xdist workers (a file lock keeps it to one build); the tests read the cell GDS, the arrays
@@ -8,6 +9,8 @@ test's own tmp folder.
 from __future__ import annotations
 
 import fcntl
+import functools
+import importlib.util
 import os
 import subprocess
 import sys
@@ -82,3 +85,22 @@ def procs_in(d: Path, wait_s: float = 0.0) -> list[int]:
         if not found or time.monotonic() >= end:
             return found
         time.sleep(0.2)
+
+
+@functools.cache
+def load_module(path: Path):
+    """The module in the file ``path`` (a helper outside the test modules), loaded once per process."""
+    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def ring_cases():
+    """tests/cases/ring/make_cases.py: the ring rule's own test layouts and their expected verdicts."""
+    return load_module(ROOT / "tests" / "cases" / "ring" / "make_cases.py")
+
+
+def liberty_fault_lib():
+    """tests/faults/_liberty_fault_lib.py: edits of a Liberty text for the damaged copies."""
+    return load_module(FAULTS / "_liberty_fault_lib.py")

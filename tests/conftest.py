@@ -34,3 +34,12 @@ def run_dir() -> Path:
     if not (d / "library_summary.txt").is_file():
         pytest.fail(f"run folder {d} has no library_summary.txt: run `python -m flow.library --run {d}` first")
     return d
+
+
+@pytest.fixture(scope="session")
+def ring_case_dir(tmp_path_factory) -> Path:
+    """Every ring case of tests/cases/ring/make_cases.py written as GDS into one folder."""
+    from cells_support import ring_cases
+    d = tmp_path_factory.mktemp("ring_cases")
+    ring_cases().write_all(d)
+    return d

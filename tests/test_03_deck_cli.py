@@ -6,7 +6,6 @@ is an error, never a pass; the report database and summary are read back and fai
 """
 from __future__ import annotations
 
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -17,29 +16,13 @@ import pytest
 
 from unleak import cli, report, rules
 from unleak.rules import ring
+from cells_support import ring_cases, setup_env
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-os.environ["PDK"] = "ihp-sg13g2"
-
-
-def _load_cases():
-    spec = importlib.util.spec_from_file_location("ring_cases_cli", ROOT / "tests" / "cases" / "ring" / "make_cases.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-CASES = _load_cases()
-
-
-@pytest.fixture(scope="module")
-def case_dir(tmp_path_factory):
-    d = tmp_path_factory.mktemp("ring_cases_cli")
-    CASES.write_all(d)
-    return d
+setup_env()
+CASES = ring_cases()
 
 
 def args(gds, cell, out, *more):
@@ -68,43 +51,43 @@ def test_garbled_gds(tmp_path, capsys):
     bad(capsys, args(g, "closed", tmp_path), "cannot be read")
 
 
-def test_truncated_gds(case_dir, tmp_path, capsys):
-    src = (case_dir / "closed.gds").read_bytes()
+def test_truncated_gds(ring_case_dir, tmp_path, capsys):
+    src = (ring_case_dir / "closed.gds").read_bytes()
     g = tmp_path / "cut.gds"
     g.write_bytes(src[: len(src) // 2])
     bad(capsys, args(g, "closed", tmp_path), "cannot be read")
 
 
-def test_missing_cell(case_dir, tmp_path, capsys):
-    bad(capsys, args(case_dir / "closed.gds", "no_such_cell", tmp_path), "cell 'no_such_cell' is not in")
+def test_missing_cell(ring_case_dir, tmp_path, capsys):
+    bad(capsys, args(ring_case_dir / "closed.gds", "no_such_cell", tmp_path), "cell 'no_such_cell' is not in")
 
 
-def test_one_missing_cell_of_two(case_dir, tmp_path, capsys):
-    bad(capsys, args(case_dir / "closed.gds", "closed", tmp_path, "--cell", "ghost"), "cell 'ghost'")
+def test_one_missing_cell_of_two(ring_case_dir, tmp_path, capsys):
+    bad(capsys, args(ring_case_dir / "closed.gds", "closed", tmp_path, "--cell", "ghost"), "cell 'ghost'")
     assert not list(tmp_path.glob("r.*"))
 
 
-def test_missing_layer(case_dir, tmp_path, capsys):
-    bad(capsys, args(case_dir / "no_psd_layer.gds", "no_psd_layer", tmp_path), "layer pSD (14/0) needed by rule ring")
+def test_missing_layer(ring_case_dir, tmp_path, capsys):
+    bad(capsys, args(ring_case_dir / "no_psd_layer.gds", "no_psd_layer", tmp_path), "layer pSD (14/0) needed by rule ring")
 
 
-def test_missing_cdl_and_lef(case_dir, tmp_path, capsys):
-    bad(capsys, args(case_dir / "closed.gds", "closed", tmp_path, "--cdl", str(tmp_path / "x.cdl")), "not found")
-    bad(capsys, args(case_dir / "closed.gds", "closed", tmp_path, "--lef", str(tmp_path / "x.lef")), "not found")
+def test_missing_cdl_and_lef(ring_case_dir, tmp_path, capsys):
+    bad(capsys, args(ring_case_dir / "closed.gds", "closed", tmp_path, "--cdl", str(tmp_path / "x.cdl")), "not found")
+    bad(capsys, args(ring_case_dir / "closed.gds", "closed", tmp_path, "--lef", str(tmp_path / "x.lef")), "not found")
 
 
-def test_bad_command_line(case_dir, tmp_path, capsys):
-    bad(capsys, args(case_dir / "closed.gds", "closed", tmp_path, "--mode", "half"), "invalid choice")
-    bad(capsys, ["--gds", str(case_dir / "closed.gds"), "--out", str(tmp_path)], "required")
+def test_bad_command_line(ring_case_dir, tmp_path, capsys):
+    bad(capsys, args(ring_case_dir / "closed.gds", "closed", tmp_path, "--mode", "half"), "invalid choice")
+    bad(capsys, ["--gds", str(ring_case_dir / "closed.gds"), "--out", str(tmp_path)], "required")
 
 
 # --- a rule that cannot judge is an error, never a pass ------------------------------------------------
 
-def test_rule_crash_is_an_error(case_dir, tmp_path, monkeypatch, capsys):
+def test_rule_crash_is_an_error(ring_case_dir, tmp_path, monkeypatch, capsys):
     def boom(*a, **k):
         raise RuntimeError("deliberate crash for this test")
     monkeypatch.setattr(ring, "check", boom)
-    rc = cli.main(args(case_dir / "closed.gds", "closed", tmp_path))
+    rc = cli.main(args(ring_case_dir / "closed.gds", "closed", tmp_path))
     assert rc == 3
     s = report.read_summary(tmp_path / "r.summary.txt", rules.RULE_IDS)
     assert s["result"] == "error" and s["rules"]["ring"]["verdict"] == "error"
@@ -113,19 +96,19 @@ def test_rule_crash_is_an_error(case_dir, tmp_path, monkeypatch, capsys):
     assert db.categories["ring"]["verdict"] == "error"
 
 
-def test_rule_values_unreadable_is_an_error(case_dir, tmp_path, monkeypatch):
+def test_rule_values_unreadable_is_an_error(ring_case_dir, tmp_path, monkeypatch):
     def no_values(*a, **k):
         raise KeyError("Gat_d")
     monkeypatch.setattr(ring, "values", no_values)
-    assert cli.main(args(case_dir / "closed.gds", "closed", tmp_path)) == 3
+    assert cli.main(args(ring_case_dir / "closed.gds", "closed", tmp_path)) == 3
     assert report.read_summary(tmp_path / "r.summary.txt")["rules"]["ring"]["verdict"] == "error"
 
 
 # --- the report readers fail on damaged files ---------------------------------------------------------
 
 @pytest.fixture()
-def one_report(case_dir, tmp_path):
-    assert cli.main(args(case_dir / "one_guarded.gds", "one_guarded", tmp_path)) == 1
+def one_report(ring_case_dir, tmp_path):
+    assert cli.main(args(ring_case_dir / "one_guarded.gds", "one_guarded", tmp_path)) == 1
     return tmp_path / "r.lyrdb", tmp_path / "r.summary.txt"
 
 
@@ -187,18 +170,18 @@ ENV = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": 
 
 @pytest.mark.parametrize("case,mode,code", [("closed", "full", 0), ("segment_deleted", "partial", 1),
                                             ("poly_break_at_bound", "partial", 0), ("poly_break_at_bound", "full", 1)])
-def test_python_m_unleak(case, mode, code, case_dir, tmp_path):
-    p = subprocess.run([sys.executable, "-m", "unleak", *args(case_dir / f"{case}.gds", case, tmp_path, "--mode", mode)],
+def test_python_m_unleak(case, mode, code, ring_case_dir, tmp_path):
+    p = subprocess.run([sys.executable, "-m", "unleak", *args(ring_case_dir / f"{case}.gds", case, tmp_path, "--mode", mode)],
                        cwd=ROOT, env=ENV, capture_output=True, text=True)
     assert p.returncode == code, p.stdout + p.stderr
     assert (tmp_path / "r.lyrdb").is_file() and (tmp_path / "r.summary.txt").is_file()
     assert report.read_summary(tmp_path / "r.summary.txt", rules.RULE_IDS)["result"] == ("pass" if code == 0 else "fail")
 
 
-def test_python_m_unleak_bad_kit(case_dir, tmp_path):
+def test_python_m_unleak_bad_kit(ring_case_dir, tmp_path):
     bad_rules = tmp_path / "nokit.yaml"
     bad_rules.write_text(RULES.read_text().replace("kit: ihp-sg13g2", "kit: nokit"))
-    p = subprocess.run([sys.executable, "-m", "unleak", "--gds", str(case_dir / "closed.gds"), "--cell", "closed",
+    p = subprocess.run([sys.executable, "-m", "unleak", "--gds", str(ring_case_dir / "closed.gds"), "--cell", "closed",
                         "--rules", str(bad_rules), "--out", str(tmp_path)], cwd=ROOT, env=ENV, capture_output=True,
                        text=True)
     assert p.returncode == 2 and p.stderr.count("\n") == 1 and "nokit" in p.stderr
@@ -214,10 +197,10 @@ KLAYOUT = shutil.which("klayout")
     ("poly_break_at_bound", ["-rd", "mode=full"], 1),
     ("missing", [], 2),
 ])
-def test_klayout_batch_entry(case, extra, code, case_dir, tmp_path):
+def test_klayout_batch_entry(case, extra, code, ring_case_dir, tmp_path):
     """`klayout -b -r unleak/run_deck.py` runs the same deck with KLayout's own Python."""
     assert KLAYOUT, "klayout is not on PATH: this check cannot run"
-    gds = case_dir / f"{case}.gds"
+    gds = ring_case_dir / f"{case}.gds"
     cmd = [KLAYOUT, "-b", "-r", str(ROOT / "unleak" / "run_deck.py"), "-rd", f"gds={gds}", "-rd", f"cell={case}",
            "-rd", f"rules={RULES}", "-rd", f"out={tmp_path}", "-rd", "name=k", *extra]
     p = subprocess.run(cmd, cwd=tmp_path, env=ENV, capture_output=True, text=True)

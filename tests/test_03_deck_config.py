@@ -6,7 +6,6 @@ installed get a clear one-line error and a non-zero exit, and no partial report.
 from __future__ import annotations
 
 import copy
-import os
 from pathlib import Path
 
 import pytest
@@ -14,12 +13,12 @@ import yaml
 
 from unleak import cli, config
 from unleak.kit import rule
+from cells_support import setup_env
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-os.environ["PDK"] = "ihp-sg13g2"
+setup_env()
 
 
 def base() -> dict:

@@ -7,7 +7,6 @@ poly_break_past_bound (one end at Gat_d + the kit grid) fails it.
 """
 from __future__ import annotations
 
-import importlib.util
 import os
 from pathlib import Path
 
@@ -16,29 +15,13 @@ import pytest
 from unleak import cli, report, rules
 from unleak.db import kdb
 from unleak.kit import rule
+from cells_support import ring_cases, setup_env
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-os.environ["PDK"] = "ihp-sg13g2"
-
-
-def _load_cases():
-    spec = importlib.util.spec_from_file_location("ring_cases", ROOT / "tests" / "cases" / "ring" / "make_cases.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-CASES = _load_cases()
-
-
-@pytest.fixture(scope="module")
-def case_dir(tmp_path_factory):
-    d = tmp_path_factory.mktemp("ring_cases")
-    CASES.write_all(d)
-    return d
+setup_env()
+CASES = ring_cases()
 
 
 def run_deck(gds: Path, cell: str, mode: str, out: Path, name: str = "run") -> tuple[int, dict, Path]:
@@ -51,9 +34,9 @@ def run_deck(gds: Path, cell: str, mode: str, out: Path, name: str = "run") -> t
 
 @pytest.mark.parametrize("mode", ["full", "partial"])
 @pytest.mark.parametrize("case", list(CASES.CASES))
-def test_ring_case(case, mode, case_dir, tmp_path):
+def test_ring_case(case, mode, ring_case_dir, tmp_path):
     verdict, markers = CASES.CASES[case][mode]
-    gds, cell = CASES.write_case(case, case_dir)
+    gds, cell = CASES.write_case(case, ring_case_dir)
     rc, summ, lyrdb = run_deck(gds, cell, mode, tmp_path)
     assert summ is not None, "no summary written"
     ring = summ["rules"]["ring"]
@@ -64,11 +47,11 @@ def test_ring_case(case, mode, case_dir, tmp_path):
     assert db.categories["ring"]["verdict"] == verdict
 
 
-def test_bridge_bound_cases_straddle_the_kit_value(case_dir):
+def test_bridge_bound_cases_straddle_the_kit_value(ring_case_dir):
     """The just-inside and just-past cases are drawn from the kit's Gat_d and grid, read at run time."""
     gd, grid = rule("Gat_d"), rule("grid")
     ly = kdb.Layout()
-    ly.read(str(CASES.write_case("poly_break_past_bound", case_dir)[0]))
+    ly.read(str(CASES.write_case("poly_break_past_bound", ring_case_dir)[0]))
     act = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(1, 0)))
     gat = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(5, 0)))
     # the two ring ends beside the crossing poly: Activ edges facing the poly within 2 x Gat_d
@@ -77,8 +60,8 @@ def test_bridge_bound_cases_straddle_the_kit_value(case_dir):
     assert round(gd, 4) in dists and round(gd + grid, 4) in dists
 
 
-def test_summary_lists_every_rule(case_dir, tmp_path):
-    gds, cell = CASES.write_case("closed", case_dir)
+def test_summary_lists_every_rule(ring_case_dir, tmp_path):
+    gds, cell = CASES.write_case("closed", ring_case_dir)
     rc, summ, _ = run_deck(gds, cell, "full", tmp_path)
     assert rc == 0
     assert list(summ["rules"]) == rules.RULE_IDS
@@ -90,8 +73,8 @@ def test_summary_lists_every_rule(case_dir, tmp_path):
     assert f"value: bridge bound = {rule('Gat_d')} um (kit Gat_d" in text
 
 
-def test_one_marker_on_the_unguarded_nmos(case_dir, tmp_path):
-    gds, cell = CASES.write_case("one_guarded", case_dir)
+def test_one_marker_on_the_unguarded_nmos(ring_case_dir, tmp_path):
+    gds, cell = CASES.write_case("one_guarded", ring_case_dir)
     rc, summ, lyrdb = run_deck(gds, cell, "full", tmp_path)
     assert rc == 1 and summ["rules"]["ring"]["markers"] == 1
     db = kdb_rdb(lyrdb)
@@ -103,8 +86,8 @@ def test_one_marker_on_the_unguarded_nmos(case_dir, tmp_path):
     assert boxes and boxes[0] == kdb.DBox(7.0, 1.0, 9.0, 2.4)
 
 
-def test_gap_marker_at_the_deleted_segment(case_dir, tmp_path):
-    gds, cell = CASES.write_case("segment_deleted", case_dir)
+def test_gap_marker_at_the_deleted_segment(ring_case_dir, tmp_path):
+    gds, cell = CASES.write_case("segment_deleted", ring_case_dir)
     rc, _, lyrdb = run_deck(gds, cell, "partial", tmp_path)
     assert rc == 1
     db = kdb_rdb(lyrdb)  # keep the database alive while its items are read
@@ -113,8 +96,8 @@ def test_gap_marker_at_the_deleted_segment(case_dir, tmp_path):
     assert kdb.DBox(CASES.RING[0], 1.5, CASES.RING[0] + CASES.RING_W, 2.5) in boxes
 
 
-def test_multicell_half_alone_fails_but_the_pair_passes(case_dir, tmp_path):
-    gds, _ = CASES.write_case("multicell", case_dir)
+def test_multicell_half_alone_fails_but_the_pair_passes(ring_case_dir, tmp_path):
+    gds, _ = CASES.write_case("multicell", ring_case_dir)
     rc = cli.main(["--gds", str(gds), "--cell", "multicell", "--cell", "multicell_half", "--rules", str(RULES),
                    "--out", str(tmp_path), "--name", "both"])
     assert rc == 1
@@ -153,14 +136,14 @@ def _kit_gat_d_items(gds: Path, cell: str, run_dir: Path) -> int:
 
 
 @pytest.mark.xdist_group("kit_drc_gat_d")
-def test_bridge_bound_agrees_with_kit_gat_d(case_dir, tmp_path):
+def test_bridge_bound_agrees_with_kit_gat_d(ring_case_dir, tmp_path):
     """The unleak specification, section "Proof": where a deck spacing equals a kit rule, its verdict
     agrees with run_drc.py on the same shapes. The bridge bound is the kit's Gat_d: ring ends at Gat_d
     from the crossing poly are legal for the kit's Gat.d and bridged by the deck; Gat_d - grid is
     flagged by the kit's Gat.d; Gat_d + grid is legal for the kit but past the deck's bridge bound."""
     found = {}
     for case in ("poly_break_below_bound", "poly_break_at_bound", "poly_break_past_bound"):
-        gds, cell = CASES.write_case(case, case_dir)
+        gds, cell = CASES.write_case(case, ring_case_dir)
         d = tmp_path / case
         d.mkdir()
         found[case] = _kit_gat_d_items(gds, cell, d)
@@ -174,11 +157,11 @@ def test_bridge_bound_agrees_with_kit_gat_d(case_dir, tmp_path):
     ("two_rings_one_holds_nwell", "(9.0, 1.0)-(10.5, 2.4) um", "its ring also encloses NWell on another net"),
 ])
 @pytest.mark.parametrize("mode", ["full", "partial"])
-def test_one_of_two_guarded_regions_fails_for_its_own_term(case, box, why, mode, case_dir, tmp_path):
+def test_one_of_two_guarded_regions_fails_for_its_own_term(case, box, why, mode, ring_case_dir, tmp_path):
     """Two n+ regions, each in its own closed ring: the left one meets every term of the verdict, the
     right one fails one term (ring tied to a signal net; NWell of another net inside the ring).
     Exactly one marker, on the right region, for that term."""
-    gds, cell = CASES.write_case(case, case_dir)
+    gds, cell = CASES.write_case(case, ring_case_dir)
     rc, summ, _ = run_deck(gds, cell, mode, tmp_path)
     assert rc == 1 and summ["rules"]["ring"]["markers"] == 1
     text = (tmp_path / "run.summary.txt").read_text()

@@ -11,6 +11,7 @@ from __future__ import annotations
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -142,14 +143,20 @@ def test_antenna_areas_are_the_measured_ones(lefdir, bdir):
     assert "ANTENNADIFFAREA" not in inv[inv.index("PIN A"):inv.index("END A")]
 
 
-def test_check_cli_passes_clean_and_fails_on_a_changed_committed_copy(bdir, tmp_path):
+def lef_check_on_a_copy(bdir: Path, tmp_path: Path) -> tuple[Path, list[str]]:
+    """A copy of every cell's committed views in tmp_path/cells, and the `signoff.lef --check` command
+    that judges them against the built GDS."""
     cells = tmp_path / "cells"
     for c in CELLS:
         (cells / c).mkdir(parents=True)
         for f in (ROOT / "cells" / c).glob(f"{c}.*"):
             shutil.copy(f, cells / c / f.name)
-    cmd = [PY, "-m", "signoff.lef", "--gds", str(bdir / "unleak_hv.gds"), "--out", str(tmp_path / "o" / "unleak_hv.lef"),
-           "--cells-dir", str(cells), "--check"]
+    return cells, [PY, "-m", "signoff.lef", "--gds", str(bdir / "unleak_hv.gds"), "--out",
+                   str(tmp_path / "o" / "unleak_hv.lef"), "--cells-dir", str(cells), "--check"]
+
+
+def test_check_cli_passes_clean_and_fails_on_a_changed_committed_copy(bdir, tmp_path):
+    cells, cmd = lef_check_on_a_copy(bdir, tmp_path)
     ok = subprocess.run(cmd, cwd=ROOT, env=env(), capture_output=True, text=True)
     assert ok.returncode == 0, ok.stdout + ok.stderr
     lef = cells / "hv_tap" / "hv_tap.lef"
@@ -161,13 +168,7 @@ def test_check_cli_passes_clean_and_fails_on_a_changed_committed_copy(bdir, tmp_
 def test_check_cli_fails_without_a_committed_lef_or_cdl(bdir, tmp_path):
     """--check with one cell's committed LEF removed fails; the LEF writer without a cell's CDL (the pin
     directions come from its *.PININFO) fails."""
-    cells = tmp_path / "cells"
-    for c in CELLS:
-        (cells / c).mkdir(parents=True)
-        for f in (ROOT / "cells" / c).glob(f"{c}.*"):
-            shutil.copy(f, cells / c / f.name)
-    cmd = [PY, "-m", "signoff.lef", "--gds", str(bdir / "unleak_hv.gds"), "--out", str(tmp_path / "o" / "unleak_hv.lef"),
-           "--cells-dir", str(cells), "--check"]
+    cells, cmd = lef_check_on_a_copy(bdir, tmp_path)
     (cells / "hv_tap" / "hv_tap.lef").unlink()
     p = subprocess.run(cmd, cwd=ROOT, env=env(), capture_output=True, text=True)
     assert p.returncode == 1 and "committed LEF missing" in p.stdout, p.stdout + p.stderr

@@ -3,7 +3,6 @@ choosers of worst/least/greatest values (the unleak specification, sections "The
 "Sign-off")."""
 from __future__ import annotations
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -15,19 +14,13 @@ from signoff import liberty_check as lc
 from signoff.charlib import config, liberty, select
 from signoff.charlib.__main__ import main as charlib_main
 from signoff.charlib.config import CharError
+from cells_support import liberty_fault_lib
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 CORNERS = tuple(config.corners())
 pytestmark = pytest.mark.ci_stage(0)
-
-
-def fault_lib():
-    spec = importlib.util.spec_from_file_location("_liberty_fault_lib", ROOT / "tests" / "faults" / "_liberty_fault_lib.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
 
 
 def committed(cell: str, corner: str) -> Path:
@@ -174,7 +167,7 @@ def test_committed_liberty_equals_regenerated(regenerated, cell, corner):
     (("attr", "cell_leakage_power", 0, 0, 1.005), True),
 ])
 def test_regen_gate_figure_changed_in_a_copy(regenerated, tmp_path, edit, ok):
-    fl = fault_lib()
+    fl = liberty_fault_lib()
     kind, name, i, j, factor = edit
     text = committed("hv_inv_1", "tt").read_text()
     if kind == "table":
@@ -194,7 +187,7 @@ def test_regen_gate_figure_changed_in_a_copy(regenerated, tmp_path, edit, ok):
 def test_regen_gate_one_figure_off_in_one_corner_only(regenerated, tmp_path, bad_corner, factor, ok):
     """Both corners judged; one figure (cell_fall at the largest slew and load) changed in the copy of
     ONE corner only, the other corner's copy unchanged: only that corner's verdict follows the change."""
-    fl = fault_lib()
+    fl = liberty_fault_lib()
     verdicts = {}
     for corner in CORNERS:
         text = committed("hv_inv_1", corner).read_text()

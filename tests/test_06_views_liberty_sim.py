@@ -4,7 +4,6 @@ one, the timing sense or the function turned round, the least value written for 
 unleak specification's "Liberty delay halved" (section "Sign-off")."""
 from __future__ import annotations
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -16,19 +15,13 @@ from signoff.charlib import bench, config, netlist
 from signoff.charlib.characterize import characterize
 from signoff.charlib.config import CharError
 from signoff.resim.libread import ResimError
+from cells_support import liberty_fault_lib
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
 CELL = "hv_inv_1"
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 pytestmark = pytest.mark.ci_stage(0)
-
-
-def fault_lib():
-    spec = importlib.util.spec_from_file_location("_liberty_fault_lib", ROOT / "tests" / "faults" / "_liberty_fault_lib.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
 
 
 def committed(corner: str) -> Path:
@@ -74,7 +67,7 @@ def test_committed_liberty_matches_independent_simulation(sim_work, corner):
 
 
 def _fl_edit(name: str):
-    fl = fault_lib()
+    fl = liberty_fault_lib()
 
     def halve_one(t):
         return fl.scale_value(t, CELL, "cell_rise", 3, 1, 0.5)
@@ -194,7 +187,7 @@ def test_one_figure_just_past_and_just_inside_its_allowance(sim_work, tmp_path, 
     """One figure of the copy set to the simulated value plus or minus its allowance (the time floor
     governs at the tables' smallest point, the relative one at their largest) times 1.02 (just past:
     that figure alone fails, every other figure still passes) or 0.98 (just inside: nothing fails)."""
-    fl = fault_lib()
+    fl = liberty_fault_lib()
     s = sims(corner, sim_work)
     key, edit = _figure_edit(fl, figure)
     if isinstance(key, tuple):
@@ -240,7 +233,7 @@ def test_max_capacitance_from_the_faster_edge_is_caught(sim_work, tmp_path, corn
     p = subprocess.run([PY, str(ROOT / "tests" / "faults" / "charlib_faster_edge.py"), CELL, corner,
                         str(tmp_path / "work")], capture_output=True, text=True, check=True)
     wrong = float(p.stdout.split()[-1])
-    fl = fault_lib()
+    fl = liberty_fault_lib()
     text = committed(corner).read_text()
     right = fl.get_attr(text, CELL, "max_capacitance")
     assert wrong != right

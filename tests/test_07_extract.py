@@ -14,6 +14,7 @@ from signoff import extract as ex
 from signoff.resim import __main__ as resim
 from signoff.resim import bench as rb
 from signoff.resim.libread import ResimError
+from cells_support import liberty_fault_lib
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
@@ -90,10 +91,7 @@ def test_one_arc_resimulated_from_the_extracted_netlist_is_within_limit(extracte
 
 
 def _with_value(src: Path, value: float, dst: Path) -> Path:
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("_liberty_fault_lib", FAULTS / "_liberty_fault_lib.py")
-    fl = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(fl)
+    fl = liberty_fault_lib()
     lim = resim.arc_limits()
     i, j = lim["point"]
     dst.write_text(fl.set_value(src.read_text(), "hv_inv_1", lim["table"], i, j, value))

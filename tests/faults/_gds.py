@@ -2,13 +2,35 @@
 # Reads a GDS, finds shapes of one cell by layer, writes a modified copy. Never used by product code.
 from __future__ import annotations
 
+import argparse
+from pathlib import Path
+
 import klayout.db as kdb
+
+
+def parser(cell_arg: str = "cell") -> argparse.ArgumentParser:
+    """The arguments every GDS fault script takes first: IN.gds, the cell to damage (``cell_arg``
+    names it: ``cell`` or ``top``), OUT.gds."""
+    ap = argparse.ArgumentParser()
+    ap.add_argument("gds")
+    ap.add_argument(cell_arg)
+    ap.add_argument("out")
+    return ap
 
 
 def load(path):
     ly = kdb.Layout()
     ly.read(str(path))
     return ly
+
+
+def open_cell(path, name):
+    """(layout, cell) of the GDS ``path``; stops when it has no cell ``name``."""
+    ly = load(path)
+    cell = ly.cell(name)
+    if cell is None:
+        raise SystemExit(f"no cell {name} in {path}")
+    return ly, cell
 
 
 def label_point(ly, cell, text, ld=(8, 25)):
@@ -28,5 +50,8 @@ def net_region(ly, cell, text, ld=(8, 0)):
     return kdb.Region([p for p in reg.each() if p.inside(pt)])
 
 
-def write(ly, path):
+def write(ly, path, src):
+    """Writes the damaged copy to ``path``; refuses to write over the input ``src``."""
+    if Path(path).resolve() == Path(src).resolve():
+        raise SystemExit("refusing to write over the input")
     ly.write(str(path))

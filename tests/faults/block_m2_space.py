@@ -6,7 +6,6 @@
 #   python tests/faults/block_m2_space.py IN.gds TOP OUT.gds --delta -5
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -19,16 +18,10 @@ from unleak.kit import LAYERS, rule  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("top")
-    ap.add_argument("out")
+    ap = _gds.parser("top")
     ap.add_argument("--delta", type=int, required=True, help="nm added to the kit Mn_b space")
     a = ap.parse_args()
-    ly = _gds.load(a.gds)
-    top = ly.cell(a.top)
-    if top is None:
-        raise SystemExit(f"cell {a.top} not in {a.gds}")
+    ly, top = _gds.open_cell(a.gds, a.top)
     li = ly.find_layer(*LAYERS["Metal2"])
     m2 = kdb.Region(top.begin_shapes_rec(li)).merged()
     space = int(round(rule("Mn_b") * 1000)) + a.delta
@@ -51,7 +44,7 @@ def main():
         if b.bottom > bar.bottom or b.top < bar.top:
             continue
         top.shapes(li).insert(bar)
-        _gds.write(ly, a.out)
+        _gds.write(ly, a.out, a.gds)
         print(f"Metal2 bar {bar} at space {space} nm (Mn_b {space - a.delta} nm) from wire {b}")
         return
     raise SystemExit("no routed vertical Metal2 wire with room beside it")

@@ -4,28 +4,20 @@
 #   python tests/faults/block_swap_labels.py IN.gds TOP OUT.gds NAME1 NAME2
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import klayout.db as kdb  # noqa: E402
 
 import _gds  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("top")
-    ap.add_argument("out")
+    ap = _gds.parser("top")
     ap.add_argument("name1")
     ap.add_argument("name2")
     a = ap.parse_args()
-    ly = _gds.load(a.gds)
-    top = ly.cell(a.top)
-    if top is None:
-        raise SystemExit(f"cell {a.top} not in {a.gds}")
+    ly, top = _gds.open_cell(a.gds, a.top)
     swapped = {a.name1: 0, a.name2: 0}
     for li in ly.layer_indexes():
         if ly.get_info(li).datatype != 25:
@@ -38,7 +30,7 @@ def main():
                 s.text = t
     if not all(swapped.values()):
         raise SystemExit(f"labels not found: {swapped}")
-    _gds.write(ly, a.out)
+    _gds.write(ly, a.out, a.gds)
     print(f"swapped labels {a.name1} <-> {a.name2}: {swapped}")
 
 

@@ -6,7 +6,6 @@
 #   python tests/faults/drc_fill_removed.py IN.gds TOP OUT.gds --cell hv_fill_1 [--index K]
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -15,19 +14,11 @@ import _gds  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("top")
-    ap.add_argument("out")
+    ap = _gds.parser("top")
     ap.add_argument("--cell", required=True, help="master whose instances are deleted")
     ap.add_argument("--index", type=int, help="only the K-th instance (by x, then y; 0-based)")
     a = ap.parse_args()
-    if Path(a.out).resolve() == Path(a.gds).resolve():
-        raise SystemExit("refusing to write over the input")
-    ly = _gds.load(a.gds)
-    top = ly.cell(a.top)
-    if top is None:
-        raise SystemExit(f"no cell {a.top} in {a.gds}")
+    ly, top = _gds.open_cell(a.gds, a.top)
     insts = sorted((i for i in top.each_inst() if i.cell.name == a.cell),
                    key=lambda i: (i.bbox().left, i.bbox().bottom))
     if not insts:
@@ -38,7 +29,7 @@ def main():
         insts = [insts[a.index]]
     for i in insts:
         i.delete()
-    _gds.write(ly, a.out)
+    _gds.write(ly, a.out, a.gds)
     print(f"deleted {len(insts)} instance(s) of {a.cell} from {a.top}")
 
 

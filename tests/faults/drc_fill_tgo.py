@@ -6,7 +6,6 @@
 #   python tests/faults/drc_fill_tgo.py IN.gds hv_fill_1 OUT.gds --overhang 185
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -20,18 +19,10 @@ BOUNDARY = (189, 4)
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("cell")
-    ap.add_argument("out")
+    ap = _gds.parser()
     ap.add_argument("--overhang", type=int, required=True, help="nm past each side edge of the cell")
     a = ap.parse_args()
-    if Path(a.out).resolve() == Path(a.gds).resolve():
-        raise SystemExit("refusing to write over the input")
-    ly = _gds.load(a.gds)
-    cell = ly.cell(a.cell)
-    if cell is None:
-        raise SystemExit(f"no cell {a.cell} in {a.gds}")
+    ly, cell = _gds.open_cell(a.gds, a.cell)
     li = ly.find_layer(*TGO)
     bnd = ly.find_layer(*BOUNDARY)
     if li is None or bnd is None:
@@ -40,7 +31,7 @@ def main():
     bb = kdb.Region(cell.shapes(bnd)).bbox()
     cell.shapes(li).clear()
     cell.shapes(li).insert(kdb.Box(bb.left - a.overhang, old.bottom, bb.right + a.overhang, old.top))
-    _gds.write(ly, a.out)
+    _gds.write(ly, a.out, a.gds)
     print(f"{a.cell}: ThickGateOx overhang {bb.left - old.left} -> {a.overhang} nm, width {bb.width() + 2 * a.overhang} nm")
 
 

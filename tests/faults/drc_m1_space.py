@@ -5,7 +5,6 @@
 #   python tests/faults/drc_m1_space.py IN.gds CELL OUT.gds --delta -5
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -18,14 +17,10 @@ from unleak.kit import rule  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("cell")
-    ap.add_argument("out")
+    ap = _gds.parser()
     ap.add_argument("--delta", type=int, required=True, help="nm added to the kit M1.b space")
     a = ap.parse_args()
-    ly = _gds.load(a.gds)
-    cell = ly.cell(a.cell)
+    ly, cell = _gds.open_cell(a.gds, a.cell)
     a_net = _gds.net_region(ly, cell, "A")
     y_net = _gds.net_region(ly, cell, "Y")
     space = int(round(rule("M1_b") * 1000)) + a.delta
@@ -42,7 +37,7 @@ def main():
     pb = piece[0].bbox()
     box = kdb.Box(a_right - 10, pb.bottom, y_left - space, pb.top)
     cell.shapes(ly.layer(8, 0)).insert(box)
-    _gds.write(ly, a.out)
+    _gds.write(ly, a.out, a.gds)
     print(f"A Metal1 widened to {y_left - space} nm: space to Y {space} nm (M1.b {space - a.delta} nm)")
 
 

@@ -5,7 +5,6 @@
 #   python tests/faults/lvs_fill_short.py IN.gds hv_fill_2 OUT.gds
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -16,17 +15,9 @@ import _gds  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("cell")
-    ap.add_argument("out")
+    ap = _gds.parser()
     a = ap.parse_args()
-    if Path(a.out).resolve() == Path(a.gds).resolve():
-        raise SystemExit("refusing to write over the input")
-    ly = _gds.load(a.gds)
-    cell = ly.cell(a.cell)
-    if cell is None:
-        raise SystemExit(f"no cell {a.cell} in {a.gds}")
+    ly, cell = _gds.open_cell(a.gds, a.cell)
     vss = _gds.net_region(ly, cell, "VSS").bbox()
     vdd = _gds.net_region(ly, cell, "VDD").bbox()
     if vss.empty() or vdd.empty():
@@ -34,7 +25,7 @@ def main():
     x0 = (vss.left + vss.right) // 2 - 150
     x0 -= x0 % 5
     cell.shapes(ly.find_layer(8, 0)).insert(kdb.Box(x0, vss.top - 10, x0 + 300, vdd.bottom + 10))
-    _gds.write(ly, a.out)
+    _gds.write(ly, a.out, a.gds)
     print(f"{a.cell}: Metal1 bar x {x0}..{x0 + 300} from VSS to VDD")
 
 

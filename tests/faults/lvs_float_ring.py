@@ -4,7 +4,6 @@
 #   python tests/faults/lvs_float_ring.py IN.gds CELL OUT.gds
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -15,13 +14,9 @@ import _gds  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("cell")
-    ap.add_argument("out")
+    ap = _gds.parser()
     a = ap.parse_args()
-    ly = _gds.load(a.gds)
-    cell = ly.cell(a.cell)
+    ly, cell = _gds.open_cell(a.gds, a.cell)
     li_c = ly.find_layer(6, 0)
     sub = kdb.Region(cell.begin_shapes_rec(ly.find_layer(40, 0)))
     hits = [s for s in cell.shapes(li_c).each() if (kdb.Region(s.polygon) - sub).is_empty()]
@@ -29,7 +24,7 @@ def main():
         raise SystemExit("no Cont on the ring")
     for s in hits:
         cell.shapes(li_c).erase(s)
-    _gds.write(ly, a.out)
+    _gds.write(ly, a.out, a.gds)
     print(f"removed {len(hits)} Cont from the guard ring")
 
 

@@ -5,7 +5,6 @@
 #   python tests/faults/lvs_remove_contact.py IN.gds CELL OUT.gds --node pmos_gate
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -16,14 +15,10 @@ import _gds  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("cell")
-    ap.add_argument("out")
+    ap = _gds.parser()
     ap.add_argument("--node", choices=["pmos_gate", "nmos_gate"], required=True)
     a = ap.parse_args()
-    ly = _gds.load(a.gds)
-    cell = ly.cell(a.cell)
+    ly, cell = _gds.open_cell(a.gds, a.cell)
     li_c = ly.find_layer(6, 0)
     poly = kdb.Region(cell.begin_shapes_rec(ly.find_layer(5, 0)))
     nwell = kdb.Region(cell.begin_shapes_rec(ly.find_layer(31, 0)))
@@ -32,7 +27,7 @@ def main():
     if len(hits) != 1:
         raise SystemExit(f"expected exactly one Cont on the {a.node}, found {len(hits)}")
     cell.shapes(li_c).erase(hits[0])
-    _gds.write(ly, a.out)
+    _gds.write(ly, a.out, a.gds)
     print(f"removed the Cont of the {a.node}")
 
 

@@ -9,7 +9,6 @@
 #   python tests/faults/lvs_remove_contact_one_instance.py IN.gds TOP OUT.gds --cell hv_inv_1 --index 3 --node nmos_gate
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -20,18 +19,12 @@ import _gds  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("top")
-    ap.add_argument("out")
+    ap = _gds.parser("top")
     ap.add_argument("--cell", required=True)
     ap.add_argument("--index", type=int, required=True)
     ap.add_argument("--node", choices=["pmos_gate", "nmos_gate", "none"], required=True)
     a = ap.parse_args()
-    ly = _gds.load(a.gds)
-    top = ly.cell(a.top)
-    if top is None:
-        raise SystemExit(f"cell {a.top} not in {a.gds}")
+    ly, top = _gds.open_cell(a.gds, a.top)
     insts = sorted((i for i in top.each_inst() if i.cell.name == a.cell),
                    key=lambda i: (i.bbox().bottom, i.bbox().left))
     if not 0 <= a.index < len(insts):
@@ -59,7 +52,7 @@ def main():
         if len(hits) != 1:
             raise SystemExit(f"expected exactly one Cont on the {a.node} of the copied instance, found {len(hits)}")
         top.shapes(li_c).erase(hits[0])
-    _gds.write(ly, a.out)
+    _gds.write(ly, a.out, a.gds)
     print(f"{a.top}: instance {a.index} of {a.cell} at {box} flattened"
           + (f", the Cont of its {a.node} removed" if a.node != "none" else ""))
 

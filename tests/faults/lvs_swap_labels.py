@@ -4,7 +4,6 @@
 #   python tests/faults/lvs_swap_labels.py IN.gds CELL OUT.gds A Y
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -15,15 +14,11 @@ import _gds  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("gds")
-    ap.add_argument("cell")
-    ap.add_argument("out")
+    ap = _gds.parser()
     ap.add_argument("first")
     ap.add_argument("second")
     a = ap.parse_args()
-    ly = _gds.load(a.gds)
-    cell = ly.cell(a.cell)
+    ly, cell = _gds.open_cell(a.gds, a.cell)
     li = ly.find_layer(8, 25)
     swap = {a.first: a.second, a.second: a.first}
     n = 0
@@ -34,7 +29,7 @@ def main():
             n += 1
     if n != 2:
         raise SystemExit(f"expected two labels to swap, found {n}")
-    _gds.write(ly, a.out)
+    _gds.write(ly, a.out, a.gds)
     print(f"swapped labels {a.first} and {a.second}")
 
 

@@ -6,9 +6,11 @@
 
 Inserts `Rfault_leak SUPPLY GROUND <VOLTS/AMPS>` before the .ENDS of CELL; every other line is copied.
 """
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import _spice  # noqa: E402
 
 
 def main(argv):
@@ -16,18 +18,8 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     src, cell, sup, gnd, volts, amps, dst = argv
-    text = Path(src).read_text()
-    head = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b", text, re.M | re.I)
-    if not head:
-        print(f"no .SUBCKT {cell} in {src}", file=sys.stderr)
-        return 1
-    end = re.compile(r"^\.ENDS\b", re.M | re.I).search(text, head.end())
-    if not end:
-        print(f".SUBCKT {cell} has no .ENDS", file=sys.stderr)
-        return 1
-    at = end.start()
     r = float(volts) / float(amps)
-    Path(dst).write_text(text[:at] + f"Rfault_leak {sup} {gnd} {r:.9g}\n" + text[at:])
+    _spice.add_before_ends(src, cell, f"Rfault_leak {sup} {gnd} {r:.9g}", dst)
     return 0
 
 
