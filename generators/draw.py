@@ -35,14 +35,6 @@ class Pen:
     def text(self, name: str, s: str, x: int, y: int) -> None:
         self.c.shapes(self._li(name)).insert(kdb.Text(s, kdb.Trans(int(x), int(y))))
 
-    def cont_grid(self, x0: int, y0: int, x1: int, y1: int) -> list[kdb.Box]:
-        """Cont array inside an Activ or GatPoly rectangle, with Cnt.c enclosure and Cnt.b space."""
-        out = []
-        for cx0, cx1 in contacts_1d(x0, x1):
-            for cy0, cy1 in contacts_1d(y0, y1):
-                out.append(self.rect("Cont", cx0, cy0, cx1, cy1))
-        return out
-
     def pin(self, net: str, boxes: list[kdb.Box], label_at: tuple[int, int]) -> None:
         """Metal1 pin shapes (8/2) over the net's Metal1 boxes and one label on 8/25."""
         for b in boxes:

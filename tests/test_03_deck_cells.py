@@ -6,12 +6,11 @@ crossing"), and "a ring break at a legal poly crossing still passes in partial m
 the scripts in tests/faults/ (ring_segment_deleted.py, ring_poly_break.py), applied to a copy of the
 built hv_inv_1 GDS.
 
-The cells are built here once per test module (generators.build, a few seconds) into a tmp folder;
+The cells come from the tests' one build per session (cells_support.built, generators.build);
 test_flow_deck_outputs reads what `python -m flow.library` wrote into the run folder (UNLEAK_RUN).
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -21,10 +20,11 @@ from pathlib import Path
 import pytest
 
 from unleak import report, rules
+from cells_support import built as build_once, env
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
-ENV = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": "ihp-sg13g2"}
+ENV = env()
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 MODES = ("full", "partial")
 
@@ -33,10 +33,7 @@ pytestmark = pytest.mark.xdist_group("deck_cells")
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory) -> Path:
-    out = tmp_path_factory.mktemp("deck_cells")
-    p = subprocess.run([sys.executable, "-m", "generators.build", "--out", str(out)], cwd=ROOT, env=ENV,
-                       capture_output=True, text=True)
-    assert p.returncode == 0, f"generators.build failed: {p.stderr[-2000:]}"
+    out = build_once(tmp_path_factory)
     for c in (*CELLS, "unleak_hv"):
         assert (out / f"{c}.gds").is_file(), f"generators.build wrote no {c}.gds"
     return out
