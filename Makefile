@@ -2,23 +2,25 @@
 # `make test` runs the tests (tests/, lowest level first). `make setup` makes the venv.
 SHELL := /bin/bash
 ROOT := $(abspath .)
-PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+# Python 3.12 from PATH; PYENV_VERSION=3.12 lets a pyenv shim on PATH pick its 3.12 (ignored elsewhere).
+PY312 ?= $(shell PYENV_VERSION=$${PYENV_VERSION:-3.12} python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null)
 VENV := $(ROOT)/.venv
 PY := $(VENV)/bin/python
 UV := $(VENV)/bin/uv
 UV_VERSION := 0.13.15
 export UV_CACHE_DIR ?= /tmp/unleak-uv-cache
-export PDK_ROOT ?= /opt/pdk
+# PDK_ROOT (the folder holding ihp-sg13g2) and PYTHON_EXE (a Python with the klayout module, for the
+# kit's run_drc.py and run_lvs.py) come from the environment; scripts/check_tools.sh stops with one
+# line when either is unset.
 export PDK := ihp-sg13g2
-export PYTHON_EXE ?= /opt/eda/bin/python3
 export UNLEAK_RUN ?= $(ROOT)/runs/ci
 RUN ?= $(ROOT)/runs/main
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 
 .PHONY: setup library test tools clean
 
 $(VENV)/.done: requirements.lock
-	@test -n "$(PY312)" || { echo "unleak: no Python 3.12 found (looked in /root/.pyenv/versions and PATH)"; exit 1; }
+	@test -n "$(PY312)" || { echo "unleak: no python3.12 on PATH"; exit 1; }
 	rm -rf $(VENV)
 	$(PY312) -m venv $(VENV)
 	$(VENV)/bin/pip install -q uv==$(UV_VERSION)
@@ -26,7 +28,7 @@ $(VENV)/.done: requirements.lock
 	$(UV) pip install -q --python $(PY) --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
-setup: $(VENV)/.done tools
+setup: tools $(VENV)/.done
 
 tools:
 	@bash scripts/check_tools.sh

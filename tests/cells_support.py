@@ -23,10 +23,10 @@ PY = sys.executable
 
 
 def env() -> dict:
+    """The environment of the tools the tests start: PDK_ROOT and PYTHON_EXE as the machine sets them
+    (a tool that needs an unset one fails with its own one line), PDK naming the kit."""
     e = dict(os.environ)
-    e.setdefault("PDK_ROOT", "/opt/pdk")
     e["PDK"] = "ihp-sg13g2"
-    e.setdefault("PYTHON_EXE", "/opt/eda/bin/python3")
     return e
 
 

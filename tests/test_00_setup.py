@@ -78,3 +78,44 @@ def test_tool_check_fails_without_the_kit_python(tmp_path, value):
     p = subprocess.run(["bash", str(ROOT / "scripts" / "check_tools.sh")], env=env, capture_output=True, text=True)
     out = (p.stdout + p.stderr).strip().splitlines()
     assert p.returncode != 0 and len(out) == 1 and "PYTHON_EXE" in out[0], out
+
+
+def test_tool_check_fails_with_one_line_when_pdk_root_is_unset():
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    p = subprocess.run(["bash", str(ROOT / "scripts" / "check_tools.sh")], env=env, capture_output=True, text=True)
+    out = (p.stdout + p.stderr).strip().splitlines()
+    assert p.returncode != 0 and len(out) == 1 and "PDK_ROOT" in out[0], out
+
+
+# A machine path: a folder of this kind of machine written into a build, CI or test file (the tools
+# come from PATH, the kit from PDK_ROOT, the kit's Python from PYTHON_EXE).
+MACHINE_PATH = re.compile(r"/(?:" + "|".join(("opt", "root", "work", "home")) + r")/")
+
+
+def test_no_machine_path_in_build_ci_scripts_or_tests():
+    files = [ROOT / "Makefile", ROOT / ".ci" / "run", ROOT / "requirements.lock", ROOT / "pyproject.toml",
+             *sorted((ROOT / "scripts").rglob("*")), *sorted((ROOT / "tests").rglob("*"))]
+    found = []
+    for f in files:
+        if not f.is_file() or "__pycache__" in f.parts or f.suffix in (".gds", ".pyc"):
+            continue
+        for i, line in enumerate(f.read_text(errors="replace").splitlines(), 1):
+            if MACHINE_PATH.search(line):
+                found.append(f"{f.relative_to(ROOT)}:{i}: {line.strip()[:80]}")
+    assert not found, "\n".join(found)
+
+
+def test_machine_path_finder_finds_one():
+    assert MACHINE_PATH.search("PY = " + "/" + "opt" + "/eda/bin/python3")
+    assert not MACHINE_PATH.search("$PDK_ROOT/ihp-sg13g2/libs.tech")
+
+
+def test_make_jobs_follow_the_core_count():
+    """`make -n test` (commands printed, none run) gives flow.library --jobs and pytest -n the machine's
+    core count (nproc), with JOBS unset."""
+    env = {k: v for k, v in os.environ.items() if k != "JOBS"}
+    p = subprocess.run(["make", "-n", "test"], cwd=ROOT, capture_output=True, text=True, env=env)
+    assert p.returncode == 0, p.stdout + p.stderr
+    nproc = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
+    assert re.search(rf"-m flow\.library .*--jobs {nproc}$", p.stdout, re.M), p.stdout
+    assert re.search(rf"-m pytest -n {nproc} ", p.stdout), p.stdout

@@ -165,7 +165,7 @@ def test_reader_fails_on_cut_or_garbled_summary(one_report):
 
 # --- the real entry points: python -m unleak and klayout -b -r ------------------------------------
 
-ENV = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": "ihp-sg13g2"}
+ENV = {**os.environ, "PDK": "ihp-sg13g2"}
 
 
 @pytest.mark.parametrize("case,mode,code", [("closed", "full", 0), ("segment_deleted", "partial", 1),
