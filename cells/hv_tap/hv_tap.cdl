@@ -1,4 +1,6 @@
-* hv_tap: substrate and well ties on the rails of the 3.3 V row. Schematic written as text (not derived from the layout).
+* hv_tap: substrate and well ties on the rails of the 3.3 V row. Schematic written as text: the devices
+* and nets are not derived from the layout; the ptap1/ntap1 A and P are the drawn tie areas and
+* perimeters, measured on the layout (the kit LVS compares them exactly).
 * Body ports VNW (NWell) and VSUB (substrate) as in every row cell.
 * ptap1: p+ tie 0.75 x 2.89 um on VSS; ntap1: n+ tie 0.75 x 0.30 um on VDD in the NWell.
 .SUBCKT hv_tap VDD VSS VNW VSUB
