@@ -17,13 +17,20 @@ On a fresh machine of the project's kind (Debian 13 with the EDA tools and `$PDK
 from the repository root:
 
 ```
-make library      # venv set-up, build the cells, LEF and Liberty views, run the deck: into runs/main
-make test         # venv set-up, build into runs/ci, then every test (pytest -n 8)
+make library      # venv set-up, build the cells and LEF, assemble the committed Liberty, run the deck: into runs/main
+make test         # venv set-up, the same build into runs/ci, then every test (pytest -n, one worker per core)
 ```
 
 Both make the Python 3.12 venv `.venv` (with `uv` from PyPI, packages pinned in
 `requirements.lock`, `ihp-gdsfactory==2.0.1` with `--no-deps`) and stop with one line naming a
-missing tool. `.ci/run` runs `make test` and prints UNMET.md at the end.
+missing tool or an unset `PDK_ROOT` or `PYTHON_EXE`. Python 3.12 is taken from `PATH`
+(`python3.12`), the kit from `PDK_ROOT`, the kit scripts' Python from `PYTHON_EXE`; `JOBS` defaults
+to the number of cores (`nproc`). `.ci/run` runs `make test` and prints UNMET.md at the end.
+
+`make library` does not characterise: it assembles the library-wide Liberty files from the
+committed per-cell files in `cells/<cell>/`. Characterisation is its own command,
+`python -m signoff.charlib --all --update-cells` (ngspice, both corners, writing the per-cell files),
+and the tests regenerate the Liberty and compare it with the committed files.
 
 ## Where things are
 
@@ -56,7 +63,7 @@ Liberty figures are the committed files, which that run regenerated and compared
 
 | what | figure |
 |---|---|
-| cells | hv_inv_1, hv_tap, hv_fill_1, hv_fill_2: the kit DRC gate (`run_drc.py --no_density`, extra rules on, 0 errors required) passed in that run's tests, and the kit LVS gate for hv_inv_1 and hv_tap (the fill cells are LVS-checked in rows, see UNMET.md); deck rule ring PASS in modes full and partial |
+| cells | hv_inv_1, hv_tap, hv_fill_1, hv_fill_2: the kit DRC gate (`run_drc.py --no_density`, extra rules on, 0 errors required) passed in that run's tests, and the kit LVS gate for hv_inv_1 and hv_tap (the fill cells are LVS-checked in rows, see UNMET.md); deck rule ring PASS in modes full and partial. The kit LVS of a cell alone fails on the body ports VNW and VSUB (they have no layout pin: "Netlists don't match" with every device and net matched), so the gate runs it through a parent netlist that places the cell by position |
 | block | 28 hv_inv_1, 12 hv_tap in 3 columns at 19.68 µm, 82 hv_fill_2, 8 hv_fill_1; 4 rows, die 49.920 × 45.360 µm; router violations 0 |
 | block sign-off | merged GDS: kit DRC 862 rule categories, 0 errors; kit LVS (`run_lvs.py --run_mode=deep`) netlists match |
 | block STA, typical (`mos_tt` 3.3 V 25 °C, nominal RC rules) | worst setup slack 14.170 ns, worst hold slack 9.952 ns, max slew slack 0.998 ns, max cap slack 0.247 pF |
