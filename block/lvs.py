@@ -14,6 +14,7 @@ import re
 from pathlib import Path
 
 from signoff import lvs as gate
+from unleak.cdl import CdlError, cell_cdl, parse_cdl, port_order
 
 from . import merge
 
@@ -74,9 +75,12 @@ def schematic(def_path: Path, cells_dir: Path, row_height_dbu: int, out: Path) -
     d = read_def(def_path)
     groups = nwell_groups(d["components"], row_height_dbu)
     orders = {}
-    for master in sorted({c["master"] for c in d["components"].values()}):
-        path, sub = gate.cell_cdl(master, cells_dir)
-        orders[master] = gate.port_order(sub, str(path))
+    try:
+        for master in sorted({c["master"] for c in d["components"].values()}):
+            path, sub = cell_cdl(master, cells_dir)
+            orders[master] = port_order(sub, str(path))
+    except CdlError as e:
+        raise LvsError(str(e)) from None
     lines = [f"* {d['design']}: block schematic written by block/lvs.py from the routed DEF and the cells' CDL",
              f".SUBCKT {d['design']} {' '.join(d['pins'])}"]
     for name in sorted(d["components"]):
@@ -96,7 +100,10 @@ def schematic(def_path: Path, cells_dir: Path, row_height_dbu: int, out: Path) -
         lines.append(f"X{name} {' '.join(nets)} {c['master']}")
     lines.append(".ENDS")
     Path(out).write_text("\n".join(lines) + "\n")
-    gate.parse_cdl(Path(out).read_text(), str(out))
+    try:
+        parse_cdl(Path(out).read_text(), str(out))
+    except CdlError as e:
+        raise LvsError(str(e)) from None
     return Path(out)
 
 

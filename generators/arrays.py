@@ -18,7 +18,7 @@ from dataclasses import dataclass
 import gdsfactory as gf
 import klayout.db as kdb
 
-from generators.layers import layer
+from unleak.layers import layer
 
 # (rotation in 90-degree steps, mirror at the x axis first): KLayout Trans(rot, mirror, x, y)
 ORIENT = {"R0": (0, False), "MY": (2, True), "MX": (0, True), "R180": (2, False)}

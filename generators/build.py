@@ -13,7 +13,15 @@ import argparse
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import yaml
+
+from generators.arrays import build_array, parent_cdl, plans
+from generators.hv_fill import fill_tgo_overhang, hv_fill
+from generators.hv_inv import hv_inv_1
+from generators.hv_tap import hv_tap
+from generators.row import row
+from unleak.cdl import BODY_PORTS, cell_cdl, port_order
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
@@ -21,20 +29,11 @@ CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 
 def cdl_ports(cell: str, cells_dir: Path) -> list[str]:
     """Port order of the cell for instantiation by position (its CDL's *.PININFO line)."""
-    from signoff.lvs import cell_cdl, port_order
-
     path, sub = cell_cdl(cell, cells_dir)
     return port_order(sub, str(path))
 
 
 def build(out: Path, cells_dir: Path = ROOT / "cells") -> dict[str, Path]:
-    from generators.arrays import build_array, parent_cdl, plans
-    from generators.hv_fill import fill_tgo_overhang, hv_fill
-    from generators.hv_inv import hv_inv_1
-    from generators.hv_tap import hv_tap
-    from generators.row import row
-    from signoff.lvs import BODY_PORTS
-
     out.mkdir(parents=True, exist_ok=True)
     rw = row()
     cells = {"hv_inv_1": hv_inv_1(), "hv_tap": hv_tap(), "hv_fill_1": hv_fill(1), "hv_fill_2": hv_fill(2)}
@@ -82,8 +81,6 @@ def _to_um(o):
 
 def _write_cells(layout, names: list[str], path: Path) -> None:
     """Write the named cells with everything below them (and nothing else) to one GDS."""
-    import klayout.db as kdb
-
     opt = kdb.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.clear_cells()

@@ -4,8 +4,8 @@ from __future__ import annotations
 import gdsfactory as gf
 import klayout.db as kdb
 
-from generators.layers import layer
 from generators.row import Row, contacts_1d, r
+from unleak.layers import layer
 
 
 class Pen:

@@ -28,7 +28,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as kdb
 import yaml
+
+from template.template import load as load_template
+from unleak.cdl import cell_cdl
+from unleak.layers import layer
 
 ROOT = Path(__file__).resolve().parent.parent
 RULE_FILE = ROOT / "config" / "unleak.yaml"
@@ -73,8 +78,6 @@ class MacroData:
 
 
 def _rects(region) -> list[tuple[int, int, int, int]]:
-    import klayout.db as kdb
-
     out = []
     for poly in region.merged().each():
         for t in poly.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
@@ -86,11 +89,6 @@ def _rects(region) -> list[tuple[int, int, int, int]]:
 
 
 def measure(gds: Path, cells_dir: Path = ROOT / "cells") -> list[MacroData]:
-    import klayout.db as kdb
-
-    from generators.layers import layer
-    from signoff.lvs import cell_cdl
-
     if not Path(gds).is_file():
         raise LefError(f"GDS missing: {gds}")
     ly = kdb.Layout()
@@ -108,8 +106,6 @@ def measure(gds: Path, cells_dir: Path = ROOT / "cells") -> list[MacroData]:
 
 
 def _measure_cell(ly, cell, layer, sub, supply, ground) -> MacroData:
-    import klayout.db as kdb
-
     def region(name):
         li = ly.find_layer(*layer(name))
         r = kdb.Region()
@@ -226,9 +222,7 @@ def macro_text(m: MacroData, site: str) -> str:
 
 
 def write(gds: Path, out: Path, cells_dir: Path = ROOT / "cells", update_cells: bool = False) -> dict[str, Path]:
-    from template.template import load
-
-    tpl = load()
+    tpl = load_template()
     macros = measure(gds, cells_dir)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -382,10 +376,6 @@ def check_against_gds(lib: LefLib, gds: Path) -> list[str]:
     """Every LEF pin RECT lies on drawn Metal1 of that pin's net in the GDS (the Metal1 shapes
     connected to the pin's 8/25 label), each MACRO SIZE equals the cell's prBoundary, and each MACRO
     CLASS is CORE SPACER exactly when the cell draws no Activ and no GatPoly (else CORE)."""
-    import klayout.db as kdb
-
-    from generators.layers import layer
-
     errs = []
     if not Path(gds).is_file():
         return [f"GDS missing: {gds}"]
@@ -444,8 +434,6 @@ def check_against_gds(lib: LefLib, gds: Path) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from template.template import load
-
     ap = argparse.ArgumentParser(description="unleak LEF writer and checks")
     ap.add_argument("--gds", required=True, type=Path)
     ap.add_argument("--out", required=True, type=Path)
@@ -464,7 +452,7 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     errs = []
     lib = parse_lef(a.out.read_text(), str(a.out))
-    errs += check_against_template(lib, load())
+    errs += check_against_template(lib, load_template())
     errs += check_against_gds(lib, a.gds)
     for name, p in written.items():
         if name == "library":

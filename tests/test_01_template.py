@@ -16,10 +16,10 @@ from cells_support import ROOT, setup_env
 
 setup_env()
 
-from generators.layers import layer_map  # noqa: E402
 from generators.row import RowError, nm, r, row, row_from  # noqa: E402
 from template.template import Template, load  # noqa: E402
 from unleak.kit import LAYERS, core_site, kit_file, tech_lef_pitch  # noqa: E402
+from unleak.layers import layer_map  # noqa: E402
 
 
 def test_height_is_whole_kit_core_sites_and_m1_tracks():

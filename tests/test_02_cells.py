@@ -17,11 +17,11 @@ from cells_support import PY, ROOT, built, env, setup_env
 
 setup_env()
 
-from generators.layers import layer, layer_map  # noqa: E402
 from generators.row import RowError, nm, r, row  # noqa: E402
-from signoff.lvs import cell_cdl  # noqa: E402
 from template.template import load  # noqa: E402
+from unleak.cdl import cell_cdl  # noqa: E402
 from unleak.kit import kit_file  # noqa: E402
+from unleak.layers import layer, layer_map  # noqa: E402
 
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 FILLS = ("hv_fill_1", "hv_fill_2")

@@ -24,7 +24,8 @@ from cells_support import PY, ROOT, built, env, fault, procs_in, setup_env
 
 setup_env()
 
-from signoff.lvs import LvsError, parse_cdl, port_order, run  # noqa: E402
+from signoff.lvs import run  # noqa: E402
+from unleak.cdl import CdlError, parse_cdl, port_order  # noqa: E402
 
 CELLS_DIR = ROOT / "cells"
 
@@ -207,13 +208,13 @@ def test_missing_parent_netlist_fails(bdir, tmp_path):
     "",                                                        # no .SUBCKT
 ])
 def test_cdl_parser_refuses_garbled_text(text):
-    with pytest.raises(LvsError):
+    with pytest.raises(CdlError):
         parse_cdl(text)
 
 
 def test_pininfo_must_name_the_subckt_ports():
     sub = parse_cdl(".SUBCKT a X Y\n*.PININFO X:I Z:O\n.ENDS\n")["a"]
-    with pytest.raises(LvsError):
+    with pytest.raises(CdlError):
         port_order(sub)
 
 

@@ -22,8 +22,8 @@ setup_env()
 
 from signoff.lef import (LefError, check_against_gds, check_against_template,  # noqa: E402
                          parse_lef)
-from signoff.lvs import cell_cdl  # noqa: E402
 from template.template import load  # noqa: E402
+from unleak.cdl import cell_cdl  # noqa: E402
 
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 FILLS = ("hv_fill_1", "hv_fill_2")

@@ -245,9 +245,9 @@ def test_lvs_schematic_case(tmp_path):
     d.write_text(DEF_BLOCK.replace("NETS 3 ;", "NETS 4 ;").replace(
         "END NETS", "    - n2 ( u2 Y ) + USE SIGNAL ;\nEND NETS"))
     text = lvs.schematic(d, ROOT / "cells", h, tmp_path / "b.cdl").read_text()
-    from signoff import lvs as slvs
+    from unleak.cdl import cell_cdl, port_order
 
-    order = {c: slvs.port_order(slvs.cell_cdl(c, ROOT / "cells")[1]) for c in ("hv_inv_1", "hv_tap", "hv_fill_1")}
+    order = {c: port_order(cell_cdl(c, ROOT / "cells")[1]) for c in ("hv_inv_1", "hv_tap", "hv_fill_1")}
     x = {}
     for ln in text.splitlines():
         if ln.startswith("X"):

@@ -5,6 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from unleak.cdl import BODY_PORTS
+
 from . import bench, config, netlist, select
 from .config import CharError, Corner
 
@@ -72,7 +74,6 @@ def characterize(cell: str, corner: Corner, work: Path, lef: Path | None = None,
         return r
     if cs["kind"] == "fill":
         # no device at all (no transistor, no tie); ports: the supplies and the row cells' body ports
-        from signoff.lvs import BODY_PORTS
         if sub.devices or sub.ties:
             raise CharError(f"{cell}: a fill cell holds no device, its CDL has {len(sub.devices)} transistors "
                             f"and {len(sub.ties)} ties")

@@ -1,8 +1,9 @@
-"""GDS layer/datatype pairs the generators draw on.
+"""GDS layer/datatype pairs of the layers the cell generators draw on and the sign-off views read.
 
 Read from the layer views that ihp-gdsfactory ships (``ihp/layers.yaml``), located through the
 package's import spec without importing the package (its import takes about 15 s). When that file
-cannot be read, the project's own table in ``unleak.kit.LAYERS`` is used.
+cannot be read, the project's own table in ``unleak.kit.LAYERS`` is used. The module lies in the
+unleak package, below generators/ and signoff/, so that neither of those imports the other.
 """
 from __future__ import annotations
 
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import yaml
 
-from unleak.kit import LAYERS as KIT_LAYERS
+from .kit import LAYERS as KIT_LAYERS
 
 # project name -> ihp layer-view name
 _IHP_NAMES = {
