@@ -9,17 +9,16 @@ import re
 import subprocess
 from pathlib import Path
 
-import yaml
-
 from template import template as tpl
 from unleak import kit
+from unleak.config import DEFAULT_RULES, ConfigError, load as load_rules
 
 from . import netlist, rows
 
 ROOT = Path(__file__).resolve().parent.parent
 PLACE_TCL = Path(__file__).resolve().parent / "pnr_place.tcl"
 ROUTE_TCL = Path(__file__).resolve().parent / "pnr_route.tcl"
-RULES_YAML = ROOT / "config" / "unleak.yaml"
+RULES_YAML = DEFAULT_RULES
 
 # Placement and routing settings of the block (the project's choices, not limits).
 SETTINGS = {
@@ -55,7 +54,11 @@ def _tcl(v) -> str:
 
 def config(out_dir: Path, cell_lefs: list[Path], liberty: list[Path], netlist_v: Path, sdc: Path) -> dict:
     t = tpl.load()
-    rules = yaml.safe_load(RULES_YAML.read_text())
+    # the rule file through the deck's loader: a rule file the deck refuses stops here with its line
+    try:
+        rules = load_rules(RULES_YAML).values
+    except ConfigError as e:
+        raise PnrError(str(e)) from None
     pitch = t.tap_column_pitch(rules)
     m1p, m2p = t.m1_pitch, t.m2_pitch
     m1o = float(t.raw["tracks"]["metal1_offset"])

@@ -12,7 +12,7 @@ import gdsfactory as gf
 import klayout.db as kdb
 
 from generators.draw import Pen, cell_width, ptap1, row_frame
-from generators.row import RowError, contacts_1d, nm, r, row, rule_file, up
+from generators.row import RowError, contacts_1d, nm, r, row, rules, up
 
 
 def _track_near(rw, x: int) -> int:
@@ -26,7 +26,7 @@ def hv_inv(drive: int = 1, wn: float = 1.0, wp: float = 2.0) -> gf.Component:
     if drive != 1:
         raise RowError(f"hv_inv: drive {drive} not generated in this release (only 1)")
     rw = row()
-    floor = nm(float(rule_file()["narrow"]["min_width"]))
+    floor = nm(float(rules().get("narrow.min_width")))
     WN, WP = nm(wn), nm(wp)
     for name, w in (("wn", WN), ("wp", WP)):
         if w < floor:

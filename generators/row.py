@@ -1,9 +1,12 @@
 """Row geometry of the unleak 3.3 V thick-oxide row, shared by every cell generator.
 
-All coordinates are integers in database units (1 nm), y from the cell origin (VSS row edge).
-Kit rule values come from ``unleak.kit.rule`` at run time; the row numbers (height, site, rail width,
-NWell and pSD edges) come from the template (template/template.yaml). Each template edge is checked
-here against the kit rules it must meet; a template number that breaks one raises ``RowError``.
+All coordinates are integers in database units (1 nm), y from the cell origin (VSS row edge), on
+the kit's manufacturing grid (the kit's ``grid`` rule). Kit rule values come from ``unleak.kit.rule``
+at run time; the rule file (config/unleak.yaml) is read through the deck's loader
+``unleak.config.load``, so that a rule file the deck refuses stops the generators with the same
+line; the row numbers (height, site, rail width, NWell and pSD edges) come from the template
+(template/template.yaml). Each template edge is checked here against the kit rules it must meet; a
+template number that breaks one raises ``RowError``.
 
 Row structure, bottom to top (every cell draws the same bands, so that cells abut in R0, MY, MX and
 R180 and the flipped row shares a rail):
@@ -23,16 +26,12 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 from functools import lru_cache
-from pathlib import Path
-
-import yaml
 
 from template.template import Template, load as load_template
+from unleak.config import DEFAULT_RULES, Config, load as load_rules
 from unleak.kit import rule
 
-ROOT = Path(__file__).resolve().parent.parent
-RULE_FILE = ROOT / "config" / "unleak.yaml"
-GRID = 5  # nm: the kit's manufacturing grid (offgrid rules run on 5 nm)
+RULE_FILE = DEFAULT_RULES
 
 
 class RowError(ValueError):
@@ -44,26 +43,32 @@ def nm(um: float) -> int:
     return int(round(um * 1000))
 
 
-def up(v: int, g: int = GRID) -> int:
-    return int(math.ceil(v / g) * g)
-
-
-def down(v: int, g: int = GRID) -> int:
-    return int(math.floor(v / g) * g)
-
-
 def r(key: str) -> int:
     """Kit rule value in nm."""
     return nm(rule(key))
 
 
-def rule_file() -> dict:
-    if not RULE_FILE.is_file():
-        raise RowError(f"rule file missing: {RULE_FILE}")
-    data = yaml.safe_load(RULE_FILE.read_text())
-    if not isinstance(data, dict):
-        raise RowError(f"rule file {RULE_FILE} is not a YAML mapping")
-    return data
+def grid() -> int:
+    """The kit's manufacturing grid in nm (its ``grid`` rule)."""
+    return r("grid")
+
+
+def up(v: int, g: int | None = None) -> int:
+    """``v`` rounded up to a multiple of ``g`` (default: the kit's grid)."""
+    g = grid() if g is None else g
+    return int(math.ceil(v / g) * g)
+
+
+def down(v: int, g: int | None = None) -> int:
+    """``v`` rounded down to a multiple of ``g`` (default: the kit's grid)."""
+    g = grid() if g is None else g
+    return int(math.floor(v / g) * g)
+
+
+def rules() -> Config:
+    """The rule file, read and checked by the deck's loader; raises ``unleak.config.ConfigError``
+    (one line) on a rule file the deck refuses."""
+    return load_rules(RULE_FILE)
 
 
 @dataclass(frozen=True)
@@ -153,7 +158,7 @@ def row_from(tpl: Template) -> Row:
         raise RowError("template psd.pmos_bottom - psd.ring_top < pSD.b")
 
     # NMOS Activ window inside the ring: pSD.j1 from the pSD that covers the ring (pSD.c1 past it)
-    mult = float(rule_file()["nwell_distance"]["multiple"])
+    mult = float(rules().get("nwell_distance.multiple"))
     nmos_win = (ring_bot[1] + r("pSD_c1") + r("pSD_j1"),
                 min(ring_top[0] - r("pSD_c1") - r("pSD_j1"), nwell_bot - up(int(round(mult * r("NW_d1"))))))
     # PMOS Activ window: NW.c1 inside the NWell, pSD.i1 inside the pSD band

@@ -29,14 +29,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
-import yaml
 
 from template.template import load as load_template
 from unleak.cdl import cell_cdl
+from unleak.config import DEFAULT_RULES, load as load_rules
 from unleak.layers import layer
 
 ROOT = Path(__file__).resolve().parent.parent
-RULE_FILE = ROOT / "config" / "unleak.yaml"
+RULE_FILE = DEFAULT_RULES
 DBU = 0.001
 
 
@@ -89,14 +89,15 @@ def _rects(region) -> list[tuple[int, int, int, int]]:
 
 
 def measure(gds: Path, cells_dir: Path = ROOT / "cells") -> list[MacroData]:
+    # the rule file through the deck's loader: a rule file the deck refuses stops the writer with its line
+    rules = load_rules(RULE_FILE)
+    supply, ground = set(rules.get("nets.supply")), set(rules.get("nets.ground"))
     if not Path(gds).is_file():
         raise LefError(f"GDS missing: {gds}")
     ly = kdb.Layout()
     ly.read(str(gds))
     if abs(ly.dbu - DBU) > 1e-12:
         raise LefError(f"database unit {ly.dbu} um, expected {DBU}")
-    nets = yaml.safe_load(RULE_FILE.read_text())["nets"]
-    supply, ground = set(nets["supply"]), set(nets["ground"])
     macros = []
     for top in sorted(ly.top_cells(), key=lambda c: c.name):
         macros.append(_measure_cell(ly, top, layer, cell_cdl(top.name, cells_dir)[1], supply, ground))

@@ -10,15 +10,15 @@ import copy
 import re
 
 import pytest
-import yaml
 
-from cells_support import ROOT, setup_env
+from cells_support import setup_env
 
 setup_env()
 
 from generators.row import RowError, nm, r, row, row_from  # noqa: E402
 from template.template import Template, load  # noqa: E402
-from unleak.kit import LAYERS, core_site, kit_file, tech_lef_pitch  # noqa: E402
+from unleak.config import DEFAULT_RULES, load as load_rules  # noqa: E402
+from unleak.kit import LAYERS, core_site, kit_file, rule, tech_lef_pitch  # noqa: E402
 from unleak.layers import layer_map  # noqa: E402
 
 
@@ -74,7 +74,7 @@ def test_template_edges_meet_the_kit_rules():
     assert rw.nwell_top - rw.ntap[1] >= r("NW_e1")
     assert rw.nwell_bot - rw.ring_top[1] >= r("NW_f1")
     # NMOS window: twice NW.d1 from the NWell (rule file nwell_distance.multiple = 2)
-    mult = yaml.safe_load((ROOT / "config" / "unleak.yaml").read_text())["nwell_distance"]["multiple"]
+    mult = load_rules(DEFAULT_RULES).get("nwell_distance.multiple")
     assert rw.nwell_bot - rw.nmos_win[1] >= mult * r("NW_d1")
     # PMOS window inside the NWell by NW.c1 and inside the pSD band by pSD.i1
     assert rw.pmos_win[0] - rw.nwell_bot >= r("NW_c1")
@@ -105,11 +105,11 @@ def test_template_edge_just_inside_passes_and_just_past_fails():
     lim = (r("NW_e1") - r("TGO_a")) / 1000
     row_from(_tpl_with(nwell__top_overhang=lim))
     with pytest.raises(RowError):
-        row_from(_tpl_with(nwell__top_overhang=round(lim - 0.005, 3)))
+        row_from(_tpl_with(nwell__top_overhang=round(lim - rule("grid"), 3)))
     # pmos_top: at most pSD.d1 below the n+ tie strip
     top = float(t.raw["psd"]["pmos_top"])
     with pytest.raises(RowError):
-        row_from(_tpl_with(psd__pmos_top=round(top + 0.005, 3)))
+        row_from(_tpl_with(psd__pmos_top=round(top + rule("grid"), 3)))
 
 
 def test_template_missing_edge_fails():

@@ -11,7 +11,6 @@ import subprocess
 
 import klayout.db as kdb
 import pytest
-import yaml
 
 from cells_support import PY, ROOT, built, env, setup_env
 
@@ -20,14 +19,16 @@ setup_env()
 from generators.row import RowError, nm, r, row  # noqa: E402
 from template.template import load  # noqa: E402
 from unleak.cdl import cell_cdl  # noqa: E402
-from unleak.kit import kit_file  # noqa: E402
+from unleak.config import DEFAULT_RULES, load as load_rules  # noqa: E402
+from unleak.kit import kit_file, rule  # noqa: E402
 from unleak.layers import layer, layer_map  # noqa: E402
 
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 FILLS = ("hv_fill_1", "hv_fill_2")
 TIE_CELLS = ("hv_inv_1", "hv_tap")      # cells with tie devices (ptap1, ntap1)
 ARRAYS = ["abut_array", "row_tap_fill_inv_tap", "row_tap_inv_tap"]
-RULES = yaml.safe_load((ROOT / "config" / "unleak.yaml").read_text())
+RULES = load_rules(DEFAULT_RULES).values   # the rule file, through the deck's loader
+GRID = nm(rule("grid"))                    # the kit's manufacturing grid, nm
 
 
 @pytest.fixture(scope="module")
@@ -116,7 +117,7 @@ def test_shapes_on_grid_inside_the_row(bdir, name):
         for s in c.shapes(li).each():
             if s.is_box():
                 b = s.box
-                assert all(v % 5 == 0 for v in (b.left, b.bottom, b.right, b.top)), (ly.get_info(li), b)
+                assert all(v % GRID == 0 for v in (b.left, b.bottom, b.right, b.top)), (ly.get_info(li), b)
 
 
 def _devices(ly, c):
@@ -293,7 +294,7 @@ def _landings(pin: kdb.Region, tracks: list[int]) -> list[int]:
     for x in tracks:
         ok = False
         for ex, ey in ((c, c1), (c1, c)):
-            for y in range(bb.bottom, bb.top + 1, 5):
+            for y in range(bb.bottom, bb.top + 1, GRID):
                 b = kdb.Box(x - a // 2 - ex, y - a // 2 - ey, x + a // 2 + ex, y + a // 2 + ey)
                 if (kdb.Region(b) - pin).is_empty():
                     ok = True
@@ -323,7 +324,7 @@ def test_generator_refuses_narrow_and_unknown_drive():
     from generators.hv_inv import hv_inv
 
     with pytest.raises(RowError):
-        hv_inv(drive=1, wn=round(RULES["narrow"]["min_width"] - 0.005, 3))
+        hv_inv(drive=1, wn=round(RULES["narrow"]["min_width"] - rule("grid"), 3))
     with pytest.raises(RowError):
         hv_inv(drive=2)
 
@@ -452,7 +453,7 @@ def test_xor_comparison_finds_an_equal_cell_and_misses_a_changed_one(our_sigs, b
     ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
     li = ly.find_layer(*layer("Metal1"))
     s = next(iter(c.shapes(li).each()))
-    c.shapes(li).transform(s, kdb.Trans(5, 0))
+    c.shapes(li).transform(s, kdb.Trans(GRID, 0))
     moved = {"hv_inv_1_moved": _signature(ly, c)}
     found, _ = equal_cells(our_sigs, moved)
     assert found == []

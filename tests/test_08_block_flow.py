@@ -12,18 +12,20 @@ import sys
 from pathlib import Path
 
 import pytest
-import yaml
 
 from block import constraints as cons
 from block import merge, netlist, pnr, sta
 from signoff import drc as sdrc
 from signoff import lvs as slvs
 from template import template as tpl
+from unleak.config import DEFAULT_RULES, load as load_rules
+from unleak.kit import rule
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 TOP = netlist.TOP
 STEPS = ["inputs", "netlist", "pnr", "merge", "drc", "lvs", "sta_tt", "sta_ss"]
+GRID_NM = int(round(rule("grid") * 1000))   # the kit's manufacturing grid, nm
 
 pytestmark = [pytest.mark.ci_stage(0), pytest.mark.xdist_group("block")]
 
@@ -60,7 +62,7 @@ def test_router_zero_violations(blk):
 
 def test_rows_tracks_and_tap_columns(blk):
     t = tpl.load()
-    rules = yaml.safe_load((ROOT / "config" / "unleak.yaml").read_text())
+    rules = load_rules(DEFAULT_RULES).values   # the rule file, through the deck's loader
     text = (blk / f"{TOP}.def").read_text()
     dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
     um = lambda v: round(v * dbu)  # noqa: E731
@@ -168,7 +170,7 @@ def _fault(script: str, *args) -> subprocess.CompletedProcess:
     return p
 
 
-@pytest.mark.parametrize("delta,passes", [(-5, False), (0, True)])
+@pytest.mark.parametrize("delta,passes", [(-GRID_NM, False), (0, True)])
 def test_fault_metal2_space_drc(blk, tmp_path, delta, passes):
     """A Metal2 bar one grid step inside the kit's Metal2 space fails the kit DRC; at the rule it passes."""
     copy = tmp_path / "copy.gds"

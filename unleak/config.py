@@ -20,6 +20,8 @@ import yaml
 from . import kit as kitmod
 from .errors import InputError
 
+DEFAULT_RULES = Path(__file__).resolve().parent.parent / "config" / "unleak.yaml"
+
 
 class ConfigError(InputError):
     """The rule file cannot be used; the message is one line."""

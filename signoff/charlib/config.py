@@ -1,5 +1,6 @@
 """Set-up of the characterizer: its own YAML (table indices, simulation settings, cells), the corners
-(config/corners.yaml), the supply nets (config/unleak.yaml) and the cell area (from the committed LEF)."""
+(config/corners.yaml), the supply nets (config/unleak.yaml, read through the deck's loader
+unleak.config.load) and the cell area (from the committed LEF)."""
 from __future__ import annotations
 
 import re
@@ -8,10 +9,12 @@ from pathlib import Path
 
 import yaml
 
+from unleak.config import DEFAULT_RULES, ConfigError, load as load_rules
+
 ROOT = Path(__file__).resolve().parents[2]
 SETUP_YAML = Path(__file__).resolve().parent / "charlib.yaml"
 CORNERS_YAML = ROOT / "config" / "corners.yaml"
-RULES_YAML = ROOT / "config" / "unleak.yaml"
+RULES_YAML = DEFAULT_RULES
 CELLS_DIR = ROOT / "cells"
 
 
@@ -93,13 +96,14 @@ def thresholds(path: Path = CORNERS_YAML) -> Thresholds:
 
 
 def supply_nets(path: Path = RULES_YAML) -> tuple[str, str]:
-    """(supply, ground) pin names: the first of each list in the rule file's `nets`."""
-    r = _load_yaml(path)
-    nets = _get(r, "nets", str(path))
-    sup, gnd = _get(nets, "supply", str(path)), _get(nets, "ground", str(path))
-    if not sup or not gnd:
-        raise CharError(f"{path}: nets.supply and nets.ground must not be empty")
-    return str(sup[0]), str(gnd[0])
+    """(supply, ground) pin names: the first of each list in the rule file's `nets`. The rule file is
+    read by the deck's loader (which refuses an empty list); a rule file it refuses raises CharError
+    with the loader's one line."""
+    try:
+        rules = load_rules(path)
+    except ConfigError as e:
+        raise CharError(str(e)) from None
+    return str(rules.get("nets.supply")[0]), str(rules.get("nets.ground")[0])
 
 
 def cell_setup(cell: str, s: dict | None = None) -> dict:
