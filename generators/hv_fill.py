@@ -16,14 +16,14 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from generators.draw import Pen, row_bands
-from generators.row import GRID, Row, RowError, r, row, up
+from generators.row import Row, RowError, r, row, up
 
 
 def fill_tgo_overhang(rw: Row, width: int) -> int:
     """ThickGateOx overhang past each side edge of a fill of ``width`` nm: the row's, or enough for
     the kit's TGO.f on the cell alone (on the manufacturing grid)."""
     need = r("TGO_f") - width
-    return max(rw.tgo_ovx, up(-(-need // 2), GRID) if need > 0 else 0)
+    return max(rw.tgo_ovx, up(-(-need // 2)) if need > 0 else 0)
 
 
 @gf.cell(set_name=False)

@@ -24,6 +24,8 @@ from signoff.drc import (DrcError, DrcResult, expected_categories, judge,  # noq
                          parse_lyrdb, run)
 from unleak.kit import RUN_DRC, kit_file, rule  # noqa: E402
 
+GRID_NM = int(round(rule("grid") * 1000))   # the kit's manufacturing grid, nm
+
 
 @pytest.fixture(scope="module")
 def bdir(tmp_path_factory):
@@ -146,7 +148,7 @@ def test_clean_layouts_pass_the_kit_drc(bdir, tmp_path, gds, top):
     assert (tmp_path / top / "drc_summary.txt").read_text().startswith(f"drc {top}: PASS")
 
 
-@pytest.mark.parametrize("delta,passes", [(-5, False), (0, True)], ids=["past_by_one_grid_step", "exactly_the_rule"])
+@pytest.mark.parametrize("delta,passes", [(-GRID_NM, False), (0, True)], ids=["past_by_one_grid_step", "exactly_the_rule"])
 def test_metal1_space_cut_below_the_rule_fails(bdir, tmp_path, delta, passes):
     out = tmp_path / "damaged.gds"
     msg = fault("drc_m1_space.py", bdir / "hv_inv_1.gds", "hv_inv_1", out, "--delta", delta).stdout
@@ -158,10 +160,10 @@ def test_metal1_space_cut_below_the_rule_fails(bdir, tmp_path, delta, passes):
         assert res.counts.get("M1.b", 0) >= 1 and res.exit_code == 1
 
 
-@pytest.mark.parametrize("delta,passes", [(-5, False), (0, True)], ids=["past_by_one_grid_step", "as_built"])
+@pytest.mark.parametrize("delta,passes", [(-GRID_NM, False), (0, True)], ids=["past_by_one_grid_step", "as_built"])
 def test_one_site_fill_thick_oxide_overhang(bdir, tmp_path, delta, passes):
     """hv_fill_1 alone: its ThickGateOx overhangs each side by more than the row's, just enough for the
-    kit's TGO.f; one 5 nm step less on each side fails TGO.f (and nothing else)."""
+    kit's TGO.f; one grid step (the kit's grid) less on each side fails TGO.f (and nothing else)."""
     import yaml
 
     from generators.hv_fill import fill_tgo_overhang

@@ -24,9 +24,11 @@ from signoff.lef import (LefError, check_against_gds, check_against_template,  #
                          parse_lef)
 from template.template import load  # noqa: E402
 from unleak.cdl import cell_cdl  # noqa: E402
+from unleak.kit import rule  # noqa: E402
 
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 FILLS = ("hv_fill_1", "hv_fill_2")
+GRID = rule("grid")   # the kit's manufacturing grid, um
 
 
 @pytest.fixture(scope="module")
@@ -94,18 +96,20 @@ def test_pin_moved_off_its_shape_is_caught(lefdir, bdir, tmp_path):
 
 def test_pin_moved_by_one_grid_step_is_caught(lefdir, bdir, tmp_path):
     out = tmp_path / "damaged.lef"
-    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin", "--dx", "-0.005")
+    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin", "--dx", -GRID)
     errs = check_against_gds(parse_lef(out.read_text()), bdir / "unleak_hv.gds")
-    assert errs, "a RECT 5 nm off the drawn Metal1 was not caught"
+    assert errs, "a RECT one grid step off the drawn Metal1 was not caught"
 
 
-@pytest.mark.parametrize("dx,caught", [(-0.005, False), (-0.010, True)], ids=["on_its_shape", "5nm_off"])
-def test_pin_rect_just_inside_and_just_past_its_shape(lefdir, bdir, tmp_path, dx, caught):
-    """PIN A's first RECT with its left edge moved 5 nm in, then shifted left: by 5 nm it still lies on
-    the drawn Metal1 of A (no finding); by 10 nm its left edge is 5 nm off it (caught, on PIN A only,
-    the other pins of the library's macros unchanged and clean)."""
+@pytest.mark.parametrize("steps,caught", [(1, False), (2, True)], ids=["on_its_shape", "one_grid_step_off"])
+def test_pin_rect_just_inside_and_just_past_its_shape(lefdir, bdir, tmp_path, steps, caught):
+    """PIN A's first RECT with its left edge moved one grid step (the kit's grid) in, then shifted
+    left: by one step it still lies on the drawn Metal1 of A (no finding); by two steps its left edge
+    is one step off it (caught, on PIN A only, the other pins of the library's macros unchanged and
+    clean)."""
     out = tmp_path / "edited.lef"
-    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin", "--shrink", "0.005", "--dx", dx)
+    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin", "--shrink", GRID,
+          "--dx", round(-steps * GRID, 4))
     assert out.read_text() != (lefdir / "unleak_hv.lef").read_text()
     lib = parse_lef(out.read_text())
     assert sum(len(m.pins) for m in lib.macros.values()) >= 4

@@ -1,9 +1,10 @@
 # DELIBERATE TEST BUG: writes a damaged COPY of the routed block's merged GDS for the block DRC test.
 # It adds a floating Metal2 bar (kit Mn_a wide, 0.8 um long) beside a vertical Metal2 wire of the
-# top cell (a routed wire or a power strap), at the kit's Metal2 space Mn_b plus --delta nm (delta -5:
-# one grid step below the rule, the kit DRC must FAIL; delta 0: exactly the rule, it must PASS). The
-# bar is put where nothing else on Metal2 lies within 0.6 um of it.
-#   python tests/faults/block_m2_space.py IN.gds TOP OUT.gds --delta -5
+# top cell (a routed wire or a power strap), at the kit's Metal2 space Mn_b plus --delta nm (delta
+# minus one step G of the kit's grid: below the rule, the kit DRC must FAIL; delta 0: exactly the
+# rule, it must PASS). The bar is put where nothing else on Metal2 lies within 0.6 um of it, its
+# middle on the kit's grid.
+#   python tests/faults/block_m2_space.py IN.gds TOP OUT.gds --delta -G
 from __future__ import annotations
 
 import sys
@@ -26,6 +27,7 @@ def main():
     m2 = kdb.Region(top.begin_shapes_rec(li)).merged()
     space = int(round(rule("Mn_b") * 1000)) + a.delta
     w = int(round(rule("Mn_a") * 1000))
+    grid = int(round(rule("grid") * 1000))
     length = 800
     clear = 600
     die = top.bbox()
@@ -33,7 +35,7 @@ def main():
         b = poly.bbox()
         if b.height() < 2 * length or b.width() > 2 * w:
             continue
-        ymid = (b.bottom + b.top) // 2 // 5 * 5
+        ymid = (b.bottom + b.top) // 2 // grid * grid
         bar = kdb.Box(b.right + space, ymid - length // 2, b.right + space + w, ymid + length // 2)
         if not die.contains(bar.enlarged(clear, clear).p1) or not die.contains(bar.enlarged(clear, clear).p2):
             continue

@@ -1,8 +1,8 @@
 # DELIBERATE TEST BUG: writes a damaged COPY of a fill cell GDS for the DRC gate tests.
 # It replaces the cell's ThickGateOx by one box over the full row height that overhangs the cell's
-# left and right edges by the given amount (nm). With the built overhang less one 5 nm grid step the
-# fill alone is narrower than the kit's TGO.f (the kit DRC must FAIL it); with the built overhang it is
-# not (must PASS).
+# left and right edges by the given amount (nm). With the built overhang less one step of the kit's
+# grid the fill alone is narrower than the kit's TGO.f (the kit DRC must FAIL it); with the built
+# overhang it is not (must PASS).
 #   python tests/faults/drc_fill_tgo.py IN.gds hv_fill_1 OUT.gds --overhang 185
 from __future__ import annotations
 

@@ -1,8 +1,8 @@
 # DELIBERATE TEST BUG: writes a damaged COPY of a cell GDS for the DRC gate tests.
 # It widens the Metal1 of pin A towards the Metal1 of pin Y so that their space becomes the kit's
-# M1.b value plus --delta nm (delta -5: one 5 nm grid step below the rule, must FAIL the kit DRC;
-# delta 0: exactly the rule value, must PASS).
-#   python tests/faults/drc_m1_space.py IN.gds CELL OUT.gds --delta -5
+# M1.b value plus --delta nm (delta minus one step G of the kit's grid: below the rule, must FAIL the
+# kit DRC; delta 0: exactly the rule value, must PASS).
+#   python tests/faults/drc_m1_space.py IN.gds CELL OUT.gds --delta -G
 from __future__ import annotations
 
 import sys

@@ -1,8 +1,9 @@
 # DELIBERATE TEST BUG: writes a damaged COPY of a LEF for the LEF gate tests.
 #   --fault move_pin   the first RECT of PIN A (of the first MACRO that has one) moves +dx um in x,
 #                      off the drawn Metal1 of net A (default dx 1.0); with --shrink S its left edge
-#                      first moves S um to the right (S 0.005, dx -0.005: the RECT stays on its shape,
-#                      the gate must PASS; dx -0.010: 5 nm off it, the gate must FAIL)
+#                      first moves S um to the right (S one step of the kit's grid and dx minus one
+#                      step: the RECT stays on its shape, the gate must PASS; dx minus two steps: one
+#                      step off it, the gate must FAIL)
 #   --fault site_size  the SITE SIZE width becomes 0.42 (not the template's site width)
 #   --fault macro_size the first MACRO SIZE height becomes 7.14 (not the template's height)
 #   --fault class      the CLASS of MACRO --macro NAME swaps: CORE SPACER becomes CORE (a fill cell
