@@ -329,6 +329,23 @@ def test_generator_refuses_narrow_and_unknown_drive():
         hv_inv(drive=2)
 
 
+def test_generator_widths_at_the_narrow_floor_pass_one_grid_step_below_fails(tmp_path):
+    """The rule file's narrow.min_width (the unleak specification, rule 3) on each transistor: one
+    kit grid step below it is refused, for the NMOS and for the PMOS alone; at the floor on both the
+    inverter is drawn with that W (one build: the generator names every drive-1 inverter hv_inv_1)."""
+    from generators.hv_inv import hv_inv
+
+    floor = RULES["narrow"]["min_width"]
+    below = round(floor - rule("grid"), 3)
+    for side, widths in (("wn", {"wn": below, "wp": 2.0}), ("wp", {"wn": 1.0, "wp": below})):
+        with pytest.raises(RowError, match=f"{side} .* below the rule file's narrow.min_width"):
+            hv_inv(drive=1, **widths)
+    c = hv_inv(drive=1, wn=floor, wp=floor)
+    c.write_gds(tmp_path / "floor.gds")
+    ly, cell = _cell(tmp_path / "floor.gds", c.name)
+    assert sorted((kind, w) for kind, _, w, _ in _devices(ly, cell)) == [("nmos", nm(floor)), ("pmos", nm(floor))]
+
+
 def test_arrays_hold_every_orientation_pairing(bdir):
     ly = kdb.Layout()
     ly.read(str(bdir / "arrays.gds"))
