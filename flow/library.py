@@ -4,7 +4,8 @@
 
 Phases, each after the one before; the steps of a phase run in parallel:
   1. cells:   generators.build -> RUN/gds (cells, arrays)
-  2. views:   signoff.lef -> RUN/lef/unleak_hv.lef; signoff.charlib assembles RUN/lib (per corner)
+  2. views:   signoff.lef -> RUN/lef/unleak_hv.lef; signoff.charlib assembles RUN/lib (per corner);
+              signoff.kit_xor: no cell equal to a kit cell -> RUN/kit_xor.txt
   3. deck:    unleak on every cell, rule modes full and partial -> RUN/deck/<cell>.<mode>.{lyrdb,summary.txt};
               unleak on the kit's sg13g2_stdcell and sg13g2_io cells -> RUN/deck/kit_<lib>.{lyrdb,summary.txt}
               (the unleak specification, section "Proof": those findings are reported, not required
@@ -49,6 +50,8 @@ def phases(run: Path) -> list[list[Step]]:
     views = [
         Step("lef", [py, "-m", "signoff.lef", "--gds", str(gds / "unleak_hv.gds"), "--out", str(lef)], [lef]),
         Step("liberty", [py, "-m", "signoff.charlib", "--assemble", "--out", str(lib)], []),
+        Step("kit_xor", [py, "-m", "signoff.kit_xor", "--gds", str(gds / "unleak_hv.gds"),
+                         "--out", str(run / "kit_xor.txt")], [run / "kit_xor.txt"]),
     ]
     decks = []
     for c in CELLS:

@@ -1,8 +1,9 @@
 """Level 2: the generated cells hv_inv_1, hv_tap, hv_fill_1 and hv_fill_2, measured on the GDS that
 generators.build wrote.
 
-The unleak specification, sections "The library" (central cells; core cells: fill), "Rules of the
-deck" (ring, narrow, thick_oxide, lvs_taps, pin_access) and "Sign-off" (no cell equal to a kit cell).
+The unleak specification, sections "The library" (central cells; core cells: fill) and "Rules of the
+deck" (ring, narrow, thick_oxide, lvs_taps, pin_access). No cell equal to a kit cell (section
+"Sign-off"): tests/test_02_kit_xor.py.
 """
 from __future__ import annotations
 
@@ -21,7 +22,6 @@ from generators.layers import layer, layer_map  # noqa: E402
 from generators.row import RowError, nm, r, row  # noqa: E402
 from signoff.lvs import cell_cdl  # noqa: E402
 from template.template import load  # noqa: E402
-from unleak.kit import kit_file  # noqa: E402
 
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 FILLS = ("hv_fill_1", "hv_fill_2")
@@ -390,69 +390,3 @@ def test_fill_row_fills_gaps_of_one_two_and_three_sites(bdir):
     assert {n for *_, n in spans} == set(CELLS)
     cdl = (bdir / "row_tap_fill_inv_tap.cdl").read_text()
     assert len(re.findall(r"^X\d+ ", cdl, re.M)) == len(spans)
-
-
-# ---------------------------------------------------------------------------------------------
-# no cell equal to a kit cell (the unleak specification, section "Sign-off")
-# ---------------------------------------------------------------------------------------------
-XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
-
-
-def _signature(ly, c):
-    regs = []
-    for n in XOR_LAYERS:
-        li = ly.find_layer(*layer(n))
-        regs.append(kdb.Region(c.begin_shapes_rec(li)).merged() if li is not None else kdb.Region())
-    bb = kdb.Box()
-    for rg in regs:
-        bb += rg.bbox()
-    return bb, regs
-
-
-def equal_cells(ours: dict, theirs: dict) -> tuple[list[tuple[str, str]], int]:
-    """Pairs (our cell, other cell) whose Activ, GatPoly and Metal1 XOR to nothing once their
-    bounding boxes are aligned; compared only where the bounding boxes have the same size."""
-    found, compared = [], 0
-    for on, (obb, oregs) in ours.items():
-        for tn, (tbb, tregs) in theirs.items():
-            if obb.empty() or tbb.empty() or (obb.width(), obb.height()) != (tbb.width(), tbb.height()):
-                continue
-            compared += 1
-            d = kdb.Trans(obb.left - tbb.left, obb.bottom - tbb.bottom)
-            if all((a ^ b.transformed(d)).is_empty() for a, b in zip(oregs, tregs)):
-                found.append((on, tn))
-    return found, compared
-
-
-def _sigs(path):
-    ly = kdb.Layout()
-    ly.read(str(path))
-    return {c.name: _signature(ly, c) for c in ly.each_cell()}
-
-
-@pytest.fixture(scope="module")
-def our_sigs(bdir):
-    return {k: v for k, v in _sigs(bdir / "unleak_hv.gds").items() if k in CELLS}
-
-
-@pytest.mark.parametrize("lib", ["sg13g2_stdcell", "sg13g2_io"])
-def test_no_cell_equals_a_kit_cell(our_sigs, lib):
-    kit = _sigs(kit_file(f"libs.ref/{lib}/gds/{lib}.gds"))
-    assert len(kit) > 1
-    found, compared = equal_cells(our_sigs, kit)
-    print(f"{lib}: {len(kit)} kit cells, {compared} of the same bounding-box size as one of ours")
-    assert found == [], f"cells equal to kit cells: {found} ({compared} same-size comparisons)"
-
-
-def test_xor_comparison_finds_an_equal_cell_and_misses_a_changed_one(our_sigs, bdir):
-    """The comparison itself: our cells against themselves are found equal; a copy with one
-    Metal1 shape moved by one grid step is not."""
-    found, compared = equal_cells(our_sigs, our_sigs)
-    assert sorted(found) == sorted((c, c) for c in CELLS) and compared >= 2
-    ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
-    li = ly.find_layer(*layer("Metal1"))
-    s = next(iter(c.shapes(li).each()))
-    c.shapes(li).transform(s, kdb.Trans(5, 0))
-    moved = {"hv_inv_1_moved": _signature(ly, c)}
-    found, _ = equal_cells(our_sigs, moved)
-    assert found == []
