@@ -203,7 +203,7 @@ def _main(a, run_dir: Path, work: Path, summ: Summary) -> int:
     d = sdrc.run(merged, top, work / "drc")
     worst = worst_counts(d.counts)
     summ.step("drc", "PASS" if d.passed else "FAIL",
-              f"signoff.drc (run_drc.py --no_density): {len(d.categories)} rule categories "
+              f"signoff.drc (run_drc.py --no_density, exit code {d.exit_code}): {len(d.categories)} rule categories "
               f"(expected {d.expected_n}, missing {len(d.missing)}), {d.items} errors"
               + (f" ({worst})" if worst else "") + ("; " + "; ".join(d.errors) if d.errors else "")
               + f" (summary {d.run_dir / 'drc_summary.txt'})")
@@ -216,7 +216,7 @@ def _main(a, run_dir: Path, work: Path, summ: Summary) -> int:
         r = lvs.run(merged, top, sch, inp["cell_dir"], work / "lvs")
         bad = [f"{a}/{b}: {s}" for a, b, s in r.circuits if s != "Match"] + r.errors
         summ.step("lvs", "PASS" if r.passed else "FAIL",
-                  f"signoff.lvs (run_lvs.py --run_mode=deep, strict ports): "
+                  f"signoff.lvs (run_lvs.py --run_mode=deep, strict ports, exit code {r.exit_code}): "
                   + ("netlists match" if r.passed else "; ".join(bad) or "no match verdict")
                   + f" (summary {r.run_dir / 'lvs_summary.txt'})")
     except (lvs.LvsError, lvs.gate.LvsError, merge.MergeError) as e:

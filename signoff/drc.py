@@ -14,7 +14,8 @@ gives the verdict PASS only when all of these hold:
   * the set of categories holds every expected category (see ``expected_categories``);
   * no category holds an item;
   * the exit code agrees with the item count (the kit's script exits 1 on any violation).
-Anything else is FAIL, with the categories and their counts. DIR/CELL/drc_summary.txt holds the verdict.
+Anything else is FAIL, with the categories and their counts. DIR/CELL/drc_summary.txt holds the verdict
+and the exit code run_drc.py returned; ``rejudge(DIR/CELL)`` decides a finished run again from them.
 
 Expected categories, derived at run time from the kit (stated rule, checked by tests/test_04_drc*.py):
   (a) the rule ids of the tables in the kit's DRC documents main_rules.md and extra_rules.md,
@@ -64,6 +65,7 @@ CONDITIONAL = {"MIM.gR": "written only when the design holds MIM",
 GEOMETRY_FAMILIES = {"OFFGRID_LAYERS": "_Offgrid", "ACUTE_SCOPE_LAYERS": "_Acute",
                      "ORTHO_ONLY_LAYERS": "_Angle90", "ORTHO_45_LAYERS": "_Angle45"}
 TIMEOUT_S = 1800  # a guard against a hung run; a run that hits it FAILS
+SUMMARY = "drc_summary.txt"  # the verdict and the exit code of the kit script, per run folder
 
 
 class DrcError(RuntimeError):
@@ -320,9 +322,47 @@ def run(gds: Path, topcell: str, run_dir: Path, threads: int = 1,
 def _write_summary(res: DrcResult) -> None:
     try:
         res.run_dir.mkdir(parents=True, exist_ok=True)
-        (res.run_dir / "drc_summary.txt").write_text(res.summary())
+        (res.run_dir / SUMMARY).write_text(res.summary())
     except OSError:
         pass
+
+
+def read_summary(path: Path) -> dict:
+    """What a run recorded in its drc_summary.txt: top cell, verdict, GDS, the exit code of run_drc.py
+    and the error lines. Raises DrcError when the file is missing, a line is missing or duplicated, or
+    the exit code is not a whole number (a run that timed out or never started records 'None')."""
+    p = Path(path)
+    if not p.is_file():
+        raise DrcError(f"DRC summary missing: {p}")
+    text = p.read_text(errors="replace")
+    head = re.match(r"^drc (\S+): (PASS|FAIL)$", text.splitlines()[0] if text else "")
+    if not head:
+        raise DrcError(f"{p}: first line is not 'drc CELL: PASS|FAIL'")
+    out = {"top": head.group(1), "verdict": head.group(2),
+           "errors": re.findall(r"^  error: (.*)$", text, re.M)}
+    for key, pat in (("gds", r"^  gds: (.*)$"), ("exit_code", r"^  exit code: (.*)$")):
+        found = re.findall(pat, text, re.M)
+        if len(found) != 1:
+            raise DrcError(f"{p}: {len(found)} '{key.replace('_', ' ')}' lines, expected one")
+        out[key] = found[0].strip()
+    if not re.fullmatch(r"-?\d+", out["exit_code"]):
+        raise DrcError(f"{p}: no exit code of run_drc.py recorded ('{out['exit_code']}')")
+    out["exit_code"] = int(out["exit_code"])
+    return out
+
+
+def rejudge(run_dir: Path, expected: set[str] | None = None) -> DrcResult:
+    """The verdict of a finished run, decided again from its folder: the exit code run_drc.py returned,
+    as the gate recorded it in drc_summary.txt, and the report databases the run wrote. The recorded
+    error lines are kept, and a recorded verdict that differs from the new one is an error."""
+    run_dir = Path(run_dir)
+    rec = read_summary(run_dir / SUMMARY)
+    res = DrcResult(gds=Path(rec["gds"]), topcell=rec["top"], run_dir=run_dir, exit_code=rec["exit_code"])
+    res.errors += [f"recorded: {e}" for e in rec["errors"]]
+    judge(res, expected)
+    if (rec["verdict"] == "PASS") is not res.passed:
+        res.errors.append(f"recorded verdict {rec['verdict']} differs from the re-judged one")
+    return res
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -27,7 +27,8 @@ sides.
 
 Verdict PASS only when: run_lvs.py exits 0 within the time-out; its log says
 "Congratulations! Netlists match." and not "Netlists don't match"; the .lvsdb reads, every circuit
-pair in it has status Match and it holds no error message. DIR/lvs_summary.txt holds the verdict.
+pair in it has status Match and it holds no error message. DIR/lvs_summary.txt holds the verdict and
+the exit code run_lvs.py returned; ``rejudge(DIR)`` decides a finished run again from them.
 """
 from __future__ import annotations
 
@@ -47,6 +48,7 @@ LAYOUT_SUFFIX = "__layout"
 TIMEOUT_S = 1800
 MATCH = "Congratulations! Netlists match."
 NO_MATCH = "Netlists don't match"
+SUMMARY = "lvs_summary.txt"  # the verdict and the exit code of the kit script, per run folder
 
 
 class LvsError(RuntimeError):
@@ -270,6 +272,18 @@ def read_lvsdb(res: LvsResult, path: Path) -> None:
         res.messages.append(f"{'E' if e.severity == kdb.Severity.Error else 'W'} {e.message}")
 
 
+def read_kit_outputs(res: LvsResult, kit_dir: Path) -> None:
+    """The kit run's log verdict lines and its .lvsdb, into ``res``."""
+    log = kit_dir / "lvs_layout.log"
+    if log.is_file():
+        text = log.read_text(errors="replace")
+        res.log_match = MATCH in text
+        res.log_nomatch = NO_MATCH in text
+    else:
+        res.errors.append(f"the run wrote no log ({log.name})")
+    read_lvsdb(res, kit_dir / "lvs_layout.lvsdb")
+
+
 def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
         parent_cdl: Path | None = None, timeout_s: int = TIMEOUT_S) -> LvsResult:
     run_dir = Path(run_dir).resolve()
@@ -311,14 +325,7 @@ def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
     res.exit_code, res.seconds, err = run_kit_script(cmd, run_dir, "run_lvs.out", timeout_s)
     if err:
         res.errors.append(err)
-    log = kit_dir / "lvs_layout.log"
-    if log.is_file():
-        text = log.read_text(errors="replace")
-        res.log_match = MATCH in text
-        res.log_nomatch = NO_MATCH in text
-    else:
-        res.errors.append(f"the run wrote no log ({log.name})")
-    read_lvsdb(res, kit_dir / "lvs_layout.lvsdb")
+    read_kit_outputs(res, kit_dir)
     ext = kit_dir / "lvs_layout_extracted.cir"
     res.extracted = ext if ext.is_file() else None
     _write_summary(res)
@@ -327,9 +334,43 @@ def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
 
 def _write_summary(res: LvsResult) -> None:
     try:
-        (res.run_dir / "lvs_summary.txt").write_text(res.summary())
+        (res.run_dir / SUMMARY).write_text(res.summary())
     except OSError:
         pass
+
+
+def read_summary(path: Path) -> dict:
+    """What a run recorded in its lvs_summary.txt: top cell, verdict, the exit code of run_lvs.py and the
+    error lines. Raises LvsError when the file is missing, the exit code line is missing or duplicated,
+    or the exit code is not a whole number (a run that timed out or never started records 'None')."""
+    p = Path(path)
+    if not p.is_file():
+        raise LvsError(f"LVS summary missing: {p}")
+    text = p.read_text(errors="replace")
+    head = re.match(r"^lvs (\S+): (PASS|FAIL)$", text.splitlines()[0] if text else "")
+    if not head:
+        raise LvsError(f"{p}: first line is not 'lvs CELL: PASS|FAIL'")
+    codes = re.findall(r"^  exit code: (.*)$", text, re.M)
+    if len(codes) != 1:
+        raise LvsError(f"{p}: {len(codes)} 'exit code' lines, expected one")
+    if not re.fullmatch(r"-?\d+", codes[0].strip()):
+        raise LvsError(f"{p}: no exit code of run_lvs.py recorded ('{codes[0].strip()}')")
+    return {"top": head.group(1), "verdict": head.group(2), "exit_code": int(codes[0]),
+            "errors": re.findall(r"^  error: (.*)$", text, re.M)}
+
+
+def rejudge(run_dir: Path) -> LvsResult:
+    """The verdict of a finished run, decided again from its folder: the exit code run_lvs.py returned, as
+    the gate recorded it in lvs_summary.txt, the kit's log and the .lvsdb. The recorded error lines are
+    kept, and a recorded verdict that differs from the new one is an error."""
+    run_dir = Path(run_dir)
+    rec = read_summary(run_dir / SUMMARY)
+    res = LvsResult(top=rec["top"], run_dir=run_dir, exit_code=rec["exit_code"])
+    res.errors += [f"recorded: {e}" for e in rec["errors"]]
+    read_kit_outputs(res, run_dir / "kit")
+    if (rec["verdict"] == "PASS") is not res.passed:
+        res.errors.append(f"recorded verdict {rec['verdict']} differs from the re-judged one")
+    return res
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -129,21 +129,69 @@ def test_taps_only_in_columns_and_gaps_filled_with_fill_cells(blk, run_dir):
         assert re.search(rf"\b{n} {m}\b", summ), (m, n)
 
 
-def test_drc_result(blk):
-    d = blk / "drc"
-    res = sdrc.DrcResult(gds=blk / f"{TOP}.gds", topcell=TOP, run_dir=d, exit_code=0)
-    sdrc.judge(res)
+def _step_line(run_dir: Path, step: str) -> str:
+    hit = re.findall(rf"^step {step}: .*$", (run_dir / "block_summary.txt").read_text(), re.M)
+    assert len(hit) == 1, hit
+    return hit[0]
+
+
+def test_drc_result(blk, run_dir):
+    """The block's kit DRC judged again from its run folder: the exit code run_drc.py returned, as the gate
+    recorded it in drc_summary.txt, and the report databases; the block summary's step line states the
+    same exit code."""
+    res = sdrc.rejudge(blk / "drc")
+    assert res.exit_code == 0, res.summary()
     assert res.passed, res.summary()
     assert res.items == 0 and len(res.categories) >= res.expected_n
+    assert re.search(r"^step drc: PASS .*\bexit code 0\)", _step_line(run_dir, "drc")), _step_line(run_dir, "drc")
 
 
-def test_lvs_result(blk):
-    res = slvs.LvsResult(top=TOP, run_dir=blk / "lvs", exit_code=0)
-    log = (blk / "lvs" / "kit" / "lvs_layout.log").read_text()
-    res.log_match = slvs.MATCH in log
-    res.log_nomatch = slvs.NO_MATCH in log
-    slvs.read_lvsdb(res, blk / "lvs" / "kit" / "lvs_layout.lvsdb")
+def test_lvs_result(blk, run_dir):
+    """The block's kit LVS judged again from its run folder: the exit code run_lvs.py returned, as the gate
+    recorded it in lvs_summary.txt, the kit's log and the .lvsdb; the step line states the same exit code."""
+    res = slvs.rejudge(blk / "lvs")
+    assert res.exit_code == 0, res.summary()
     assert res.passed, res.summary()
+    assert res.top == TOP and res.circuits
+    assert re.search(r"^step lvs: PASS .*\bexit code 0\)", _step_line(run_dir, "lvs")), _step_line(run_dir, "lvs")
+
+
+GATES = {"drc": (sdrc, sdrc.DrcError), "lvs": (slvs, slvs.LvsError)}
+
+
+def _damaged_run_folder(blk: Path, tmp: Path, gate: str, *fault_args) -> Path:
+    """A copy of the block's DRC or LVS run folder whose summary is rewritten by
+    tests/faults/summary_exit_code.py (removed when no fault arguments are given)."""
+    d = tmp / gate
+    shutil.copytree(blk / gate, d)
+    summary = GATES[gate][0].SUMMARY
+    if fault_args:
+        _fault("summary_exit_code.py", blk / gate / summary, d / summary, *fault_args)
+    else:
+        (d / summary).unlink()
+    return d
+
+
+@pytest.mark.parametrize("gate", ["drc", "lvs"])
+@pytest.mark.parametrize("damage", [(), ("--mode", "drop"), ("--mode", "garble"), ("--mode", "none")],
+                         ids=["summary_removed", "line_dropped", "garbled", "none"])
+def test_recorded_exit_code_missing_or_garbled_fails(blk, tmp_path, gate, damage):
+    """Without a recorded whole-number exit code the run cannot be judged again: the reader refuses."""
+    mod, err = GATES[gate]
+    d = _damaged_run_folder(blk, tmp_path, gate, *damage)
+    with pytest.raises(err):
+        mod.rejudge(d)
+
+
+@pytest.mark.parametrize("gate", ["drc", "lvs"])
+@pytest.mark.parametrize("code,passes", [(1, False), (0, True)])
+def test_recorded_exit_code_is_what_decides(blk, tmp_path, gate, code, passes):
+    """The same run folder with the recorded exit code rewritten: 1 (the kit scripts' failure code)
+    fails although the reports are clean; 0 written again passes."""
+    mod, _ = GATES[gate]
+    res = mod.rejudge(_damaged_run_folder(blk, tmp_path, gate, "--mode", "set", "--value", code))
+    assert res.exit_code == code
+    assert res.passed is passes, res.summary()
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
