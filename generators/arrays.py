@@ -3,9 +3,10 @@
 ``row_tap_inv_tap``: hv_tap | hv_inv_1 | hv_tap abutted in one row.
 ``row_tap_fill_inv_tap``: hv_tap | hv_fill_1 | hv_inv_1 | hv_fill_2 | hv_inv_1 (MY) | hv_fill_1 |
 hv_fill_2 | hv_tap: gaps of one, two and three sites between cells, each filled with fill cells.
-``abut_array``: two rows sharing the VDD rail (the upper row flipped, MX), each cell next to each
-other cell in each orientation pairing (R0, MY in the lower row; MX, R180 in the upper row), the
-fill cells included (each fill width next to each other cell on both sides, and next to each fill).
+``abut_array``: two rows sharing the VDD rail (the upper row flipped, MX); in each row every ordered
+pairing (left cell, right cell) of the four cells, a cell with itself included, in each pair of the
+row's orientations (R0, MY in the lower row; MX, R180 in the upper row) stands side by side once:
+65 cells per row, starting and ending with hv_tap (see ``neighbour_walk``).
 
 Each array carries Metal1 labels (8/25) of its own nets at the parent level, placed on the pins of
 the instances; its parent netlist (written from the same placement list, instantiating the cells by
@@ -92,6 +93,21 @@ def parent_cdl(name: str, plan: list[Placement], ports: dict[str, list[str]],
     return "\n".join(lines) + "\n"
 
 
+def neighbour_walk(nodes: list) -> list:
+    """A sequence starting and ending with ``nodes[0]`` in which each ordered pair (a, b) of nodes, a == b
+    included, stands side by side exactly once (an Euler circuit of the complete directed graph with
+    loops, by Hierholzer's method; successors taken in the order of ``nodes``): len(nodes)**2 + 1 items."""
+    left = {n: list(nodes) for n in nodes}
+    stack, walk = [nodes[0]], []
+    while stack:
+        v = stack[-1]
+        if left[v]:
+            stack.append(left[v].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
 def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
     """Placement lists of the arrays; widths in nm by cell name."""
     wt, wi = widths["hv_tap"], widths["hv_inv_1"]
@@ -111,17 +127,9 @@ def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
             k += 1
         fill_row.append(Placement(cell, orient, x, 0, nets))
         x += widths[cell]
-    # Each row: T I I' I T T' I' T I T' (I' / T' mirrored): every pairing of the two cells in R0/MY;
-    # then the fill cells F1, F2 (F' mirrored): each of T, T', I, I' on either side of each fill width,
-    # and each fill width beside each other.
-    seq = [("hv_tap", False), ("hv_inv_1", False), ("hv_inv_1", True), ("hv_inv_1", False),
-           ("hv_tap", False), ("hv_tap", True), ("hv_inv_1", True), ("hv_tap", False),
-           ("hv_inv_1", False), ("hv_tap", True)]
-    for f in ("hv_fill_1", "hv_fill_2"):
-        seq += [(f, False), ("hv_inv_1", False), (f, True), ("hv_inv_1", True), (f, False), ("hv_tap", False),
-                (f, True), ("hv_tap", True)]
-    seq += [("hv_fill_1", False), ("hv_fill_1", True), ("hv_fill_2", False), ("hv_fill_2", True),
-            ("hv_fill_1", False), ("hv_tap", False)]
+    # Each row walks once from each (cell, mirrored) to each (cell, mirrored), itself included: every
+    # ordered pairing of the four cells in the row's two orientations stands side by side once.
+    seq = neighbour_walk([(c, m) for c in ("hv_tap", "hv_inv_1", "hv_fill_1", "hv_fill_2") for m in (False, True)])
     arr = []
     k = 0
     for rowi in (0, 1):

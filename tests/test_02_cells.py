@@ -328,44 +328,64 @@ def test_generator_refuses_narrow_and_unknown_drive():
         hv_inv(drive=2)
 
 
-def test_arrays_hold_every_orientation_pairing(bdir):
-    ly = kdb.Layout()
-    ly.read(str(bdir / "arrays.gds"))
-    H = row().height
-    top = ly.cell("abut_array")
+ROW_ORIENTS = {"bottom": ("R0", "MY"), "top": ("MX", "R180")}   # the two rows share the VDD rail at y = H
+
+
+def array_pairings(ly: kdb.Layout, top: kdb.Cell, H: int) -> tuple[dict[int, list], set]:
+    """Rows of ``top`` by bottom y, each a list of (left, right, cell, orientation) in x order, and the
+    set of (left cell, its orientation, right cell, its orientation) of the neighbours in each row;
+    fails where two neighbours do not abut."""
+    bl = ly.find_layer(*layer("prBoundary.boundary"))
     rows: dict[int, list] = {}
     for i in top.each_inst():
         t = i.trans
         orient = {(0, False): "R0", (2, True): "MY", (0, True): "MX", (2, False): "R180"}[(t.angle, t.is_mirror())]
-        cb = kdb.Box(0, 0, i.cell.bbox_per_layer(ly.find_layer(*layer("prBoundary.boundary"))).width(), H)
-        b = cb.transformed(t)
+        b = kdb.Box(0, 0, i.cell.bbox_per_layer(bl).width(), H).transformed(t)
         rows.setdefault(b.bottom, []).append((b.left, b.right, i.cell.name, orient))
-    assert sorted(rows) == [0, H], "two rows sharing the VDD rail at y = H"
     pairs = set()
     for lst in rows.values():
         lst.sort()
         for (l0, r0, n0, o0), (l1, r1, n1, o1) in zip(lst, lst[1:]):
-            assert r0 == l1, "cells not abutted"
+            assert r0 == l1, f"{n0} {o0} and {n1} {o1} not abutted at x {r0} / {l1}"
             pairs.add((n0, o0, n1, o1))
-    assert {o for lst in rows.values() for *_, o in lst} == {"R0", "MY", "MX", "R180"}
-    assert {o for *_, o in rows[H]} == {"MX", "R180"}
-    for a in CELLS:
-        for b in CELLS:
-            for lower, upper in ((("R0", "MY"), ("MX", "R180")),):
-                got = {(o0, o1) for n0, o0, n1, o1 in pairs if (n0, n1) == (a, b)}
-                assert got, f"no {a}|{b} neighbours"
-    for o0, o1 in (("R0", "MY"), ("MY", "R0"), ("MX", "R180"), ("R180", "MX")):
-        assert ("hv_inv_1", o0, "hv_inv_1", o1) in pairs, f"no inverter pair {o0}|{o1}"
-    # each fill width beside each other cell in each orientation of that cell, on either side
-    for f in FILLS:
-        for x in ("hv_inv_1", "hv_tap"):
-            for orients in (("R0", "MY"), ("MX", "R180")):
-                for o in orients:
-                    assert any(p[:2] == (x, o) and p[2] == f for p in pairs), f"no {x} {o} left of {f}"
-                    assert any(p[0] == f and p[2:] == (x, o) for p in pairs), f"no {x} {o} right of {f}"
+    return rows, pairs
+
+
+def missing_pairings(pairs: set) -> list[str]:
+    """Each (left cell, right cell) of CELLS, a cell with itself included, in each pair of the row's
+    orientations, that does not stand side by side in ``pairs``."""
+    return [f"{a} {o0} | {b} {o1} ({row} row)" for row, orients in ROW_ORIENTS.items()
+            for a in CELLS for b in CELLS for o0 in orients for o1 in orients if (a, o0, b, o1) not in pairs]
+
+
+def test_arrays_hold_every_orientation_pairing(bdir):
+    ly = kdb.Layout()
+    ly.read(str(bdir / "arrays.gds"))
+    H = row().height
+    rows, pairs = array_pairings(ly, ly.cell("abut_array"), H)
+    assert sorted(rows) == [0, H], "two rows sharing the VDD rail at y = H"
+    assert {o for *_, o in rows[0]} == set(ROW_ORIENTS["bottom"])
+    assert {o for *_, o in rows[H]} == set(ROW_ORIENTS["top"])
+    missing = missing_pairings(pairs)
+    assert not missing, f"{len(missing)} pairings not in abut_array: {', '.join(missing)}"
     n = sum(len(v) for v in rows.values())
     cdl = (bdir / "abut_array.cdl").read_text()
     assert len(re.findall(r"^X\d+ ", cdl, re.M)) == n
+
+
+@pytest.mark.parametrize("drop", [None, ("hv_inv_1", "R0", "hv_inv_1", "R0"), ("hv_fill_1", "R180", "hv_tap", "MX")],
+                         ids=["all", "inv_R0_inv_R0", "fill1_R180_tap_MX"])
+def test_orientation_pairing_check_names_a_missing_pair(bdir, drop):
+    """The pairing check itself: with every neighbour pair of abut_array it finds nothing missing; with
+    one pairing taken out of the set it names exactly that pairing and its row."""
+    ly = kdb.Layout()
+    ly.read(str(bdir / "arrays.gds"))
+    _, pairs = array_pairings(ly, ly.cell("abut_array"), row().height)
+    if drop is None:
+        assert missing_pairings(pairs) == []
+    else:
+        row_name = "bottom" if drop[1] in ROW_ORIENTS["bottom"] else "top"
+        assert missing_pairings(pairs - {drop}) == [f"{drop[0]} {drop[1]} | {drop[2]} {drop[3]} ({row_name} row)"]
 
 
 def test_fill_row_fills_gaps_of_one_two_and_three_sites(bdir):

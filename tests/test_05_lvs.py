@@ -156,7 +156,7 @@ def test_device_length_just_past_the_tolerance(bdir, tmp_path, fault_name, passe
 
 @pytest.mark.parametrize("node,passes", [("none", True), ("nmos_gate", False), ("pmos_gate", False)])
 def test_one_cell_of_an_abutted_row_damaged(bdir, tmp_path, node, passes):
-    """abut_array holds eighteen inverters, twenty taps and the fill cells. One inverter (the fourth, by
+    """abut_array holds thirty-two inverters, thirty-four taps and the fill cells. One inverter (the fourth, by
     y then x) is copied into the top cell as flat shapes: with nothing else changed the array still
     matches; with the only Cont of one of its gates removed the array fails, while its sister inverters
     are untouched."""
