@@ -118,12 +118,12 @@ def test_garbled_report_is_refused(bdir, tmp_path, edit):
 
 
 # ---------------------------------------------------------------- planted kit cells (copies)
-def _plant(bdir, tmp_path, cell, kit_cell, orient, xs, yr, nudge=False):
+def _plant(bdir, tmp_path, cell, kit_cell, orient, xs, yr, nudge=()):
     src = tmp_path / "copy.gds"
     shutil.copy(bdir / "unleak_hv.gds", src)
     out = tmp_path / "planted.gds"
     args = [src, cell, out, "--kit-cell", kit_cell, "--orient", orient, "--x-sites", xs, "--y-rows", yr]
-    fault("kit_xor_plant.py", *args, *(["--nudge"] if nudge else []))
+    fault("kit_xor_plant.py", *args, *nudge)
     return out
 
 
@@ -155,11 +155,13 @@ def test_planted_kit_cell_fails_the_cli(bdir, tmp_path):
     assert rep["verdict"] == "FAIL" and ("sg13g2_inv_1", "MX", "hv_inv_1") in rep["finds"]
 
 
-@pytest.mark.parametrize("orient", ["MX", "R0"])
-def test_near_miss_one_grid_step_is_not_found(bdir, tmp_path, orient):
-    """The same plant with one GatPoly polygon one kit grid step to the right: every area is unchanged,
-    so the XOR decides that window, and it is not equal."""
-    res = kx.run(_plant(bdir, tmp_path, "hv_inv_1", "sg13g2_inv_1", orient, 1, 1, nudge=True), ["sg13g2_stdcell"])
+@pytest.mark.parametrize("orient,layer,direction", [("MX", "GatPoly", "x"), ("R0", "GatPoly", "y"),
+                                                     ("R180", "Activ", "x"), ("MY", "Metal1", "y")])
+def test_near_miss_one_grid_step_is_not_found(bdir, tmp_path, orient, layer, direction):
+    """The same plant with one polygon of one layer one kit grid step off (right or up): every area is
+    unchanged, so the XOR decides that window, and it is not equal."""
+    gds = _plant(bdir, tmp_path, "hv_inv_1", "sg13g2_inv_1", orient, 1, 1, ("--nudge", layer, "--nudge-dir", direction))
+    res = kx.run(gds, ["sg13g2_stdcell"])
     assert res.passed and res.finds == [], res.summary()
     x, y = res.site, round(core_site()[1] / res.dbu)
     assert ("sg13g2_inv_1", orient, "hv_inv_1", x, y) in {(f.kit_cell, f.orient, f.cell, f.x, f.y) for f in res.xored}
