@@ -186,7 +186,7 @@ def test_recorded_exit_code_missing_or_garbled_fails(blk, tmp_path, gate, damage
 @pytest.mark.parametrize("gate", ["drc", "lvs"])
 @pytest.mark.parametrize("code,passes", [(1, False), (0, True)])
 def test_recorded_exit_code_is_what_decides(blk, tmp_path, gate, code, passes):
-    """The same run folder with the recorded exit code rewritten: 1 (the kit scripts' failure code)
+    """The same run folder with the recorded exit code rewritten: 1 (a non-zero exit)
     fails although the reports are clean; 0 written again passes."""
     mod, _ = GATES[gate]
     res = mod.rejudge(_damaged_run_folder(blk, tmp_path, gate, "--mode", "set", "--value", code))
