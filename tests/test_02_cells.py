@@ -1,8 +1,9 @@
 """Level 2: the generated cells hv_inv_1, hv_tap, hv_fill_1 and hv_fill_2, measured on the GDS that
 generators.build wrote.
 
-The unleak specification, sections "The library" (central cells; core cells: fill), "Rules of the
-deck" (ring, narrow, thick_oxide, lvs_taps, pin_access) and "Sign-off" (no cell equal to a kit cell).
+The unleak specification, sections "The library" (central cells; core cells: fill) and "Rules of the
+deck" (ring, narrow, thick_oxide, lvs_taps, pin_access). No cell equal to a kit cell (section
+"Sign-off"): tests/test_02_kit_xor.py.
 """
 from __future__ import annotations
 
@@ -20,7 +21,7 @@ from generators.row import RowError, nm, r, row  # noqa: E402
 from template.template import load  # noqa: E402
 from unleak.cdl import cell_cdl  # noqa: E402
 from unleak.config import DEFAULT_RULES, load as load_rules  # noqa: E402
-from unleak.kit import kit_file, rule  # noqa: E402
+from unleak.kit import rule  # noqa: E402
 from unleak.layers import layer, layer_map  # noqa: E402
 
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
@@ -346,44 +347,64 @@ def test_generator_widths_at_the_narrow_floor_pass_one_grid_step_below_fails(tmp
     assert sorted((kind, w) for kind, _, w, _ in _devices(ly, cell)) == [("nmos", nm(floor)), ("pmos", nm(floor))]
 
 
-def test_arrays_hold_every_orientation_pairing(bdir):
-    ly = kdb.Layout()
-    ly.read(str(bdir / "arrays.gds"))
-    H = row().height
-    top = ly.cell("abut_array")
+ROW_ORIENTS = {"bottom": ("R0", "MY"), "top": ("MX", "R180")}   # the two rows share the VDD rail at y = H
+
+
+def array_pairings(ly: kdb.Layout, top: kdb.Cell, H: int) -> tuple[dict[int, list], set]:
+    """Rows of ``top`` by bottom y, each a list of (left, right, cell, orientation) in x order, and the
+    set of (left cell, its orientation, right cell, its orientation) of the neighbours in each row;
+    fails where two neighbours do not abut."""
+    bl = ly.find_layer(*layer("prBoundary.boundary"))
     rows: dict[int, list] = {}
     for i in top.each_inst():
         t = i.trans
         orient = {(0, False): "R0", (2, True): "MY", (0, True): "MX", (2, False): "R180"}[(t.angle, t.is_mirror())]
-        cb = kdb.Box(0, 0, i.cell.bbox_per_layer(ly.find_layer(*layer("prBoundary.boundary"))).width(), H)
-        b = cb.transformed(t)
+        b = kdb.Box(0, 0, i.cell.bbox_per_layer(bl).width(), H).transformed(t)
         rows.setdefault(b.bottom, []).append((b.left, b.right, i.cell.name, orient))
-    assert sorted(rows) == [0, H], "two rows sharing the VDD rail at y = H"
     pairs = set()
     for lst in rows.values():
         lst.sort()
         for (l0, r0, n0, o0), (l1, r1, n1, o1) in zip(lst, lst[1:]):
-            assert r0 == l1, "cells not abutted"
+            assert r0 == l1, f"{n0} {o0} and {n1} {o1} not abutted at x {r0} / {l1}"
             pairs.add((n0, o0, n1, o1))
-    assert {o for lst in rows.values() for *_, o in lst} == {"R0", "MY", "MX", "R180"}
-    assert {o for *_, o in rows[H]} == {"MX", "R180"}
-    for a in CELLS:
-        for b in CELLS:
-            for lower, upper in ((("R0", "MY"), ("MX", "R180")),):
-                got = {(o0, o1) for n0, o0, n1, o1 in pairs if (n0, n1) == (a, b)}
-                assert got, f"no {a}|{b} neighbours"
-    for o0, o1 in (("R0", "MY"), ("MY", "R0"), ("MX", "R180"), ("R180", "MX")):
-        assert ("hv_inv_1", o0, "hv_inv_1", o1) in pairs, f"no inverter pair {o0}|{o1}"
-    # each fill width beside each other cell in each orientation of that cell, on either side
-    for f in FILLS:
-        for x in ("hv_inv_1", "hv_tap"):
-            for orients in (("R0", "MY"), ("MX", "R180")):
-                for o in orients:
-                    assert any(p[:2] == (x, o) and p[2] == f for p in pairs), f"no {x} {o} left of {f}"
-                    assert any(p[0] == f and p[2:] == (x, o) for p in pairs), f"no {x} {o} right of {f}"
+    return rows, pairs
+
+
+def missing_pairings(pairs: set) -> list[str]:
+    """Each (left cell, right cell) of CELLS, a cell with itself included, in each pair of the row's
+    orientations, that does not stand side by side in ``pairs``."""
+    return [f"{a} {o0} | {b} {o1} ({row} row)" for row, orients in ROW_ORIENTS.items()
+            for a in CELLS for b in CELLS for o0 in orients for o1 in orients if (a, o0, b, o1) not in pairs]
+
+
+def test_arrays_hold_every_orientation_pairing(bdir):
+    ly = kdb.Layout()
+    ly.read(str(bdir / "arrays.gds"))
+    H = row().height
+    rows, pairs = array_pairings(ly, ly.cell("abut_array"), H)
+    assert sorted(rows) == [0, H], "two rows sharing the VDD rail at y = H"
+    assert {o for *_, o in rows[0]} == set(ROW_ORIENTS["bottom"])
+    assert {o for *_, o in rows[H]} == set(ROW_ORIENTS["top"])
+    missing = missing_pairings(pairs)
+    assert not missing, f"{len(missing)} pairings not in abut_array: {', '.join(missing)}"
     n = sum(len(v) for v in rows.values())
     cdl = (bdir / "abut_array.cdl").read_text()
     assert len(re.findall(r"^X\d+ ", cdl, re.M)) == n
+
+
+@pytest.mark.parametrize("drop", [None, ("hv_inv_1", "R0", "hv_inv_1", "R0"), ("hv_fill_1", "R180", "hv_tap", "MX")],
+                         ids=["all", "inv_R0_inv_R0", "fill1_R180_tap_MX"])
+def test_orientation_pairing_check_names_a_missing_pair(bdir, drop):
+    """The pairing check itself: with every neighbour pair of abut_array it finds nothing missing; with
+    one pairing taken out of the set it names exactly that pairing and its row."""
+    ly = kdb.Layout()
+    ly.read(str(bdir / "arrays.gds"))
+    _, pairs = array_pairings(ly, ly.cell("abut_array"), row().height)
+    if drop is None:
+        assert missing_pairings(pairs) == []
+    else:
+        row_name = "bottom" if drop[1] in ROW_ORIENTS["bottom"] else "top"
+        assert missing_pairings(pairs - {drop}) == [f"{drop[0]} {drop[1]} | {drop[2]} {drop[3]} ({row_name} row)"]
 
 
 def test_fill_row_fills_gaps_of_one_two_and_three_sites(bdir):
@@ -408,69 +429,3 @@ def test_fill_row_fills_gaps_of_one_two_and_three_sites(bdir):
     assert {n for *_, n in spans} == set(CELLS)
     cdl = (bdir / "row_tap_fill_inv_tap.cdl").read_text()
     assert len(re.findall(r"^X\d+ ", cdl, re.M)) == len(spans)
-
-
-# ---------------------------------------------------------------------------------------------
-# no cell equal to a kit cell (the unleak specification, section "Sign-off")
-# ---------------------------------------------------------------------------------------------
-XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
-
-
-def _signature(ly, c):
-    regs = []
-    for n in XOR_LAYERS:
-        li = ly.find_layer(*layer(n))
-        regs.append(kdb.Region(c.begin_shapes_rec(li)).merged() if li is not None else kdb.Region())
-    bb = kdb.Box()
-    for rg in regs:
-        bb += rg.bbox()
-    return bb, regs
-
-
-def equal_cells(ours: dict, theirs: dict) -> tuple[list[tuple[str, str]], int]:
-    """Pairs (our cell, other cell) whose Activ, GatPoly and Metal1 XOR to nothing once their
-    bounding boxes are aligned; compared only where the bounding boxes have the same size."""
-    found, compared = [], 0
-    for on, (obb, oregs) in ours.items():
-        for tn, (tbb, tregs) in theirs.items():
-            if obb.empty() or tbb.empty() or (obb.width(), obb.height()) != (tbb.width(), tbb.height()):
-                continue
-            compared += 1
-            d = kdb.Trans(obb.left - tbb.left, obb.bottom - tbb.bottom)
-            if all((a ^ b.transformed(d)).is_empty() for a, b in zip(oregs, tregs)):
-                found.append((on, tn))
-    return found, compared
-
-
-def _sigs(path):
-    ly = kdb.Layout()
-    ly.read(str(path))
-    return {c.name: _signature(ly, c) for c in ly.each_cell()}
-
-
-@pytest.fixture(scope="module")
-def our_sigs(bdir):
-    return {k: v for k, v in _sigs(bdir / "unleak_hv.gds").items() if k in CELLS}
-
-
-@pytest.mark.parametrize("lib", ["sg13g2_stdcell", "sg13g2_io"])
-def test_no_cell_equals_a_kit_cell(our_sigs, lib):
-    kit = _sigs(kit_file(f"libs.ref/{lib}/gds/{lib}.gds"))
-    assert len(kit) > 1
-    found, compared = equal_cells(our_sigs, kit)
-    print(f"{lib}: {len(kit)} kit cells, {compared} of the same bounding-box size as one of ours")
-    assert found == [], f"cells equal to kit cells: {found} ({compared} same-size comparisons)"
-
-
-def test_xor_comparison_finds_an_equal_cell_and_misses_a_changed_one(our_sigs, bdir):
-    """The comparison itself: our cells against themselves are found equal; a copy with one
-    Metal1 shape moved by one grid step is not."""
-    found, compared = equal_cells(our_sigs, our_sigs)
-    assert sorted(found) == sorted((c, c) for c in CELLS) and compared >= 2
-    ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
-    li = ly.find_layer(*layer("Metal1"))
-    s = next(iter(c.shapes(li).each()))
-    c.shapes(li).transform(s, kdb.Trans(GRID, 0))
-    moved = {"hv_inv_1_moved": _signature(ly, c)}
-    found, _ = equal_cells(our_sigs, moved)
-    assert found == []
