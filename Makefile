@@ -24,6 +24,7 @@ $(VENV)/.done: requirements.lock
 	$(VENV)/bin/pip install -q uv==$(UV_VERSION)
 	$(UV) pip sync -q --python $(PY) requirements.lock
 	$(UV) pip install -q --python $(PY) --no-deps ihp-gdsfactory==2.0.1
+	$(UV) pip install -q --python $(PY) --no-deps -e $(ROOT)
 	touch $@
 
 setup: $(VENV)/.done tools

@@ -18,7 +18,10 @@ from typing import Any, Callable
 import yaml
 
 from . import kit as kitmod
+from . import rules as rulesmod
 from .errors import InputError
+
+DEFAULT_RULES = Path(__file__).resolve().parent.parent / "config" / "unleak.yaml"
 
 
 class ConfigError(InputError):
@@ -78,9 +81,19 @@ def _rows(key: str, v: Any) -> Any:
     raise ConfigError(f"rule file key '{key}' must be 'all' or a non-empty list of row names, got {v!r}")
 
 
+def _rule_selection(key: str, v: Any) -> list[str]:
+    """`all` or a list of rule ids of the deck (unleak/rules/__init__.py), each once."""
+    try:
+        return rulesmod.selection(v, f"rule file key '{key}'")
+    except InputError as e:
+        raise ConfigError(str(e)) from None
+
+
 # The whole rule file: every key, nested as in the file, with its checker.
 SCHEMA: dict[str, Any] = {
     "kit": _str,
+    # The rules a run judges when the command line names none (--rules-only overrides it).
+    "run": _rule_selection,
     "nets": {"ground": _net_list, "supply": _net_list},
     # The unleak specification, section "Rules of the deck", rule 1.
     "ring": {"mode": _one_of("full", "partial")},

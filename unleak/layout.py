@@ -3,6 +3,13 @@
 The deck works on the merged view of a cell: every shape of the cell and of the cells it places is
 taken flat, so that for a top cell made of several cells the neighbours' shapes are part of what is
 judged. Layers are named as in ``unleak.kit.LAYERS`` (the kit's GDS layer/datatype numbers).
+
+The unleak specification, section "Inputs": a GDS holding none of the kit's device layers (drawn in
+another layer map) is bad input; a layer that a GDS lacks is not by itself bad input (the summary
+states it, and the rules judge what is there). A layer counts as held when some cell of the file has
+a shape on it. With no cell named, the deck judges every cell whose tree (the cell and the cells it
+places, at any depth) holds Activ; when no cell of the file holds Activ (a fill cell's own GDS), its
+top cells are judged, each with nothing to judge.
 """
 from __future__ import annotations
 
@@ -11,6 +18,9 @@ from pathlib import Path
 from .db import kdb
 from .errors import InputError
 from .kit import LAYERS
+
+# The kit layers that form its devices (active area, gate, implants, wells, thick oxide, contact).
+DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell", "ThickGateOx")
 
 
 class Design:
@@ -29,6 +39,46 @@ class Design:
         if self.layout.cells() == 0:
             raise InputError(f"GDS file {self.path} holds no cell")
         self.dbu = self.layout.dbu
+        self._held = {name for name in LAYERS if self._holds(name)}
+        if not self._held & set(DEVICE_LAYERS):
+            kinds = sorted({f"{i.layer}/{i.datatype}" for i in self.layout.layer_infos()},
+                           key=lambda t: tuple(map(int, t.split("/"))))
+            raise InputError(f"GDS file {self.path} holds none of the kit's device layers ("
+                             + ", ".join(f"{n} {'/'.join(map(str, LAYERS[n]))}" for n in DEVICE_LAYERS)
+                             + f"); it holds {', '.join(kinds[:8]) or 'no layer'}"
+                             + (f" and {len(kinds) - 8} more" if len(kinds) > 8 else "")
+                             + ": another layer map?")
+
+    def _holds(self, name: str) -> bool:
+        li = self.layer_index(name)
+        return li is not None and any(not c.shapes(li).is_empty() for c in self.layout.each_cell())
+
+    def holds(self, name: str) -> bool:
+        """True when some cell of the file has a shape on the named kit layer."""
+        if name not in LAYERS:
+            raise KeyError(f"layer name '{name}' is not in unleak.kit.LAYERS")
+        return name in self._held
+
+    def absent(self, names) -> list[str]:
+        """The named kit layers (in the order given) that no cell of the file has a shape on."""
+        return [n for n in names if not self.holds(n)]
+
+    def cells_holding(self, name: str) -> tuple[list[str], list[str]]:
+        """(cells whose tree holds a shape on the layer, the other cells), each sorted by name."""
+        li = self.layer_index(name)
+        has: set[int] = set()
+        if li is not None:
+            # children before parents: a cell's tree holds the layer when it or a child's tree does
+            for ci in self.layout.each_cell_bottom_up():
+                c = self.layout.cell(ci)
+                if not c.shapes(li).is_empty() or any(k in has for k in c.each_child_cell()):
+                    has.add(ci)
+        yes = sorted(self.layout.cell(ci).name for ci in has)
+        no = sorted(c.name for c in self.layout.each_cell() if c.cell_index() not in has)
+        return yes, no
+
+    def top_cells(self) -> list[str]:
+        return sorted(c.name for c in self.layout.top_cells())
 
     def layer_index(self, name: str) -> int | None:
         """Index of a named kit layer in this GDS, or None when the GDS does not hold that layer."""

@@ -7,7 +7,9 @@ from typing import Any
 PASS = "pass"
 FAIL = "fail"
 ERROR = "error"
-NOT_RUN = "not run"
+NOT_RUN = "not run"      # a rule asked that did not run: never a pass
+NOT_ASKED = "not asked"  # a built rule that the run was not asked to judge
+NOT_BUILT = "not built"  # a rule of the specification that this release does not have
 
 
 @dataclass
@@ -48,6 +50,8 @@ class RuleOutcome:
     cells: list[CellOutcome] = field(default_factory=list)
     not_run_reason: str = ""
     error: str = ""
+    asked: bool = True   # the run was asked to judge this rule
+    built: bool = True   # the rule is built in this release
 
     @property
     def ran(self) -> bool:
@@ -56,7 +60,9 @@ class RuleOutcome:
     @property
     def verdict(self) -> str:
         if not self.ran:
-            return NOT_RUN
+            if self.asked:
+                return NOT_RUN
+            return NOT_BUILT if not self.built else NOT_ASKED
         if self.error or not self.cells or any(c.verdict == ERROR for c in self.cells):
             return ERROR
         if any(c.verdict == FAIL for c in self.cells):

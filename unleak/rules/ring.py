@@ -39,6 +39,7 @@ the NWell inside the ring, or the ring piece that is not tied to ground.
 from __future__ import annotations
 
 from ..db import kdb
+from ..kit import LAYERS
 from ..result import FAIL, PASS, CellOutcome, Marker, Value
 
 RULE_ID = "ring"
@@ -47,12 +48,34 @@ SECTION = 'the unleak specification, section "Rules of the deck", rule 1 (ring)'
 TEXT = ("every n+ Activ and every NWell on a different net is separated by a p+ ring (p+ Activ with Cont "
         "and Metal1) tied to ground; full: the ring is closed; partial: the ring may break only where "
         "GatPoly crosses from an N device to a P device; a break anywhere else fails in both modes")
-# Layers the rule cannot judge without: their absence from the GDS is bad input.
-NEEDS = ("Activ", "pSD", "Cont", "Metal1", "Metal1.text")
-# Layers the rule reads when the GDS holds them (a cell may have no well, no gate or no Metal2).
-USES = ("NWell", "GatPoly", "Via1", "Metal2", "Metal2.text")
+# Layers the rule reads, each with what the rule cannot see when the GDS holds no shape on it. None
+# is required: the unleak specification, section "Inputs", has a layer that a GDS lacks stated in the
+# summary with what each rule could not see without it, and the rule judges what is there.
+BLIND = {
+    "Activ": "no n+ region to judge and no p+ ring",
+    "pSD": "no p+ Activ, so every Activ is taken as n+ and no ring exists",
+    "Cont": "no Activ is connected to Metal1, so no ring is tied to a named net",
+    "Metal1": "no Activ is connected to a net of metal, so no ring is tied to a named net",
+    "Metal1.text": "no Metal1 net carries a name",
+    "NWell": "no NWell to keep apart from n+, and no n+ region is a well tie",
+    "GatPoly": "no gate, so no GatPoly crosses from an N to a P device (partial mode bridges no gap)",
+    "Via1": "no Metal2 net joins a Metal1 net",
+    "Metal2": "no Metal2 net joins a Metal1 net",
+    "Metal2.text": "no Metal2 net carries a name",
+}
+READS = tuple(BLIND)
+NO_TEXT = ("the GDS holds no Metal1 text (8/25) and no Metal2 text (10/25), so no net carries a name "
+           "and no ring is tied to a named ground net")
 MODES = ("full", "partial")
 BRIDGE_KEY = "Gat_d"
+
+
+def blind(absent) -> list[str]:
+    """What the rule could not see, one statement per absent layer it reads (in READS order)."""
+    out = [f"{name} ({'/'.join(map(str, LAYERS[name]))}) absent: {BLIND[name]}" for name in READS if name in absent]
+    if "Metal1.text" in absent and "Metal2.text" in absent:
+        out.append(NO_TEXT)
+    return out
 
 
 def values(cfg, mode: str, mode_source: str) -> list[Value]:
@@ -295,7 +318,11 @@ def check(cv, cfg, mode: str) -> CellOutcome:
                     for piece in ring.interacting(kdb.Region(rp)).each():
                         pr = kdb.Region(piece)
                         names = set().union(*[nm for _, nm in nets.of("ring", pr)]) if nets.of("ring", pr) else set()
-                        if not names:
+                        if not names and not (cv.design.holds("Metal1.text") or cv.design.holds("Metal2.text")):
+                            reasons.append(f"ring piece at {_box_text(cv, piece.bbox())} is not tied to a named "
+                                           f"net: {NO_TEXT}")
+                            shapes.append(piece)
+                        elif not names:
                             reasons.append(f"ring piece at {_box_text(cv, piece.bbox())} is not tied to any named net "
                                            "(no Cont and Metal1 to a labelled net)")
                             shapes.append(piece)
@@ -315,4 +342,4 @@ def _box_text(cv, b) -> str:
     return f"({cv.to_um(b.left)}, {cv.to_um(b.bottom)})-({cv.to_um(b.right)}, {cv.to_um(b.top)}) um"
 
 
-__all__ = ["RULE_ID", "NUMBER", "SECTION", "TEXT", "NEEDS", "USES", "values", "check"]
+__all__ = ["RULE_ID", "NUMBER", "SECTION", "TEXT", "BLIND", "READS", "blind", "values", "check"]
