@@ -5,10 +5,15 @@
 Phases, each after the one before; the steps of a phase run in parallel:
   1. cells:   generators.build -> RUN/gds (cells, arrays)
   2. views:   signoff.lef -> RUN/lef/unleak_hv.lef; signoff.charlib assembles RUN/lib (per corner)
-  3. deck:    unleak on every cell, rule modes full and partial -> RUN/deck/<cell>.<mode>.{lyrdb,summary.txt};
-              unleak on the kit's sg13g2_stdcell and sg13g2_io cells -> RUN/deck/kit_<lib>.{lyrdb,summary.txt}
-              (the unleak specification, section "Proof": those findings are reported, not required
-              to be zero, so exit 1 (violations) is accepted there; a bad input or rule error is not);
+  3. deck:    unleak, asked for the rules built in this release (--rules-only, from
+              unleak.rules.BUILT), rule modes full and partial: on the whole unleak_hv.gds with no
+              --cell (every cell whose tree holds Activ; the fill cells, which hold none, listed as
+              not judged) -> RUN/deck/unleak_hv.<mode>.{lyrdb,summary.txt}; on each fill cell's own GDS
+              (nothing to judge: a pass with 0 n+ regions stated) -> RUN/deck/<fill>.<mode>.{...};
+              unleak on every Activ cell of the kit's sg13g2_stdcell and sg13g2_io GDS ->
+              RUN/deck/kit_<lib>.{lyrdb,summary.txt} (the unleak specification, section "Proof": those
+              findings are reported, not required to be zero, so exit 1 (violations) is accepted
+              there; a bad input or rule error is not);
               block.run: the routed block with its DRC, LVS and STA -> RUN/block, RUN/block_summary.txt
 Writes RUN/library_summary.txt: one line per step with its verdict, exit code and seconds.
 A step that fails, or whose outputs are missing, fails the run (exit 1).
@@ -26,6 +31,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
 MODES = ("full", "partial")
+# Cells that hold no Activ: judged on their own GDS (RUN/gds/<cell>.gds), where they have nothing to judge.
+FILL_CELLS = ("hv_fill_1", "hv_fill_2")
 
 
 @dataclass
@@ -51,15 +58,23 @@ def phases(run: Path) -> list[list[Step]]:
         Step("liberty", [py, "-m", "signoff.charlib", "--assemble", "--out", str(lib)], []),
     ]
     decks = []
-    for c in CELLS:
-        for m in MODES:
+    asked = ",".join(built_rules())
+    rules_file = str(ROOT / "config" / "unleak.yaml")
+    for m in MODES:
+        name = f"unleak_hv.{m}"
+        decks.append(Step(
+            f"deck {name}",
+            [py, "-m", "unleak", "--gds", str(gds / "unleak_hv.gds"), "--rules", rules_file, "--rules-only", asked,
+             "--mode", m, "--out", str(deck), "--name", name, "--lef", str(lef)]
+            + [a for c in CELLS for a in ("--cdl", str(ROOT / "cells" / c / f"{c}.cdl"))],
+            [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"]))
+        for c in FILL_CELLS:
             name = f"{c}.{m}"
             decks.append(Step(
                 f"deck {name}",
-                [py, "-m", "unleak", "--gds", str(gds / "unleak_hv.gds"), "--cell", c,
-                 "--cdl", str(ROOT / "cells" / c / f"{c}.cdl"), "--lef", str(lef),
-                 "--rules", str(ROOT / "config" / "unleak.yaml"), "--mode", m,
-                 "--out", str(deck), "--name", name],
+                [py, "-m", "unleak", "--gds", str(gds / f"{c}.gds"), "--rules", rules_file, "--rules-only", asked,
+                 "--mode", m, "--out", str(deck), "--name", name, "--lef", str(lef),
+                 "--cdl", str(ROOT / "cells" / c / f"{c}.cdl")],
                 [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"]))
     decks.insert(0, Step("block", [py, "-m", "block.run", "--run", str(run)], [run / "block_summary.txt"]))
     for lib, rel in KIT_LIBS.items():
@@ -67,9 +82,8 @@ def phases(run: Path) -> list[list[Step]]:
         name = f"kit_{lib}"
         decks.append(Step(
             f"deck {name} (report)",
-            [sys.executable, "-m", "unleak", "--gds", str(kgds)]
-            + [a for c in top_cells(kgds) for a in ("--cell", c)]
-            + ["--rules", str(ROOT / "config" / "unleak.yaml"), "--out", str(deck), "--name", name],
+            [py, "-m", "unleak", "--gds", str(kgds), "--rules", rules_file, "--rules-only", asked,
+             "--out", str(deck), "--name", name],
             [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"], ok_codes=(0, 1)))
     return [cells, views, decks]
 
@@ -85,11 +99,10 @@ def kit_gds(rel: str) -> Path:
     return kit_file(rel)
 
 
-def top_cells(gds: Path) -> list[str]:
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    return sorted(c.name for c in ly.top_cells())
+def built_rules() -> list[str]:
+    """The rules the deck runs are asked for by name: those built in this release."""
+    from unleak.rules import BUILT
+    return list(BUILT)
 
 
 def run_step(step: Step, logdir: Path) -> tuple[Step, int, float, str]:
