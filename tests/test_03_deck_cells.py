@@ -8,6 +8,8 @@ built hv_inv_1 GDS.
 
 The cells come from the tests' one build per session (cells_support.built, generators.build);
 test_flow_deck_outputs reads what `python -m flow.library` wrote into the run folder (UNLEAK_RUN).
+A fill cell's own GDS holds no Activ and passes with nothing to judge; a copy of hv_inv_1 with its
+labels deleted (tests/faults/deck_strip_text.py) is judged and fails rule ring with that reason.
 """
 from __future__ import annotations
 
@@ -20,12 +22,15 @@ from pathlib import Path
 import pytest
 
 from unleak import report, rules
+from unleak.db import kdb
+from unleak.rules.ring import NO_TEXT
 from cells_support import built as build_once, env
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
 ENV = env()
 CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
+FILLS = ("hv_fill_1", "hv_fill_2")  # the cells that hold no Activ
 MODES = ("full", "partial")
 
 pytestmark = pytest.mark.xdist_group("deck_cells")
@@ -40,8 +45,8 @@ def built(tmp_path_factory) -> Path:
 
 
 def deck(gds: Path, cells, mode: str, out: Path, name: str, cells_no_cdl=()) -> tuple[int, dict, str]:
-    argv = [sys.executable, "-m", "unleak", "--gds", str(gds), "--rules", str(RULES), "--mode", mode,
-            "--out", str(out), "--name", name]
+    argv = [sys.executable, "-m", "unleak", "--gds", str(gds), "--rules", str(RULES), "--rules-only", "ring",
+            "--mode", mode, "--out", str(out), "--name", name]
     for c in cells:
         argv += ["--cell", c, "--cdl", str(ROOT / "cells" / c / f"{c}.cdl")]
     for c in cells_no_cdl:
@@ -132,13 +137,76 @@ def test_fault_scripts_say_they_are_deliberate():
         assert f.read_text().splitlines()[0].startswith("# DELIBERATE TEST BUG"), f
 
 
-@pytest.mark.parametrize("cell", CELLS)
+def activ_cells(gds: Path) -> tuple[list[str], list[str]]:
+    """(cells with a shape on Activ in the cell or below, the others), read here with a recursive
+    shape iterator per cell (not the deck's own bottom-up walk)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(1, 0)
+    yes = sorted(c.name for c in ly.each_cell() if li is not None and not c.begin_shapes_rec(li).at_end())
+    return yes, sorted(c.name for c in ly.each_cell() if c.name not in yes)
+
+
 @pytest.mark.parametrize("mode", MODES)
-def test_flow_deck_outputs(cell, mode, run_dir):
-    """The deck step of `python -m flow.library` passed every cell in both modes."""
-    summ = run_dir / "deck" / f"{cell}.{mode}.summary.txt"
+def test_flow_deck_outputs(mode, run_dir):
+    """The deck steps of `python -m flow.library` passed every cell in both modes: the cells holding
+    Activ in the run over the whole unleak_hv.gds (the fill cells listed there as not judged, for
+    that reason), and each fill cell on its own GDS with nothing to judge."""
+    gds = run_dir / "gds" / "unleak_hv.gds"
+    with_activ, without = activ_cells(gds)
+    assert set(with_activ) | set(without) == set(CELLS)
+    assert set(without) == set(FILLS), f"cells without Activ in {gds}: {without}"
+    summ = run_dir / "deck" / f"unleak_hv.{mode}.summary.txt"
     s = report.read_summary(summ, rules.RULE_IDS)
-    assert s["rules"]["ring"] == {"verdict": "pass", "markers": 0, "reason": ""}
+    assert s["rules_asked"] == rules.BUILT and s["result"] == "pass"
+    assert s["cells"] == with_activ
+    assert s["cells_not_judged"] == f"{', '.join(without)} (no Activ in the cell or the cells it places)"
+    assert s["rules"]["ring"]["verdict"] == "pass" and s["rules"]["ring"]["markers"] == 0
+    assert all(c["verdict"] == "pass" for c in s["cells_of"]["ring"].values())
+    assert s["cells_of"]["ring"]["hv_inv_1"]["counts"]["n+ regions judged"] >= 1
     assert f"value: mode = {mode} (command line --mode" in summ.read_text()
-    db = report.read_lyrdb(run_dir / "deck" / f"{cell}.{mode}.lyrdb")
-    assert db.cells == [cell] and db.categories["ring"]["verdict"] == "pass"
+    db = report.read_lyrdb(run_dir / "deck" / f"unleak_hv.{mode}.lyrdb")
+    assert sorted(db.cells) == with_activ and db.categories["ring"]["verdict"] == "pass"
+    for c in FILLS:
+        summ = run_dir / "deck" / f"{c}.{mode}.summary.txt"
+        s = report.read_summary(summ, rules.RULE_IDS)
+        assert s["cells"] == [c] and s["result"] == "pass"
+        assert s["cells_of"]["ring"][c]["verdict"] == "pass"
+        assert s["cells_of"]["ring"][c]["counts"]["n+ regions judged"] == 0
+        assert s["header"]["cell selection"].startswith("no cell of the GDS holds Activ")
+        assert "Activ (1/0) absent" in s["could_not_see"]["ring"]
+        assert f"value: mode = {mode} (command line --mode" in summ.read_text()
+        assert report.read_lyrdb(run_dir / "deck" / f"{c}.{mode}.lyrdb").cells == [c]
+
+
+@pytest.mark.parametrize("fill", FILLS)
+def test_fill_cell_own_gds_passes_with_nothing_to_judge(fill, built, tmp_path):
+    """A fill cell's own GDS holds no Activ: no --cell given, its top cell is judged, passes, and the
+    summary states 0 n+ regions judged and what the ring rule could not see without Activ."""
+    rc, s, log = deck(built / f"{fill}.gds", [], "full", tmp_path, fill)
+    assert rc == 0, log
+    assert s["cells"] == [fill]
+    ring, cells_of, unseen = s["rules"]["ring"], s["cells_of"]["ring"], s["could_not_see"]["ring"]
+    assert ring["verdict"] == "pass" and cells_of[fill]["counts"]["n+ regions judged"] == 0
+    assert "Activ (1/0) absent: no n+ region to judge and no p+ ring" in unseen
+    assert "Activ (1/0)" in s["header"]["layers absent"]
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_inverter_without_labels_fails_ring_with_the_reason(mode, built, tmp_path):
+    """hv_inv_1 with its Metal1 text deleted (tests/faults/deck_strip_text.py on a copy) is judged,
+    not refused, and fails rule ring: no net carries a name, so its ring is tied to no ground net."""
+    copy = tmp_path / "hv_inv_1.copy.gds"
+    shutil.copyfile(built / "hv_inv_1.gds", copy)
+    out = tmp_path / "hv_inv_1.notext.gds"
+    p = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / "deck_strip_text.py"), str(copy), "hv_inv_1",
+                        str(out)], cwd=ROOT, env=ENV, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    rc, s, log = deck(out, ["hv_inv_1"], mode, tmp_path, f"notext.{mode}")
+    assert rc == 1, log
+    ring, cells_of, unseen = s["rules"]["ring"], s["cells_of"]["ring"], s["could_not_see"]["ring"]
+    judged = cells_of["hv_inv_1"]["counts"]["n+ regions judged"]
+    assert ring["verdict"] == "fail" and judged >= 1 and ring["markers"] == judged
+    text = (tmp_path / f"notext.{mode}.summary.txt").read_text()
+    assert text.count(f"is not tied to a named net: {NO_TEXT}") == judged
+    assert "Metal1.text (8/25)" in s["header"]["layers absent"] and NO_TEXT in unseen

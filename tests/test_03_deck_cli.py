@@ -26,7 +26,8 @@ CASES = ring_cases()
 
 
 def args(gds, cell, out, *more):
-    return ["--gds", str(gds), "--cell", cell, "--rules", str(RULES), "--out", str(out), "--name", "r", *more]
+    return ["--gds", str(gds), "--cell", cell, "--rules", str(RULES), "--rules-only", "ring", "--out", str(out),
+            "--name", "r", *more]
 
 
 def bad(capsys, argv, needle):
@@ -67,8 +68,16 @@ def test_one_missing_cell_of_two(ring_case_dir, tmp_path, capsys):
     assert not list(tmp_path.glob("r.*"))
 
 
-def test_missing_layer(ring_case_dir, tmp_path, capsys):
-    bad(capsys, args(ring_case_dir / "no_psd_layer.gds", "no_psd_layer", tmp_path), "layer pSD (14/0) needed by rule ring")
+def test_absent_psd_layer_is_judged(ring_case_dir, tmp_path):
+    """A layer absent from the GDS is not by itself bad input (the unleak specification, section
+    "Inputs"): with no pSD every Activ is n+ and there is no ring, so rule ring fails, and the summary
+    names the absent layer with what the rule could not see."""
+    assert cli.main(args(ring_case_dir / "no_psd_layer.gds", "no_psd_layer", tmp_path)) == 1
+    s = report.read_summary(tmp_path / "r.summary.txt")
+    assert s["rules"]["ring"]["verdict"] == "fail"
+    assert s["header"]["layers absent"].startswith("pSD (14/0)")
+    assert "pSD (14/0) absent: no p+ Activ, so every Activ is taken as n+ and no ring exists" in \
+        s["could_not_see"]["ring"]
 
 
 def test_missing_cdl_and_lef(ring_case_dir, tmp_path, capsys):
@@ -78,7 +87,7 @@ def test_missing_cdl_and_lef(ring_case_dir, tmp_path, capsys):
 
 def test_bad_command_line(ring_case_dir, tmp_path, capsys):
     bad(capsys, args(ring_case_dir / "closed.gds", "closed", tmp_path, "--mode", "half"), "invalid choice")
-    bad(capsys, ["--gds", str(ring_case_dir / "closed.gds"), "--out", str(tmp_path)], "required")
+    bad(capsys, ["--cell", "closed", "--out", str(tmp_path)], "the following arguments are required: --gds")
 
 
 # --- a rule that cannot judge is an error, never a pass ------------------------------------------------
@@ -158,6 +167,8 @@ def test_reader_fails_on_cut_or_garbled_summary(one_report):
     summ.write_text("\n".join(l for l in lines if not l.startswith("rule antenna")) + "\n")
     with pytest.raises(report.ReportError, match="'antenna' is not listed"):
         report.read_summary(summ, rules.RULE_IDS)
+    with pytest.raises(report.ReportError, match="'antenna' is not listed"):
+        report.read_summary(summ)  # by default every rule of the deck must be listed
     summ.write_text("\n".join(l.replace("rule ring: FAIL markers=1", "rule ring: FINE") for l in lines) + "\n")
     with pytest.raises(report.ReportError, match="not understood"):
         report.read_summary(summ)
@@ -182,7 +193,8 @@ def test_python_m_unleak_bad_kit(ring_case_dir, tmp_path):
     bad_rules = tmp_path / "nokit.yaml"
     bad_rules.write_text(RULES.read_text().replace("kit: ihp-sg13g2", "kit: nokit"))
     p = subprocess.run([sys.executable, "-m", "unleak", "--gds", str(ring_case_dir / "closed.gds"), "--cell", "closed",
-                        "--rules", str(bad_rules), "--out", str(tmp_path)], cwd=ROOT, env=ENV, capture_output=True,
+                        "--rules", str(bad_rules), "--rules-only", "ring", "--out", str(tmp_path)], cwd=ROOT, env=ENV,
+                       capture_output=True,
                        text=True)
     assert p.returncode == 2 and p.stderr.count("\n") == 1 and "nokit" in p.stderr
 
@@ -202,7 +214,7 @@ def test_klayout_batch_entry(case, extra, code, ring_case_dir, tmp_path):
     assert KLAYOUT, "klayout is not on PATH: this check cannot run"
     gds = ring_case_dir / f"{case}.gds"
     cmd = [KLAYOUT, "-b", "-r", str(ROOT / "unleak" / "run_deck.py"), "-rd", f"gds={gds}", "-rd", f"cell={case}",
-           "-rd", f"rules={RULES}", "-rd", f"out={tmp_path}", "-rd", "name=k", *extra]
+           "-rd", f"rules={RULES}", "-rd", "rules_only=ring", "-rd", f"out={tmp_path}", "-rd", "name=k", *extra]
     p = subprocess.run(cmd, cwd=tmp_path, env=ENV, capture_output=True, text=True)
     assert p.returncode == code, p.stdout + p.stderr
     if code == 2:

@@ -25,7 +25,7 @@ CASES = ring_cases()
 
 
 def run_deck(gds: Path, cell: str, mode: str, out: Path, name: str = "run") -> tuple[int, dict, Path]:
-    rc = cli.main(["--gds", str(gds), "--cell", cell, "--rules", str(RULES), "--mode", mode,
+    rc = cli.main(["--gds", str(gds), "--cell", cell, "--rules", str(RULES), "--rules-only", "ring", "--mode", mode,
                    "--out", str(out), "--name", name])
     summ = out / f"{name}.summary.txt"
     parsed = report.read_summary(summ, rules.RULE_IDS) if summ.exists() else None
@@ -66,7 +66,8 @@ def test_summary_lists_every_rule(ring_case_dir, tmp_path):
     assert rc == 0
     assert list(summ["rules"]) == rules.RULE_IDS
     for rid in rules.RULE_IDS[1:]:
-        assert summ["rules"][rid] == {"verdict": "not run", "markers": None, "reason": "not built in this release"}
+        r = summ["rules"][rid]
+        assert (r["verdict"], r["markers"], r["reason"]) == ("not built", None, "not built in this release; not asked")
     text = (tmp_path / "run.summary.txt").read_text()
     assert "value: mode = full (command line --mode" in text
     assert "value: ground nets = VSS (rule file nets.ground)" in text
@@ -99,7 +100,7 @@ def test_gap_marker_at_the_deleted_segment(ring_case_dir, tmp_path):
 def test_multicell_half_alone_fails_but_the_pair_passes(ring_case_dir, tmp_path):
     gds, _ = CASES.write_case("multicell", ring_case_dir)
     rc = cli.main(["--gds", str(gds), "--cell", "multicell", "--cell", "multicell_half", "--rules", str(RULES),
-                   "--out", str(tmp_path), "--name", "both"])
+                   "--rules-only", "ring", "--out", str(tmp_path), "--name", "both"])
     assert rc == 1
     text = (tmp_path / "both.summary.txt").read_text()
     assert "  cell multicell: PASS markers=0" in text
