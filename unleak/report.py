@@ -210,8 +210,8 @@ def read_summary(path: str | Path, expected_rules: list[str] | None = None) -> d
     """Parse a summary written by summary_text.
 
     Returns {'result', 'cells', 'cells_not_judged', 'rules_asked', 'header': {key: text},
-    'rules': {id: {'verdict', 'markers', 'reason', 'cells': {cell: {'verdict', 'markers', 'counts'}},
-    'could_not_see'}}}. Raises ReportError when the file is cut short, a line is not understood, a
+    'rules': {id: {'verdict', 'markers', 'reason'}}, 'cells_of': {id: {cell: {'verdict', 'markers',
+    'counts'}}}, 'could_not_see': {id: text or None}} (verdict: pass, fail, error, not asked, not built). Raises ReportError when the file is cut short, a line is not understood, a
     header key is missing or out of place, the counts disagree (a rule's markers against its cells',
     a cell's against its marker lines, the result against the rules' verdicts, the rules asked
     against the rules run), or a rule of `expected_rules` (default: every rule of the deck) is
@@ -324,6 +324,8 @@ def read_summary(path: str | Path, expected_rules: list[str] | None = None) -> d
     if out["result"] != want:
         raise ReportError(f"summary {p}: result {out['result'].upper()} disagrees with the rules' verdicts "
                           f"({want.upper()})")
+    out["cells_of"] = {rid: r.pop("cells") for rid, r in out["rules"].items()}
+    out["could_not_see"] = {rid: r.pop("could_not_see") for rid, r in out["rules"].items()}
     return out
 
 
