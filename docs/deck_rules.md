@@ -18,8 +18,8 @@ comments cite the reference document by title and section. The cases are generat
 | pin_access | "Rules of the deck", rule 7 | landings: *YAML* `pin_access.min_landings`; Via1 enclosure and Metal2 rules: *kit* | none yet | none yet | not built |
 | antenna | "Rules of the deck", rule 8 | *YAML* `antenna.write_lef` | none yet | none yet | not built |
 
-A rule that is not built is listed in every text summary as `NOT RUN (not built in this release)`
-and has no category in the report database.
+A rule that is not built is listed in every text summary as `NOT BUILT (not built in this release;
+not asked)` and has no category in the report database; asking for it stops the run (see below).
 
 ## ring
 
@@ -85,23 +85,48 @@ Planted faults on a copy of the built `hv_inv_1` (scripts in `tests/faults/`):
 
 ## Command line and outputs
 
-    python -m unleak --gds G --cell C [--cell C2 ...] [--cdl CDL ...] [--lef LEF ...] \
-        --rules config/unleak.yaml [--mode full|partial] --out DIR [--name NAME]
-    klayout -b -r unleak/run_deck.py -rd gds=G -rd cell=C[,C2] -rd rules=config/unleak.yaml -rd out=DIR \
-        [-rd mode=partial] [-rd name=NAME]
+    unleak --gds G [--cell C ...] [--cdl CDL ...] [--lef LEF ...] [--rules FILE] \
+        [--rules-only ring[,...]|all] [--mode full|partial] [--out DIR] [--name NAME]
+    unleak --version | --help                 (also: python -m unleak ...)
+    klayout -b -r unleak/run_deck.py -rd gds=G [-rd cell=C[,C2]] [-rd rules=FILE] \
+        [-rd rules_only=ring] [-rd out=DIR] [-rd mode=partial] [-rd name=NAME]
+
+`uv pip install --no-deps -e .` (in `make setup`) puts the command `unleak` in the venv
+(pyproject.toml); it runs from any folder. The rule file is `--rules FILE`, else the repository's
+`config/unleak.yaml`, found beside the package (a missing default is one line, exit 2). `--out`
+defaults to the current folder, NAME to the GDS file's stem.
+
+Rules asked: `--rules-only` (rule ids separated by commas, or `all`), else the rule file's `run`
+key (`all` or a list of rule ids; the project's file says `all`). A run that asks for a rule not
+built in this release stops before reading the GDS with one line naming those rules (exit 2): the
+project's rule file alone therefore gives no pass in this release; ask `--rules-only ring`.
+Unknown, empty or repeated rule ids are one line, exit 2. In the summary every rule not asked is
+`NOT ASKED (...)` when built and `NOT BUILT (...)` when not; exit 0 only when every rule asked ran
+and passed.
+
+Cells: each `--cell`; with none, every cell of the GDS whose tree (the cell and the cells it
+places, at any depth) holds Activ, the other cells listed as not judged with that reason. When no
+cell of the GDS holds Activ (a fill cell's own GDS), its top cells are judged, each with nothing to
+judge: the ring rule passes them with `n+ regions judged=0` stated.
+
+Layers: a kit layer that a rule reads and that holds no shape in the GDS is not bad input. The
+summary's `layers absent` line names them, and each rule that ran has a `could not see` line with
+what it could not see without them (the ring rule with no Metal1 and no Metal2 text: no net
+carries a name, so no ring is tied to a named ground net, and each n+ region it guards fails with
+that reason). A GDS holding none of the kit's device layers (Activ, GatPoly, Cont, nSD, pSD,
+NWell, ThickGateOx: e.g. written with another layer map) is bad input, one line, exit 2.
 
 Writes `DIR/NAME.lyrdb` (one category per rule that ran; the description carries the rule id, the
 specification section, the values, the verdict and the marker count; one item per marker with its
-cell) and `DIR/NAME.summary.txt` (every rule: verdict, marker count and values, or `NOT RUN` with
-the reason; ends with `end of summary`). NAME defaults to the GDS file's stem. Both files are read
-back before the run ends.
+cell) and `DIR/NAME.summary.txt` (a header naming the GDS, the cells judged and not judged, the
+rule file, the rules asked, the layers absent and the result; then every rule of the
+specification: verdict, marker count, values, what it could not see and a line per cell with its
+counts, or `NOT ASKED` / `NOT BUILT` with the reason; ends with `end of summary`). Both files are
+read back before the run ends; the summary reader (`unleak.report.read_summary`) refuses any line it
+does not understand, a rule missing, and counts or verdicts that disagree.
 
-Exit codes: 0 every rule that ran passed; 1 violations; 2 bad input (missing file, unreadable GDS,
-garbled YAML, unknown or missing key, wrong type, a kit not installed under `$PDK_ROOT`, a cell
-missing from the GDS, a layer the rule needs missing from the GDS): one line on stderr and no
-report; 3 a rule crashed or could not read its values: the report marks it ERROR.
-
-Layers the ring rule needs in the GDS (else exit 2): Activ, pSD, Cont, Metal1, Metal1 text. Layers
-it reads when present: NWell, GatPoly, Via1, Metal2, Metal2 text. The check is on the GDS file's
-layer table, so a cell with no Activ inside a library GDS is judged (zero n+ regions) while a GDS
-file that holds no Activ at all is refused.
+Exit codes: 0 every rule asked ran and passed; 1 violations; 2 bad input (missing file, unreadable
+GDS, a GDS holding none of the kit's device layers, garbled YAML, unknown or missing key, wrong type,
+a kit not installed under `$PDK_ROOT`, a cell missing from the GDS, an unknown rule id, a rule asked
+that is not built): one line on stderr and no report; 3 a rule crashed or could not read its
+values: the report marks it ERROR.
