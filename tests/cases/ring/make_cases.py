@@ -95,7 +95,8 @@ CASES: dict[str, dict] = {
                            text="one half-ring cell alone (in multicell.gds): its ring is open"),
 }
 
-# Cases that are bad input for the deck (exit 2), not ring verdicts.
+# Cases outside the verdict table above: no_psd_layer (no pSD shape in the GDS at all) is judged, not
+# refused (an absent layer is not bad input); tests/test_03_deck_cli.py checks what the summary says.
 BAD_INPUT_CASES = {"no_psd_layer": "NMOS and ring drawn with no pSD layer at all in the GDS"}
 
 
