@@ -17,7 +17,7 @@ JOBS ?= 8
 
 .PHONY: setup library test tools clean
 
-$(VENV)/.done: requirements.lock
+$(VENV)/.done: requirements.lock pyproject.toml
 	@test -n "$(PY312)" || { echo "unleak: no Python 3.12 found (looked in /root/.pyenv/versions and PATH)"; exit 1; }
 	rm -rf $(VENV)
 	$(PY312) -m venv $(VENV)
