@@ -19,13 +19,14 @@ JOBS ?= $(shell nproc)
 
 .PHONY: setup library test tools clean
 
-$(VENV)/.done: requirements.lock
+$(VENV)/.done: requirements.lock pyproject.toml
 	@test -n "$(PY312)" || { echo "unleak: no python3.12 on PATH"; exit 1; }
 	rm -rf $(VENV)
 	$(PY312) -m venv $(VENV)
 	$(VENV)/bin/pip install -q uv==$(UV_VERSION)
 	$(UV) pip sync -q --python $(PY) requirements.lock
 	$(UV) pip install -q --python $(PY) --no-deps ihp-gdsfactory==2.0.1
+	$(UV) pip install -q --python $(PY) --no-deps -e $(ROOT)
 	touch $@
 
 setup: tools $(VENV)/.done
