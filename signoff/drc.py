@@ -9,7 +9,8 @@ For each top cell this runs, with $PYTHON_EXE (a Python with the klayout module)
 never with --disable_extra_rules (the thick-oxide rules TGO.*, Gat.a3/a4, NW.c1/d1/e1, pSD.i1/j1 and
 LU.* live only in the extra deck sg13g2_maximal.drc). It then reads every .lyrdb the run wrote and
 gives the verdict PASS only when all of these hold:
-  * the run exited 0 within the time-out;
+  * the run exited 0 within its hang guard (signoff/proc.py; a run that meets it fails with that one
+    line, nothing else judged);
   * the report databases parse, and every <item> names a declared category;
   * the set of categories holds every expected category (see ``expected_categories``);
   * no category holds an item;
@@ -47,7 +48,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from signoff.proc import kit_script, run_kit_script
+from signoff.proc import HANG_GUARD_S, kit_script, run_kit_script
 from unleak.kit import RUN_DRC, KitError, kit_file
 
 DRC_DIR = "libs.tech/klayout/tech/drc"
@@ -63,7 +64,7 @@ CONDITIONAL = {"MIM.gR": "written only when the design holds MIM",
                "Seal.l": "written only when the design holds a seal ring"}
 GEOMETRY_FAMILIES = {"OFFGRID_LAYERS": "_Offgrid", "ACUTE_SCOPE_LAYERS": "_Acute",
                      "ORTHO_ONLY_LAYERS": "_Angle90", "ORTHO_45_LAYERS": "_Angle45"}
-TIMEOUT_S = 1800  # a guard against a hung run; a run that hits it FAILS
+TIMEOUT_S = HANG_GUARD_S["run_drc.py"]  # hang guard (signoff/proc.py): a run that meets it FAILS
 
 
 class DrcError(RuntimeError):
@@ -291,7 +292,7 @@ def judge(res: DrcResult, expected: set[str] | None = None) -> DrcResult:
 
 
 def run(gds: Path, topcell: str, run_dir: Path, threads: int = 1,
-        timeout_s: int = TIMEOUT_S) -> DrcResult:
+        timeout_s: float = TIMEOUT_S) -> DrcResult:
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     res = DrcResult(gds=gds, topcell=topcell, run_dir=run_dir)
@@ -311,7 +312,10 @@ def run(gds: Path, topcell: str, run_dir: Path, threads: int = 1,
            "--no_density", f"--density_thr={threads}"]
     res.exit_code, res.seconds, err = run_kit_script(cmd, run_dir, "run_drc.out", timeout_s)
     if err:
+        # the run did not end (hang guard) or did not start: one line naming the script, nothing judged
         res.errors.append(err)
+        _write_summary(res)
+        return res
     judge(res, expected)
     _write_summary(res)
     return res

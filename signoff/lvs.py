@@ -25,7 +25,8 @@ cells (CELL -> CELL__layout) so that the deck's alignment step flattens the cell
 and the parent is compared flat. Parallel ptap1/ntap1 devices combine (A and P add up) on both
 sides.
 
-Verdict PASS only when: run_lvs.py exits 0 within the time-out; its log says
+Verdict PASS only when: run_lvs.py exits 0 within its hang guard (signoff/proc.py; a run that meets it
+fails with that one line, nothing else judged); its log says
 "Congratulations! Netlists match." and not "Netlists don't match"; the .lvsdb reads, every circuit
 pair in it has status Match and it holds no error message. DIR/lvs_summary.txt holds the verdict.
 """
@@ -38,13 +39,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from signoff.proc import kit_script, run_kit_script
+from signoff.proc import HANG_GUARD_S, kit_script, run_kit_script
 from unleak.kit import RUN_LVS, KitError
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY_PORTS = ("VNW", "VSUB")
 LAYOUT_SUFFIX = "__layout"
-TIMEOUT_S = 1800
+TIMEOUT_S = HANG_GUARD_S["run_lvs.py"]  # hang guard (signoff/proc.py): a run that meets it FAILS
 MATCH = "Congratulations! Netlists match."
 NO_MATCH = "Netlists don't match"
 
@@ -271,7 +272,7 @@ def read_lvsdb(res: LvsResult, path: Path) -> None:
 
 
 def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
-        parent_cdl: Path | None = None, timeout_s: int = TIMEOUT_S) -> LvsResult:
+        parent_cdl: Path | None = None, timeout_s: float = TIMEOUT_S) -> LvsResult:
     run_dir = Path(run_dir).resolve()
     res = LvsResult(top=cell, run_dir=run_dir)
     if run_dir.exists():
@@ -310,7 +311,10 @@ def run(gds: Path, cell: str, run_dir: Path, cells_dir: Path = ROOT / "cells",
            f"--run_dir={kit_dir}", "--run_mode=deep"]
     res.exit_code, res.seconds, err = run_kit_script(cmd, run_dir, "run_lvs.out", timeout_s)
     if err:
+        # the run did not end (hang guard) or did not start: one line naming the script, nothing judged
         res.errors.append(err)
+        _write_summary(res)
+        return res
     log = kit_dir / "lvs_layout.log"
     if log.is_file():
         text = log.read_text(errors="replace")

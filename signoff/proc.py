@@ -1,11 +1,31 @@
-"""Running a kit script with a time-out that ends everything it started.
+"""Every run of an external tool, bounded: a hang guard per tool and the count bounds of ngspice.
 
-The kit's run_drc.py and run_lvs.py start KLayout through a shell. ``subprocess.run(timeout=...)``
-kills only the Python process it started; the shell and KLayout below it would run on. Here the
-command runs in a process group of its own, and on time-out the whole group is killed and reaped.
+Every place the project starts an external tool runs it through ``run_tool`` here:
+
+    tool        started by                                          count bound where the tool has one
+    ngspice     signoff/resim/bench.py, signoff/charlib/bench.py    accepted timepoints per transient
+                                                                    (``stop after N``), Newton iterations
+                                                                    per point (.option itl1/itl2/itl4)
+    kpex        signoff/extract.py                                  none offered by klayout-pex
+    openroad    block/pnr.py (placement, routing), block/run.py     detailed_route -droute_end_iter and
+                (extraction)                                        global_route -congestion_iterations
+                                                                    (block/pnr.py SETTINGS)
+    sta         block/sta.py, signoff/liberty_check.py              none offered by OpenSTA
+    run_drc.py  signoff/drc.py (the kit's DRC script)               none offered by the script
+    run_lvs.py  signoff/lvs.py (the kit's LVS script)               none offered by the script
+
+The hang guard. A tool runs in a process group of its own (the kit's run_drc.py and run_lvs.py start
+KLayout through a shell, and ``subprocess.run(timeout=...)`` would kill only the first process). When a
+run passes its tool's seconds in HANG_GUARD_S, the whole group is killed and reaped and ``HangGuard``
+is raised with one line, e.g. "ngspice did not finish within 600 s (hang guard)"; each gate turns it
+into its own failure with that line. The seconds are generous (many times the longest run seen), so
+that only a stuck tool meets them: the work of a run is bounded by count wherever the tool allows it,
+and the guard is the one bound in seconds. Each run function takes the seconds as a parameter
+(``timeout_s``) whose default is the value here.
 """
 from __future__ import annotations
 
+import math
 import os
 import shutil
 import signal
@@ -15,19 +35,119 @@ from pathlib import Path
 
 from unleak.kit import KitError, kit_file
 
+# Hang guards, seconds per run of each tool. Longest runs seen on a machine of this kind: ngspice about
+# 20 s (a characterisation deck of one cell and corner), kpex about 5 s per cell, openroad about 30 s
+# (placement or routing of the block), sta about 1 s, run_drc.py about 10 s per cell and a few minutes
+# on the block, run_lvs.py about 3 s per cell.
+HANG_GUARD_S: dict[str, float] = {
+    "ngspice": 900,
+    "kpex": 900,
+    "openroad": 3600,
+    "sta": 900,
+    "run_drc.py": 1800,
+    "run_lvs.py": 1800,
+}
+
+# ngspice count bounds (written into every deck by the benches):
+#  * accepted timepoints of one transient: at most NGSPICE_POINTS_PER_TMAX x (tstop / tmax) +
+#    NGSPICE_POINTS_EXTRA (`stop after N` of the control language; ngspice has no option for it). A
+#    transient takes a little over tstop / tmax points (7647 for 7625 on the re-simulation bench), so
+#    the bound is met only by a run whose step collapsed; ngspice then prints "condition met: stop
+#    after N" and the bench fails the run.
+#  * Newton iterations: itl1 (operating point), itl2 (per DC sweep point), itl4 (per timepoint), the
+#    ngspice defaults, written into the deck so that the bound is stated there.
+NGSPICE_POINTS_PER_TMAX = 10
+NGSPICE_POINTS_EXTRA = 1000
+NGSPICE_ITL = {"itl1": 100, "itl2": 50, "itl4": 10}
+NGSPICE_STOPPED = "condition met: stop"
+
+
+class ToolError(RuntimeError):
+    """An external tool could not be run to its end; the message is one line naming the tool."""
+
+
+class HangGuard(ToolError):
+    """A run passed its hang guard; its process group was killed."""
+
+    def __init__(self, tool: str, seconds: float):
+        self.tool, self.seconds = tool, seconds
+        super().__init__(f"{tool} did not finish within {seconds:g} s (hang guard)")
+
+
+def guard_seconds(tool: str, timeout_s: float | None = None) -> float:
+    """The hang guard of ``tool``: ``timeout_s`` when given, else the tool's entry of HANG_GUARD_S."""
+    if timeout_s is not None:
+        return float(timeout_s)
+    if tool not in HANG_GUARD_S:
+        raise ToolError(f"no hang guard is set for tool '{tool}'")
+    return float(HANG_GUARD_S[tool])
+
+
+def _kill_group(p: subprocess.Popen) -> None:
+    try:
+        os.killpg(p.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    p.wait()
+    for s in (p.stdin, p.stdout, p.stderr):
+        if s is not None:
+            s.close()
+
 
 def run_group(cmd: list[str], timeout_s: float, **kw) -> int:
-    """Exit code of ``cmd``; raises subprocess.TimeoutExpired after killing its process group."""
+    """Exit code of ``cmd`` run in a process group of its own; raises subprocess.TimeoutExpired after
+    killing the whole group (the older form of ``run_tool``, kept for callers that handle the time-out
+    themselves)."""
     p = subprocess.Popen(cmd, start_new_session=True, **kw)
     try:
         return p.wait(timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        try:
-            os.killpg(p.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-        p.wait()
+        _kill_group(p)
         raise
+
+
+def run_tool(tool: str, cmd: list[str], timeout_s: float | None = None, capture: bool = False,
+             **kw) -> subprocess.CompletedProcess:
+    """Runs ``cmd`` (an external tool, named ``tool`` in messages) in a process group of its own and
+    returns its CompletedProcess (stdout and stderr as text when ``capture``). Raises HangGuard after
+    killing the whole group when the run passes its hang guard, ToolError when it cannot be started."""
+    limit = guard_seconds(tool, timeout_s)
+    if capture:
+        kw.update(stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        p = subprocess.Popen(cmd, start_new_session=True, **kw)
+    except OSError as e:
+        raise ToolError(f"{tool} could not be started ({cmd[0]}): {e.strerror or e}") from None
+    try:
+        out, err = p.communicate(timeout=limit)
+    except subprocess.TimeoutExpired:
+        _kill_group(p)
+        raise HangGuard(tool, limit) from None
+    except BaseException:
+        _kill_group(p)
+        raise
+    return subprocess.CompletedProcess(cmd, p.returncode, out, err)
+
+
+def ngspice_point_bound(tstop: float, tmax: float) -> int:
+    """The most accepted timepoints a transient to ``tstop`` with largest step ``tmax`` may take."""
+    if not (tstop > 0 and tmax > 0):
+        raise ValueError(f"transient with tstop {tstop} and tmax {tmax}")
+    return NGSPICE_POINTS_PER_TMAX * math.ceil(tstop / tmax) + NGSPICE_POINTS_EXTRA
+
+
+def ngspice_bounds(points: int) -> str:
+    """Control-language lines that put the count bounds into a deck (before its first analysis)."""
+    return (f"option {' '.join(f'{k}={v}' for k, v in NGSPICE_ITL.items())}\n"
+            f"stop after {int(points)}\n")
+
+
+def ngspice_stopped(output: str) -> str | None:
+    """The line where ngspice says it met the timepoint bound, or None."""
+    for line in output.splitlines():
+        if NGSPICE_STOPPED in line:
+            return line.strip()
+    return None
 
 
 def kit_script(rel: str) -> tuple[str, Path]:
@@ -44,17 +164,21 @@ def kit_script(rel: str) -> tuple[str, Path]:
     return exe, script
 
 
-def run_kit_script(cmd: list[str], run_dir: Path, out_name: str, timeout_s: float) -> tuple[int | None, float, str | None]:
+def run_kit_script(cmd: list[str], run_dir: Path, out_name: str, timeout_s: float | None = None
+                   ) -> tuple[int | None, float, str | None]:
     """Runs the kit script ``cmd`` (interpreter, script, arguments) in ``run_dir`` with PDK set (default
     ihp-sg13g2): the command line goes to command.txt, its output to ``out_name``. Returns (exit code,
-    seconds, error): on time-out the exit code is None and the error names the script and the limit."""
+    seconds, error): when the run cannot start or passes its hang guard (HANG_GUARD_S under the script's
+    name unless ``timeout_s`` is given) the exit code is None and the error is one line naming the
+    script."""
+    tool = Path(cmd[1]).name
     (run_dir / "command.txt").write_text(" ".join(cmd) + "\n")
     t0 = time.monotonic()
     code, err = None, None
     try:
         with open(run_dir / out_name, "w") as out:
-            code = run_group(cmd, timeout_s, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir,
-                             env={**os.environ, "PDK": os.environ.get("PDK", "ihp-sg13g2")})
-    except subprocess.TimeoutExpired:
-        err = f"{Path(cmd[1]).name} did not finish within {timeout_s} s"
+            code = run_tool(tool, cmd, timeout_s, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir,
+                            env={**os.environ, "PDK": os.environ.get("PDK", "ihp-sg13g2")}).returncode
+    except ToolError as e:
+        err = str(e)
     return code, time.monotonic() - t0, err
