@@ -14,6 +14,11 @@ threshold time is s), first towards the opposite rail of its start, then back. M
                 counts as switching power), the output-fall half is taken as it is
   input charge  integral of the input source current over each half, over VDD: rise/fall capacitance
 Leakage: `op` with the input at each rail, P = -VDD * I(VDD source).
+
+Bounds (signoff/proc.py): the deck carries ngspice's count bounds, Newton iterations per point
+(itl1/itl2/itl4) and accepted timepoints per transient (`stop after N`, N from the longest transient of
+the deck); a run that meets the timepoint bound fails. Each run has a hang guard (``timeout_s``, default
+HANG_GUARD_S["ngspice"]) that kills it and fails with one line.
 """
 from __future__ import annotations
 
@@ -21,10 +26,10 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from signoff import proc
 from unleak import kit
 
 from .config import CharError, Corner, Thresholds
@@ -41,20 +46,29 @@ def ngspice_env() -> dict[str, str]:
     return env
 
 
-def run_ngspice(deck: str, workdir: Path, name: str, expect: list[str]) -> dict[str, float]:
+def run_ngspice(deck: str, workdir: Path, name: str, expect: list[str],
+                timeout_s: float | None = None) -> dict[str, float]:
     """Run one deck in batch mode; return the printed results (`key = value` lines) named in expect.
-    A missing or unreadable result (a .meas that did not trigger) fails."""
+    A missing or unreadable result (a .meas that did not trigger) fails, and so does a run that met
+    the deck's timepoint bound or its hang guard (``timeout_s``, default signoff/proc.py's)."""
     if shutil.which(NGSPICE) is None:
         raise CharError("ngspice is not on PATH")
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.kit_file(kit.SPICEINIT), workdir / ".spiceinit")
     cir = workdir / f"{name}.cir"
     cir.write_text(deck)
-    p = subprocess.run([NGSPICE, "-b", cir.name], cwd=workdir, env=ngspice_env(),
-                       capture_output=True, text=True)
+    try:
+        p = proc.run_tool("ngspice", [NGSPICE, "-b", cir.name], timeout_s, capture=True, cwd=workdir,
+                          env=ngspice_env())
+    except proc.ToolError as e:
+        raise CharError(f"{e} ({cir})") from None
     (workdir / f"{name}.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0:
         raise CharError(f"ngspice exit {p.returncode} on {cir} (log {workdir / (name + '.log')})")
+    stopped = proc.ngspice_stopped(p.stdout + p.stderr)
+    if stopped:
+        raise CharError(f"ngspice met its count bound on {cir} ({stopped}): a transient took more timepoints "
+                        f"than the deck allows (log {workdir / (name + '.log')})")
     bad = [x.strip() for x in (p.stdout + p.stderr).splitlines() if re.match(r"\s*(error|warning)\b", x, re.I)]
     if bad:
         raise CharError(f"ngspice on {cir}: {bad[0]}{' (and more)' if len(bad) > 1 else ''}")
@@ -128,6 +142,38 @@ def _n(x: float) -> str:
     return f"{x:.9g}"
 
 
+@dataclass(frozen=True)
+class Window:
+    """The transient of one point, ns."""
+    ramp: float
+    step: float      # tran step; ngspice's largest internal step is min(step, tstop / 50)
+    hold: float
+    t_mid: float     # start of the second input edge
+    t_end: float
+
+    @property
+    def tstop(self) -> float:
+        return self.t_end + 10 * self.step
+
+    @property
+    def tmax(self) -> float:
+        return min(self.step, self.tstop / 50)
+
+
+def window(pt: Point, th: Thresholds, drive: float, sim: dict) -> Window:
+    t0 = float(sim["start_ns"])
+    ramp = pt.slew / (th.upper - th.lower)
+    step = tran_step_ns(ramp, sim)
+    hold = ramp + settle_ns(pt.load, drive, sim)
+    t_mid = t0 + ramp + hold
+    return Window(ramp, step, hold, t_mid, t_mid + ramp + hold)
+
+
+def point_bound(points: list[Point], th: Thresholds, drive: float, sim: dict) -> int:
+    """The timepoint bound of a deck: signoff/proc.py's bound of its longest transient (in steps)."""
+    return max(proc.ngspice_point_bound(w.tstop, w.tmax) for w in (window(pt, th, drive, sim) for pt in points))
+
+
 def arc_control(points: list[Point], corner: Corner, th: Thresholds, negative: bool, drive: float,
                 sim: dict, prefix: str = "p") -> str:
     """Control lines measuring every point. Keys: <prefix><i>_<quantity>."""
@@ -136,11 +182,8 @@ def arc_control(points: list[Point], corner: Corner, th: Thresholds, negative: b
     t0 = float(sim["start_ns"])
     lines = []
     for i, pt in enumerate(points):
-        ramp = pt.slew / (th.upper - th.lower)
-        step = tran_step_ns(ramp, sim)
-        hold = ramp + settle_ns(pt.load, drive, sim)
-        t_mid = t0 + ramp + hold          # start of the second input edge
-        t_end = t_mid + ramp + hold
+        w = window(pt, th, drive, sim)
+        ramp, step, hold, t_mid, t_end = w.ramp, w.step, w.hold, w.t_mid, w.t_end
         k = f"{prefix}{i}"
         lines += [
             f"alter @va[pulse] = [ 0 {_n(v)} {_n(t0)}n {_n(ramp)}n {_n(ramp)}n {_n(hold)}n {_n(4 * t_end)}n ]",
@@ -179,7 +222,8 @@ def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str],
         if tp not in pin_nets:
             raise CharError(f"{cell}: body port '{bp}' is tied to '{tp}', which has no bench net")
         pin_nets[bp] = pin_nets[tp]
-    ctl = ["set num_threads=1", "set numdgt=10"]
+    # `stop after N` halts an analysis at its N-th point: N = bound + 1 lets the bound through
+    ctl = ["set num_threads=1", "set numdgt=10", proc.ngspice_bounds(point_bound(points, th, drive, sim) + 1).strip()]
     if leakage:
         for state, (v1, v2) in enumerate(((0.0, v), (v, 0.0))):
             ctl += [f"alter @va[pulse] = [ {_n(v1)} {_n(v2)} 1 1n 1n 1n 100 ]", "op",

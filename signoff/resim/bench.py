@@ -6,7 +6,9 @@ device `R.. <tie net> <bulk net> ptap1|ntap1` becomes a call of the kit's ptap1/
 they are.
 
 A transient per point: the input is a PWL ramp up, a hold, a ramp down, a hold; the waveforms are
-written with `wrdata` and read here. Crossings are found by linear interpolation between the written
+written with `wrdata` and read here. Every deck carries the count bounds of signoff/proc.py (accepted
+timepoints per transient, Newton iterations per point); a run that meets the timepoint bound fails, and
+each ngspice run has a hang guard (``timeout_s``, default signoff/proc.py HANG_GUARD_S["ngspice"]). Crossings are found by linear interpolation between the written
 samples; charge and energy by the trapezoid rule. Which half makes the output rise is read from the
 waveform, not from the Liberty.
 """
@@ -15,11 +17,12 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
+
+from signoff import proc
 
 from .libread import ResimError
 
@@ -115,17 +118,19 @@ def cell_netlist(path: Path, cell: str) -> tuple[list[str], str, int, list[tuple
     return [safe(p) for p in ports], "\n".join(out) + "\n", n_dev, ties
 
 
-def _deck(c: Corner, sub: str, call: str, sources: str, control: str) -> str:
+def _deck(c: Corner, sub: str, call: str, sources: str, control: str, max_points: int) -> str:
+    """The deck; ``max_points``: the most accepted timepoints one analysis of it may take."""
     res = c.model_lib.parent / "cornerRES.lib"
     if not res.is_file():
         raise ResimError(f"missing {res}")
     return (f"* unleak re-simulation bench ({c.section}, {c.vdd} V, {c.temperature} C)\n"
             f".lib {c.model_lib} {c.section}\n.lib {res} res_typ\n.temp {c.temperature}\n{sub}{call}{sources}"
             f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-            f"{control}quit\n.endc\n.end\n")
+            # `stop after N` halts an analysis at its N-th point: N = max_points + 1 lets max_points through
+            f"{proc.ngspice_bounds(max_points + 1)}{control}quit\n.endc\n.end\n")
 
 
-def _run(deck: str, work: Path, name: str) -> None:
+def _run(deck: str, work: Path, name: str, max_points: int, timeout_s: float | None = None) -> None:
     if shutil.which("ngspice") is None:
         raise ResimError("ngspice is not on PATH")
     work.mkdir(parents=True, exist_ok=True)
@@ -136,10 +141,16 @@ def _run(deck: str, work: Path, name: str) -> None:
     shutil.copyfile(init, work / ".spiceinit")
     (work / f"{name}.cir").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=work, env=env, capture_output=True, text=True)
+    try:
+        p = proc.run_tool("ngspice", ["ngspice", "-b", f"{name}.cir"], timeout_s, capture=True, cwd=work, env=env)
+    except proc.ToolError as e:
+        raise ResimError(str(e)) from None
     (work / f"{name}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise ResimError(f"ngspice exit {p.returncode} ({work / (name + '.log')})")
+    if proc.ngspice_stopped(p.stdout + p.stderr):
+        raise ResimError(f"ngspice met its count bound: an analysis took more than {max_points} timepoints "
+                         f"({work / (name + '.log')})")
     for line in (p.stdout + p.stderr).splitlines():
         if re.match(r"\s*(error|warning)\b", line, re.I):
             raise ResimError(f"ngspice: {line.strip()} ({work / (name + '.log')})")
@@ -230,7 +241,10 @@ def _call(cell: Cell, roles: dict[str, str]) -> str:
 
 
 def edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground: str, slew_ns: float,
-          load_pf: float, th: dict[str, float], work: Path, name: str) -> Edges:
+          load_pf: float, th: dict[str, float], work: Path, name: str, max_points: int | None = None,
+          timeout_s: float | None = None) -> Edges:
+    """One pulse. ``max_points``: the transient's timepoint bound (default signoff/proc.py's, from its
+    length and largest step); ``timeout_s``: the hang guard of the run (default signoff/proc.py's)."""
     v = c.vdd
     # input ramp: 0-100 % time such that its lower-upper threshold time is the slew
     ramp_r = slew_ns / (th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"])
@@ -244,8 +258,11 @@ def edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground:
     pwl = f"PWL(0 0 {t1:.9g}n 0 {t2:.9g}n {v} {t3:.9g}n {v} {t4:.9g}n 0 {t5 + 0.05:.9g}n 0)"
     roles = {pin_in: "nin", pin_out: "nout", supply: "nvdd", ground: "0"}
     src = f"Vsup nvdd 0 {v}\nVin nin 0 {pwl}\nCload nout 0 {load_pf}p\n"
-    ctl = f"tran 0.5p {t5 + 0.05:.6g}n 0 2p\nwrdata {name}.txt v(nin) v(nout) i(vsup) i(vin)\n"
-    _run(_deck(c, cell.text, _call(cell, roles), src, ctl), work, name)
+    tstop_ns, tmax_ns = float(f"{t5 + 0.05:.6g}"), 0.002
+    ctl = f"tran 0.5p {tstop_ns:.6g}n 0 {tmax_ns * 1000:g}p\nwrdata {name}.txt v(nin) v(nout) i(vsup) i(vin)\n"
+    if max_points is None:
+        max_points = proc.ngspice_point_bound(tstop_ns, tmax_ns)
+    _run(_deck(c, cell.text, _call(cell, roles), src, ctl, max_points), work, name, max_points, timeout_s)
     head, cols = _table(work / f"{name}.txt")
     if head != ["time", "v(nin)", "v(nout)", "i(vsup)", "i(vin)"]:
         raise ResimError(f"{name}: unexpected columns {head}")
@@ -284,25 +301,28 @@ def edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground:
 
 
 def leakage(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground: str, work: Path,
-            name: str) -> dict[int, tuple[float, float]]:
+            name: str, timeout_s: float | None = None) -> dict[int, tuple[float, float]]:
     """{input level 0/1: (power pW drawn from the supply, output voltage)} from a two-point DC sweep."""
     v = c.vdd
     roles = {pin_in: "nin", pin_out: "nout", supply: "nvdd", ground: "0"}
     src = f"Vsup nvdd 0 {v}\nVin nin 0 0\n"
     ctl = f"dc vin 0 {v} {v}\nwrdata {name}.txt i(vsup) v(nout)\n"
-    _run(_deck(c, cell.text, _call(cell, roles), src, ctl), work, name)
+    n = proc.NGSPICE_POINTS_EXTRA
+    _run(_deck(c, cell.text, _call(cell, roles), src, ctl, n), work, name, n, timeout_s)
     head, cols = _table(work / f"{name}.txt")
     if len(cols[0]) != 2:
         raise ResimError(f"{name}: wanted 2 DC points, got {len(cols[0])}")
     return {k: (-v * cols[1][k] * 1e12, cols[2][k]) for k in (0, 1)}
 
 
-def supply_current(cell: Cell, c: Corner, supply: str, ground: str, work: Path, name: str) -> float:
+def supply_current(cell: Cell, c: Corner, supply: str, ground: str, work: Path, name: str,
+                   timeout_s: float | None = None) -> float:
     """DC current (A) the supply source delivers to a cell with only supply pins, at the corner's supply."""
     roles = {supply: "nvdd", ground: "0"}
     src = f"Vsup nvdd 0 {c.vdd}\n"
     ctl = f"dc vsup {c.vdd} {c.vdd} 1\nwrdata {name}.txt i(vsup)\n"
-    _run(_deck(c, cell.text, _call(cell, roles), src, ctl), work, name)
+    n = proc.NGSPICE_POINTS_EXTRA
+    _run(_deck(c, cell.text, _call(cell, roles), src, ctl, n), work, name, n, timeout_s)
     head, cols = _table(work / f"{name}.txt")
     if len(cols) != 2 or len(cols[1]) != 1:
         raise ResimError(f"{name}: wanted one DC point")
