@@ -1,7 +1,11 @@
 """Place and route of the block: writes the OpenROAD configuration from the template, the rule file
 and the kit; runs block/pnr_place.tcl (floorplan, tap columns, power, placement, fill cells in every
 free site), checks with block/rows.py that every site of every row is covered once, and runs
-block/pnr_route.tcl (routing, outputs); judges the router's result from its log and DRC report."""
+block/pnr_route.tcl (routing, outputs); judges the router's result from its log and DRC report.
+
+Bounds: the routers by count (SETTINGS: detailed_route -droute_end_iter, global_route
+-congestion_iterations); each openroad run by its hang guard (``timeout_s``, default signoff/proc.py
+HANG_GUARD_S["openroad"]), which kills it and fails with one line naming openroad."""
 from __future__ import annotations
 
 import os
@@ -24,7 +28,8 @@ RULES_YAML = ROOT / "config" / "unleak.yaml"
 # Placement and routing settings of the block (the project's choices, not limits).
 SETTINGS = {
     "seed": 42,
-    "droute_end_iter": 64,     # router iteration limit (a count)
+    "droute_end_iter": 64,     # detailed router iteration limit (a count)
+    "groute_congestion_iterations": 50,   # global router overflow iterations (a count; OpenROAD's default)
     "threads": 2,
     "utilization": 0.5,        # of the row length left between tap columns
     "min_rows": 2,
@@ -121,10 +126,14 @@ def router_violations(log_text: str) -> int:
     return counts[-1]
 
 
-def _openroad(script: Path, env: dict, cwd: Path, log: Path, done: str) -> str:
-    with open(log, "w") as fh:
-        rc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=cwd,
-                            env=env, stdout=fh, stderr=subprocess.STDOUT).returncode
+def _openroad(script: Path, env: dict, cwd: Path, log: Path, done: str, timeout_s: float | None = None) -> str:
+    from signoff import proc
+    try:
+        with open(log, "w") as fh:
+            rc = proc.run_tool("openroad", ["openroad", "-no_init", "-no_splash", "-exit", str(script)], timeout_s,
+                               cwd=cwd, env=env, stdout=fh, stderr=subprocess.STDOUT).returncode
+    except proc.ToolError as e:
+        raise PnrError(f"{e} ({script.name}; log {log})") from None
     text = log.read_text(errors="replace")
     if rc != 0 or done not in text:
         tail = "\n".join(text.splitlines()[-12:])
@@ -132,18 +141,19 @@ def _openroad(script: Path, env: dict, cwd: Path, log: Path, done: str) -> str:
     return text
 
 
-def run(out_dir: Path, cfg: dict, log: Path) -> dict:
-    """Placement (with fill), the row coverage check, routing. Returns the instance count per master."""
+def run(out_dir: Path, cfg: dict, log: Path, timeout_s: float | None = None) -> dict:
+    """Placement (with fill), the row coverage check, routing. Returns the instance count per master.
+    ``timeout_s``: the hang guard of each openroad run (default signoff/proc.py's)."""
     cfg_path = write_config(out_dir / "pnr_config.tcl", cfg)
     env = dict(os.environ, UNLEAK_BLOCK_CFG=str(cfg_path))
     place_log = log.with_name("pnr_place.log")
-    _openroad(PLACE_TCL, env, out_dir, place_log, "unleak: placement done")
+    _openroad(PLACE_TCL, env, out_dir, place_log, "unleak: placement done", timeout_s)
     try:
         placed, _ = rows.read_dump(out_dir / "placed_dump.txt")
         per_master = rows.check(placed, tuple(cfg["fill_cells"]), cfg["fill_prefix"])
     except rows.RowsError as e:
         raise PnrError(f"row coverage: {e}") from None
-    text = _openroad(ROUTE_TCL, env, out_dir, log, "unleak: pnr done")
+    text = _openroad(ROUTE_TCL, env, out_dir, log, "unleak: pnr done", timeout_s)
     log.write_text(place_log.read_text(errors="replace") + text)
     return dict(per_master)
 

@@ -11,7 +11,7 @@ check_placement -verbose
 
 # ---- routing ----
 set_routing_layers -signal $cfg(route_layers)
-global_route -verbose
+global_route -verbose -congestion_iterations $cfg(groute_congestion_iterations)
 detailed_route -output_drc $cfg(out_dir)/route_drc.rpt -or_seed $cfg(seed) -verbose 1 \
   -droute_end_iter $cfg(droute_end_iter)
 puts "unleak: detailed_route_num_drvs [detailed_route_num_drvs]"

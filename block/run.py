@@ -104,14 +104,23 @@ def site_lef(lefs: list[Path], work: Path) -> list[Path]:
     return [p] + list(lefs)
 
 
-def extract(odb: Path, rules: Path, spef: Path, log: Path) -> None:
+def extract(odb: Path, rules: Path, spef: Path, log: Path, timeout_s: float | None = None) -> None:
+    """OpenRCX (openroad, block/extract.tcl) with the RC rule file ``rules``: SPEF ``spef``. Raises
+    RuntimeError with one line on a failed run, on a run that meets its hang guard (``timeout_s``,
+    default signoff/proc.py HANG_GUARD_S["openroad"]; the run is killed) and on a log without nets."""
     import os
     import subprocess
 
+    from signoff import proc
+
     env = dict(os.environ, UNLEAK_BLOCK_ODB=str(odb), UNLEAK_RCX_RULES=str(rules), UNLEAK_SPEF=str(spef))
-    with open(log, "w") as fh:
-        rc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(EXTRACT_TCL)], env=env,
-                            stdout=fh, stderr=subprocess.STDOUT).returncode
+    try:
+        with open(log, "w") as fh:
+            rc = proc.run_tool("openroad", ["openroad", "-no_init", "-no_splash", "-exit", str(EXTRACT_TCL)],
+                               timeout_s, env=env, cwd=Path(log).parent, stdout=fh,
+                               stderr=subprocess.STDOUT).returncode
+    except proc.ToolError as e:
+        raise RuntimeError(f"extraction with {Path(rules).name}: {e}; log {log}") from None
     text = Path(log).read_text(errors="replace")
     if rc != 0 or "unleak: extraction done" not in text or not spef.is_file() or spef.stat().st_size == 0:
         raise RuntimeError(f"extraction with {rules.name} failed (exit {rc}); log {log}")

@@ -4,7 +4,8 @@ The report of block/sta.tcl is read section by section. The gate fails on a miss
 unparsed count, a worst slack line that is not the least slack of the reported paths, a negative
 worst slack (setup or hold), a violated path, any max transition / max capacitance / max fanout
 violation, a limit that differs from block/constraints.yaml, a signal net without parasitics, or an
-unconstrained endpoint other than the supply ports.
+unconstrained endpoint other than the supply ports. The sta run has a hang guard (``timeout_s``, default
+signoff/proc.py HANG_GUARD_S["sta"]) that kills it and fails with one line naming sta.
 """
 from __future__ import annotations
 
@@ -127,15 +128,20 @@ def judge(text: str, limits: dict, supply_nets: list[str]) -> dict:
             "limits": found, "violations": counts, "unannotated": listed}
 
 
-def run(corner: str, liberty: list[Path], netlist: Path, top: str, sdc: Path, spef: Path, log: Path) -> str:
+def run(corner: str, liberty: list[Path], netlist: Path, top: str, sdc: Path, spef: Path, log: Path,
+        timeout_s: float | None = None) -> str:
     for p in list(liberty) + [netlist, sdc, spef]:
         if not Path(p).is_file():
             raise StaError(f"STA input missing: {p}")
     env = dict(os.environ, UNLEAK_LIBERTY=" ".join(str(p) for p in liberty), UNLEAK_NETLIST=str(netlist),
                UNLEAK_TOP=top, UNLEAK_SDC=str(sdc), UNLEAK_SPEF=str(spef), UNLEAK_CORNER=corner)
-    with open(log, "w") as fh:
-        rc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(STA_TCL)], env=env, stdout=fh,
-                            stderr=subprocess.STDOUT).returncode
+    from signoff import proc
+    try:
+        with open(log, "w") as fh:
+            rc = proc.run_tool("sta", ["sta", "-no_init", "-no_splash", "-exit", str(STA_TCL)], timeout_s, env=env,
+                               cwd=Path(log).parent, stdout=fh, stderr=subprocess.STDOUT).returncode
+    except proc.ToolError as e:
+        raise StaError(f"{e} at corner {corner}; log {log}") from None
     text = Path(log).read_text(errors="replace")
     if rc != 0:
         raise StaError(f"sta exited {rc} at corner {corner}; log {log}")

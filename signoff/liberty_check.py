@@ -20,7 +20,6 @@ from __future__ import annotations
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -147,7 +146,10 @@ def compare_regenerated(committed: str, regenerated: str, rel: float, abs_ns: fl
 MARK = "UNLEAK_STA"
 
 
-def sta_read(files: list[Path], cells: list[str], work: Path) -> list[str]:
+def sta_read(files: list[Path], cells: list[str], work: Path, timeout_s: float | None = None) -> list[str]:
+    """Problems found when OpenSTA reads ``files``; the run has its hang guard (``timeout_s``, default
+    signoff/proc.py HANG_GUARD_S["sta"]), whose one line is the only problem of a run that meets it."""
+    from signoff import proc
     if shutil.which("sta") is None:
         return ["sta (OpenSTA) is not on PATH"]
     problems = []
@@ -163,7 +165,10 @@ def sta_read(files: list[Path], cells: list[str], work: Path) -> list[str]:
     lines.append(f'puts "{MARK} DONE"')
     tcl = work / "read_liberty.tcl"
     tcl.write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, cwd=work)
+    try:
+        p = proc.run_tool("sta", ["sta", "-no_init", "-no_splash", "-exit", str(tcl)], timeout_s, capture=True, cwd=work)
+    except proc.ToolError as e:
+        return [str(e)]
     (work / "read_liberty.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         problems.append(f"sta exit {p.returncode}")
