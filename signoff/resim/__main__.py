@@ -5,6 +5,11 @@
 The arc and table point are signoff/liberty_limits.yaml's `resim_arc` (the table's middle point); the
 limit is the unleak specification's, section "Sign-off": within 5 % or 2 ps of the table value,
 whichever is larger. Prints the figures and PASS or FAIL; exit 0 only on PASS.
+
+The netlist must be an extracted one: a netlist whose signal nets lack resistors or capacitors (the
+extraction gate, signoff/extract.py ``check_parasitics``; e.g. a device-only netlist) is refused with
+one line before any simulation. The ngspice run has its hang guard (``timeout_s``, default
+signoff/proc.py HANG_GUARD_S["ngspice"]).
 """
 from __future__ import annotations
 
@@ -60,7 +65,17 @@ def allowed(liberty_value: float, rel: float, abs_ns: float) -> float:
     return max(rel * abs(liberty_value), abs_ns)
 
 
-def check_arc(netlist: Path, cell: str, corner_key: str, liberty: Path, work: Path) -> ArcResult:
+def require_parasitics(netlist: Path, cell: str, cells_dir: Path | None = None) -> str:
+    """The extraction gate's parasitics check on ``netlist``; ResimError (one line) when it fails."""
+    from signoff import extract
+    try:
+        return extract.check_netlist_file(netlist, cell, cells_dir or extract.CELLS)
+    except extract.ExtractError as e:
+        raise ResimError(f"not an extracted netlist: {e}") from None
+
+
+def check_arc(netlist: Path, cell: str, corner_key: str, liberty: Path, work: Path,
+              cells_dir: Path | None = None, timeout_s: float | None = None) -> ArcResult:
     lim = arc_limits()
     cv = CellView(read(liberty), cell)
     a, y = cv.one_arc()
@@ -71,12 +86,14 @@ def check_arc(netlist: Path, cell: str, corner_key: str, liberty: Path, work: Pa
     dut = bench.load_cell(netlist, cell)
     if dut.devices == 0:
         raise ResimError(f"{netlist}: no transistors in {cell}")
+    require_parasitics(netlist, cell, cells_dir)
     t = cv.table(lim["table"])
     i, j = (int(x) for x in lim["point"])
     if not (0 <= i < len(t.index_1) and 0 <= j < len(t.index_2)):
         raise ResimError(f"resim_arc point ({i}, {j}) outside the table")
     slew, load, value = t.at(i, j)
-    e = bench.edges(dut, c, a, y, cv.supply, cv.ground, slew, load, cv.th, work, f"resim_{cell}_{corner_key}")
+    e = bench.edges(dut, c, a, y, cv.supply, cv.ground, slew, load, cv.th, work, f"resim_{cell}_{corner_key}",
+                    timeout_s=timeout_s)
     sim = getattr(e, ARCS[lim["table"]])
     return ArcResult(lim["table"], slew, load, value, sim, allowed(value, float(lim["rel"]), float(lim["abs_ns"])))
 
