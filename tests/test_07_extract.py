@@ -1,6 +1,13 @@
 """Extraction (klayout-pex) of the built cells, ngspice on the extracted netlists against the Verilog
 models, the re-simulation of one arc against its Liberty table, and the stated DC tests of the cells
-without logic, the tap and the fill cells (the unleak specification, section "Sign-off")."""
+without logic, the tap and the fill cells (the unleak specification, section "Sign-off").
+
+The extraction gate's parasitics check (signoff/extract.py, check_parasitics): every signal net carries
+R and C. Damaged copies (tests/faults/netlist_drop_parasitics.py): every R and C line dropped (a
+device-only netlist), refused by the gate, its command line, the functional check and the
+re-simulation; one signal net without its R (or its C) while the other keeps both, refused naming that
+net and that kind only; the intact netlists pass, the tap and the fill cells stated as having no
+signal net."""
 from __future__ import annotations
 
 import re
@@ -337,3 +344,108 @@ def test_extraction_tests_fail_without_their_inputs(extracted, tmp_path):
     with pytest.raises(ResimError):
         ex.functional_check(extracted["hv_tap"], "hv_inv_1", "tt", liberty("hv_inv_1", "tt"),
                             ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v", tmp_path, 0.5, 0.02, compare_delays=False)
+
+
+# --- the parasitics gate: R and C on every signal net ----------------------------------------------------
+
+def _drop(src: Path, dst: Path, *args) -> Path:
+    subprocess.run([PY, str(FAULTS / "netlist_drop_parasitics.py"), str(src), str(dst), *args], check=True,
+                   capture_output=True)
+    return dst
+
+
+@pytest.mark.xdist_group("extract")
+def test_intact_netlists_pass_the_parasitics_gate(extracted):
+    found = ex.parasitics(extracted["hv_inv_1"].read_text(), "hv_inv_1")
+    assert set(found) == {"A", "Y"}, found                    # no inner net in an inverter
+    assert all(r > 0 and c > 0 for r, c in found.values()), found
+    line = ex.check_netlist(extracted["hv_inv_1"].read_text(), "hv_inv_1")
+    assert line.startswith("parasitics of hv_inv_1: A ") and "; Y " in line
+    for cell in ("hv_tap",) + FILLS:
+        assert ex.parasitics(extracted[cell].read_text(), cell) == {}
+        line = ex.check_netlist(extracted[cell].read_text(), cell, devices=(cell == "hv_tap"))
+        assert line.startswith(f"{cell} has no signal net"), line
+
+
+@pytest.mark.xdist_group("extract")
+def test_device_only_copy_fails_the_gate_and_the_resimulation(extracted, tmp_path):
+    bad = _drop(extracted["hv_inv_1"], tmp_path / "devices_only.spice")
+    text = bad.read_text()
+    assert not re.search(r"^[RC]ext", text, re.M) and re.search(r"sg13_hv_nmos", text)
+    with pytest.raises(ex.ExtractError) as e:
+        ex.check_netlist(text, "hv_inv_1")
+    msg = str(e.value)
+    assert "\n" not in msg and "A (no R and no C)" in msg and "Y (no R and no C)" in msg, msg
+    p = subprocess.run([PY, "-m", "signoff.extract", "--netlist", str(bad), "--cell", "hv_inv_1"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and p.stdout == "" and len(p.stderr.strip().splitlines()) == 1, p.stderr
+    assert "lacks parasitics on signal nets A (no R and no C), Y (no R and no C)" in p.stderr
+    with pytest.raises(ResimError, match="^not an extracted netlist: .*lacks parasitics"):
+        resim.check_arc(bad, "hv_inv_1", "tt", liberty("hv_inv_1", "tt"), tmp_path)
+    assert not list(tmp_path.glob("*.cir")), "the re-simulation ran ngspice on a netlist it must refuse"
+    args = ["--cell", "hv_inv_1", "--corner", "tt", "--liberty", str(liberty("hv_inv_1", "tt")), "--work", str(tmp_path)]
+    assert resim.main(["--netlist", str(bad)] + args) == 1
+    with pytest.raises(ex.ExtractError, match="lacks parasitics"):
+        ex.functional_check(bad, "hv_inv_1", "tt", liberty("hv_inv_1", "tt"), ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v",
+                            tmp_path, 0.5, 0.02, compare_delays=False)
+    ok = subprocess.run([PY, "-m", "signoff.extract", "--netlist", str(extracted["hv_inv_1"]), "--cell", "hv_inv_1"],
+                        cwd=ROOT, capture_output=True, text=True)
+    assert ok.returncode == 0 and ok.stdout.startswith("parasitics of hv_inv_1:"), ok.stdout + ok.stderr
+
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("kind", ["R", "C"])
+@pytest.mark.parametrize("net", ["A", "Y"])
+def test_one_signal_net_without_r_or_c_fails_naming_it(extracted, tmp_path, net, kind):
+    """One signal net loses all its resistors (or all its capacitors); the other net keeps both. The gate
+    fails naming that net and that kind only; the re-simulation refuses the copy."""
+    other = "Y" if net == "A" else "A"
+    bad = _drop(extracted["hv_inv_1"], tmp_path / "one.spice", "--net", net, "--kind", kind)
+    found = ex.parasitics(bad.read_text(), "hv_inv_1")
+    lost = 0 if kind == "R" else 1           # (resistors, capacitors): the index of the kind dropped
+    assert found[net][lost] == 0 and found[net][1 - lost] > 0, found
+    assert all(x > 0 for x in found[other]), found   # (a coupling capacitor to the net goes with it)
+    with pytest.raises(ex.ExtractError) as e:
+        ex.check_netlist(bad.read_text(), "hv_inv_1")
+    assert str(e.value).endswith(f"lacks parasitics on signal net {net} (no {kind})"), e.value
+    with pytest.raises(ResimError, match=rf"signal net {net} \(no {kind}\)$"):
+        resim.check_arc(bad, "hv_inv_1", "tt", liberty("hv_inv_1", "tt"), tmp_path)
+
+
+INNER = """.SUBCKT hv_inv_1 VSS Y A VDD sub!
+X1 n1.P0.nSD A VSS sub! sg13_hv_nmos w=1e-06 l=4.5e-07
+X2 Y n1 VSS sub! sg13_hv_nmos w=1e-06 l=4.5e-07
+R1 A A.$0.Metal1 1
+R2 Y Y.$0.Metal1 1
+{r_n1}C1 A VSS 1f
+C2 Y VSS 1f
+{c_n1}.ENDS hv_inv_1
+"""
+
+
+@pytest.mark.parametrize("r,c,ok", [(True, True, True), (False, True, False), (True, False, False)])
+def test_an_inner_net_on_a_transistor_needs_r_and_c_too(r, c, ok):
+    """A net that is not a port but lies on a transistor's drain, gate or source (n1, written here as an
+    extracted netlist would) is a signal net; the substrate sub! (bulk only) is not."""
+    text = INNER.format(r_n1="R3 n1 n1.P0.nSD 5\n" if r else "", c_n1="C3 n1 VSS 1f\n" if c else "")
+    if ok:
+        assert ex.check_parasitics(text, "hv_inv_1").endswith("n1 1 R 1 C")
+    else:
+        with pytest.raises(ex.ExtractError, match=rf"signal net n1 \(no {'R' if not r else 'C'}\)$"):
+            ex.check_parasitics(text, "hv_inv_1")
+
+
+def test_parasitics_gate_fails_on_what_it_cannot_read(tmp_path):
+    good = INNER.format(r_n1="R3 n1 n1.P0.nSD 5\n", c_n1="C3 n1 VSS 1f\n")
+    with pytest.raises(ex.ExtractError, match="line not understood: L1 A Y 1n"):
+        ex.check_parasitics(good.replace("C2 Y VSS 1f", "L1 A Y 1n"), "hv_inv_1")
+    with pytest.raises(ex.ExtractError, match="signal net A of the CDL does not appear"):
+        ex.check_parasitics(good.replace("A", "B"), "hv_inv_1")
+    with pytest.raises(ex.ExtractError, match="no .SUBCKT hv_inv_1"):
+        ex.check_parasitics(good.replace("hv_inv_1", "hv_other"), "hv_inv_1")
+    with pytest.raises(ex.ExtractError, match="not closed"):
+        ex.check_parasitics(good.replace(".ENDS hv_inv_1", ""), "hv_inv_1")
+    with pytest.raises(ex.ExtractError, match="CDL missing"):
+        ex.check_parasitics(good, "hv_inv_1", cells_dir=tmp_path)
+    with pytest.raises(ex.ExtractError, match="missing netlist"):
+        ex.check_netlist_file(tmp_path / "absent.spice", "hv_inv_1")
