@@ -77,6 +77,19 @@ def test_run_tool_kills_the_whole_group_and_raises_one_line(stub_dir, tmp_path):
     assert no_process_left(work)
 
 
+@pytest.mark.parametrize("guard_s,passes", [(10.0, True), (0.3, False)])
+def test_a_run_inside_its_guard_passes_and_one_past_it_fails(tmp_path, guard_s, passes):
+    """A run of about 1.5 s: a guard well above it lets it end with its exit code; one below it stops it."""
+    cmd = ["sh", "-c", "sleep 1.5; echo done"]
+    if passes:
+        p = proc.run_tool("openroad", cmd, guard_s, capture=True, cwd=tmp_path)
+        assert (p.returncode, p.stdout.strip()) == (0, "done")
+    else:
+        with pytest.raises(proc.HangGuard, match=r"^openroad did not finish within 0.3 s \(hang guard\)$"):
+            proc.run_tool("openroad", cmd, guard_s, capture=True, cwd=tmp_path)
+        assert no_process_left(tmp_path)
+
+
 def test_run_tool_passes_a_run_inside_its_guard_and_reports_a_missing_tool(tmp_path):
     p = proc.run_tool("sta", ["sh", "-c", "echo done"], 30, capture=True, cwd=tmp_path)
     assert p.returncode == 0 and p.stdout.strip() == "done"
