@@ -314,6 +314,7 @@ def run(gds: Path, topcell: str, run_dir: Path, threads: int = 1,
     if err:
         # the run did not end (hang guard) or did not start: one line naming the script, nothing judged
         res.errors.append(err)
+        res.expected_n = len(expected)
         _write_summary(res)
         return res
     judge(res, expected)

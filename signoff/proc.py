@@ -6,7 +6,8 @@ Every place the project starts an external tool runs it through ``run_tool`` her
     ngspice     signoff/resim/bench.py, signoff/charlib/bench.py    accepted timepoints per transient
                                                                     (``stop after N``), Newton iterations
                                                                     per point (.option itl1/itl2/itl4)
-    kpex        signoff/extract.py                                  none offered by klayout-pex
+    kpex        signoff/extract.py                                  none offered (its 2.5D engine is
+                                                                    analytical, without iterations)
     openroad    block/pnr.py (placement, routing), block/run.py     detailed_route -droute_end_iter and
                 (extraction)                                        global_route -congestion_iterations
                                                                     (block/pnr.py SETTINGS)
