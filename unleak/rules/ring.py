@@ -72,12 +72,12 @@ def values(cfg, mode: str, mode_source: str) -> list[Value]:
 class _Nets:
     """Flat net extraction of the layers the ring rule needs to name nets."""
 
-    def __init__(self, cv, ring, n_sd, p_sd_well, nwell, gat):
+    def __init__(self, cv, ring, n_sd, n_tie, p_sd_well, nwell, gat):
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(cv.layout, cv.cell, []))
         l2n = self.l2n
         self.ring, self.n_sd, self.nwell = ring, n_sd, nwell
-        for name, reg in (("ring", ring), ("n_sd", n_sd), ("p_sd_well", p_sd_well), ("nwell", nwell),
-                          ("gatpoly", gat)):
+        for name, reg in (("ring", ring), ("n_sd", n_sd), ("n_tie", n_tie), ("p_sd_well", p_sd_well),
+                          ("nwell", nwell), ("gatpoly", gat)):
             l2n.register(reg, name)
         cont = self._layer(cv, "Cont")
         m1 = self._layer(cv, "Metal1")
@@ -88,7 +88,10 @@ class _Nets:
         for reg in (ring, n_sd, p_sd_well, nwell, gat, cont, m1, via1, m2):
             l2n.connect(reg)
         l2n.connect(ring, p_sd_well)      # one p+ diffusion across an NWell edge
-        l2n.connect(n_sd, nwell)          # n+ in NWell is the well tie
+        # n+ wholly inside NWell is the well tie: it joins the NWell. n+ partly inside NWell does not
+        # (its nets stay its own, so that the rule can see an NMOS source/drain across the NWell edge)
+        l2n.connect(n_tie, n_sd)
+        l2n.connect(n_tie, nwell)
         for reg in (ring, n_sd, p_sd_well, gat):
             l2n.connect(reg, cont)
         l2n.connect(cont, m1)
@@ -108,6 +111,61 @@ class _Nets:
                     "n_sd": l2n.shapes_of_net(net, n_sd, True),
                     "nwell": l2n.shapes_of_net(net, nwell, True),
                 }))
+        self.labels = self._labels_by_cell(cv, {"Metal1.text": m1, "Metal2.text": m2})
+
+    def _labels_by_cell(self, cv, conductor_of):
+        """[(net id, placement, label)]: each Metal1/Metal2 text of the cell's hierarchy with the net it
+        lies on and the placement that holds it (the judged cell itself, or one placed instance of a
+        cell, told apart by cell and transformation)."""
+        design, src = cv.design, cv.source_cell
+        out = []
+        for name, cond in conductor_of.items():
+            li = design.layer_index(name)
+            if li is None:
+                continue
+            it = kdb.RecursiveShapeIterator(design.layout, src, li)
+            it.shape_flags = kdb.Shapes.STexts
+            while not it.at_end():
+                t = it.shape().text
+                net = self.l2n.probe_net(cond, it.trans() * kdb.Point(t.x, t.y))
+                if net is not None:
+                    where = design.layout.cell(it.cell_index()).name
+                    out.append((net.cluster_id, (where, str(it.trans())), t.string))
+                it.next()
+        return out
+
+    def shorts(self, region, ground) -> list[tuple[str, list[str], list[str]]]:
+        """Ground labels shorted to other labels on the nets of the ring shapes in `region`.
+
+        Labels placed by one and the same cell placement name one net there; two such labels on one
+        net (or on two nets joined by sharing a label in that placement) are a short. Labels of
+        different placements (a parent's name for the net of a placed cell's pin) are not compared.
+        Returns [(cell name, ground labels, other labels)] per placement with a short.
+        """
+        ids = {nid for nid, _, shapes in self.nets if not (shapes["ring"] & region).is_empty()}
+        if not ids:
+            return []
+        # nets joined through a label they share within one placement
+        node_nets: dict = {}
+        for nid, where, text in self.labels:
+            node_nets.setdefault((where, text), set()).add(nid)
+        group, todo = set(ids), list(ids)
+        while todo:
+            nid = todo.pop()
+            for node, members in node_nets.items():
+                if nid in members:
+                    for m in members - group:
+                        group.add(m)
+                        todo.append(m)
+        per_place: dict = {}
+        for nid, where, text in self.labels:
+            if nid in group:
+                per_place.setdefault(where, set()).add(text)
+        found = []
+        for where, texts in sorted(per_place.items()):
+            if texts & ground and texts - ground:
+                found.append((where[0], sorted(texts & ground), sorted(texts - ground)))
+        return found
 
     def _layer(self, cv, name):
         it = cv.iterator(name)
@@ -163,16 +221,31 @@ def _hull(poly):
     return kdb.Region(kdb.Polygon(list(poly.each_point_hull())))
 
 
-def _open_reasons(comp, border, nwell_in, n_nets, nets):
-    """Why a free-space area around an n+ region is not guarded by geometry (empty: it is)."""
+def _foreign(w, n_nets, nets) -> bool:
+    """True when NWell polygon w is on a net other than the n+ region's (whose net keys are n_nets):
+    the same net means one net on the NWell, and every source/drain net of the n+ region is it."""
+    w_keys = {_net_key(nid, names) for nid, names in nets.of("nwell", kdb.Region(w))}
+    return len(w_keys) != 1 or not n_nets or any(k not in w_keys for k in n_nets)
+
+
+def _net_text(nets, layer, region) -> str:
+    names = set().union(*[nm for _, nm in nets.of(layer, region)]) if nets.of(layer, region) else set()
+    return f"net {', '.join(sorted(names))}" if names else "an unlabelled net"
+
+
+def _open_reasons(comp, border, nwell_in, n_nets, nets, exclude=None):
+    """Why a free-space area around an n+ region is not guarded by geometry (empty: it is).
+
+    NWell polygons in `exclude` (those the n+ region itself overlaps, reported on their own) are
+    not counted again as NWell inside the area."""
     reasons = []
     if not comp.interacting(border).is_empty():
         reasons.append("open")
     foreign = kdb.Region()
     for w in nwell_in.overlapping(comp).each():
-        w_keys = {_net_key(nid, names) for nid, names in nets.of("nwell", kdb.Region(w))}
-        # the same net: one net on the NWell, and every source/drain net of the n+ region is it
-        if len(w_keys) != 1 or not n_nets or any(k not in w_keys for k in n_nets):
+        if exclude is not None and (kdb.Region(w) - exclude).is_empty():
+            continue
+        if _foreign(w, n_nets, nets):
             foreign.insert(w)
     if not foreign.is_empty():
         reasons.append("nwell")
@@ -200,6 +273,50 @@ def _locate_gaps(closed_ring, frame, border, nr, nwell_foreign_of, limit: int):
                     gaps.insert(p)
             return gaps if not gaps.is_empty() else pieces
         g *= 2
+    return _locate_corner_gaps(closed_ring, frame, border, nr, nwell_foreign_of, limit)
+
+
+def _locate_corner_gaps(closed_ring, frame, border, nr, nwell_foreign_of, limit: int):
+    """Ring gaps that a closing cannot fill: a missing corner (the two sides then meet at a point or
+    not at all, and the free space passes the corner diagonally).
+
+    Inside the box of the ring polygons next to nr, with everything outside that box taken as wall,
+    the free space around nr is opened (shrunk and grown back) with a width that doubles from a few
+    database units up to `limit`; the pieces the opening removes that touch the box's outline are the
+    candidates, and the first width whose candidates close the area gives the gaps. Display only.
+    """
+    nb = nr.bbox()
+    boxes = sorted({p.bbox() for p in closed_ring.each() if p.bbox().contains(nb.p1) and p.bbox().contains(nb.p2)},
+                   key=lambda b: (b.area(), b.left, b.bottom))
+    for b in boxes:
+        gaps = _open_in_box(closed_ring, frame, border, nr, nwell_foreign_of, limit, b)
+        if not gaps.is_empty():
+            return gaps
+    return kdb.Region()
+
+
+def _open_in_box(closed_ring, frame, border, nr, nwell_foreign_of, limit: int, b):
+    inner = kdb.Region(b)
+    outline = kdb.Region(b.enlarged(1, 1)) - inner
+    room = (inner - closed_ring).merged()
+    comp = room.overlapping(nr)
+    g = 1
+    while g <= limit:
+        removed = (comp - comp.sized(-g).sized(g)).merged()
+        cand = removed.interacting(outline)
+        if not cand.is_empty():
+            cl = (closed_ring + cand).merged()
+            free = (frame - cl).merged()
+            c = free.overlapping(nr)
+            if not c.is_empty() and c.interacting(border).is_empty() and nwell_foreign_of(c).is_empty():
+                gaps = kdb.Region()
+                for p in cand.each():
+                    rest = (cl - kdb.Region(p)).merged()
+                    c2 = (frame - rest).merged().overlapping(nr)
+                    if not c2.interacting(border).is_empty() or not nwell_foreign_of(c2).is_empty():
+                        gaps.insert(p)
+                return gaps if not gaps.is_empty() else cand
+        g *= 2
     return kdb.Region()
 
 
@@ -221,11 +338,13 @@ def check(cv, cfg, mode: str) -> CellOutcome:
     n_sd = n_activ - gat
     judged = n_activ.not_inside(nwell)
     ties = n_activ.inside(nwell)
+    straddling = judged.overlapping(nwell)
     n_gate = gat & (n_activ - nwell)
     p_gate = gat & (p_activ & nwell)
     crossing = gat.interacting(n_gate).interacting(p_gate)
 
     counts = {"n+ regions judged": judged.count(), "n+ in NWell (well ties, not judged)": ties.count(),
+              "n+ regions partly inside NWell (judged)": straddling.count(),
               "p+ ring pieces": ring.count(), "N-to-P crossing poly": crossing.count()}
     if mode == "partial":
         bridges, n_bridges = _bridges(ring, crossing, bound)
@@ -238,7 +357,7 @@ def check(cv, cfg, mode: str) -> CellOutcome:
     if judged.is_empty():
         return CellOutcome(cv.name, PASS, [], counts)
 
-    nets = _Nets(cv, ring, n_sd, p_sd_well, nwell, gat)
+    nets = _Nets(cv, ring, n_sd, ties - gat, p_sd_well, nwell, gat)
     # A frame a few database units outside the cell: free space touching its border is open to the
     # outside (the margins are geometry only, not rule values).
     box = cv.bbox()
@@ -252,18 +371,28 @@ def check(cv, cfg, mode: str) -> CellOutcome:
     for n_poly in judged.each():
         nr = kdb.Region(n_poly)
         n_ids = [_net_key(nid, names) for nid, names in nets.of("n_sd", nr)]
-
-        def foreign_nwell(comp, _n_ids=n_ids):
-            return _open_reasons(comp, kdb.Region(), nwell, _n_ids, nets)[1]
-
-        comps = free.overlapping(nr)
         reasons: list[str] = []
         shapes = [n_poly]
+        # n+ partly inside an NWell on another net: no ring can lie between the two
+        straddled = kdb.Region()
+        for w in nwell.overlapping(nr).each():
+            if _foreign(w, n_ids, nets):
+                straddled.insert(w)
+                inside = (nr & kdb.Region(w)).merged()
+                reasons.append(f"it lies partly inside NWell on {_net_text(nets, 'nwell', kdb.Region(w))} "
+                               f"(overlap at {_box_text(cv, inside.bbox())}), so no p+ ring separates it "
+                               "from that NWell")
+                shapes.extend(inside.each())
+
+        def foreign_nwell(comp, _n_ids=n_ids, _skip=straddled):
+            return _open_reasons(comp, kdb.Region(), nwell, _n_ids, nets, _skip)[1]
+
+        comps = free.overlapping(nr)
         if comps.is_empty():
             reasons.append("the n+ region overlaps the ring itself")
         for comp_poly in comps.each():
             comp = kdb.Region(comp_poly)
-            why, foreign = _open_reasons(comp, border, nwell, n_ids, nets)
+            why, foreign = _open_reasons(comp, border, nwell, n_ids, nets, straddled)
             if "open" in why:
                 gaps = _locate_gaps(closed, frame, border, nr, foreign_nwell, max(box.width(), box.height()) * 2)
                 if gaps.is_empty():
@@ -303,6 +432,12 @@ def check(cv, cfg, mode: str) -> CellOutcome:
                             reasons.append(f"ring piece at {_box_text(cv, piece.bbox())} is tied to "
                                            f"{', '.join(sorted(names))}, not to a ground net ({', '.join(sorted(ground))})")
                             shapes.append(piece)
+                        else:
+                            for where, gnd, other in nets.shorts(pr, ground):
+                                reasons.append(f"ring piece at {_box_text(cv, piece.bbox())} is on ground net "
+                                               f"{', '.join(gnd)}, which is shorted to {', '.join(other)} "
+                                               f"(labels of cell {where} on one net)")
+                                shapes.append(piece)
         if reasons:
             markers.append(Marker(f"n+ Activ at {_box_text(cv, n_poly.bbox())}: " + "; ".join(reasons), shapes))
         else:

@@ -37,6 +37,8 @@ POLY_X = (2.8, 3.25)            # gate poly x range (both gates, so a crossing p
 NWELL = (-0.5, 4.6, 6.5, 8.2)
 PMOS = (2.0, 5.5, 4.0, 7.0)
 NTAP = (5.0, 7.3, 5.6, 7.7)
+VIA1 = 0.19                     # Via1 square
+CORNER_EXTRA = 0.3              # corner_break_wide: the cut past the ring width on each side
 
 # name -> (cell, {mode: (verdict, markers)}, what it shows)
 CASES: dict[str, dict] = {
@@ -60,9 +62,52 @@ CASES: dict[str, dict] = {
     "cont_no_metal1": dict(full=("fail", 1), partial=("fail", 1), text="closed ring with Cont but no Metal1"),
     "ring_on_signal": dict(full=("fail", 1), partial=("fail", 1),
                            text="closed ring whose Metal1 is labelled A, not a ground net"),
-    "ring_extra_label": dict(full=("pass", 0), partial=("pass", 0),
-                             text="closed ring whose Metal1 carries VSS and a second label VSS0 (one net, "
-                                  "tied to ground)"),
+    "ring_extra_label": dict(full=("fail", 1), partial=("fail", 1),
+                             text="closed ring whose Metal1 carries VSS and a second label VSS0, which is not "
+                                  "in nets.ground: ground shorted to another net"),
+    "ring_vss_and_signal": dict(full=("fail", 1), partial=("fail", 1),
+                                text="closed ring whose Metal1 carries VSS and A: a ring shorted to a signal "
+                                     "(the marker names A)"),
+    "ring_vss_joined_to_signal": dict(full=("fail", 1), partial=("fail", 1),
+                                      text="closed ring labelled VSS; the NMOS source Metal1, apart from the "
+                                           "ring, carries VSS and A: the VSS nets are one net, shorted to A"),
+    "hier_short_in_child": dict(full=("fail", 1), partial=("fail", 1),
+                                text="top cell placing one cell that holds the NMOS and a closed ring whose "
+                                     "Metal1 carries VSS and A (the short lies inside the placed cell)"),
+    "hier_parent_names_ground": dict(full=("pass", 0), partial=("pass", 0),
+                                     text="top cell placing the closed case's layout as a cell (ring labelled VSS "
+                                          "there) and labelling the ring's Metal1 VSS0 at the top: a parent's name "
+                                          "for the placed cell's VSS net, not a short (compare ring_extra_label, "
+                                          "the same two labels in one cell)"),
+    "ring_via1_metal2": dict(full=("pass", 0), partial=("pass", 0),
+                             text="closed ring whose Metal1 has no label; a Via1 joins it to Metal2 labelled "
+                                  "VSS on Metal2 text (tied to ground through Via1 and Metal2 only)"),
+    "ring_via1_metal2_no_via1": dict(full=("fail", 1), partial=("fail", 1),
+                                     text="as ring_via1_metal2 with the Via1 removed: the ring's net has no "
+                                          "label"),
+    "ring_via1_metal2_on_signal": dict(full=("fail", 1), partial=("fail", 1),
+                                       text="as ring_via1_metal2 with the Metal2 label A, not a ground net"),
+    "ring_via1_metal2_vss_and_signal": dict(full=("fail", 1), partial=("fail", 1),
+                                            text="as ring_via1_metal2 with the ring's Metal1 labelled VSS and "
+                                                 "the Metal2 labelled A: ground shorted to A through Via1"),
+    "corner_break": dict(full=("fail", 1), partial=("fail", 1),
+                         text="closed ring with its lower left corner square (ring width by ring width) "
+                              "removed: the two sides meet at one point only"),
+    "corner_break_wide": dict(full=("fail", 1), partial=("fail", 1),
+                              text="the ring's lower left corner cut by a square wider than the ring by "
+                                   "CORNER_EXTRA on each side: the sides no longer touch"),
+    "nmos_straddles_nwell": dict(full=("fail", 1), partial=("fail", 1),
+                                 text="closed ring holding the NMOS and an NWell (VDD) that covers part of the "
+                                      "NMOS drain. Rule 1 asks every n+ Activ and every NWell on a different "
+                                      "net to be separated by a p+ ring; the drain (net Y) overlaps the NWell, "
+                                      "so no ring lies between them: fail, marker says partly inside NWell"),
+    "nmos_nwell_one_grid_in": dict(full=("fail", 1), partial=("fail", 1),
+                                   text="as nmos_straddles_nwell, the NWell edge one kit grid inside the NMOS "
+                                        "drain (just past: partly inside NWell)"),
+    "nmos_abuts_nwell": dict(full=("fail", 1), partial=("fail", 1),
+                             text="as nmos_nwell_one_grid_in, the NWell edge on the NMOS drain edge (just "
+                                  "inside: the n+ lies wholly outside the NWell; it fails only because the "
+                                  "ring also encloses that NWell)"),
     "no_ring": dict(full=("fail", 1), partial=("fail", 1), text="NMOS and NWell with no ring"),
     "one_guarded": dict(full=("fail", 1), partial=("fail", 1),
                         text="two NMOS: one inside the ring, one outside it (exactly one marker)"),
@@ -86,6 +131,19 @@ CASES: dict[str, dict] = {
     "two_rings_one_on_signal": dict(full=("fail", 1), partial=("fail", 1),
                                     text="two closed rings, each around an NMOS; the left ring on VSS, the right "
                                          "ring's Metal1 labelled A (one marker: the right NMOS)"),
+    "two_rings_one_shorted": dict(full=("fail", 2), partial=("fail", 2),
+                                  text="two closed rings, each around an NMOS; the left ring labelled VSS, the "
+                                       "right ring's Metal1 labelled VSS and A. Labels of one cell that are the "
+                                       "same name one net, so the left ring's VSS is the shorted net too "
+                                       "(two markers)"),
+    "hier_two_placements_one_shorted": dict(full=("fail", 1), partial=("fail", 1),
+                                            text="top cell placing two cells side by side, each an NMOS in a "
+                                                 "closed ring labelled VSS; in the right cell the ring's Metal1 "
+                                                 "also carries A. Labels of different placements are not joined "
+                                                 "(one marker: the right NMOS)"),
+    "two_rings_one_straddles": dict(full=("fail", 1), partial=("fail", 1),
+                                    text="two closed rings, each around an NMOS; in the right ring an NWell on "
+                                         "VDD covers part of the NMOS drain (one marker: the right NMOS)"),
     "two_rings_one_holds_nwell": dict(full=("fail", 1), partial=("fail", 1),
                                       text="two closed rings, each around an NMOS; the right ring's hole also "
                                            "holds an NWell on VDD (one marker: the right NMOS)"),
@@ -237,6 +295,32 @@ def build(name: str, layout) -> None:
     elif name == "ring_extra_label":
         draw_ring(d, ring_region()); draw_nmos(d); draw_well(d); draw_pmos(d)
         d.text("Metal1.text", "VSS0", RING[0] + RING_W / 2, (RING[1] + RING[3]) / 2)
+    elif name == "ring_vss_and_signal":
+        draw_ring(d, ring_region()); draw_nmos(d); draw_well(d); draw_pmos(d)
+        d.text("Metal1.text", "A", RING[0] + RING_W / 2, (RING[1] + RING[3]) / 2)
+    elif name == "ring_vss_joined_to_signal":
+        draw_ring(d, ring_region()); draw_nmos(d); draw_well(d); draw_pmos(d)
+        # a second label on the NMOS source Metal1 (labelled VSS by draw_nmos), which the ring does not touch
+        d.text("Metal1.text", "A", (NMOS[0] + POLY_X[0]) / 2, (NMOS[1] + NMOS[3]) / 2 + 0.2)
+    elif name in ("ring_via1_metal2", "ring_via1_metal2_no_via1", "ring_via1_metal2_on_signal",
+                  "ring_via1_metal2_vss_and_signal"):
+        draw_ring(d, ring_region(), label="VSS" if name == "ring_via1_metal2_vss_and_signal" else None,
+                  label_at=(RING[0] + RING_W / 2, (RING[1] + RING[3]) / 2))
+        draw_nmos(d); draw_well(d); draw_pmos(d)
+        cx, cy = (RING[0] + RING[2]) / 2, RING[1] + RING_W / 2
+        if name != "ring_via1_metal2_no_via1":
+            d.box("Via1", cx - VIA1 / 2, cy - VIA1 / 2, cx + VIA1 / 2, cy + VIA1 / 2)
+        d.box("Metal2", cx - 1.0, RING[1], cx + 1.0, RING[1] + RING_W)
+        d.text("Metal2.text", "VSS" if name in ("ring_via1_metal2", "ring_via1_metal2_no_via1") else "A", cx, cy)
+    elif name in ("corner_break", "corner_break_wide"):
+        e = CORNER_EXTRA if name == "corner_break_wide" else 0.0
+        cut = (RING[0], RING[1], RING[0] + RING_W + e, RING[1] + RING_W + e)
+        draw_ring(d, ring_region(cuts=[cut])); draw_nmos(d); draw_well(d); draw_pmos(d)
+    elif name in ("nmos_straddles_nwell", "nmos_nwell_one_grid_in", "nmos_abuts_nwell"):
+        left = {"nmos_straddles_nwell": NMOS[2] - 0.4, "nmos_nwell_one_grid_in": NMOS[2] - grid,
+                "nmos_abuts_nwell": NMOS[2]}[name]
+        draw_ring(d, ring_region()); draw_nmos(d)
+        draw_well(d, nwell=(left, 0.8, 5.2, 3.0), ntap=(4.4, 1.5, 5.0, 2.1))
     elif name == "no_ring":
         draw_nmos(d); draw_well(d); draw_pmos(d)
     elif name == "one_guarded":
@@ -289,20 +373,49 @@ def build(name: str, layout) -> None:
             draw_pmos(d, act=(px[0] - 0.8, PMOS[1], px[1] + 0.75, PMOS[3]), poly_x=px)
             crossing_poly(d, px)
         draw_well(d, nwell=(NWELL[0], NWELL[1], NWELL[2] + 2.5, NWELL[3]), ntap=(7.6, 7.3, 8.2, 7.7))
-    elif name in ("two_rings_one_on_signal", "two_rings_one_holds_nwell"):
+    elif name in ("two_rings_one_on_signal", "two_rings_one_holds_nwell", "two_rings_one_shorted",
+                  "two_rings_one_straddles"):
         dx = RING[2] + 2.0
         outer2 = (RING[0] + dx, RING[1], RING[2] + dx, RING[3])
         draw_ring(d, ring_region()); draw_nmos(d)
-        if name == "two_rings_one_on_signal":
-            draw_ring(d, ring_region(outer=outer2), outer=outer2, label="A",
+        if name in ("two_rings_one_on_signal", "two_rings_one_shorted"):
+            draw_ring(d, ring_region(outer=outer2), outer=outer2,
+                      label="A" if name == "two_rings_one_on_signal" else "VSS",
+                      label_at=((outer2[0] + outer2[2]) / 2, outer2[1] + RING_W / 2))
+            if name == "two_rings_one_shorted":
+                d.text("Metal1.text", "A", outer2[0] + RING_W / 2, (outer2[1] + outer2[3]) / 2)
+            draw_nmos(d, act=(NMOS[0] + dx, NMOS[1], NMOS[2] + dx, NMOS[3]), poly_x=(POLY_X[0] + dx, POLY_X[1] + dx),
+                      drn="Y2")
+        elif name == "two_rings_one_straddles":
+            draw_ring(d, ring_region(outer=outer2), outer=outer2,
                       label_at=((outer2[0] + outer2[2]) / 2, outer2[1] + RING_W / 2))
             draw_nmos(d, act=(NMOS[0] + dx, NMOS[1], NMOS[2] + dx, NMOS[3]), poly_x=(POLY_X[0] + dx, POLY_X[1] + dx),
                       drn="Y2")
+            draw_well(d, nwell=(NMOS[2] - 0.4 + dx, 0.8, 5.2 + dx, 3.0), ntap=(4.4 + dx, 1.5, 5.0 + dx, 2.1))
         else:
             draw_ring(d, ring_region(outer=outer2), outer=outer2,
                       label_at=((outer2[0] + outer2[2]) / 2, outer2[1] + RING_W / 2))
             draw_nmos(d, act=(1.0 + dx, 1.0, 2.5 + dx, 2.4), poly_x=(1.5 + dx, 1.95 + dx), drn="Y2")
             draw_well(d, nwell=(3.6 + dx, 1.0, 5.2 + dx, 3.0), ntap=(4.1 + dx, 1.5, 4.7 + dx, 2.1))
+        draw_well(d, nwell=(NWELL[0], NWELL[1], NWELL[2] + dx, NWELL[3]), ntap=NTAP)
+    elif name in ("hier_short_in_child", "hier_parent_names_ground"):
+        child = layout.create_cell(f"{name}_ring")
+        c = Drawer(layout, child)
+        draw_ring(c, ring_region()); draw_nmos(c); draw_well(c); draw_pmos(c)
+        if name == "hier_short_in_child":
+            c.text("Metal1.text", "A", RING[0] + RING_W / 2, (RING[1] + RING[3]) / 2)
+        top.insert(kdb.DCellInstArray(child.cell_index(), kdb.DTrans()))
+        if name == "hier_parent_names_ground":
+            d.text("Metal1.text", "VSS0", RING[0] + RING_W / 2, (RING[1] + RING[3]) / 2)
+    elif name == "hier_two_placements_one_shorted":
+        dx = RING[2] + 2.0
+        for k, short in ((0, False), (1, True)):
+            child = layout.create_cell(f"{name}_{k}")
+            c = Drawer(layout, child)
+            draw_ring(c, ring_region()); draw_nmos(c)
+            if short:
+                c.text("Metal1.text", "A", RING[0] + RING_W / 2, (RING[1] + RING[3]) / 2)
+            top.insert(kdb.DCellInstArray(child.cell_index(), kdb.DTrans(kdb.DVector(k * dx, 0))))
         draw_well(d, nwell=(NWELL[0], NWELL[1], NWELL[2] + dx, NWELL[3]), ntap=NTAP)
     elif name == "multicell":
         half = layout.create_cell("multicell_half")
