@@ -3,19 +3,30 @@
 The unleak specification, section "Proof": every deck rule has generated cases, one just inside and
 one just past each limit. For ring the limit is the bridge bound of partial mode (kit Gat_d):
 poly_break_at_bound (ring ends at Gat_d from the crossing poly) passes partial mode, and
-poly_break_past_bound (one end at Gat_d + the kit grid) fails it.
+poly_break_past_bound (one end at Gat_d + the kit grid) fails it. The terms of the verdict have
+their pairs too: the ground tie through Via1 and Metal2 only (ring_via1_metal2 passes; without the
+Via1, or with the Metal2 label on a signal, it fails); a ground net with a second label of the same
+cell (fails, naming the other net) against the same two labels placed by parent and placed cell
+(passes); an NMOS drain one kit grid inside an NWell on another net (fails: partly inside NWell)
+against the drain edge on the NWell edge (fails only because the ring encloses that NWell). A ring
+corner removed reports the gap's box, as a side cut does. Two planted faults on a copy of the built
+hv_inv_1 (tests/faults/ring_corner_deleted.py, ring_label_short.py) must fail in both modes.
 """
 from __future__ import annotations
 
 import os
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from unleak import cli, report, rules
 from unleak.db import kdb
-from unleak.kit import rule
-from cells_support import ring_cases, setup_env
+from unleak.kit import LAYERS, rule
+from cells_support import built as build_once, env, ring_cases, setup_env
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
@@ -155,11 +166,15 @@ def test_bridge_bound_agrees_with_kit_gat_d(ring_case_dir, tmp_path):
 @pytest.mark.parametrize("case,box,why", [
     ("two_rings_one_on_signal", "(10.0, 1.0)-(12.0, 2.4) um", "is tied to A, not to a ground net"),
     ("two_rings_one_holds_nwell", "(9.0, 1.0)-(10.5, 2.4) um", "its ring also encloses NWell on another net"),
+    ("hier_two_placements_one_shorted", "(10.0, 1.0)-(12.0, 2.4) um",
+     "is on ground net VSS, which is shorted to A (labels of cell hier_two_placements_one_shorted_1 on one net)"),
+    ("two_rings_one_straddles", "(10.0, 1.0)-(12.0, 2.4) um", "it lies partly inside NWell on net VDD"),
 ])
 @pytest.mark.parametrize("mode", ["full", "partial"])
 def test_one_of_two_guarded_regions_fails_for_its_own_term(case, box, why, mode, ring_case_dir, tmp_path):
     """Two n+ regions, each in its own closed ring: the left one meets every term of the verdict, the
-    right one fails one term (ring tied to a signal net; NWell of another net inside the ring).
+    right one fails one term (ring tied to a signal net; NWell of another net inside the ring; ring's
+    ground net shorted to a signal in its own placed cell; drain partly inside NWell on another net).
     Exactly one marker, on the right region, for that term."""
     gds, cell = CASES.write_case(case, ring_case_dir)
     rc, summ, _ = run_deck(gds, cell, mode, tmp_path)
@@ -168,3 +183,187 @@ def test_one_of_two_guarded_regions_fails_for_its_own_term(case, box, why, mode,
     assert "n+ regions judged=2" in text and "n+ regions guarded=1" in text, text
     markers = [ln for ln in text.splitlines() if ln.strip().startswith("marker ")]
     assert len(markers) == 1 and f"n+ Activ at {box}" in markers[0] and why in markers[0], markers
+
+
+# --- marker text and boxes of the terms added for issue 5 ------------------------------------------
+
+def _markers(out: Path, name: str = "run") -> list[str]:
+    text = (out / f"{name}.summary.txt").read_text()
+    return [ln.strip() for ln in text.splitlines() if ln.strip().startswith("marker ")]
+
+
+def _marker_boxes(lyrdb: Path) -> list[list]:
+    """Per marker item of the .lyrdb, the boxes of its polygons (um)."""
+    db = kdb_rdb(lyrdb)
+    return [[v.polygon().bbox() for v in it.each_value() if v.is_polygon()] for it in db.each_item()]
+
+
+@pytest.mark.parametrize("mode", ["full", "partial"])
+@pytest.mark.parametrize("case,cell_of_labels,other", [
+    ("ring_vss_and_signal", "ring_vss_and_signal", "A"),
+    ("ring_extra_label", "ring_extra_label", "VSS0"),
+    ("ring_vss_joined_to_signal", "ring_vss_joined_to_signal", "A"),
+    ("ring_via1_metal2_vss_and_signal", "ring_via1_metal2_vss_and_signal", "A"),
+    ("hier_short_in_child", "hier_short_in_child_ring", "A"),
+])
+def test_ground_ring_shorted_names_the_other_net(case, cell_of_labels, other, mode, ring_case_dir, tmp_path):
+    """A ring whose ground net carries another label of the same cell placement fails; the marker
+    names the other net and the cell that placed both labels, and holds the ring piece."""
+    gds, cell = CASES.write_case(case, ring_case_dir)
+    rc, summ, lyrdb = run_deck(gds, cell, mode, tmp_path)
+    assert rc == 1 and summ["rules"]["ring"] == {"verdict": "fail", "markers": 1, "reason": ""}
+    [m] = _markers(tmp_path)
+    assert ("n+ Activ at (2.0, 1.0)-(4.0, 2.4) um: ring piece at (0.0, 0.0)-(6.0, 4.0) um is on ground net VSS, "
+            f"which is shorted to {other} (labels of cell {cell_of_labels} on one net)") in m, m
+    [boxes] = _marker_boxes(lyrdb)
+    assert kdb.DBox(*CASES.RING) in boxes
+
+
+def _texts(gds: Path, layer: str) -> list[str]:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(kdb.LayerInfo(*LAYERS[layer]))
+    if li is None:
+        return []
+    out = []
+    it = ly.top_cell().begin_shapes_rec(li)
+    it.shape_flags = kdb.Shapes.STexts
+    while not it.at_end():
+        out.append(it.shape().text.string)
+        it.next()
+    return sorted(out)
+
+
+@pytest.mark.parametrize("mode", ["full", "partial"])
+def test_ground_tie_through_via1_and_metal2_only(mode, ring_case_dir, tmp_path):
+    """ring_via1_metal2: the ring's Metal1 has no label (the Metal1 texts are the NMOS's VSS and Y,
+    the well tie's VDD), one Via1 joins it to Metal2 labelled VSS: it passes. Its twins fail: no
+    Via1 (the ring's net has no label), and the Metal2 label A (a signal)."""
+    gds, cell = CASES.write_case("ring_via1_metal2", ring_case_dir)
+    assert _texts(gds, "Metal1.text") == ["VDD", "VSS", "Y"] and _texts(gds, "Metal2.text") == ["VSS"]
+    rc, summ, _ = run_deck(gds, cell, mode, tmp_path / "tie")
+    assert rc == 0 and summ["rules"]["ring"] == {"verdict": "pass", "markers": 0, "reason": ""}
+    for case, why in (("ring_via1_metal2_no_via1", "is not tied to any named net"),
+                      ("ring_via1_metal2_on_signal", "is tied to A, not to a ground net (VSS)")):
+        gds, cell = CASES.write_case(case, ring_case_dir)
+        rc, summ, _ = run_deck(gds, cell, mode, tmp_path / case)
+        assert rc == 1 and summ["rules"]["ring"]["markers"] == 1
+        [m] = _markers(tmp_path / case)
+        assert f"ring piece at (0.0, 0.0)-(6.0, 4.0) um {why}" in m, m
+
+
+@pytest.mark.parametrize("mode", ["full", "partial"])
+@pytest.mark.parametrize("case,gap", [
+    ("corner_break", (0.0, 0.0, 0.36, 0.36)),
+    ("corner_break_wide", (0.0, 0.0, 0.66, 0.66)),
+    ("segment_deleted", (0.0, 1.5, 0.36, 2.5)),
+])
+def test_ring_break_reports_the_gap_box(case, gap, mode, ring_case_dir, tmp_path):
+    """A ring with its corner removed reports the gap's box as a side cut does, never the text of a
+    missing ring; the gap is a polygon of the marker."""
+    gds, cell = CASES.write_case(case, ring_case_dir)
+    rc, _, lyrdb = run_deck(gds, cell, mode, tmp_path)
+    assert rc == 1
+    [m] = _markers(tmp_path)
+    x0, y0, x1, y1 = gap
+    assert f"the p+ ring around it is open at ({x0}, {y0})-({x1}, {y1}) um;" in m, m
+    assert "no closed p+ ring encloses it" not in m
+    [boxes] = _marker_boxes(lyrdb)
+    assert kdb.DBox(x0, y0, x1, y1) in boxes, boxes
+
+
+@pytest.mark.parametrize("mode", ["full", "partial"])
+def test_missing_ring_keeps_its_own_text(mode, ring_case_dir, tmp_path):
+    gds, cell = CASES.write_case("no_ring", ring_case_dir)
+    rc, _, lyrdb = run_deck(gds, cell, mode, tmp_path)
+    assert rc == 1
+    [m] = _markers(tmp_path)
+    assert "n+ Activ at (2.0, 1.0)-(4.0, 2.4) um: no closed p+ ring encloses it" in m and "open at" not in m, m
+
+
+@pytest.mark.parametrize("mode", ["full", "partial"])
+def test_nmos_partly_inside_nwell(mode, ring_case_dir, tmp_path):
+    """The unleak specification, section "Rules of the deck", rule 1: n+ Activ and an NWell on a
+    different net are separated by a p+ ring. An NMOS drain (net Y) reaching into an NWell (net VDD)
+    has no ring between them: the marker says so and holds the overlap. Just past: the NWell edge one
+    kit grid inside the drain. Just inside: the NWell edge on the drain edge (the n+ lies wholly
+    outside; the case fails only because its ring also encloses that NWell)."""
+    grid = rule("grid")
+    right = CASES.NMOS[2]
+    for case, left in (("nmos_straddles_nwell", round(right - 0.4, 4)), ("nmos_nwell_one_grid_in", round(right - grid, 4))):
+        gds, cell = CASES.write_case(case, ring_case_dir)
+        rc, summ, lyrdb = run_deck(gds, cell, mode, tmp_path / case)
+        assert rc == 1 and summ["rules"]["ring"]["markers"] == 1
+        text = (tmp_path / case / "run.summary.txt").read_text()
+        assert "n+ regions partly inside NWell (judged)=1" in text
+        [m] = _markers(tmp_path / case)
+        assert (f"n+ Activ at (2.0, 1.0)-(4.0, 2.4) um: it lies partly inside NWell on net VDD (overlap at "
+                f"({left}, 1.0)-({right}, 2.4) um), so no p+ ring separates it from that NWell") in m, m
+        assert "its ring also encloses NWell" not in m
+        [boxes] = _marker_boxes(lyrdb)
+        assert kdb.DBox(left, 1.0, right, 2.4) in boxes, boxes
+    gds, cell = CASES.write_case("nmos_abuts_nwell", ring_case_dir)
+    rc, summ, _ = run_deck(gds, cell, mode, tmp_path / "abuts")
+    assert rc == 1 and summ["rules"]["ring"]["markers"] == 1
+    assert "n+ regions partly inside NWell (judged)=0" in (tmp_path / "abuts" / "run.summary.txt").read_text()
+    [m] = _markers(tmp_path / "abuts")
+    assert "its ring also encloses NWell on another net" in m and "partly inside" not in m, m
+
+
+# --- planted faults on a copy of the built hv_inv_1 ------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory) -> Path:
+    out = build_once(tmp_path_factory)
+    assert (out / "hv_inv_1.gds").is_file(), "generators.build wrote no hv_inv_1.gds"
+    return out
+
+
+def _fault(script: str, built: Path, tmp_path: Path) -> tuple[Path, str]:
+    copy = tmp_path / "hv_inv_1.copy.gds"
+    shutil.copyfile(built / "hv_inv_1.gds", copy)
+    out = tmp_path / f"hv_inv_1.{script}.gds"
+    p = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / f"{script}.py"), str(copy), "hv_inv_1",
+                        str(out)], cwd=ROOT, env=env(), capture_output=True, text=True)
+    assert p.returncode == 0 and out.is_file(), p.stdout + p.stderr
+    return out, p.stdout
+
+
+@pytest.mark.parametrize("mode", ["full", "partial"])
+def test_fault_ring_corner_deleted(mode, built, tmp_path):
+    gds, said = _fault("ring_corner_deleted", built, tmp_path)
+    x0, y0, x1, y1 = re.search(r"cut \(([-\d.]+),([-\d.]+);([-\d.]+),([-\d.]+)\) um", said).groups()
+    rc, summ, lyrdb = run_deck(gds, "hv_inv_1", mode, tmp_path / "deck")
+    assert rc == 1 and summ["rules"]["ring"]["verdict"] == "fail"
+    ms = _markers(tmp_path / "deck")
+    assert ms and all(f"the p+ ring around it is open at ({x0}, {y0})-({x1}, {y1}) um" in m for m in ms), ms
+    assert all("no closed p+ ring encloses it" not in m for m in ms)
+
+
+@pytest.mark.parametrize("mode", ["full", "partial"])
+def test_fault_ring_label_short(mode, built, tmp_path):
+    gds, _ = _fault("ring_label_short", built, tmp_path)
+    rc, summ, _ = run_deck(gds, "hv_inv_1", mode, tmp_path / "deck")
+    assert rc == 1 and summ["rules"]["ring"]["verdict"] == "fail"
+    ms = _markers(tmp_path / "deck")
+    assert ms and all("is on ground net VSS, which is shorted to A (labels of cell hv_inv_1 on one net)" in m
+                      for m in ms), ms
+
+
+def test_docs_list_every_case_with_its_verdicts():
+    """docs/deck_rules.md, section ring: one table row per case of make_cases.py, with the verdict of
+    each mode that the tests judge (and the marker count where the row gives one)."""
+    text = (ROOT / "docs" / "deck_rules.md").read_text()
+    section = text.split("\n## ring\n", 1)[1].split("\n## ", 1)[0]
+    rows = {}
+    for ln in section.splitlines():
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(cols) >= 4 and cols[0] in CASES.CASES:
+            rows[cols[0]] = cols[1:3]
+    assert sorted(rows) == sorted(CASES.CASES)
+    for case, (full, partial) in rows.items():
+        for mode, cell in (("full", full), ("partial", partial)):
+            verdict, markers = CASES.CASES[case][mode]
+            m = re.fullmatch(r"(pass|fail)(?: \((\d+) markers?\))?", cell)
+            assert m and m.group(1) == verdict, (case, mode, cell)
+            assert m.group(2) is None or int(m.group(2)) == markers, (case, mode, cell)

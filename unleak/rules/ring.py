@@ -17,7 +17,8 @@ Values, each read by key:
 Method, on the flat merged view of the cell (layer names as in unleak.kit.LAYERS):
   p_activ       = Activ and pSD                  n_activ = Activ not pSD
   ring          = (p_activ not NWell) not GatPoly          -- p+ ring candidates (substrate ties)
-  judged n+     = polygons of n_activ not wholly inside NWell (n+ wholly inside NWell is a well tie)
+  judged n+     = polygons of n_activ not wholly inside NWell (n+ wholly inside NWell is a well tie);
+                  n+ partly inside NWell is judged too
   n_gate        = GatPoly and (n_activ not NWell)  p_gate = GatPoly and (p_activ and NWell)
   crossing poly = GatPoly polygons touching both an n_gate and a p_gate
   bridges       = (partial mode only) each gap between two facing ring edges (a space-check edge pair
@@ -25,16 +26,36 @@ Method, on the flat merged view of the cell (layer names as in unleak.kit.LAYERS
                   wholly within the bridge bound of that poly (crossing poly sized by Gat_d)
   closed ring   = ring + bridges, merged
   free space    = (cell box, enlarged) not closed ring; each merged polygon is one connected area
-A judged n+ region passes when the free-space area holding it
-  (a) does not reach the edge of the enlarged cell box (the ring encloses it),
-  (b) overlaps no NWell whose net differs from the n+ region's source/drain nets, and
-  (c) is bounded by a ring polygon whose every p+ piece is on a ground net: a net (Cont -> Metal1,
-      and through Via1 Metal2) carrying a label (Metal1 text 8/25 or Metal2 text 10/25) named in
-      nets.ground. A net with a ground label and other labels as well is still tied to ground (the
-      extra names are a matter for LVS).
-Nets come from KLayout's LayoutToNetlist on the same flat view. One marker per failing n+ region: the
-n+ polygon, plus the ring gap (located by a morphological closing of the ring, for display only),
-the NWell inside the ring, or the ring piece that is not tied to ground.
+                  (two areas that meet at one corner point are one area: a ring whose sides meet
+                  only at a point is open there)
+Nets come from KLayout's LayoutToNetlist on the same flat view: Cont joins Activ and GatPoly to
+Metal1, Via1 joins Metal1 to Metal2, labels are Metal1 text 8/25 and Metal2 text 10/25; a well tie
+(n+ wholly inside NWell) joins its NWell, n+ partly inside NWell keeps nets of its own. Nets with
+the same label are one net (joined outside the cell).
+A judged n+ region passes when
+  (a) it overlaps no NWell whose net differs from the n+ region's source/drain nets (the same net:
+      one net on the NWell, and every source/drain net of the n+ region is it); an n+ region partly
+      inside an NWell on another net fails, since no ring can lie between the two,
+and the free-space area holding it
+  (b) does not reach the edge of the enlarged cell box (the ring encloses it),
+  (c) overlaps no other NWell whose net differs from the n+ region's source/drain nets, and
+  (d) is bounded by a ring polygon whose every p+ piece is on a ground net: a net (Cont -> Metal1,
+      and through Via1 Metal2) carrying a label named in nets.ground, and shorted to no other label.
+      A short is a ground label and a label not in nets.ground that one cell placement (the judged
+      cell itself, or one placed instance of a cell) puts on the ring's net, or on a net joined to it
+      by a label of that placement. Labels of different placements are not compared: a parent's
+      label on the net of a placed cell's VSS pin is the parent's name for that net (the abutment
+      arrays label their rows VSS0 and VSS1 that way). Not judged, as a consequence: a parent that
+      names a placed cell's ground net with a signal label passes this rule (left to LVS of the parent
+      against its schematic).
+One marker per failing n+ region: the n+ polygon, plus the part of it inside NWell on another net,
+the ring gap, the NWell inside the ring, or the ring piece that is not tied to ground or whose
+ground net is shorted (the marker names the other labels and the cell that placed them).
+Ring gaps are located for display only (the verdict never depends on it): by a morphological
+closing of the ring (a cut side, a cut at a poly crossing); where no closing closes the area (a
+missing corner), by an opening of the free space inside the box of the ring polygon around the n+
+region, whose removed pieces that touch the box outline are the gap. When neither finds a gap that
+closes the area, the marker says "no closed p+ ring encloses it" (no ring, or a whole side missing).
 """
 from __future__ import annotations
 

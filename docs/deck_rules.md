@@ -9,7 +9,7 @@ comments cite the reference document by title and section. The cases are generat
 
 | id | specification section | values and their source | just-inside case | just-past case | status |
 |---|---|---|---|---|---|
-| ring | "Rules of the deck", rule 1 | mode: *YAML* `ring.mode` or the command line `--mode` (full / partial); ground nets: *YAML* `nets.ground`; bridge bound (partial mode): *kit* `Gat_d` (Gat.d, GatPoly space to Activ) | `poly_break_at_bound` (ring ends at Gat_d from the crossing poly: partial passes) | `poly_break_past_bound` (one end at Gat_d + *kit* `grid`: partial fails) | built |
+| ring | "Rules of the deck", rule 1 | mode: *YAML* `ring.mode` or the command line `--mode` (full / partial); ground nets: *YAML* `nets.ground`; bridge bound (partial mode): *kit* `Gat_d` (Gat.d, GatPoly space to Activ) | `poly_break_at_bound` (ring ends at Gat_d from the crossing poly: partial passes); `ring_via1_metal2` (ground tie through Via1 and Metal2 only: passes); `hier_parent_names_ground` (VSS in the placed cell, VSS0 from the parent: passes); `nmos_abuts_nwell` (drain edge on the NWell edge: not partly inside) | `poly_break_past_bound` (one end at Gat_d + *kit* `grid`: partial fails); `ring_via1_metal2_no_via1`, `ring_via1_metal2_on_signal` (fail); `ring_extra_label`, `ring_vss_and_signal` (VSS and another label in one cell: fail, naming it); `nmos_nwell_one_grid_in` (NWell edge one *kit* `grid` into the drain: fails, partly inside NWell) | built |
 | nwell_distance | "Rules of the deck", rule 2 | multiple: *YAML* `nwell_distance.multiple` (1 or 2); minimum: *kit* `NW_d1` | none yet | none yet | not built |
 | narrow | "Rules of the deck", rule 3 | floor: *YAML* `narrow.min_width` | none yet | none yet | not built |
 | tap_distance | "Rules of the deck", rule 4 | distance: *YAML* `tap_distance.max_distance`, bounded by *kit* `LU_a` / `LU_b` (checked when the rule file loads) | none yet | none yet | not built |
@@ -33,17 +33,34 @@ are part of it):
 
 - ring = p+ Activ (Activ and pSD) outside NWell, less the parts under GatPoly.
 - judged n+ = each polygon of n+ Activ (Activ not pSD) not wholly inside NWell; n+ wholly inside
-  NWell is a well tie and is counted but not judged.
+  NWell is a well tie and is counted but not judged. n+ partly inside NWell is judged (and counted
+  as such).
 - crossing poly = GatPoly polygon touching both an NMOS gate (GatPoly on n+ Activ outside NWell)
   and a PMOS gate (GatPoly on p+ Activ in NWell).
 - partial mode only: a gap between two facing ring edges is bridged when crossing poly runs through
   it and the whole gap lies within *kit* `Gat_d` of that poly.
-- an n+ region passes when the area of free space (not ring) holding it is enclosed by the ring,
-  holds no NWell on another net (nets from KLayout's LayoutToNetlist; labels on Metal1 text 8/25
-  and Metal2 text 10/25; nets with the same label are one net), and every p+ piece of the ring
-  polygon that bounds it is on a net carrying a label from `nets.ground`.
-- one marker per failing n+ region: the n+ polygon, plus the ring gap, the NWell inside the ring,
-  or the ring piece not tied to ground.
+- nets come from KLayout's LayoutToNetlist: Cont joins Activ and GatPoly to Metal1, Via1 joins
+  Metal1 to Metal2, labels are Metal1 text 8/25 and Metal2 text 10/25, nets with the same label are
+  one net; a well tie joins its NWell, n+ partly inside NWell keeps nets of its own.
+- an n+ region fails when it lies partly inside an NWell on another net: no ring can lie between
+  the two (an NMOS source/drain across the NWell edge).
+- otherwise it passes when the area of free space (not ring) holding it is enclosed by the ring
+  (sides that meet at one corner point only do not close it), holds no NWell on another net, and
+  every p+ piece of the ring polygon that bounds it is on a net carrying a label from
+  `nets.ground` and shorted to no other label. A short is a ground label and a label not in
+  `nets.ground` put on the ring's net by one cell placement (the judged cell, or one placed
+  instance), directly or through a net that shares a label of that placement. Labels of different
+  placements are not compared: a parent's label on a placed cell's VSS net is the parent's name for
+  it (the abutment arrays label their rows VSS0 and VSS1). Not judged, therefore: a parent naming a
+  placed cell's ground net with a signal label passes this rule.
+- one marker per failing n+ region: the n+ polygon, plus the part of it inside NWell on another
+  net, the ring gap, the NWell inside the ring, or the ring piece not tied to ground or shorted; the
+  marker text names the other labels of a short and the cell that placed them.
+- the ring gap is located for display only (the verdict never depends on it): by a closing of the
+  ring (a cut side, a cut at a poly crossing), else, for a missing corner, by an opening of the
+  free space inside the box of the ring around the n+ region. A marker reports "the p+ ring around
+  it is open at BOX" for both; "no closed p+ ring encloses it" is left for no ring (or a whole side
+  missing), where no gap closes the area.
 
 Cases (`tests/cases/ring/make_cases.py`; expected verdicts full / partial):
 
@@ -59,7 +76,20 @@ Cases (`tests/cases/ring/make_cases.py`; expected verdicts full / partial):
 | floating | fail | fail | ring without Cont and Metal1 |
 | cont_no_metal1 | fail | fail | ring with Cont but no Metal1 |
 | ring_on_signal | fail | fail | ring tied to net A, not a ground net |
-| ring_extra_label | pass | pass | ring net labelled VSS and VSS0: one net, tied to ground |
+| ring_extra_label | fail | fail | ring net labelled VSS and VSS0 in one cell: ground shorted to VSS0 (not in `nets.ground`) |
+| ring_vss_and_signal | fail | fail | ring labelled VSS and A: the marker names A |
+| ring_vss_joined_to_signal | fail | fail | ring labelled VSS; the NMOS source Metal1 (apart from the ring) labelled VSS and A |
+| hier_short_in_child | fail | fail | the ring with VSS and A inside a placed cell: the marker names A and that cell |
+| hier_parent_names_ground | pass | pass | ring labelled VSS in the placed cell, VSS0 by the parent (just inside: not a short) |
+| ring_via1_metal2 | pass | pass | ring's Metal1 unlabelled, tied through Via1 to Metal2 labelled VSS (just inside) |
+| ring_via1_metal2_no_via1 | fail | fail | as ring_via1_metal2 without the Via1 (just past) |
+| ring_via1_metal2_on_signal | fail | fail | as ring_via1_metal2 with the Metal2 label A (just past) |
+| ring_via1_metal2_vss_and_signal | fail | fail | ring's Metal1 labelled VSS, Via1 to Metal2 labelled A |
+| corner_break | fail | fail | ring's lower left corner square removed (sides meet at a point): gap box (0, 0)-(0.36, 0.36) um |
+| corner_break_wide | fail | fail | the corner cut 0.3 um wider each way: gap box (0, 0)-(0.66, 0.66) um |
+| nmos_straddles_nwell | fail | fail | NWell on VDD covers 0.4 um of the NMOS drain: "partly inside NWell" |
+| nmos_nwell_one_grid_in | fail | fail | the NWell edge one *kit* `grid` inside the drain (just past: partly inside) |
+| nmos_abuts_nwell | fail | fail | the NWell edge on the drain edge (just inside: not partly inside; fails for the NWell in the ring) |
 | no_ring | fail | fail | n+ Activ with no ring |
 | one_guarded | fail (1 marker) | fail (1 marker) | two NMOS, one outside the ring |
 | nwell_in_ring | fail | fail | the ring also encloses NWell on net VDD |
@@ -71,6 +101,9 @@ Cases (`tests/cases/ring/make_cases.py`; expected verdicts full / partial):
 | crossings_wide_last | fail (2 markers) | pass | as crossings_wide_first, the wide one right |
 | two_rings_one_on_signal | fail (1 marker) | fail (1 marker) | two rings, each around an NMOS; only the right ring tied to net A |
 | two_rings_one_holds_nwell | fail (1 marker) | fail (1 marker) | two rings, each around an NMOS; only the right ring also encloses NWell on VDD |
+| two_rings_one_straddles | fail (1 marker) | fail (1 marker) | two rings, each around an NMOS; only the right NMOS drain partly inside an NWell on VDD |
+| two_rings_one_shorted | fail (2 markers) | fail (2 markers) | two rings labelled VSS, the right one also A: one cell's VSS labels are one net, so both rings are on the shorted net |
+| hier_two_placements_one_shorted | fail (1 marker) | fail (1 marker) | two placed cells, each a ring on VSS; the right cell's ring also labelled A (labels of different placements are not joined) |
 | multicell | pass | pass | two half-ring cells that close the ring only together |
 | multicell_half | fail | fail | one half-ring cell alone |
 
@@ -81,7 +114,10 @@ poly_break_past_bound (Gat.d clean): the only ring-end spacing that both the kit
 partial mode accept is Gat_d itself.
 
 Planted faults on a copy of the built `hv_inv_1` (scripts in `tests/faults/`):
-`ring_segment_deleted.py` (fails both modes) and `ring_poly_break.py` (passes partial, fails full).
+`ring_segment_deleted.py` (fails both modes) and `ring_poly_break.py` (passes partial, fails full);
+`ring_corner_deleted.py` (the ring's lower left corner cut: fails both modes, the marker gives the
+cut's box) and `ring_label_short.py` (a Metal1 label A on the ring's Metal1: fails both modes,
+naming A).
 
 ## Command line and outputs
 
