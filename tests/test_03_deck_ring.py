@@ -367,3 +367,37 @@ def test_docs_list_every_case_with_its_verdicts():
             m = re.fullmatch(r"(pass|fail)(?: \((\d+) markers?\))?", cell)
             assert m and m.group(1) == verdict, (case, mode, cell)
             assert m.group(2) is None or int(m.group(2)) == markers, (case, mode, cell)
+
+
+def test_labels_the_short_check_cannot_place_are_an_error(ring_case_dir, tmp_path, monkeypatch):
+    """The short check reads labels per cell placement; when that reading and the extraction disagree
+    on a ring net's labels the rule cannot judge the short: an error (exit 3), never a pass. The
+    disagreement is made in this test's process only, by replacing the per-placement reading with one
+    that finds no label."""
+    from unleak.rules import ring
+    monkeypatch.setattr(ring._Nets, "_labels_by_cell", lambda self, cv, conductor_of: [])
+    gds, cell = CASES.write_case("ring_vss_and_signal", ring_case_dir)
+    rc, summ, _ = run_deck(gds, cell, "full", tmp_path)
+    assert rc == 3
+    assert summ["rules"]["ring"]["verdict"] == "error", summ["rules"]["ring"]
+    assert "the ground short check cannot judge it" in (tmp_path / "run.summary.txt").read_text()
+
+
+def test_corner_cases_straddle_the_ring_width(ring_case_dir):
+    """corner_break removes the ring's corner square of the ring width (the sides meet at a point:
+    fails); corner_cut_one_grid_short removes it one kit grid smaller each way (the sides overlap:
+    passes). The cut is read back from the written GDS."""
+    grid = rule("grid")
+    x0, y0, x1, y1 = CASES.RING
+    w = CASES.RING_W
+    for case, side in (("corner_break", w), ("corner_cut_one_grid_short", w - grid)):
+        ly = kdb.Layout()
+        ly.read(str(CASES.write_case(case, ring_case_dir)[0]))
+        act = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*LAYERS["Activ"])))
+        um = 1 / ly.dbu
+        band = kdb.Region(kdb.DBox(x0, y0, x1, y1).to_itype(ly.dbu)) - kdb.Region(
+            kdb.DBox(x0 + w, y0 + w, x1 - w, y1 - w).to_itype(ly.dbu))
+        cut = (band - act).merged()
+        assert cut.count() == 1
+        assert cut.bbox() == kdb.Box(int(round(x0 * um)), int(round(y0 * um)), int(round((x0 + side) * um)),
+                                     int(round((y0 + side) * um))), (case, cut.bbox())

@@ -148,8 +148,11 @@ class _Nets:
             it.shape_flags = kdb.Shapes.STexts
             while not it.at_end():
                 t = it.shape().text
-                net = self.l2n.probe_net(cond, it.trans() * kdb.Point(t.x, t.y))
-                if net is not None:
+                at = it.trans() * kdb.Point(t.x, t.y)
+                net = self.l2n.probe_net(cond, at)
+                # the label names the net only where it touches the net's shapes, as in the extraction
+                if net is not None and not kdb.Texts(kdb.Text(t.string, kdb.Trans(at.x, at.y))).interacting(
+                        self.l2n.shapes_of_net(net, cond, True)).is_empty():
                     where = design.layout.cell(it.cell_index()).name
                     out.append((net.cluster_id, (where, str(it.trans())), t.string))
                 it.next()
@@ -166,6 +169,13 @@ class _Nets:
         ids = {nid for nid, _, shapes in self.nets if not (shapes["ring"] & region).is_empty()}
         if not ids:
             return []
+        for nid, names, _ in self.nets:
+            found_here = {text for n, _, text in self.labels if n == nid}
+            if nid in ids and found_here != set(names):
+                # the extraction named the net by labels that the per-placement reading did not find
+                # (or the reverse): the short cannot be judged, which is never a pass
+                raise RuntimeError(f"ring net {sorted(names)}: labels read per cell placement {sorted(found_here)} "
+                                   "differ from the extraction's; the ground short check cannot judge it")
         # nets joined through a label they share within one placement
         node_nets: dict = {}
         for nid, where, text in self.labels:

@@ -93,6 +93,10 @@ CASES: dict[str, dict] = {
     "corner_break": dict(full=("fail", 1), partial=("fail", 1),
                          text="closed ring with its lower left corner square (ring width by ring width) "
                               "removed: the two sides meet at one point only"),
+    "corner_cut_one_grid_short": dict(full=("pass", 0), partial=("pass", 0),
+                                      text="as corner_break, the removed square one kit grid smaller each way: "
+                                           "the two sides still share a grid-by-grid square, the ring is closed "
+                                           "(just inside; corner_break is just past)"),
     "corner_break_wide": dict(full=("fail", 1), partial=("fail", 1),
                               text="the ring's lower left corner cut by a square wider than the ring by "
                                    "CORNER_EXTRA on each side: the sides no longer touch"),
@@ -312,8 +316,8 @@ def build(name: str, layout) -> None:
             d.box("Via1", cx - VIA1 / 2, cy - VIA1 / 2, cx + VIA1 / 2, cy + VIA1 / 2)
         d.box("Metal2", cx - 1.0, RING[1], cx + 1.0, RING[1] + RING_W)
         d.text("Metal2.text", "VSS" if name in ("ring_via1_metal2", "ring_via1_metal2_no_via1") else "A", cx, cy)
-    elif name in ("corner_break", "corner_break_wide"):
-        e = CORNER_EXTRA if name == "corner_break_wide" else 0.0
+    elif name in ("corner_break", "corner_break_wide", "corner_cut_one_grid_short"):
+        e = {"corner_break_wide": CORNER_EXTRA, "corner_cut_one_grid_short": -grid}.get(name, 0.0)
         cut = (RING[0], RING[1], RING[0] + RING_W + e, RING[1] + RING_W + e)
         draw_ring(d, ring_region(cuts=[cut])); draw_nmos(d); draw_well(d); draw_pmos(d)
     elif name in ("nmos_straddles_nwell", "nmos_nwell_one_grid_in", "nmos_abuts_nwell"):

@@ -9,7 +9,7 @@ comments cite the reference document by title and section. The cases are generat
 
 | id | specification section | values and their source | just-inside case | just-past case | status |
 |---|---|---|---|---|---|
-| ring | "Rules of the deck", rule 1 | mode: *YAML* `ring.mode` or the command line `--mode` (full / partial); ground nets: *YAML* `nets.ground`; bridge bound (partial mode): *kit* `Gat_d` (Gat.d, GatPoly space to Activ) | `poly_break_at_bound` (ring ends at Gat_d from the crossing poly: partial passes); `ring_via1_metal2` (ground tie through Via1 and Metal2 only: passes); `hier_parent_names_ground` (VSS in the placed cell, VSS0 from the parent: passes); `nmos_abuts_nwell` (drain edge on the NWell edge: not partly inside) | `poly_break_past_bound` (one end at Gat_d + *kit* `grid`: partial fails); `ring_via1_metal2_no_via1`, `ring_via1_metal2_on_signal` (fail); `ring_extra_label`, `ring_vss_and_signal` (VSS and another label in one cell: fail, naming it); `nmos_nwell_one_grid_in` (NWell edge one *kit* `grid` into the drain: fails, partly inside NWell) | built |
+| ring | "Rules of the deck", rule 1 | mode: *YAML* `ring.mode` or the command line `--mode` (full / partial); ground nets: *YAML* `nets.ground`; bridge bound (partial mode): *kit* `Gat_d` (Gat.d, GatPoly space to Activ) | `poly_break_at_bound` (ring ends at Gat_d from the crossing poly: partial passes); `ring_via1_metal2` (ground tie through Via1 and Metal2 only: passes); `hier_parent_names_ground` (VSS in the placed cell, VSS0 from the parent: passes); `nmos_abuts_nwell` (drain edge on the NWell edge: not partly inside); `corner_cut_one_grid_short` (corner square cut one *kit* `grid` short of the ring width: closed) | `poly_break_past_bound` (one end at Gat_d + *kit* `grid`: partial fails); `ring_via1_metal2_no_via1`, `ring_via1_metal2_on_signal` (fail); `ring_extra_label`, `ring_vss_and_signal` (VSS and another label in one cell: fail, naming it); `nmos_nwell_one_grid_in` (NWell edge one *kit* `grid` into the drain: fails, partly inside NWell); `corner_break` (corner square of the ring width removed: the sides meet at a point, fails with the gap box) | built |
 | nwell_distance | "Rules of the deck", rule 2 | multiple: *YAML* `nwell_distance.multiple` (1 or 2); minimum: *kit* `NW_d1` | none yet | none yet | not built |
 | narrow | "Rules of the deck", rule 3 | floor: *YAML* `narrow.min_width` | none yet | none yet | not built |
 | tap_distance | "Rules of the deck", rule 4 | distance: *YAML* `tap_distance.max_distance`, bounded by *kit* `LU_a` / `LU_b` (checked when the rule file loads) | none yet | none yet | not built |
@@ -86,6 +86,7 @@ Cases (`tests/cases/ring/make_cases.py`; expected verdicts full / partial):
 | ring_via1_metal2_on_signal | fail | fail | as ring_via1_metal2 with the Metal2 label A (just past) |
 | ring_via1_metal2_vss_and_signal | fail | fail | ring's Metal1 labelled VSS, Via1 to Metal2 labelled A |
 | corner_break | fail | fail | ring's lower left corner square removed (sides meet at a point): gap box (0, 0)-(0.36, 0.36) um |
+| corner_cut_one_grid_short | pass | pass | the corner square cut one *kit* `grid` smaller each way: the sides still overlap (just inside) |
 | corner_break_wide | fail | fail | the corner cut 0.3 um wider each way: gap box (0, 0)-(0.66, 0.66) um |
 | nmos_straddles_nwell | fail | fail | NWell on VDD covers 0.4 um of the NMOS drain: "partly inside NWell" |
 | nmos_nwell_one_grid_in | fail | fail | the NWell edge one *kit* `grid` inside the drain (just past: partly inside) |
