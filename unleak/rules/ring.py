@@ -140,6 +140,7 @@ class _Nets:
         cell, told apart by cell and transformation)."""
         design, src = cv.design, cv.source_cell
         out = []
+        shapes: dict = {}
         for name, cond in conductor_of.items():
             li = design.layer_index(name)
             if li is None:
@@ -150,9 +151,11 @@ class _Nets:
                 t = it.shape().text
                 at = it.trans() * kdb.Point(t.x, t.y)
                 net = self.l2n.probe_net(cond, at)
+                if net is not None and (name, net.cluster_id) not in shapes:
+                    shapes[(name, net.cluster_id)] = self.l2n.shapes_of_net(net, cond, True)
                 # the label names the net only where it touches the net's shapes, as in the extraction
                 if net is not None and not kdb.Texts(kdb.Text(t.string, kdb.Trans(at.x, at.y))).interacting(
-                        self.l2n.shapes_of_net(net, cond, True)).is_empty():
+                        shapes[(name, net.cluster_id)]).is_empty():
                     where = design.layout.cell(it.cell_index()).name
                     out.append((net.cluster_id, (where, str(it.trans())), t.string))
                 it.next()
@@ -169,25 +172,28 @@ class _Nets:
         ids = {nid for nid, _, shapes in self.nets if not (shapes["ring"] & region).is_empty()}
         if not ids:
             return []
+        read: dict = {}
+        for nid, _, text in self.labels:
+            read.setdefault(nid, set()).add(text)
         for nid, names, _ in self.nets:
-            found_here = {text for n, _, text in self.labels if n == nid}
-            if nid in ids and found_here != set(names):
-                # the extraction named the net by labels that the per-placement reading did not find
+            if read.get(nid, set()) != set(names):
+                # the extraction named a net by labels that the per-placement reading did not find
                 # (or the reverse): the short cannot be judged, which is never a pass
-                raise RuntimeError(f"ring net {sorted(names)}: labels read per cell placement {sorted(found_here)} "
-                                   "differ from the extraction's; the ground short check cannot judge it")
+                raise RuntimeError(f"net {sorted(names)}: labels read per cell placement "
+                                   f"{sorted(read.get(nid, set()))} differ from the extraction's; the ground "
+                                   "short check cannot judge it")
         # nets joined through a label they share within one placement
         node_nets: dict = {}
+        net_nodes: dict = {}
         for nid, where, text in self.labels:
             node_nets.setdefault((where, text), set()).add(nid)
+            net_nodes.setdefault(nid, set()).add((where, text))
         group, todo = set(ids), list(ids)
         while todo:
-            nid = todo.pop()
-            for node, members in node_nets.items():
-                if nid in members:
-                    for m in members - group:
-                        group.add(m)
-                        todo.append(m)
+            for node in net_nodes.get(todo.pop(), ()):
+                for m in node_nets[node] - group:
+                    group.add(m)
+                    todo.append(m)
         per_place: dict = {}
         for nid, where, text in self.labels:
             if nid in group:
