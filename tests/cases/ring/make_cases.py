@@ -9,7 +9,11 @@ verdict the unleak specification's rule 1 (section "Rules of the deck") asks for
 number of markers expected.
 
 The gap values that the partial mode judges are read from the kit at run time: the bridge bound is
-the kit's Gat_d (GatPoly space to Activ) and "just past" adds the kit's manufacturing grid.
+the kit's Gat_d (GatPoly space to Activ) and "just past" adds the kit's manufacturing grid. The
+other just-inside / just-past pairs step by the same grid: a corner cut of the ring width (the
+sides meet at a point: open) against one a grid smaller (closed), and an NWell edge one grid inside
+an NMOS drain (partly inside NWell) against one on the drain edge. Some cases place cells in a top
+cell (hier_*, multicell) to show which labels the ring rule compares: those of one placement.
 Other dimensions are plain drawing sizes of these test layouts, not limits.
 """
 from __future__ import annotations
@@ -95,7 +99,7 @@ CASES: dict[str, dict] = {
                               "removed: the two sides meet at one point only"),
     "corner_cut_one_grid_short": dict(full=("pass", 0), partial=("pass", 0),
                                       text="as corner_break, the removed square one kit grid smaller each way: "
-                                           "the two sides still share a grid-by-grid square, the ring is closed "
+                                           "a strip one grid wide still joins the two sides, the ring is closed "
                                            "(just inside; corner_break is just past)"),
     "corner_break_wide": dict(full=("fail", 1), partial=("fail", 1),
                               text="the ring's lower left corner cut by a square wider than the ring by "

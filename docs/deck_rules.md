@@ -86,9 +86,9 @@ Cases (`tests/cases/ring/make_cases.py`; expected verdicts full / partial):
 | ring_via1_metal2_on_signal | fail | fail | as ring_via1_metal2 with the Metal2 label A (just past) |
 | ring_via1_metal2_vss_and_signal | fail | fail | ring's Metal1 labelled VSS, Via1 to Metal2 labelled A |
 | corner_break | fail | fail | ring's lower left corner square removed (sides meet at a point): gap box (0, 0)-(0.36, 0.36) um |
-| corner_cut_one_grid_short | pass | pass | the corner square cut one *kit* `grid` smaller each way: the sides still overlap (just inside) |
+| corner_cut_one_grid_short | pass | pass | the corner square cut one *kit* `grid` smaller each way: a strip one grid wide still joins the sides (just inside) |
 | corner_break_wide | fail | fail | the corner cut 0.3 um wider each way: gap box (0, 0)-(0.66, 0.66) um |
-| nmos_straddles_nwell | fail | fail | NWell on VDD covers 0.4 um of the NMOS drain: "partly inside NWell" |
+| nmos_straddles_nwell | fail | fail | NWell on VDD covers 0.4 um of the NMOS drain (net Y): rule 1 asks a p+ ring between n+ and an NWell on a different net, and none can lie between an n+ region and an NWell it overlaps; the marker says "partly inside NWell" |
 | nmos_nwell_one_grid_in | fail | fail | the NWell edge one *kit* `grid` inside the drain (just past: partly inside) |
 | nmos_abuts_nwell | fail | fail | the NWell edge on the drain edge (just inside: not partly inside; fails for the NWell in the ring) |
 | no_ring | fail | fail | n+ Activ with no ring |
