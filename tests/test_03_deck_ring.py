@@ -132,7 +132,8 @@ def _kit_gat_d_items(gds: Path, cell: str, run_dir: Path) -> int:
     import subprocess
     import xml.etree.ElementTree as ET
     from unleak.kit import RUN_DRC, kit_file
-    py = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    py = os.environ.get("PYTHON_EXE")
+    assert py, "PYTHON_EXE (a Python with the klayout module, for the kit's run_drc.py) is not set"
     proc = subprocess.run([py, str(kit_file(RUN_DRC)), f"--path={gds}", f"--topcell={cell}", "--table=gatpoly",
                            "--no_density", f"--run_dir={run_dir}"], capture_output=True, text=True, timeout=None)
     dbs = list(run_dir.glob("*.lyrdb"))
