@@ -317,10 +317,10 @@ def _locate_corner_gaps(closed_ring, frame, border, nr, nwell_foreign_of, limit:
     """Ring gaps that a closing cannot fill: a missing corner (the two sides then meet at a point or
     not at all, and the free space passes the corner diagonally).
 
-    Inside the box of the ring polygons next to nr, with everything outside that box taken as wall,
-    the free space around nr is opened (shrunk and grown back) with a width that doubles from a few
-    database units up to `limit`; the pieces the opening removes that touch the box's outline are the
-    candidates, and the first width whose candidates close the area gives the gaps. Display only.
+    Inside the box of each ring polygon whose box holds nr (smallest box first), the free space
+    around nr is opened (shrunk and grown back) by a width that doubles from one database unit up to
+    `limit`; the pieces the opening removes that touch the box's outline are the candidates, and the
+    first width whose candidates, added to the ring, close the area gives the gaps. Display only.
     """
     nb = nr.bbox()
     boxes = sorted({p.bbox() for p in closed_ring.each() if p.bbox().contains(nb.p1) and p.bbox().contains(nb.p2)},
