@@ -69,7 +69,7 @@ fill between two cells continues what each of them draws edge to edge (`generato
 No Activ, GatPoly, Cont, Substrate or tie text: no device and no tie, and the CDL
 (`cells/hv_fill_N/hv_fill_N.cdl`) holds no device line. ThickGateOx overhangs each side by the row's
 0.165 um (TGO.a - the Activ inset), or by more when the cell alone would be narrower than the kit's TGO.f
-(minimum ThickGateOx width, 0.86 um): half the shortfall, on the kit grid, 0.005 um (`fill_tgo_overhang`). A
+(minimum ThickGateOx width, 0.86 um): half the shortfall, rounded up to the kit grid (`fill_tgo_overhang`). A
 1-site fill with the row's overhang is 0.81 um wide and fails TGO.f alone (seen with the kit DRC on a
 copy: one TGO.f error); at 0.19 um it is 0.86 um. The extra 0.025 um lies over a neighbour's own
 ThickGateOx, which covers that neighbour's full row height, so the merged shape is the same. One and two
