@@ -37,7 +37,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from signoff import proc
-from unleak.cdl import BODY_PORTS, CdlError, cell_cdl
+from unleak.cdl import BODY_PORTS, CdlError, cell_cdl, logical_lines
 from unleak.config import DEFAULT_RULES, ConfigError, load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -132,15 +132,10 @@ def _name(tok: str) -> str:
 def elements(text: str, cell: str) -> Elements:
     """Reads the .SUBCKT ``cell`` strictly: every line inside it must be a resistor, a capacitor, a
     transistor (X or M with d g s b and an sg13_ model) or a tie device (ptap1/ntap1, X or R form)."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        t = raw.strip()
-        if not t or t.startswith("*"):
-            continue
-        if t.startswith("+") and lines:
-            lines[-1] += " " + t[1:]
-        else:
-            lines.append(t)
+    try:
+        lines = logical_lines(text, f"extracted netlist of {cell}")
+    except CdlError as e:
+        raise ExtractError(str(e)) from None
     e, inside, seen = Elements([], [], [], [], []), False, False
     for t in lines:
         w = t.split()

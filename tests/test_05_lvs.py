@@ -265,3 +265,27 @@ def test_a_run_past_its_time_out_fails_and_leaves_nothing_running(bdir, tmp_path
     res = run(bdir / "hv_inv_1.gds", "hv_inv_1", tmp_path / "lvs", timeout_s=1)
     assert not res.passed and any("did not finish within 1 s" in e for e in res.errors), res.summary()
     assert procs_in(tmp_path / "lvs", wait_s=5) == []
+
+
+def test_logical_lines_join_continuations_and_refuse_a_leading_one(tmp_path):
+    """unleak.cdl.logical_lines, the one SPICE/CDL line reader of the CDL reader's neighbours (the
+    characterizer, the extraction gate, the re-simulation): comments and blank lines dropped, '+' lines
+    joined; a continuation with nothing before it is refused by each of them."""
+    from signoff.charlib.config import CharError
+    from signoff.charlib.netlist import read_cdl
+    from signoff.extract import ExtractError, elements
+    from signoff.resim.bench import cell_netlist
+    from signoff.resim.libread import ResimError
+    from unleak.cdl import logical_lines
+
+    assert logical_lines("* c\n.SUBCKT x A B\n\nR0 A\n+ B 1k\n.ENDS\n") == [".SUBCKT x A B", "R0 A B 1k", ".ENDS"]
+    lead = "+ A B\n.SUBCKT x A B\nR0 A B 1k\n.ENDS\n"
+    with pytest.raises(CdlError, match="continuation line with nothing before it"):
+        logical_lines(lead)
+    (tmp_path / "x.cdl").write_text(lead)
+    with pytest.raises(CharError, match="continuation"):
+        read_cdl(tmp_path / "x.cdl", "x")
+    with pytest.raises(ExtractError, match="continuation"):
+        elements(lead, "x")
+    with pytest.raises(ResimError, match="continuation"):
+        cell_netlist(tmp_path / "x.cdl", "x")

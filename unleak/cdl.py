@@ -26,6 +26,24 @@ _DEV = re.compile(r"^[MRXCDQ]\S*\s+\S+", re.I)
 _PARAM = re.compile(r"^[A-Za-z_][\w]*=\S+$")
 
 
+def logical_lines(text: str, origin: str = "netlist") -> list[str]:
+    """The logical lines of a SPICE or CDL text: comment (``*``) and blank lines dropped, each ``+``
+    continuation joined to the line before it. A continuation with no line before it raises
+    ``CdlError``."""
+    out: list[str] = []
+    for no, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise CdlError(f"{origin}:{no}: continuation line with nothing before it")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
 @dataclass
 class Subckt:
     name: str

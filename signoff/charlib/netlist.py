@@ -13,6 +13,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from unleak.cdl import CdlError, logical_lines
+
 from .config import CharError
 
 TIE_MODELS = ("ptap1", "ntap1")
@@ -35,21 +37,6 @@ class Subckt:
     ties: list[tuple[str, str, str]] = field(default_factory=list)  # (tie net, bulk net, model)
 
 
-def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise CharError("CDL: continuation line with nothing before it")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def _params(tokens: list[str], where: str) -> tuple[list[str], dict[str, str]]:
     pos, par = [], {}
     for t in tokens:
@@ -68,7 +55,10 @@ def _params(tokens: list[str], where: str) -> tuple[list[str], dict[str, str]]:
 def read_cdl(path: Path, cell: str) -> Subckt:
     if not path.is_file():
         raise CharError(f"missing CDL: {path}")
-    lines = _logical_lines(re.sub(r"\s+=\s+", "=", path.read_text()))
+    try:
+        lines = logical_lines(re.sub(r"\s+=\s+", "=", path.read_text()), str(path))
+    except CdlError as e:
+        raise CharError(f"CDL: {e}") from None
     sub: Subckt | None = None
     found = None
     for line in lines:

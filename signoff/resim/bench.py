@@ -23,6 +23,7 @@ from pathlib import Path
 import yaml
 
 from signoff import proc
+from unleak.cdl import CdlError, logical_lines
 
 from .libread import ResimError
 
@@ -61,15 +62,10 @@ def cell_netlist(path: Path, cell: str) -> tuple[list[str], str, int, list[tuple
     path = Path(path)
     if not path.is_file():
         raise ResimError(f"missing netlist: {path}")
-    lines: list[str] = []
-    for raw in path.read_text().splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        else:
-            lines.append(s)
+    try:
+        lines = logical_lines(path.read_text(), str(path))
+    except CdlError as e:
+        raise ResimError(str(e)) from None
     body, ports, inside, seen = [], [], False, False
     for s in lines:
         w = s.split()
