@@ -49,7 +49,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from signoff.proc import HANG_GUARD_S, kit_script, run_kit_script
+from signoff.proc import HANG_GUARD_S, kit_script, read_run_summary, run_kit_script
 from unleak.kit import RUN_DRC, KitError, kit_file
 
 DRC_DIR = "libs.tech/klayout/tech/drc"
@@ -336,24 +336,7 @@ def read_summary(path: Path) -> dict:
     """What a run recorded in its drc_summary.txt: top cell, verdict, GDS, the exit code of run_drc.py
     and the error lines. Raises DrcError when the file is missing, a line is missing or duplicated, or
     the exit code is not a whole number (a run that timed out or never started records 'None')."""
-    p = Path(path)
-    if not p.is_file():
-        raise DrcError(f"DRC summary missing: {p}")
-    text = p.read_text(errors="replace")
-    head = re.match(r"^drc (\S+): (PASS|FAIL)$", text.splitlines()[0] if text else "")
-    if not head:
-        raise DrcError(f"{p}: first line is not 'drc CELL: PASS|FAIL'")
-    out = {"top": head.group(1), "verdict": head.group(2),
-           "errors": re.findall(r"^  error: (.*)$", text, re.M)}
-    for key, pat in (("gds", r"^  gds: (.*)$"), ("exit_code", r"^  exit code: (.*)$")):
-        found = re.findall(pat, text, re.M)
-        if len(found) != 1:
-            raise DrcError(f"{p}: {len(found)} '{key.replace('_', ' ')}' lines, expected one")
-        out[key] = found[0].strip()
-    if not re.fullmatch(r"-?\d+", out["exit_code"]):
-        raise DrcError(f"{p}: no exit code of run_drc.py recorded ('{out['exit_code']}')")
-    out["exit_code"] = int(out["exit_code"])
-    return out
+    return read_run_summary(path, "drc", "run_drc.py", ("gds", "exit code"), DrcError)
 
 
 def rejudge(run_dir: Path, expected: set[str] | None = None) -> DrcResult:

@@ -40,7 +40,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from signoff.proc import HANG_GUARD_S, kit_script, run_kit_script
+from signoff.proc import HANG_GUARD_S, kit_script, read_run_summary, run_kit_script
 from unleak.cdl import BODY_PORTS, CdlError, cell_cdl, parse_cdl, port_order
 from unleak.kit import RUN_LVS, KitError
 
@@ -259,20 +259,7 @@ def read_summary(path: Path) -> dict:
     """What a run recorded in its lvs_summary.txt: top cell, verdict, the exit code of run_lvs.py and the
     error lines. Raises LvsError when the file is missing, the exit code line is missing or duplicated,
     or the exit code is not a whole number (a run that timed out or never started records 'None')."""
-    p = Path(path)
-    if not p.is_file():
-        raise LvsError(f"LVS summary missing: {p}")
-    text = p.read_text(errors="replace")
-    head = re.match(r"^lvs (\S+): (PASS|FAIL)$", text.splitlines()[0] if text else "")
-    if not head:
-        raise LvsError(f"{p}: first line is not 'lvs CELL: PASS|FAIL'")
-    codes = re.findall(r"^  exit code: (.*)$", text, re.M)
-    if len(codes) != 1:
-        raise LvsError(f"{p}: {len(codes)} 'exit code' lines, expected one")
-    if not re.fullmatch(r"-?\d+", codes[0].strip()):
-        raise LvsError(f"{p}: no exit code of run_lvs.py recorded ('{codes[0].strip()}')")
-    return {"top": head.group(1), "verdict": head.group(2), "exit_code": int(codes[0]),
-            "errors": re.findall(r"^  error: (.*)$", text, re.M)}
+    return read_run_summary(path, "lvs", "run_lvs.py", ("exit code",), LvsError)
 
 
 def rejudge(run_dir: Path) -> LvsResult:

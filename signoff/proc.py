@@ -28,6 +28,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -183,3 +184,29 @@ def run_kit_script(cmd: list[str], run_dir: Path, out_name: str, timeout_s: floa
     except ToolError as e:
         err = str(e)
     return code, time.monotonic() - t0, err
+
+
+def read_run_summary(path: Path, gate: str, script: str, keys: tuple[str, ...], error: type[Exception]) -> dict:
+    """What a kit-script gate (``gate`` 'drc' or 'lvs') recorded in its summary file: the first line
+    '<gate> CELL: PASS|FAIL', then one '  <key>: value' line for each of ``keys`` (exactly one each),
+    among them 'exit code', a whole number (a run that timed out or never started records 'None'), and
+    any '  error: ...' lines. Returns {'top', 'verdict', 'errors', key with '_' for ' ': value} with the
+    exit code as int; raises ``error`` with one line naming the file otherwise."""
+    p = Path(path)
+    if not p.is_file():
+        raise error(f"{gate.upper()} summary missing: {p}")
+    text = p.read_text(errors="replace")
+    head = re.match(rf"^{gate} (\S+): (PASS|FAIL)$", text.splitlines()[0] if text else "")
+    if not head:
+        raise error(f"{p}: first line is not '{gate} CELL: PASS|FAIL'")
+    out = {"top": head.group(1), "verdict": head.group(2), "errors": re.findall(r"^  error: (.*)$", text, re.M)}
+    for key in keys:
+        found = re.findall(rf"^  {re.escape(key)}: (.*)$", text, re.M)
+        if len(found) != 1:
+            raise error(f"{p}: {len(found)} '{key}' lines, expected one")
+        out[key.replace(" ", "_")] = found[0].strip()
+    if not re.fullmatch(r"-?\d+", out["exit_code"]):
+        raise error(f"{p}: no exit code of {script} recorded ('{out['exit_code']}')")
+    out["exit_code"] = int(out["exit_code"])
+    return out
+
