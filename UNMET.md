@@ -19,13 +19,15 @@ cut while it holds a row.
 ## Rules of the deck (the unleak specification, section "Rules of the deck")
 | rule | reason |
 |---|---|
-| 2 nwell_distance | not built yet: the summary lists it as not run |
-| 3 narrow | not built yet: the summary lists it as not run (the generators keep W at or above the YAML floor, but no deck rule judges it) |
-| 4 tap_distance | not built yet: the summary lists it as not run |
-| 5 thick_oxide | not built yet: the summary lists it as not run (the kit's extra DRC deck checks Gat.a3/Gat.a4/TGO on the cells) |
+| 2 nwell_distance | not built yet: the summary lists it as NOT BUILT |
+| 3 narrow | not built yet: the summary lists it as NOT BUILT (the generators keep W at or above the YAML floor, but no deck rule judges it) |
+| 4 tap_distance | not built yet: the summary lists it as NOT BUILT |
+| 5 thick_oxide | not built yet: the summary lists it as NOT BUILT (the kit's extra DRC deck checks Gat.a3/Gat.a4/TGO on the cells) |
 | 6 lvs_taps | not built as a deck rule: the kit LVS gate matches ptap1/ntap1 devices against the CDL, the deck does not judge them |
-| 7 pin_access | not built yet: the summary lists it as not run |
+| 7 pin_access | not built yet: the summary lists it as NOT BUILT |
 | 8 antenna (deck rule) | not built as a deck rule |
+| a deck run with the project's rule file as it stands (`run: all`) | exits 2 with one line naming rules 2 to 8 as asked but not built: a run that did not run a rule asked is never a pass. Only a run that asks for the built rule (`--rules-only ring`, as the flow does) gives a verdict |
+| ring: a short between ground and a signal named by two different placements | the ring rule compares the labels that one placement (the judged cell itself, or one placed instance) puts on the ring's net; a parent that labels a placed cell's ground net with a signal name is not compared with the cell's own VSS label, because the abutment arrays name their rows VSS0/VSS1 above cells labelled VSS. Such a short is left to the kit LVS of the parent |
 
 ## Views and corners
 | item | reason |
@@ -52,6 +54,12 @@ cut while it holds a row.
 |---|---|
 | two inputs of an asymmetric cell swapped | no asymmetric cell built; hv_inv_1's input and output labels swapped stands in (LVS catches it) |
 | an inner node cut | no cell with an inner node built |
+
+## Bounds on external runs (by count where the tool allows it, else a hang guard)
+| item | reason |
+|---|---|
+| global placement by count | OpenROAD's `global_placement` in this build has no option that caps its Nesterov iterations (only `-initial_place_max_iter`, for the initial placement); placement is bounded by its own internal limit and the openroad hang guard alone. Routing is bounded by count (`droute_end_iter`, `global_route -congestion_iterations`) |
+| klayout-pex, OpenSTA, the kit's run_drc.py and run_lvs.py by count | none of them offers an iteration or step count; each runs under its hang guard (`signoff/proc.py` HANG_GUARD_S), which fails the gate with one line naming the tool |
 
 ## Next release (the unleak specification, section "Next release")
 | item | reason |
