@@ -32,6 +32,28 @@ committed per-cell files in `cells/<cell>/`. Characterisation is its own command
 `python -m signoff.charlib --all --update-cells` (ngspice, both corners, writing the per-cell files),
 and the tests regenerate the Liberty and compare it with the committed files.
 
+## The deck
+
+`make setup` (run by both commands) installs the project into `.venv` (`pyproject.toml`), so the deck
+is a command there, runnable from any folder:
+
+```
+.venv/bin/unleak --version
+.venv/bin/unleak --gds LIB.gds --rules-only ring [--mode full|partial] [--cell C ...] [--out DIR]
+klayout -b -r unleak/run_deck.py -rd gds=LIB.gds -rd rules_only=ring [-rd cell=C,C2] [-rd out=DIR]
+```
+
+With no `--cell` it judges every cell of the GDS whose tree holds Activ and lists the others as not
+judged; it writes one `NAME.lyrdb` (a category per rule run, items per cell) and one
+`NAME.summary.txt` (a line per rule and per cell, the values judged with, the layers the GDS lacks
+and what each rule could not see without them). The rule file defaults to the project's
+`config/unleak.yaml`; `--rules FILE` replaces it. The rules asked are `--rules-only`, else the rule
+file's `run` key; every other rule is listed as `NOT ASKED` or `NOT BUILT`. Exit 0 only when every
+rule asked ran and passed; 1 on violations; 2 on bad input or when a rule asked is not built (one
+line); 3 when a rule could not judge. In this release only rule 1 (ring) is built, and the project's
+rule file says `run: all`, so a run without `--rules-only ring` exits 2 naming rules 2 to 8 (see
+UNMET.md). The rules, their values and cases: [docs/deck_rules.md](docs/deck_rules.md).
+
 ## Where things are
 
 | folder | what |
@@ -56,10 +78,12 @@ project's own on ngspice (the registry does not serve `lctime`).
 
 ## Results
 
-Figures from one run of `bash .ci/run` on a clean clone of commit `9eb6bfa` with an empty `HOME`, on
-8 cores (whole run 3 min 2 s, venv set-up included; pytest 607 passed in 127 s). They are read from
-that run's `runs/ci/block_summary.txt`, `runs/ci/library_summary.txt` and deck summaries; the
-Liberty figures are the committed files, which that run regenerated and compared within 1 % or 0.5 ps.
+Figures from one run of `bash .ci/run` on a clean clone of commit `0256cd8` with an empty `HOME`, on
+8 cores (whole run 199 s, venv set-up included; pytest 864 passed in 138 s). They are read from that
+run's `runs/ci/block_summary.txt`, `runs/ci/library_summary.txt`, `runs/ci/kit_xor.txt` and deck
+summaries; the Liberty figures are the committed files, which that run regenerated and compared
+within 1 % or 0.5 ps. The extraction and re-simulation rows were run by hand in the same clone after
+it (`python -m signoff.extract`, then `python -m signoff.resim` at each corner).
 
 | what | figure |
 |---|---|
@@ -69,7 +93,12 @@ Liberty figures are the committed files, which that run regenerated and compared
 | block STA, typical (`mos_tt` 3.3 V 25 °C, nominal RC rules) | worst setup slack 14.170 ns, worst hold slack 9.952 ns, max slew slack 0.998 ns, max cap slack 0.247 pF |
 | block STA, slow (`mos_ss` 3.0 V 125 °C, maximum RC rules) | worst setup slack 13.953 ns, worst hold slack 10.041 ns, max slew slack 0.998 ns, max cap slack 0.140 pF |
 | hv_inv_1 Liberty | max_capacitance 0.2842 pF typical, 0.1793 pF slow; cell_leakage_power 1.638 pW typical, 118.9 pW slow |
-| hv_inv_1 re-simulation from the klayout-pex netlist (`python -m signoff.extract` then `python -m signoff.resim`, same clone and commit) | cell_fall at slew 0.5 ns, load 0.05 pF: typical Liberty 0.3034 ns, re-simulated 0.3081 ns (+1.5 %, allowed 0.0152 ns); slow Liberty 0.4075 ns, re-simulated 0.4135 ns (+1.5 %, allowed 0.0204 ns) |
+| hv_inv_1 extraction gate (`python -m signoff.extract`, klayout-pex 2.5D, RC) | R and C on every signal net: A 7 R, 56 C; Y 19 R, 65 C (a netlist without them is refused by the gate and by the re-simulation) |
+| hv_inv_1 re-simulation from the klayout-pex netlist (`python -m signoff.resim`) | cell_fall at slew 0.5 ns, load 0.05 pF: typical Liberty 0.3034 ns, re-simulated 0.3081 ns (+1.5 %, allowed 0.0152 ns); slow Liberty 0.4075 ns, re-simulated 0.4135 ns (+1.5 %, allowed 0.0204 ns) |
+| no cell equal to a kit cell (`python -m signoff.kit_xor`, Activ, GatPoly and Metal1, R0/MX/MY/R180, every site offset in both halves of the row) | sg13g2_stdcell: 22 of 84 cells fit a project cell, 384 window comparisons, 0 equal; the other 62 are wider than every project cell. sg13g2_io: all 46 cells are larger than every project cell, so no window exists |
+| deck on sg13g2_stdcell (ring, full mode, no `--cell`) | 84 of 84 cells judged (all hold Activ), 0 pass; 179 markers, every one "no closed p+ ring encloses it" with NWell in the same area: the kit's cells carry no p+ guard ring (0.9 s) |
+| deck on sg13g2_io (ring, full mode, no `--cell`) | 45 of 46 cells judged (sg13g2_RCClampResistor holds no Activ), 13 pass, 32 fail; 374 markers: 228 n+ regions with no closed p+ ring around them, 146 with a ring tied to nets other than the rule file's ground net VSS (the pad cells name their grounds iovss, guard, anode); the top cell sg12g2_Gallery, which places the other cells, holds 162 of them (30.6 s) |
+| bounds on external runs (`signoff/proc.py`) | ngspice: at most 10 × tstop/tmax + 1000 accepted timepoints per transient (`stop after`), itl1/itl2/itl4; OpenROAD: `droute_end_iter` 64, `global_route -congestion_iterations` 50; each of ngspice, klayout-pex, openroad, sta, run_drc.py and run_lvs.py under a hang guard (900 to 3600 s) that fails the gate with one line naming the tool (tests/test_04_hang_guards.py, a never-ending stub per tool) |
 
 The Liberty of hv_inv_1 is characterised on the cell's CDL (the schematic netlist), not on the
 extracted one; the re-simulation above is how far the extracted cell lies from it on the one arc the
