@@ -39,6 +39,16 @@ class Copy:
         shapes.clear()
         shapes.insert(region)
 
+    def cut_ring(self, cut, away_from_poly: str = ""):
+        """Removes the Activ of ``cut`` (a Region) and every Cont touching it. With ``away_from_poly``
+        (a few words naming the cut), stops when GatPoly lies within the cut sized by the kit's Gat_d."""
+        if away_from_poly:
+            from unleak.kit import rule
+            if not (cut.sized(self.um(rule("Gat_d"))) & self.region("GatPoly")).is_empty():
+                raise SystemExit(f"fault: {away_from_poly} would touch GatPoly")
+        self.replace("Activ", self.region("Activ") - cut)
+        self.replace("Cont", self.region("Cont").not_interacting(cut))
+
     def write(self, out: Path):
         out = Path(out)
         if out.resolve() == self.src.resolve():

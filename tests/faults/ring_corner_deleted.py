@@ -13,19 +13,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from _ring_fault_lib import Copy, kdb  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from unleak.kit import rule  # noqa: E402
-
 
 def main(src, cell, out):
     c = Copy(Path(src), cell)
     ring, hole = c.ring_and_hole()
     rb, hb = ring.bbox(), hole.bbox()
     cut = kdb.Region(kdb.Box(rb.left, rb.bottom, hb.left, hb.bottom))
-    if not (cut.sized(c.um(rule("Gat_d"))) & c.region("GatPoly")).is_empty():
-        raise SystemExit("fault: the cut at the ring's corner would touch GatPoly")
-    c.replace("Activ", c.region("Activ") - cut)
-    c.replace("Cont", c.region("Cont").not_interacting(cut))
+    c.cut_ring(cut, away_from_poly="the cut at the ring's corner")
     c.write(Path(out))
     print(f"ring_corner_deleted: cut {cut.bbox().to_dtype(c.ly.dbu)} um from the ring of {cell} -> {out}")
 

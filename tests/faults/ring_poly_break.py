@@ -40,8 +40,7 @@ def main(src, cell, out):
     gd = c.um(rule("Gat_d"))
     cut = kdb.Region(kdb.Box(x0 - gd, hb.top, x1 + gd, rb.top))
     c.replace("GatPoly", (gat + strip).merged())
-    c.replace("Activ", activ - cut)
-    c.replace("Cont", c.region("Cont").not_interacting(cut))
+    c.cut_ring(cut)  # at the crossing poly on purpose: no away-from-poly check
     c.write(Path(out))
     print(f"ring_poly_break: poly strip {strip.bbox().to_dtype(c.ly.dbu)} um, ring cut "
           f"{cut.bbox().to_dtype(c.ly.dbu)} um in {cell} -> {out}")

@@ -13,9 +13,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from _ring_fault_lib import Copy, kdb  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from unleak.kit import rule  # noqa: E402
-
 
 def main(src, cell, out):
     c = Copy(Path(src), cell)
@@ -23,10 +20,7 @@ def main(src, cell, out):
     rb, hb = ring.bbox(), hole.bbox()
     third = hb.height() // 3
     cut = kdb.Region(kdb.Box(rb.left, hb.bottom + third, hb.left, hb.top - third))
-    if not (cut.sized(c.um(rule("Gat_d"))) & c.region("GatPoly")).is_empty():
-        raise SystemExit("fault: the cut on the ring's left side would touch GatPoly")
-    c.replace("Activ", c.region("Activ") - cut)
-    c.replace("Cont", c.region("Cont").not_interacting(cut))
+    c.cut_ring(cut, away_from_poly="the cut on the ring's left side")
     c.write(Path(out))
     print(f"ring_segment_deleted: cut {cut.bbox().to_dtype(c.ly.dbu)} um from the ring of {cell} -> {out}")
 
