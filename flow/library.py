@@ -29,11 +29,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from unleak import library
+
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
+CELLS = library.names()            # config/library.yaml
 MODES = ("full", "partial")
 # Cells that hold no Activ: judged on their own GDS (RUN/gds/<cell>.gds), where they have nothing to judge.
-FILL_CELLS = ("hv_fill_1", "hv_fill_2")
+FILL_CELLS = library.names("fill")
 
 
 @dataclass

@@ -2,7 +2,7 @@
 
     python -m generators.build --out DIR
 
-writes DIR/<cell>.gds for each cell of CELLS, DIR/unleak_hv.gds (every cell as a top cell),
+writes DIR/<cell>.gds for each cell of the library (config/library.yaml), DIR/unleak_hv.gds (every cell as a top cell),
 DIR/arrays.gds (top cells row_tap_inv_tap, row_tap_fill_inv_tap and abut_array), the parent
 netlists DIR/<array>.cdl (the parent .SUBCKT only; the cells' own CDL is in cells/<cell>/<cell>.cdl)
 and DIR/geometry.yaml (the row and cell numbers the generators used, in um).
@@ -21,10 +21,18 @@ from generators.hv_fill import fill_tgo_overhang, hv_fill
 from generators.hv_inv import hv_inv_1
 from generators.hv_tap import hv_tap
 from generators.row import row
+from unleak import library
 from unleak.cdl import BODY_PORTS, cell_cdl, port_order
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
+# The library's cells (config/library.yaml) and the generator that draws each one.
+CELLS = library.names()
+GENERATORS = {
+    "hv_inv_1": hv_inv_1,
+    "hv_tap": hv_tap,
+    "hv_fill_1": lambda: hv_fill(1),
+    "hv_fill_2": lambda: hv_fill(2),
+}
 
 
 def cdl_ports(cell: str, cells_dir: Path) -> list[str]:
@@ -36,9 +44,10 @@ def cdl_ports(cell: str, cells_dir: Path) -> list[str]:
 def build(out: Path, cells_dir: Path = ROOT / "cells") -> dict[str, Path]:
     out.mkdir(parents=True, exist_ok=True)
     rw = row()
-    cells = {"hv_inv_1": hv_inv_1(), "hv_tap": hv_tap(), "hv_fill_1": hv_fill(1), "hv_fill_2": hv_fill(2)}
-    if tuple(cells) != CELLS:
-        raise ValueError(f"built cells {tuple(cells)} differ from CELLS {CELLS}")
+    missing = [c for c in CELLS if c not in GENERATORS]
+    if missing or set(GENERATORS) - set(CELLS):
+        raise ValueError(f"config/library.yaml cells {CELLS} and the generators {tuple(GENERATORS)} differ")
+    cells = {c: GENERATORS[c]() for c in CELLS}
     written = {}
     for name, c in cells.items():
         written[name] = out / f"{name}.gds"

@@ -148,3 +148,52 @@ def test_the_generators_grid_is_the_kits(monkeypatch):
     monkeypatch.setattr(grow, "rule", lambda key: 2 * real(key) if key == "grid" else real(key))
     assert grow.grid() == 2 * g
     assert grow.up(g + 1) == 2 * g and grow.up(2 * g + 1) == 4 * g and grow.down(4 * g - 1) == 2 * g
+
+
+# --- the library's cell list (config/library.yaml, unleak/library.py) --------------------------------
+
+from unleak import library  # noqa: E402
+
+LIB_TEXT = library.LIBRARY_YAML.read_text()
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("missing", "missing library cell list"),
+    ("not_yaml", "garbled YAML"),
+    ("no_cells", "must hold one key 'cells'"),
+    ("unknown_key", "unknown key\\(s\\) colour"),
+    ("missing_key", "missing key\\(s\\) function"),
+    ("bad_kind", "kind must be one of comb, tap, fill"),
+    ("bad_drive", "drive must be a whole number"),
+])
+def test_library_list_refuses_garbled_copies(tmp_path, garble, message):
+    """The library's cell list, read by the generators, characterizer, flow and tests: a copy that
+    cannot be used stops with one line, never a partial list."""
+    assert '    function: "!A"\n' in LIB_TEXT and "    drive: 1\n" in LIB_TEXT and "    kind: tap\n" in LIB_TEXT
+    texts = {
+        "not_yaml": LIB_TEXT.replace("cells:\n", "cells: [\n", 1),
+        "no_cells": "cells: {}\n",
+        "unknown_key": LIB_TEXT.replace("    drive: 1\n", "    drive: 1\n    colour: red\n", 1),
+        "missing_key": LIB_TEXT.replace('    function: "!A"\n', "", 1),
+        "bad_kind": LIB_TEXT.replace("    kind: tap\n", "    kind: decap\n", 1),
+        "bad_drive": LIB_TEXT.replace("    drive: 1\n", "    drive: 0\n", 1),
+    }
+    path = tmp_path / "library.yaml"
+    if garble != "missing":
+        path.write_text(texts[garble])
+    with pytest.raises(library.LibraryError, match=message) as e:
+        library.load(path)
+    assert "\n" not in str(e.value)
+    if garble != "missing":
+        with pytest.raises(cconfig.CharError, match=message):
+            cconfig.setup(library_yaml=path)
+
+
+def test_library_list_as_read():
+    cells = library.load()
+    assert list(cells)[:2] == ["hv_inv_1", "hv_tap"]
+    assert all(c.central for c in list(cells.values())[:2])
+    inv = cells["hv_inv_1"]
+    assert (inv.kind, inv.input, inv.output, inv.function, inv.drive) == ("comb", "A", "Y", "!A", 1)
+    assert library.names("fill") == ("hv_fill_1", "hv_fill_2")
+    assert list(cconfig.setup()["cells"]) == list(cells)

@@ -23,8 +23,9 @@ from unleak.cdl import cell_cdl  # noqa: E402
 from unleak.config import DEFAULT_RULES, load as load_rules  # noqa: E402
 from unleak.kit import rule  # noqa: E402
 from unleak.layers import layer, layer_map  # noqa: E402
+from unleak import library  # noqa: E402
 
-CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
+CELLS = library.names()  # config/library.yaml
 FILLS = ("hv_fill_1", "hv_fill_2")
 TIE_CELLS = ("hv_inv_1", "hv_tap")      # cells with tie devices (ptap1, ntap1)
 ARRAYS = ["abut_array", "row_tap_fill_inv_tap", "row_tap_inv_tap"]

@@ -18,8 +18,9 @@ setup_env()
 
 from signoff import kit_xor as kx  # noqa: E402
 from unleak.kit import core_site, kit_file  # noqa: E402
+from unleak import library  # noqa: E402
 
-CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
+CELLS = library.names()  # config/library.yaml
 
 
 @pytest.fixture(scope="module")

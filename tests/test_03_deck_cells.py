@@ -25,12 +25,13 @@ from unleak import report, rules
 from unleak.db import kdb
 from unleak.rules.ring import NO_TEXT
 from cells_support import built as build_once, env
+from unleak import library
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
 ENV = env()
-CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
-FILLS = ("hv_fill_1", "hv_fill_2")  # the cells that hold no Activ
+CELLS = library.names()          # config/library.yaml
+FILLS = library.names("fill")    # the cells that hold no Activ
 MODES = ("full", "partial")
 
 pytestmark = pytest.mark.xdist_group("deck_cells")

@@ -20,6 +20,7 @@ import subprocess
 
 import pytest
 
+from unleak import library
 from cells_support import PY, ROOT, built, env, fault, procs_in, setup_env
 
 setup_env()
@@ -38,7 +39,7 @@ def bdir(tmp_path_factory):
 def _cells_copy(tmp_path, cell, fault_name=None):
     """cells/ copy for one test; with ``fault_name`` the cell's CDL is a damaged copy."""
     d = tmp_path / "cells"
-    for c in ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2"):
+    for c in library.names():
         (d / c).mkdir(parents=True)
         shutil.copy(CELLS_DIR / c / f"{c}.cdl", d / c / f"{c}.cdl")
     if fault_name:

@@ -25,8 +25,9 @@ from signoff.lef import (LefError, check_against_gds, check_against_template,  #
 from template.template import load  # noqa: E402
 from unleak.cdl import cell_cdl  # noqa: E402
 from unleak.kit import rule  # noqa: E402
+from unleak import library  # noqa: E402
 
-CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
+CELLS = library.names()  # config/library.yaml
 FILLS = ("hv_fill_1", "hv_fill_2")
 GRID = rule("grid")   # the kit's manufacturing grid, um
 

@@ -15,10 +15,11 @@ from signoff.charlib import config, liberty, select
 from signoff.charlib.__main__ import main as charlib_main
 from signoff.charlib.config import CharError
 from cells_support import liberty_fault_lib
+from unleak import library  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
-CELLS = ("hv_inv_1", "hv_tap", "hv_fill_1", "hv_fill_2")
+CELLS = library.names()  # config/library.yaml
 CORNERS = tuple(config.corners())
 pytestmark = pytest.mark.ci_stage(0)
 

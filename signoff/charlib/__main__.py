@@ -49,7 +49,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m signoff.charlib", description=__doc__.splitlines()[0])
     ap.add_argument("--cell", action="append", help="cell name (repeatable)")
     ap.add_argument("--corner", action="append", help="corner key of config/corners.yaml (repeatable)")
-    ap.add_argument("--all", action="store_true", help="every cell of charlib.yaml at every corner")
+    ap.add_argument("--all", action="store_true", help="every cell of config/library.yaml at every corner")
     ap.add_argument("--assemble", action="store_true", help="only write library-wide files from committed per-cell files")
     ap.add_argument("--update-cells", action="store_true", help="write per-cell files into cells/<cell>/")
     ap.add_argument("--out", type=Path, help="output folder")

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import yaml
 
+from unleak import library
 from unleak.config import DEFAULT_RULES, ConfigError, load as load_rules
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -57,10 +58,20 @@ def _get(d: dict, key: str, where: str):
     return d[key]
 
 
-def setup(path: Path = SETUP_YAML) -> dict:
+def setup(path: Path = SETUP_YAML, library_yaml: Path | None = None) -> dict:
+    """charlib.yaml's set-up, with ``cells`` (kind, pins, function, drive of each cell) from the library's
+    cell list (config/library.yaml, read by unleak.library)."""
     s = _load_yaml(path)
-    for k in ("max_transition_ns", "slew_index_ns", "load_index_pf_drive1", "verilog_point", "simulation", "cells"):
+    for k in ("max_transition_ns", "slew_index_ns", "load_index_pf_drive1", "verilog_point", "simulation"):
         _get(s, k, str(path))
+    if "cells" in s:
+        raise CharError(f"{path}: 'cells' is not a key of the characterizer's set-up; the cells are "
+                        f"listed in config/library.yaml")
+    try:
+        lib = library.load(library_yaml) if library_yaml else library.cells()
+    except library.LibraryError as e:
+        raise CharError(str(e)) from None
+    s["cells"] = {n: c.as_setup() for n, c in lib.items()}
     slews = [float(x) for x in s["slew_index_ns"]]
     if slews != sorted(slews) or len(set(slews)) != len(slews):
         raise CharError(f"{path}: slew_index_ns must rise strictly")
@@ -110,7 +121,7 @@ def cell_setup(cell: str, s: dict | None = None) -> dict:
     s = s or setup()
     cells = s["cells"]
     if cell not in cells:
-        raise CharError(f"cell '{cell}' is not in {SETUP_YAML.name} (cells: {', '.join(cells)})")
+        raise CharError(f"cell '{cell}' is not in the library's cell list (config/library.yaml: {', '.join(cells)})")
     c = dict(cells[cell])
     if c.get("kind") not in ("comb", "tap", "fill"):
         raise CharError(f"cell '{cell}': kind must be comb, tap or fill")
