@@ -17,6 +17,7 @@ from collections import Counter
 import pytest
 
 from cells_support import PY, ROOT, built, env, fault, procs_in, setup_env
+from unleak import library
 
 setup_env()
 
@@ -25,6 +26,8 @@ from signoff.drc import (DrcError, DrcResult, expected_categories, judge,  # noq
 from unleak.kit import RUN_DRC, kit_file, rule  # noqa: E402
 
 GRID_NM = int(round(rule("grid") * 1000))   # the kit's manufacturing grid, nm
+# the damaged copies run on every logic cell of config/library.yaml and on the tap cell
+SPACE_CUT_CELLS = library.names("comb") + library.names("tap")
 
 
 @pytest.fixture(scope="module")
@@ -149,15 +152,21 @@ def test_clean_layouts_pass_the_kit_drc(bdir, tmp_path, gds, top):
 
 
 @pytest.mark.parametrize("delta,passes", [(-GRID_NM, False), (0, True)], ids=["past_by_one_grid_step", "exactly_the_rule"])
-def test_metal1_space_cut_below_the_rule_fails(bdir, tmp_path, delta, passes):
+@pytest.mark.parametrize("cell", SPACE_CUT_CELLS)
+def test_metal1_space_cut_below_the_rule_fails(bdir, tmp_path, cell, delta, passes):
+    """Every logic cell and the tap cell: a Metal1 tab drawn between two polygons of different nets,
+    found in the cell's own Metal1 (tests/faults/drc_m1_space.py), brings their space to the kit's
+    M1.b one grid step short (the kit DRC fails with M1.b and nothing else) or to M1.b exactly (the
+    same pair: clean)."""
     out = tmp_path / "damaged.gds"
-    msg = fault("drc_m1_space.py", bdir / "hv_inv_1.gds", "hv_inv_1", out, "--delta", delta).stdout
-    assert f"space to Y {int(round(rule('M1_b') * 1000)) + delta} nm" in msg
-    res = run(out, "hv_inv_1", tmp_path / "run")
+    msg = fault("drc_m1_space.py", bdir / f"{cell}.gds", cell, out, "--delta", delta).stdout
+    print(msg)
+    assert f"space {int(round(rule('M1_b') * 1000)) + delta} nm" in msg
+    res = run(out, cell, tmp_path / "run")
     print(res.summary())
     assert res.passed is passes, res.summary()
     if not passes:
-        assert res.counts.get("M1.b", 0) >= 1 and res.exit_code == 1
+        assert set(res.counts) == {"M1.b"} and res.exit_code == 1, res.summary()
 
 
 @pytest.mark.parametrize("delta,passes", [(-GRID_NM, False), (0, True)], ids=["past_by_one_grid_step", "as_built"])

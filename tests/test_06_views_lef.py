@@ -3,7 +3,8 @@ the drawn GDS, antenna areas measured from the shapes.
 
 The unleak specification, sections "Outputs" (LEF ANTENNAGATEAREA / ANTENNADIFFAREA per pin from
 measured shapes) and "Sign-off" (the committed LEF equals the regenerated one; a LEF pin moved off
-its shape is caught). The fill cells are CLASS CORE SPACER (no Activ, no GatPoly, no device in the
+its shape is caught, on every pin of every logic cell and of the tap cell, and one that stays on its
+shape is not). The fill cells are CLASS CORE SPACER (no Activ, no GatPoly, no device in the
 CDL), every other cell CLASS CORE; a CLASS swapped in a copy is caught.
 """
 from __future__ import annotations
@@ -88,35 +89,57 @@ def test_wrong_size_in_a_copy_disagrees_with_the_template(lefdir, tmp_path, faul
     assert errs and any(expect in e for e in errs), errs
 
 
-def test_pin_moved_off_its_shape_is_caught(lefdir, bdir, tmp_path):
-    out = tmp_path / "damaged.lef"
-    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin")
-    errs = check_against_gds(parse_lef(out.read_text()), bdir / "unleak_hv.gds")
-    assert errs and all("PIN A" in e for e in errs), errs
+def _pins(cell):
+    c = library.cells()[cell]
+    return [c.input, c.output, "VDD", "VSS"] if c.kind == "comb" else ["VDD", "VSS"]
 
 
-def test_pin_moved_by_one_grid_step_is_caught(lefdir, bdir, tmp_path):
+# every pin of every logic cell and of the tap cell (config/library.yaml)
+MOVED_PINS = [(c, p) for c in library.names("comb") + library.names("tap") for p in _pins(c)]
+PIN_IDS = [f"{c}-{p}" for c, p in MOVED_PINS]
+
+
+def _moved(lefdir, tmp_path, macro, pin, steps, shrink=False):
+    """The library LEF with one RECT of ``macro``'s ``pin`` moved (tests/faults/lef_edit.py), parsed,
+    and the LEF-vs-GDS findings on it."""
     out = tmp_path / "damaged.lef"
-    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin", "--dx", -GRID)
-    errs = check_against_gds(parse_lef(out.read_text()), bdir / "unleak_hv.gds")
-    assert errs, "a RECT one grid step off the drawn Metal1 was not caught"
+    msg = fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin", "--macro", macro, "--pin", pin,
+                "--steps", steps, *(["--shrink"] if shrink else [])).stdout
+    print(msg)
+    assert out.read_text() != (lefdir / "unleak_hv.lef").read_text()
+    return parse_lef(out.read_text())
+
+
+def _off_shape(errs, macro, pin):
+    return errs and all(e.startswith(f"MACRO {macro} PIN {pin}: RECT") and f"not covered by drawn Metal1 of net {pin}" in e
+                        for e in errs)
+
+
+@pytest.mark.parametrize("macro,pin", MOVED_PINS, ids=PIN_IDS)
+def test_pin_moved_off_its_shape_is_caught(lefdir, bdir, tmp_path, macro, pin):
+    """A RECT of the pin moved 1 um off its shape: the LEF-vs-GDS check names that pin's RECT, and nothing else."""
+    errs = check_against_gds(_moved(lefdir, tmp_path, macro, pin, round(1.0 / GRID)), bdir / "unleak_hv.gds")
+    assert _off_shape(errs, macro, pin), errs
+
+
+@pytest.mark.parametrize("macro,pin", MOVED_PINS, ids=PIN_IDS)
+def test_pin_moved_by_one_grid_step_is_caught(lefdir, bdir, tmp_path, macro, pin):
+    errs = check_against_gds(_moved(lefdir, tmp_path, macro, pin, 1), bdir / "unleak_hv.gds")
+    assert _off_shape(errs, macro, pin), "a RECT one grid step off the drawn Metal1 was not caught: %s" % errs
 
 
 @pytest.mark.parametrize("steps,caught", [(1, False), (2, True)], ids=["on_its_shape", "one_grid_step_off"])
-def test_pin_rect_just_inside_and_just_past_its_shape(lefdir, bdir, tmp_path, steps, caught):
-    """PIN A's first RECT with its left edge moved one grid step (the kit's grid) in, then shifted
-    left: by one step it still lies on the drawn Metal1 of A (no finding); by two steps its left edge
-    is one step off it (caught, on PIN A only, the other pins of the library's macros unchanged and
+@pytest.mark.parametrize("macro,pin", MOVED_PINS, ids=PIN_IDS)
+def test_pin_rect_just_inside_and_just_past_its_shape(lefdir, bdir, tmp_path, macro, pin, steps, caught):
+    """The RECT's leading edge moved one grid step (the kit's grid) back, then the RECT moved that way:
+    by one step it still lies on the drawn Metal1 of its net (no finding); by two steps its leading edge
+    is one step off it (caught, on that pin only, the other pins of the library's macros unchanged and
     clean)."""
-    out = tmp_path / "edited.lef"
-    fault("lef_edit.py", lefdir / "unleak_hv.lef", out, "--fault", "move_pin", "--shrink", GRID,
-          "--dx", round(-steps * GRID, 4))
-    assert out.read_text() != (lefdir / "unleak_hv.lef").read_text()
-    lib = parse_lef(out.read_text())
+    lib = _moved(lefdir, tmp_path, macro, pin, steps, shrink=True)
     assert sum(len(m.pins) for m in lib.macros.values()) >= 4
     errs = check_against_gds(lib, bdir / "unleak_hv.gds")
     if caught:
-        assert errs and all("hv_inv_1 PIN A:" in e for e in errs), errs
+        assert _off_shape(errs, macro, pin), errs
     else:
         assert errs == [], errs
 

@@ -204,13 +204,30 @@ def test_regen_gate_one_figure_off_in_one_corner_only(regenerated, tmp_path, bad
 
 
 @pytest.mark.xdist_group("liberty_regen")
-def test_regen_gate_catches_the_halved_delay_fault(regenerated, tmp_path):
-    src = committed("hv_inv_1", "tt")
-    dst = tmp_path / "halved.lib"
-    subprocess.run([PY, str(ROOT / "tests" / "faults" / "liberty_halve_delay.py"), str(src), "hv_inv_1", "1", "3",
-                    str(dst)], check=True)
-    regen = config.liberty_path("hv_inv_1", config.corners()["tt"], regenerated)
-    assert lc.main(["regen", str(dst), str(regen)]) == 1
+@pytest.mark.parametrize("factor,ok", [(0.5, False), (0.995, True)], ids=["halved", "less_by_half_a_percent"])
+@pytest.mark.parametrize("cell", library.names("comb"))
+def test_regen_gate_catches_the_halved_delay_fault(regenerated, tmp_path, cell, factor, ok):
+    """Every logic cell: one cell_rise figure of its typical Liberty halved (tests/faults/
+    liberty_halve_delay.py) fails the regenerated-vs-committed gate, which names that one figure;
+    the same figure 0.5 % low (inside the gate's 1 %) passes."""
+    src = committed(cell, "tt")
+    dst = tmp_path / "edited.lib"
+    if factor == 0.5:
+        subprocess.run([PY, str(ROOT / "tests" / "faults" / "liberty_halve_delay.py"), str(src), cell, "1", "3",
+                        str(dst)], check=True)
+    else:
+        fl = liberty_fault_lib()
+        dst.write_text(fl.scale_value(src.read_text(), cell, "cell_rise", 1, 3, factor))
+    regen = config.liberty_path(cell, config.corners()["tt"], regenerated)
+    assert lc.main(["regen", str(dst), str(regen)]) == (0 if ok else 1)
+    g = lc.limits()["regenerated"]
+    problems = lc.compare_regenerated(dst.read_text(), regen.read_text(), g["rel"], g["abs_ns"])
+    if ok:
+        assert problems == []
+    else:
+        was = liberty_fault_lib().get_value(src.read_text(), cell, "cell_rise", 1, 3)
+        assert len(problems) == 1 and problems[0].startswith("library/cell/pin/timing/cell_rise:values: "), problems
+        assert float(problems[0].split()[1]) == pytest.approx(was / 2, rel=1e-6), problems
 
 
 def test_regen_gate_fails_on_missing_or_garbled_input(tmp_path):
