@@ -1,12 +1,14 @@
 """Abutment test arrays of the unleak row cells, with a parent netlist for each.
 
-``row_tap_inv_tap``: hv_tap | hv_inv_1 | hv_tap abutted in one row.
+``row_tap_inv_tap``, ``row_tap_buf_4_tap``, ...: each comb cell of the library (config/library.yaml)
+alone between two hv_tap, abutted in one row (``tap_row_name``; hv_inv_1's row keeps its first name).
 ``row_tap_fill_inv_tap``: hv_tap | hv_fill_1 | hv_inv_1 | hv_fill_2 | hv_inv_1 (MY) | hv_fill_1 |
 hv_fill_2 | hv_tap: gaps of one, two and three sites between cells, each filled with fill cells.
 ``abut_array``: two rows sharing the VDD rail (the upper row flipped, MX); in each row every ordered
-pairing (left cell, right cell) of the four cells, a cell with itself included, in each pair of the
-row's orientations (R0, MY in the lower row; MX, R180 in the upper row) stands side by side once:
-65 cells per row, starting and ending with hv_tap (see ``neighbour_walk``).
+pairing (left cell, right cell) of the library's cells (config/library.yaml), a cell with itself
+included, in each pair of the row's orientations (R0, MY in the lower row; MX, R180 in the upper row)
+stands side by side once: (2 n)^2 + 1 cells per row for n cells, starting and ending with hv_tap
+(see ``neighbour_walk``).
 
 Each array carries Metal1 labels (8/25) of its own nets at the parent level, placed on the pins of
 the instances; its parent netlist (written from the same placement list, instantiating the cells by
@@ -19,6 +21,7 @@ from dataclasses import dataclass
 import gdsfactory as gf
 import klayout.db as kdb
 
+from unleak import library
 from unleak.layers import layer
 
 # (rotation in 90-degree steps, mirror at the x axis first): KLayout Trans(rot, mirror, x, y)
@@ -108,28 +111,50 @@ def neighbour_walk(nodes: list) -> list:
     return walk[::-1]
 
 
+def tap_row_name(cell: str) -> str:
+    """Name of the array that places ``cell`` between two hv_tap. hv_inv_1's keeps its first name."""
+    return "row_tap_inv_tap" if cell == "hv_inv_1" else f"row_tap_{cell.removeprefix('hv_')}_tap"
+
+
+def _signal_nets(cell: str, k: int) -> dict[str, str]:
+    """Parent nets of a comb cell's input and output pins (config/library.yaml), numbered ``k``."""
+    lc = library.cells()[cell]
+    if lc.kind != "comb":
+        return {}
+    return {lc.input: f"{lc.input}{k}", lc.output: f"{lc.output}{k}"}
+
+
 def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
-    """Placement lists of the arrays; widths in nm by cell name."""
-    wt, wi = widths["hv_tap"], widths["hv_inv_1"]
-    row3 = [
-        Placement("hv_tap", "R0", 0, 0, {"VDD": "VDD", "VSS": "VSS"}),
-        Placement("hv_inv_1", "R0", wt, 0, {"A": "A", "Y": "Y", "VDD": "VDD", "VSS": "VSS"}),
-        Placement("hv_tap", "R0", wt + wi, 0, {"VDD": "VDD", "VSS": "VSS"}),
-    ]
+    """Placement lists of the arrays; widths in nm by cell name (every cell of config/library.yaml)."""
+    missing = [c for c in library.names() if c not in widths]
+    if missing:
+        raise ValueError(f"arrays: no width for library cell(s) {', '.join(missing)}")
     supplies = {"VDD": "VDD", "VSS": "VSS"}
+    out: dict[str, list[Placement]] = {}
+    # each comb cell alone between two taps (the unleak specification, section "Sign-off": tapless
+    # cells placed between tap cells)
+    wt = widths["hv_tap"]
+    for cell in library.names("comb"):
+        lc = library.cells()[cell]
+        out[tap_row_name(cell)] = [
+            Placement("hv_tap", "R0", 0, 0, dict(supplies)),
+            Placement(cell, "R0", wt, 0, {lc.input: lc.input, lc.output: lc.output, **supplies}),
+            Placement("hv_tap", "R0", wt + widths[cell], 0, dict(supplies)),
+        ]
     fill_row = []
     x, k = 0, 0
     for cell, orient in (("hv_tap", "R0"), ("hv_fill_1", "R0"), ("hv_inv_1", "R0"), ("hv_fill_2", "R0"),
                          ("hv_inv_1", "MY"), ("hv_fill_1", "R0"), ("hv_fill_2", "R0"), ("hv_tap", "R0")):
-        nets = dict(supplies)
-        if cell == "hv_inv_1":
-            nets = {"A": f"A{k}", "Y": f"Y{k}", **nets}
-            k += 1
+        nets = {**_signal_nets(cell, k), **supplies}
+        k += cell == "hv_inv_1"
         fill_row.append(Placement(cell, orient, x, 0, nets))
         x += widths[cell]
+    out["row_tap_fill_inv_tap"] = fill_row
     # Each row walks once from each (cell, mirrored) to each (cell, mirrored), itself included: every
-    # ordered pairing of the four cells in the row's two orientations stands side by side once.
-    seq = neighbour_walk([(c, m) for c in ("hv_tap", "hv_inv_1", "hv_fill_1", "hv_fill_2") for m in (False, True)])
+    # ordered pairing of the library's cells in the row's two orientations stands side by side once.
+    # hv_tap leads, so that each row starts and ends with a tap.
+    walk_cells = sorted(library.names(), key=lambda c: c != "hv_tap")
+    seq = neighbour_walk([(c, m) for c in walk_cells for m in (False, True)])
     arr = []
     k = 0
     for rowi in (0, 1):
@@ -137,10 +162,10 @@ def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
         vss = f"VSS{rowi}"
         for cell, mir in seq:
             orient = {(0, False): "R0", (0, True): "MY", (1, False): "MX", (1, True): "R180"}[(rowi, mir)]
-            nets = {"VDD": "VDD", "VSS": vss}
-            if cell == "hv_inv_1":
-                nets = {"A": f"A{k}", "Y": f"Y{k}", **nets}
+            nets = {**_signal_nets(cell, k), "VDD": "VDD", "VSS": vss}
+            if library.cells()[cell].kind == "comb":
                 k += 1
             arr.append(Placement(cell, orient, x, rowi, nets))
             x += widths[cell]
-    return {"row_tap_inv_tap": row3, "row_tap_fill_inv_tap": fill_row, "abut_array": arr}
+    out["abut_array"] = arr
+    return out

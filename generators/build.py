@@ -3,7 +3,8 @@
     python -m generators.build --out DIR
 
 writes DIR/<cell>.gds for each cell of the library (config/library.yaml), DIR/unleak_hv.gds (every cell as a top cell),
-DIR/arrays.gds (top cells row_tap_inv_tap, row_tap_fill_inv_tap and abut_array), the parent
+DIR/arrays.gds (top cells: each comb cell between two taps, row_tap_inv_tap, row_tap_buf_4_tap, ...;
+row_tap_fill_inv_tap; abut_array; see generators/arrays.py), the parent
 netlists DIR/<array>.cdl (the parent .SUBCKT only; the cells' own CDL is in cells/<cell>/<cell>.cdl)
 and DIR/geometry.yaml (the row and cell numbers the generators used, in um).
 """
@@ -17,6 +18,7 @@ import klayout.db as kdb
 import yaml
 
 from generators.arrays import build_array, parent_cdl, plans
+from generators.hv_buf import hv_buf_4, hv_clkbuf_8
 from generators.hv_fill import fill_tgo_overhang, hv_fill
 from generators.hv_inv import hv_inv_1
 from generators.hv_tap import hv_tap
@@ -29,6 +31,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = library.names()
 GENERATORS = {
     "hv_inv_1": hv_inv_1,
+    "hv_buf_4": hv_buf_4,
+    "hv_clkbuf_8": hv_clkbuf_8,
     "hv_tap": hv_tap,
     "hv_fill_1": lambda: hv_fill(1),
     "hv_fill_2": lambda: hv_fill(2),

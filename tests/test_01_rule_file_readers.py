@@ -191,9 +191,13 @@ def test_library_list_refuses_garbled_copies(tmp_path, garble, message):
 
 def test_library_list_as_read():
     cells = library.load()
-    assert list(cells)[:2] == ["hv_inv_1", "hv_tap"]
-    assert all(c.central for c in list(cells.values())[:2])
+    assert list(cells)[:4] == ["hv_inv_1", "hv_buf_4", "hv_clkbuf_8", "hv_tap"]
+    assert all(c.central for c in list(cells.values())[:4])
     inv = cells["hv_inv_1"]
     assert (inv.kind, inv.input, inv.output, inv.function, inv.drive) == ("comb", "A", "Y", "!A", 1)
+    for name, drive, clock in (("hv_buf_4", 4, False), ("hv_clkbuf_8", 8, True)):
+        b = cells[name]
+        assert (b.kind, b.input, b.output, b.function, b.drive, b.clock) == ("comb", "A", "X", "A", drive, clock)
+    assert library.names("comb") == ("hv_inv_1", "hv_buf_4", "hv_clkbuf_8")
     assert library.names("fill") == ("hv_fill_1", "hv_fill_2")
     assert list(cconfig.setup()["cells"]) == list(cells)

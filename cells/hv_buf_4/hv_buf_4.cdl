@@ -1,0 +1,23 @@
+* hv_buf_4: 3.3 V thick-oxide buffer, drive 4 (X = A). Schematic written as text: the transistors,
+* their sizes and the nets are not derived from the layout; the ptap1/ntap1 A and P (below) are.
+* Stage 1 (A -> n1): one finger, NMOS W 1.0 um, PMOS W 2.0 um. Stage 2 (n1 -> X): four fingers of
+* NMOS W 1.0 um and PMOS W 2.0 um each, written as one device of the total W with ng = fingers (the kit
+* LVS combines the parallel fingers of the layout into one device of the summed W and compares W
+* exactly; ng is not compared; m would multiply W).
+* Devices: sg13_hv_nmos at L = kit Gat.a3 (0.45 um), sg13_hv_pmos at L = kit Gat.a4 (0.40 um);
+* W per finger at or above the rule file's narrow floor (config/unleak.yaml, narrow.min_width).
+* Body ports: VNW is the NWell, VSUB the substrate under the guard ring; a parent ties all VNW of one
+* NWell together and all VSUB together (internal nets; they are not pins of the LEF or Verilog).
+* The p+ guard ring around the NMOS of both stages is a ptap1 device (tie net VSS, substrate VSUB); the
+* n+ well tie is an ntap1 device (tie net VDD, well VNW). A and P of the tap devices are the drawn tie
+* areas and perimeters, measured on the layout (the kit LVS compares them exactly): ring 5.98 x 2.89 um
+* outside with a 5.38 x 2.29 um hole; well tie 6.03 x 0.30 um.
+.SUBCKT hv_buf_4 A X VDD VSS VNW VSUB
+*.PININFO A:I X:O VDD:B VSS:B VNW:B VSUB:B
+MN0 n1 A VSS VSUB sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
+MP0 n1 A VDD VNW sg13_hv_pmos m=1 w=2.0u l=0.40u ng=1
+MN1 X n1 VSS VSUB sg13_hv_nmos m=1 w=4.0u l=0.45u ng=4
+MP1 X n1 VDD VNW sg13_hv_pmos m=1 w=8.0u l=0.40u ng=4
+R0 VSS VSUB ptap1 A=4.962p P=33.08u
+R1 VDD VNW ntap1 A=1.809p P=12.66u
+.ENDS

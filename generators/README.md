@@ -1,9 +1,11 @@
 # generators: the unleak 3.3 V row cells
 
-`python -m generators.build --out DIR` writes `DIR/hv_inv_1.gds`, `DIR/hv_tap.gds`,
-`DIR/hv_fill_1.gds`, `DIR/hv_fill_2.gds`, `DIR/unleak_hv.gds` (the four cells as top cells),
-`DIR/arrays.gds` (top cells `row_tap_inv_tap`, `row_tap_fill_inv_tap` and `abut_array`), the parent
-netlists `DIR/<array>.cdl`, and `DIR/geometry.yaml` (the numbers below, as the build used them).
+`python -m generators.build --out DIR` writes `DIR/<cell>.gds` for each cell of the library's list
+(`config/library.yaml`: hv_inv_1, hv_buf_4, hv_clkbuf_8, hv_tap, hv_fill_1, hv_fill_2),
+`DIR/unleak_hv.gds` (every cell as a top cell), `DIR/arrays.gds` (top cells: each comb cell alone between
+two hv_tap, `row_tap_inv_tap`, `row_tap_buf_4_tap`, `row_tap_clkbuf_8_tap`; `row_tap_fill_inv_tap`; and
+`abut_array`, every ordered pairing of the library's cells in every orientation pair of a row), the
+parent netlists `DIR/<array>.cdl`, and `DIR/geometry.yaml` (the numbers below, as the build used them).
 
 Every number is derived at run time from the template (`template/template.yaml`), the rule file
 (`config/unleak.yaml`) and the kit rules (`unleak.kit.rule`); `generators/row.py` states how.
@@ -43,6 +45,41 @@ gate Cont below the Activ. Ring x 0.105 .. 2.255 (hole 0.405 .. 1.955), y 0.27 .
 Pins (Metal1, 8/2 and label 8/25): A = line x 1.095 .. 1.305 (on the Metal2 track x = 1.20),
 y 2.09 .. 4.47, and pad x 0.095 .. 1.305, y 3.565 .. 3.855 (tracks 0.24, 0.72); Y = line
 x 1.515 .. 1.785 (track 1.68), y 1.03 .. 6.54, and pad to x 2.305 (track 2.16).
+
+## hv_buf_4, hv_clkbuf_8 (two-stage buffers, X = A; `generators/hv_buf.py`)
+
+Stage 1 (A -> n1) and stage 2 (n1 -> X) are inverters in fingers (S G D G S ...), the sizes in one
+table, `SIZES`, of the generator. NMOS of both stages in one closed p+ guard ring, PMOS in the NWell;
+the NMOS and PMOS gates of a finger on one centre line, gate pitch L(NMOS) + Cnt.f + Cnt.a + Cnt.f =
+0.83 um for both rows; Activ ends Cnt.c + Cnt.a + Cnt.f = 0.34 um past the outer gates.
+
+| cell | W | stage 1 | stage 2 |
+| --- | --- | --- | --- |
+| hv_buf_4 | 6.24 um, 13 sites | 1 finger, N 1.0 / P 2.0 um | 4 fingers, N 1.0 / P 2.0 um each |
+| hv_clkbuf_8 | 10.08 um, 21 sites | 2 fingers, N 0.9 / P 2.16 um each | 8 fingers, N 0.9 / P 2.16 um each |
+
+- An odd number of stage-1 fingers ends on its drain (n1): stage 2 then has its own Activ, Act.b away
+  (hv_buf_4: Activ x 0.615 .. 1.745 and 1.955 .. 5.575). An even number ends on a source, shared with
+  stage 2's first source when both stages have the same W (hv_clkbuf_8: one Activ x 0.615 .. 9.215).
+- NMOS at the bottom of its window (y from 1.00), PMOS at the top of its window (up to y 6.56).
+- Gates of a stage joined by a GatPoly bar above the NMOS Activ and one below the PMOS Activ, each with
+  one gate Cont on the stage's first finger; the NMOS and PMOS gates are separate polys (GatPoly never
+  crosses the ring), joined in Metal1. The gate Cont lie Cnt.e from the Activ, or farther where the
+  Metal1 over them must keep M1.b from the source columns' Metal1 below (above) them.
+- Sources: Metal1 stubs to the rails. Drains: vertical Metal1 strips over the Cont column from the
+  NMOS to the PMOS. n1: stage 1's drain strip joined to stage 2's gate Cont by Metal1 stubs at both gate
+  Cont levels. A: stage 1's gate Cont joined by a line on the Metal2 track x = 1.20, with a pad to the
+  tracks 0.24 and 0.72. X: the drain strips joined by a bar between the devices, across several tracks.
+  The A pad and the X bar lie above the ring's top segment (hv_buf_4 y 3.505 .. 3.795, hv_clkbuf_8
+  y 3.46 .. 3.75).
+- The ring's top segment carries a Cont under a 0.30 x 0.30 um Metal1 island (kit M1.d area) above
+  each source column where the island keeps M1.b from all other Metal1: without them the top segment of
+  a wide ring lies farther than the kit's LU.d1 (6 um of substrate tie Activ beyond a Cont) from the
+  Cont of the bottom segment (one LU.d1 error on hv_clkbuf_8). The islands are on the ring's net (VSS)
+  through the ring only, not part of a pin; the LEF lists them as OBS.
+- Largest W per finger the plan fits in the row windows (`max_finger_widths`): NMOS 1.385 um (the
+  NMOS gate bar and its Cont must stay Gat.d below the ring's top segment), PMOS 2.16 um (the full
+  PMOS window).
 
 ## hv_tap (W = 0.96 um, 2 sites)
 
