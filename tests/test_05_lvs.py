@@ -267,29 +267,45 @@ def test_two_ports_swapped_in_the_subckt_line_fail_through_the_parent(bdir, tmp_
     assert port_mismatches(res) == swapped(p, q), res.summary()
 
 
-def test_swapped_ports_in_a_row_fail(bdir, tmp_path):
-    cells = _cells_copy(tmp_path, "hv_inv_1", "swap_ports")
-    res = run(bdir / "arrays.gds", "row_tap_inv_tap", tmp_path / "lvs", cells_dir=cells,
-              parent_cdl=bdir / "row_tap_inv_tap.cdl")
-    assert not res.passed, res.summary()
+@pytest.mark.parametrize("cell", COMB)
+def test_swapped_ports_in_a_row_fail(bdir, tmp_path, cell):
+    """The same copy in the row that places the cell between two taps: the row fails with a port
+    mismatch of exactly those two."""
+    from generators.arrays import tap_row_name
+
+    cells = _cells_copy(tmp_path, cell, "swap_ports", "--ports", *io(cell))
+    top = tap_row_name(cell)
+    res = run(bdir / "arrays.gds", top, tmp_path / "lvs", cells_dir=cells, parent_cdl=bdir / f"{top}.cdl")
+    print(res.summary())
+    assert not res.passed and res.log_nomatch, res.summary()
+    assert port_mismatches(res) == swapped(*io(cell)), res.summary()
 
 
 @pytest.mark.parametrize("node,passes", [("none", True), ("nmos_gate", False), ("pmos_gate", False)])
-def test_one_cell_of_an_abutted_row_damaged(bdir, tmp_path, node, passes):
-    """abut_array holds thirty-two inverters, thirty-four taps and the fill cells. One inverter (the fourth, by
-    y then x) is copied into the top cell as flat shapes: with nothing else changed the array still
-    matches; with the only Cont of one of its gates removed the array fails, while its sister inverters
-    are untouched."""
+@pytest.mark.parametrize("cell", COMB)
+def test_one_cell_of_an_abutted_row_damaged(bdir, tmp_path, cell, node, passes):
+    """abut_array holds every cell of the library in both orientations, in two rows. One instance of a
+    logic cell (the fourth, by y then x) is copied into the top cell as flat shapes: with nothing else
+    changed the array still matches; with the Cont of one of its gates removed (tests/faults/
+    lvs_remove_contact_one_instance.py) the array fails on that instance: a layout net joining nothing
+    but gates, and no net named by another instance's labels reported, while its sister cells are
+    untouched."""
     out = tmp_path / "damaged.gds"
-    fault("lvs_remove_contact_one_instance.py", bdir / "arrays.gds", "abut_array", out, "--cell", "hv_inv_1",
-          "--index", 3, "--node", node)
+    msg = fault("lvs_remove_contact_one_instance.py", bdir / "arrays.gds", "abut_array", out, "--cell", cell,
+                "--index", 3, "--node", node).stdout
+    print(msg)
     res = run(out, "abut_array", tmp_path / "lvs", parent_cdl=bdir / "abut_array.cdl")
     assert res.passed is passes, res.summary()
     if not passes:
         assert res.log_nomatch
-        # the mismatch is reported on the damaged inverter's input net, no other labelled signal net
-        named = {m.group(1) for m in (re.search(r"Net (\w+) is not matching", x) for x in res.messages) if m}
-        assert "A3" in named and not (named & {f"A{i}" for i in range(10) if i != 3}), res.summary()
+        mine = set(msg.split("labels inside: ")[1].split())
+        others = set(re.findall(r"\b[AXY]\d+\b", (bdir / "abut_array.cdl").read_text())) - mine
+        named = {m.group(1) for m in (re.search(r"Net (\S+) is not matching", x) for x in res.messages) if m}
+        assert not (named & others), res.summary()
+        d = detail(res.lvsdb)
+        gate = NODE_TERMINALS[node]
+        assert [n for n in d.nets if n.layout is not None and n.status != "Match" and n.terminals and not n.pins
+                and set(n.terminals) <= gate], res.summary()
 
 
 # ---------------------------------------------------------------------------------------------

@@ -20,6 +20,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from _ring_fault_lib import Copy, kdb  # noqa: F401  (Copy is re-exported for the scripts)
+from unleak.kit import LAYERS
 
 NODE_KINDS = ("nmos_gate", "pmos_gate", "ring", "well_tie", "nmos_sd", "pmos_sd")
 
@@ -40,8 +41,22 @@ class Node:
         return str(self.shape.bbox().to_dtype(dbu))
 
 
+class CellView:
+    """One cell of a layout as it stands (not flattened, not copied): the part of ``Copy`` that
+    ``Nets`` reads."""
+
+    def __init__(self, ly, cell):
+        self.ly, self.cell = ly, cell
+
+    def li(self, name):
+        return self.ly.layer(*LAYERS[name])
+
+    def region(self, name):
+        return kdb.Region(self.cell.begin_shapes_rec(self.li(name)))
+
+
 class Nets:
-    """The nets of a ``Copy`` as drawn now (build a new one after an edit)."""
+    """The nets of a ``Copy`` (or a ``CellView``) as drawn now (build a new one after an edit)."""
 
     def __init__(self, copy: Copy):
         self.copy = copy
