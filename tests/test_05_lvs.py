@@ -31,8 +31,10 @@ setup_env()
 
 from signoff.lvs import run  # noqa: E402
 from unleak.cdl import CdlError, parse_cdl, port_order  # noqa: E402
+from generators.arrays import tap_row_name  # noqa: E402
 
 CELLS_DIR = ROOT / "cells"
+TIE_CELLS = tuple(c for c in library.names() if c not in library.names("fill"))   # cells with devices
 COMB = library.names("comb")          # the logic cells (config/library.yaml)
 TAPS = library.names("tap")
 # the cells whose inner node (stage 1's output, stage 2's input) the unleak specification names
@@ -98,7 +100,7 @@ def _taps(cir_text):
 
 
 @pytest.mark.ci_stage(0)
-@pytest.mark.parametrize("cell", ["hv_inv_1", "hv_tap"])
+@pytest.mark.parametrize("cell", TIE_CELLS)
 def test_cells_match_their_cdl_through_a_parent(bdir, tmp_path, cell):
     res = run(bdir / f"{cell}.gds", cell, tmp_path / "lvs")
     print(res.summary())
@@ -111,7 +113,7 @@ def test_cells_match_their_cdl_through_a_parent(bdir, tmp_path, cell):
 
 
 @pytest.mark.ci_stage(0)
-@pytest.mark.parametrize("top", ["row_tap_inv_tap", "row_tap_fill_inv_tap", "abut_array"])
+@pytest.mark.parametrize("top", [tap_row_name(c) for c in library.names("comb")] + ["row_tap_fill_inv_tap", "abut_array"])
 def test_abutted_rows_match_their_parent_netlist(bdir, tmp_path, top):
     res = run(bdir / "arrays.gds", top, tmp_path / "lvs", parent_cdl=bdir / f"{top}.cdl")
     print(res.summary())
@@ -199,7 +201,7 @@ def test_inner_node_cut_fails(bdir, tmp_path, cell, how):
             and set(n.terminals) <= gates], d.nets
 
 
-@pytest.mark.parametrize("cell", ["hv_inv_1", "hv_tap"])
+@pytest.mark.parametrize("cell", TIE_CELLS)
 def test_floating_guard_ring_fails(bdir, tmp_path, cell):
     """lvs_taps: a ptap1 ring whose contacts are gone is not tied to VSS."""
     out = tmp_path / "damaged.gds"
@@ -271,8 +273,6 @@ def test_two_ports_swapped_in_the_subckt_line_fail_through_the_parent(bdir, tmp_
 def test_swapped_ports_in_a_row_fail(bdir, tmp_path, cell):
     """The same copy in the row that places the cell between two taps: the row fails with a port
     mismatch of exactly those two."""
-    from generators.arrays import tap_row_name
-
     cells = _cells_copy(tmp_path, cell, "swap_ports", "--ports", *io(cell))
     top = tap_row_name(cell)
     res = run(bdir / "arrays.gds", top, tmp_path / "lvs", cells_dir=cells, parent_cdl=bdir / f"{top}.cdl")
