@@ -3,9 +3,8 @@
 # library the same way. Never used by product code.
 """Nets and nodes of a flat copy of one cell (``_ring_fault_lib.Copy``), from KLayout's LayoutToNetlist.
 
-Connectivity (as the kit LVS joins these layers): Metal1 - Cont - GatPoly, Metal1 - Cont - Activ
-outside GatPoly (source/drain and tie diffusion), Metal1 - Via1 - Metal2; the */25 texts name the
-nets they lie on.
+Connectivity: Metal1 - Cont - GatPoly, Metal1 - Cont - Activ outside GatPoly (source/drain and tie
+diffusion), Metal1 - Via1 - Metal2; the */25 texts name the nets they lie on.
 
 A *node* here is one conductor below Metal1 that a Cont lands on:
 

@@ -2,16 +2,17 @@
 #   --fault move_pin   one RECT of PIN --pin of MACRO --macro moves --steps steps of the kit's grid.
 #                      The RECT and the way it moves are found in the pin's own RECTs: the first RECT
 #                      (in file order) and the first way (+x, -x, +y, -y) in which one grid step takes
-#                      part of it off the union of the pin's RECTs (the drawn Metal1 of its net, of
-#                      which the LEF is written). With --shrink the RECT's leading edge first moves
+#                      part of it off the union of the pin's RECTs (signoff/lef.py writes them from the
+#                      pin's Metal1 pin shapes). With --shrink the RECT's leading edge first moves
 #                      one grid step back: then one step keeps it on its shape (the gate must PASS) and
-#                      two steps put it one step off (the gate must FAIL). It stops when the moved RECT
-#                      still lies inside the pin's RECTs without --shrink.
+#                      two steps put it one step off (the gate must FAIL). Without --shrink it stops
+#                      when the moved RECT still lies inside the pin's RECTs. It prints the RECT
+#                      before and after.
 #   --fault site_size  the SITE SIZE width becomes 0.42 (not the template's site width)
 #   --fault macro_size the first MACRO SIZE height becomes 7.14 (not the template's height)
 #   --fault class      the CLASS of MACRO --macro NAME swaps: CORE SPACER becomes CORE (a fill cell
 #                      no longer a spacer), CORE becomes CORE SPACER (a cell with devices taken for fill)
-#   python tests/faults/lef_edit.py IN.lef OUT.lef --fault move_pin
+#   python tests/faults/lef_edit.py IN.lef OUT.lef --fault move_pin --macro hv_inv_1 --pin A --steps 1
 from __future__ import annotations
 
 import argparse

@@ -3,7 +3,7 @@
 # damaged copies: "the only contact of a node removed"). The node is found in the cell's own shapes
 # (tests/faults/_nets.py): of the nodes of --node KIND (nmos_gate, pmos_gate: a gate poly; ring: the
 # p+ guard ring or substrate tie; well_tie: the n+ well tie; nmos_sd, pmos_sd: a source/drain) the one
-# with the fewest Cont, the lowest and then left-most of those on a tie. With --keep 0 (the default)
+# with the fewest Cont (among equals the lowest, then the left-most). With --keep 0 (the default)
 # every Cont of that node goes, the node no longer reaches Metal1 and LVS must report it; with
 # --keep 1 all but its lowest, left-most Cont go, the node stays joined and LVS must pass. It prints
 # how many Cont the node held and how many were removed.
