@@ -15,7 +15,9 @@ Phases, each after the one before; the steps of a phase run in parallel:
               RUN/deck/kit_<lib>.{lyrdb,summary.txt} (the unleak specification, section "Proof": those
               findings are reported, not required to be zero, so exit 1 (violations) is accepted
               there; a bad input or rule error is not);
-              block.run: the routed block with its DRC, LVS and STA -> RUN/block, RUN/block_summary.txt
+              block.run: the routed block with its DRC, LVS and STA -> RUN/block, RUN/block_summary.txt;
+              signoff.balance: the clock buffers' balance gate on RUN/lib -> RUN/balance.txt (fails while
+              config/library.yaml marks no cell clock: true: a gate with nothing to judge is not a pass)
 Writes RUN/library_summary.txt: one line per step with its verdict, exit code and seconds.
 A step that fails, or whose outputs are missing, fails the run (exit 1).
 """
@@ -82,6 +84,9 @@ def phases(run: Path) -> list[list[Step]]:
                  "--cdl", str(ROOT / "cells" / c / f"{c}.cdl")],
                 [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"]))
     decks.insert(0, Step("block", [py, "-m", "block.run", "--run", str(run)], [run / "block_summary.txt"]))
+    # after the Liberty step (RUN/lib is written in the views phase)
+    decks.append(Step("balance", [py, "-m", "signoff.balance", "--lib-dir", str(lib), "--out", str(run / "balance.txt")],
+                      [run / "balance.txt"]))
     for lib, rel in KIT_LIBS.items():
         kgds = kit_gds(rel)
         name = f"kit_{lib}"
