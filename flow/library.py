@@ -17,7 +17,8 @@ Phases, each after the one before; the steps of a phase run in parallel:
               there; a bad input or rule error is not);
               block.run: the routed block with its DRC, LVS and STA -> RUN/block, RUN/block_summary.txt;
               signoff.balance: the clock buffers' balance gate on RUN/lib -> RUN/balance.txt (fails while
-              config/library.yaml marks no cell clock: true: a gate with nothing to judge is not a pass)
+              config/library.yaml marks no cell clock: true: a gate with nothing to judge is not a pass);
+              signoff.cell_table: the README cell table from RUN/lib and RUN/lef -> RUN/cell_table.md
 Writes RUN/library_summary.txt: one line per step with its verdict, exit code and seconds.
 A step that fails, or whose outputs are missing, fails the run (exit 1).
 """
@@ -87,6 +88,8 @@ def phases(run: Path) -> list[list[Step]]:
     # after the Liberty step (RUN/lib is written in the views phase)
     decks.append(Step("balance", [py, "-m", "signoff.balance", "--lib-dir", str(lib), "--out", str(run / "balance.txt")],
                       [run / "balance.txt"]))
+    decks.append(Step("cell_table", [py, "-m", "signoff.cell_table", "--lib-dir", str(lib), "--lef", str(lef),
+                                     "--out", str(run / "cell_table.md")], [run / "cell_table.md"]))
     for lib, rel in KIT_LIBS.items():
         kgds = kit_gds(rel)
         name = f"kit_{lib}"
