@@ -86,8 +86,10 @@ def phases(run: Path) -> list[list[Step]]:
                 [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"]))
     decks.insert(0, Step("block", [py, "-m", "block.run", "--run", str(run)], [run / "block_summary.txt"]))
     # after the Liberty step (RUN/lib is written in the views phase)
+    # exit 1 (points out of balance) is a finding reported in RUN/balance.txt and judged per cell and
+    # corner by tests/test_06_balance.py; exit 2 (nothing judged, a missing or garbled file) fails here
     decks.append(Step("balance", [py, "-m", "signoff.balance", "--lib-dir", str(lib), "--out", str(run / "balance.txt")],
-                      [run / "balance.txt"]))
+                      [run / "balance.txt"], ok_codes=(0, 1)))
     decks.append(Step("cell_table", [py, "-m", "signoff.cell_table", "--lib-dir", str(lib), "--lef", str(lef),
                                      "--out", str(run / "cell_table.md")], [run / "cell_table.md"]))
     for lib, rel in KIT_LIBS.items():

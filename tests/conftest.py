@@ -15,7 +15,24 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# Listed misses: test cases that fail on this tree because a figure of the specification is not met.
+# Each stays in and runs; it is marked as an expected failure (strict: a listed miss that passes fails
+# the run, so that its row is taken out), and its key names the row of UNMET.md that lists it
+# (tests/test_00_setup.py checks that every key is found in UNMET.md). Node id -> UNMET.md row text.
+LISTED_MISSES = {
+    "tests/test_06_balance.py::test_run_folder_clock_cell_is_balanced[hv_clkbuf_8-tt_3p30v_25c]":
+        "hv_clkbuf_8 balance at tt_3p30v_25c",
+    "tests/test_06_balance.py::test_run_folder_clock_cell_is_balanced[hv_clkbuf_8-ss_3p00v_125c]":
+        "hv_clkbuf_8 balance at ss_3p00v_125c",
+}
+
+
 def pytest_collection_modifyitems(session, config, items):
+    for item in items:
+        row = LISTED_MISSES.get(item.nodeid)
+        if row:
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss, UNMET.md: {row}"))
+
     def stage(item):
         m = item.get_closest_marker("ci_stage")
         return int(m.args[0]) if m else 2

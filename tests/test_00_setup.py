@@ -119,3 +119,13 @@ def test_make_jobs_follow_the_core_count():
     nproc = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
     assert re.search(rf"-m flow\.library .*--jobs {nproc}$", p.stdout, re.M), p.stdout
     assert re.search(rf"-m pytest -n {nproc} ", p.stdout), p.stdout
+
+
+def test_listed_misses_name_rows_of_unmet():
+    """Every test case marked as a listed miss (tests/conftest.py LISTED_MISSES) names a row of
+    UNMET.md, word for word, and names a test file that exists."""
+    import conftest
+    unmet = (ROOT / "UNMET.md").read_text()
+    for node, row in conftest.LISTED_MISSES.items():
+        assert f"| {row} |" in unmet, f"{node}: no UNMET.md row '{row}'"
+        assert (ROOT / node.split("::")[0]).is_file(), node

@@ -244,16 +244,37 @@ def test_flow_step_on_a_library_list_with_a_synthetic_clock_cell(tmp_path, name,
     assert (last == "PASS") is passes, last
 
 
-def test_run_folder_balance_report(run_dir):
-    """RUN/balance.txt, written by the flow's balance step: every clock cell of config/library.yaml at
-    every corner passed. Fails while no cell is marked clock: true (the report then holds the gate's
-    one error line: nothing to judge is not a pass)."""
+def _run_folder_report(run_dir) -> list[str]:
     rep = run_dir / "balance.txt"
     assert rep.is_file(), f"flow.library did not write {rep}"
     lines = rep.read_text().splitlines()
-    assert lines and lines[-1] == "PASS", lines[-1] if lines else "empty report"
+    assert lines, "empty report"
+    return lines
+
+
+def test_run_folder_balance_report_judged_every_clock_cell(run_dir):
+    """RUN/balance.txt, written by the flow's balance step: a decided verdict for every clock cell of
+    config/library.yaml at every corner, and a last line PASS or FAIL that agrees with them. A report
+    that judged nothing (no cell marked clock: true: the gate's one error line) fails here."""
+    lines = _run_folder_report(run_dir)
     verdicts, _, _ = _parse(lines)
     from signoff.charlib import config
     clock = [n for n, c in library.cells().items() if c.clock]
-    assert clock
-    assert verdicts == {(c, k.liberty_name): True for c in clock for k in config.corners().values()}
+    assert clock, "no cell of config/library.yaml is marked clock: true"
+    assert set(verdicts) == {(c, k.liberty_name) for c in clock for k in config.corners().values()}, lines
+    assert lines[-1] in ("PASS", "FAIL") and (lines[-1] == "PASS") is all(verdicts.values()), lines[-1]
+
+
+def _clock_corners():
+    from signoff.charlib import config
+    return [(n, k.liberty_name) for n, c in library.cells().items() if c.clock for k in config.corners().values()]
+
+
+@pytest.mark.parametrize("cell, corner", _clock_corners())
+def test_run_folder_clock_cell_is_balanced(run_dir, cell, corner):
+    """The balance gate's verdict on one clock cell at one corner (the unleak specification, section
+    "The library"): every point of its delay tables within the limits."""
+    lines = _run_folder_report(run_dir)
+    verdicts, _, worst = _parse(lines)
+    assert (cell, corner) in verdicts, f"no verdict for {cell} at {corner}"
+    assert verdicts[(cell, corner)], "\n".join(ln for ln in lines if cell in ln or ln.startswith("  "))

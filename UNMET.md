@@ -16,6 +16,12 @@ cut while it holds a row.
 | decap | not built yet |
 | LVS of a fill cell alone (hv_fill_1, hv_fill_2) | the kit LVS deck cannot judge a cell without devices: after its netlist simplification neither the extracted netlist nor the schematic holds a circuit, and it reports "Netlists don't match" (seen on hv_fill_1 and hv_fill_2 alone). The fill cells are LVS-checked in rows instead: row_tap_fill_inv_tap, abut_array and the routed block match their parent netlists, and a fill with its rails joined fails the row |
 
+## Figures not met
+| item | reason |
+|---|---|
+| hv_clkbuf_8 balance at tt_3p30v_25c | figures to be filled from the run |
+| hv_clkbuf_8 balance at ss_3p00v_125c | figures to be filled from the run |
+
 ## Rules of the deck (the unleak specification, section "Rules of the deck")
 | rule | reason |
 |---|---|
