@@ -6,8 +6,12 @@
 
 A one-input cell gets `assign` of its Liberty function and a specify path whose rise and fall delays
 are the Liberty cell_rise and cell_fall values at the point charlib.yaml's `verilog_point` names (a
-corner, an input slew and a load that must be table indices; no interpolation), rounded to 1 ps. A tap
-or fill cell gets an empty module with its supply pins.
+corner, an input slew and a load), rounded to 1 ps. The slew must be a table index. The load is a table
+index of a drive-1 cell, and where the cell's load index (signoff.charlib.config.load_index) holds it,
+the table must hold it too. A cell of drive D has its table loads scaled by D (charlib.yaml,
+load_index_pf_drive1), so for D > 1 the point's load lies between two table loads and the value is the
+table's linear interpolation between them at the slew index (a table_lookup table as STA reads it);
+a load outside the table's loads is refused. A tap or fill cell gets an empty module with its supply pins.
 """
 from __future__ import annotations
 
@@ -37,6 +41,19 @@ def _grid_index(values: list[float], x: float, what: str) -> int:
     raise CharError(f"verilog_point {what} {x} is not a table index {values}")
 
 
+def _at_load(loads: list[float], row: list[float], x: float) -> tuple[float, tuple[float, float] | None]:
+    """The row's value at load ``x``: exact at a table load, else linear between the two table loads
+    around it (returned with the value); a load outside the table's loads raises CharError."""
+    for k, v in enumerate(loads):
+        if abs(v - x) <= 1e-9 * max(1.0, abs(x)):
+            return row[k], None
+    for k in range(len(loads) - 1):
+        lo, hi = loads[k], loads[k + 1]
+        if lo < x < hi:
+            return row[k] + (row[k + 1] - row[k]) * (x - lo) / (hi - lo), (lo, hi)
+    raise CharError(f"verilog_point load_pf {x} lies outside the table loads {loads}")
+
+
 def model(cell: str, lib_file: Path | None = None) -> str:
     s = config.setup()
     cs = config.cell_setup(cell, s)
@@ -62,18 +79,27 @@ def model(cell: str, lib_file: Path | None = None) -> str:
     if len(timing) != 1:
         raise CharError(f"{lib_file}: {cell} pin {y} has {len(timing)} timing groups")
     delays = {}
+    between = set()
     for kind in ("cell_rise", "cell_fall"):
         tabs = timing[0].groups(kind)
         if len(tabs) != 1:
             raise CharError(f"{lib_file}: {cell} has {len(tabs)} {kind} tables")
         i1, i2, vals = liberty.table_values(tabs[0])
         i = _grid_index(i1, float(vp["slew_ns"]), "slew_ns")
-        j = _grid_index(i2, float(vp["load_pf"]), "load_pf")
-        delays[kind] = vals[i][j]
+        if any(abs(v - float(vp["load_pf"])) <= 1e-9 for v in config.load_index(cell, s)):
+            # the cell's set-up puts the point on its load index: the table must hold it
+            delays[kind], span = vals[i][_grid_index(i2, float(vp["load_pf"]), "load_pf")], None
+        else:
+            delays[kind], span = _at_load(i2, vals[i], float(vp["load_pf"]))
+        between.add(span)
+    if len(between) != 1:
+        raise CharError(f"{lib_file}: {cell} cell_rise and cell_fall have different load indices")
+    span = between.pop()
+    how = "" if span is None else f"\n// linear between the table loads {span[0]:g} and {span[1]:g} pF (drive-scaled),"
     rel = lib_file.relative_to(config.ROOT) if lib_file.is_relative_to(config.ROOT) else lib_file.name
     return (
         f"// {cell}: functional model; specify delays from the Liberty {config.library_name(corner)}\n"
-        f"// ({rel}): cell_rise and cell_fall at input slew {vp['slew_ns']} ns, load {vp['load_pf']} pF,\n"
+        f"// ({rel}): cell_rise and cell_fall at input slew {vp['slew_ns']} ns, load {vp['load_pf']} pF,{how}\n"
         f"// rounded to 1 ps. Written by signoff.charlib.verilog; regenerate, do not edit.\n"
         f"`timescale 1ns/1ps\n`celldefine\n"
         f"module {cell} (\n"
