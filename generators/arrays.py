@@ -2,8 +2,9 @@
 
 ``row_tap_inv_tap``, ``row_tap_buf_4_tap``, ...: each comb cell of the library (config/library.yaml)
 alone between two hv_tap, abutted in one row (``tap_row_name``; hv_inv_1's row keeps its first name).
-``row_tap_fill_inv_tap``: hv_tap | hv_fill_1 | hv_inv_1 | hv_fill_2 | hv_inv_1 (MY) | hv_fill_1 |
-hv_fill_2 | hv_tap: gaps of one, two and three sites between cells, each filled with fill cells.
+``row_tap_fill_inv_tap``: hv_tap | the other comb cells of the library abutted (R0, MY, ...) | hv_tap |
+hv_fill_1 | hv_inv_1 | hv_fill_2 | hv_inv_1 (MY) | hv_fill_1 | hv_fill_2 | hv_tap: gaps of one, two and
+three sites between cells, each filled with fill cells, and every cell of the library in one row.
 ``abut_array``: two rows sharing the VDD rail (the upper row flipped, MX); in each row every ordered
 pairing (left cell, right cell) of the library's cells (config/library.yaml), a cell with itself
 included, in each pair of the row's orientations (R0, MY in the lower row; MX, R180 in the upper row)
@@ -117,11 +118,13 @@ def tap_row_name(cell: str) -> str:
 
 
 def _signal_nets(cell: str, k: int) -> dict[str, str]:
-    """Parent nets of a comb cell's input and output pins (config/library.yaml), numbered ``k``."""
+    """Parent nets of the ``k``-th instance of a comb cell (its input and output pins, from
+    config/library.yaml): A3, Y3 for hv_inv_1 (its first names), buf_4_A3, buf_4_X3 for hv_buf_4."""
     lc = library.cells()[cell]
     if lc.kind != "comb":
         return {}
-    return {lc.input: f"{lc.input}{k}", lc.output: f"{lc.output}{k}"}
+    tag = "" if cell == "hv_inv_1" else cell.removeprefix("hv_") + "_"
+    return {lc.input: f"{tag}{lc.input}{k}", lc.output: f"{tag}{lc.output}{k}"}
 
 
 def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
@@ -141,13 +144,19 @@ def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
             Placement(cell, "R0", wt, 0, {lc.input: lc.input, lc.output: lc.output, **supplies}),
             Placement("hv_tap", "R0", wt + widths[cell], 0, dict(supplies)),
         ]
+    # the other comb cells abutted between two taps, so that the row holds every cell of the library;
+    # then gaps of one, two and three sites, each filled, the last one up to a tap that stands alone
+    # (as in the row's first form, so that a copy with the fills removed meets the same kit rules)
     fill_row = []
-    x, k = 0, 0
-    for cell, orient in (("hv_tap", "R0"), ("hv_fill_1", "R0"), ("hv_inv_1", "R0"), ("hv_fill_2", "R0"),
-                         ("hv_inv_1", "MY"), ("hv_fill_1", "R0"), ("hv_fill_2", "R0"), ("hv_tap", "R0")):
-        nets = {**_signal_nets(cell, k), **supplies}
-        k += cell == "hv_inv_1"
-        fill_row.append(Placement(cell, orient, x, 0, nets))
+    x, count = 0, {}
+    others = [c for c in library.names("comb") if c != "hv_inv_1"]
+    for cell, orient in (([("hv_tap", "R0")] + [(c, ("R0", "MY")[i % 2]) for i, c in enumerate(others)]
+                          if others else [])
+                         + [("hv_tap", "R0"), ("hv_fill_1", "R0"), ("hv_inv_1", "R0"), ("hv_fill_2", "R0"),
+                            ("hv_inv_1", "MY"), ("hv_fill_1", "R0"), ("hv_fill_2", "R0"), ("hv_tap", "R0")]):
+        k = count.get(cell, 0)
+        count[cell] = k + 1
+        fill_row.append(Placement(cell, orient, x, 0, {**_signal_nets(cell, k), **supplies}))
         x += widths[cell]
     out["row_tap_fill_inv_tap"] = fill_row
     # Each row walks once from each (cell, mirrored) to each (cell, mirrored), itself included: every
@@ -156,15 +165,15 @@ def plans(widths: dict[str, int]) -> dict[str, list[Placement]]:
     walk_cells = sorted(library.names(), key=lambda c: c != "hv_tap")
     seq = neighbour_walk([(c, m) for c in walk_cells for m in (False, True)])
     arr = []
-    k = 0
+    count = {}
     for rowi in (0, 1):
         x = 0
         vss = f"VSS{rowi}"
         for cell, mir in seq:
             orient = {(0, False): "R0", (0, True): "MY", (1, False): "MX", (1, True): "R180"}[(rowi, mir)]
+            k = count.get(cell, 0)
+            count[cell] = k + 1
             nets = {**_signal_nets(cell, k), "VDD": "VDD", "VSS": vss}
-            if library.cells()[cell].kind == "comb":
-                k += 1
             arr.append(Placement(cell, orient, x, rowi, nets))
             x += widths[cell]
     out["abut_array"] = arr

@@ -1,5 +1,5 @@
-"""Level 2: the generated cells hv_inv_1, hv_tap, hv_fill_1 and hv_fill_2, measured on the GDS that
-generators.build wrote.
+"""Level 2: the generated cells of the library (config/library.yaml), measured on the GDS that
+generators.build wrote. The buffers' own checks (fingers, sizes): tests/test_02_buffers.py.
 
 The unleak specification, sections "The library" (central cells; core cells: fill) and "Rules of the
 deck" (ring, narrow, thick_oxide, lvs_taps, pin_access). No cell equal to a kit cell (section
@@ -17,6 +17,7 @@ from cells_support import PY, ROOT, built, env, setup_env
 
 setup_env()
 
+from generators.arrays import tap_row_name  # noqa: E402
 from generators.row import RowError, nm, r, row  # noqa: E402
 from template.template import load  # noqa: E402
 from unleak.cdl import cell_cdl  # noqa: E402
@@ -26,9 +27,10 @@ from unleak.layers import layer, layer_map  # noqa: E402
 from unleak import library  # noqa: E402
 
 CELLS = library.names()  # config/library.yaml
-FILLS = ("hv_fill_1", "hv_fill_2")
-TIE_CELLS = ("hv_inv_1", "hv_tap")      # cells with tie devices (ptap1, ntap1)
-ARRAYS = ["abut_array", "row_tap_fill_inv_tap", "row_tap_inv_tap"]
+FILLS = library.names("fill")
+COMB = library.names("comb")            # cells with logic: a guard ring around their NMOS, signal pins
+TIE_CELLS = tuple(c for c in CELLS if c not in FILLS)      # cells with tie devices (ptap1, ntap1)
+ARRAYS = sorted(["abut_array", "row_tap_fill_inv_tap"] + [tap_row_name(c) for c in COMB])
 RULES = load_rules(DEFAULT_RULES).values   # the rule file, through the deck's loader
 GRID = nm(rule("grid"))                    # the kit's manufacturing grid, nm
 
@@ -234,8 +236,9 @@ def test_fill_generator_widths():
             hv_fill(sites=bad)
 
 
-def test_guard_ring_is_closed_and_not_crossed_by_poly(bdir):
-    ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
+@pytest.mark.parametrize("name", COMB)
+def test_guard_ring_is_closed_and_not_crossed_by_poly(bdir, name):
+    ly, c = _cell(bdir / f"{name}.gds", name)
     act, sub, psd = _reg(ly, c, "Activ"), _reg(ly, c, "Substrate"), _reg(ly, c, "pSD")
     ring = (act & sub & psd).merged()
     assert ring.count() == 1
@@ -247,11 +250,19 @@ def test_guard_ring_is_closed_and_not_crossed_by_poly(bdir):
     assert (_reg(ly, c, "GatPoly") & ring).is_empty(), "GatPoly crosses the ring"
     # between the NMOS and the NWell: the ring's top edge lies below the NWell
     assert ring.bbox().top <= _reg(ly, c, "NWell").bbox().bottom
-    # tied: Cont on the ring under VSS Metal1
-    cont_on_ring = _reg(ly, c, "Cont") & ring
-    assert cont_on_ring.count() >= 1
-    vss = kdb.Region([p for p in _reg(ly, c, "Metal1").merged().each() if p.inside(_labels(ly, c)["VSS"])])
-    assert (cont_on_ring - vss).is_empty()
+    # tied: the Cont of the ring's bottom segment under VSS Metal1; any other Cont on the ring (the
+    # buffers' top segment) under a Metal1 island that holds no label and no Cont off the ring
+    cont = _reg(ly, c, "Cont")
+    cont_on_ring = cont & ring
+    m1 = _reg(ly, c, "Metal1").merged()
+    vss = kdb.Region([p for p in m1.each() if p.inside(_labels(ly, c)["VSS"])])
+    bottom = kdb.Region([p for p in cont_on_ring.each() if p.bbox().top <= row().ring_bot[1]])
+    assert bottom.count() >= 1 and (bottom - vss).is_empty()
+    labels = list(_labels(ly, c).values())
+    for p in (cont_on_ring - vss).each():
+        isl = [q for q in m1.each() if not (kdb.Region(q) & kdb.Region(p)).is_empty()]
+        assert len(isl) == 1 and not any(isl[0].inside(pt) for pt in labels), f"ring Cont {p} not under an island"
+        assert ((cont & kdb.Region(isl[0])) - ring).is_empty(), f"the island over {p} reaches a Cont off the ring"
 
 
 def _tap_ap(ly, c):
@@ -308,13 +319,16 @@ def _landings(pin: kdb.Region, tracks: list[int]) -> list[int]:
     return hits
 
 
-def test_signal_pins_reach_two_metal2_tracks(bdir):
+@pytest.mark.parametrize("cell", COMB)
+def test_signal_pins_reach_two_metal2_tracks(bdir, cell):
     rw = row()
-    ly, c = _cell(bdir / "hv_inv_1.gds", "hv_inv_1")
+    ly, c = _cell(bdir / f"{cell}.gds", cell)
     pins = _reg(ly, c, "Metal1.pin").merged()
     lab = _labels(ly, c)
     need = int(RULES["pin_access"]["min_landings"])
-    for name in ("A", "Y"):
+    lc = library.cells()[cell]
+    assert sorted(lab) == sorted([lc.input, lc.output, "VDD", "VSS"]), lab
+    for name in (lc.input, lc.output):
         pin = kdb.Region([p for p in pins.each() if p.inside(lab[name])])
         assert not pin.is_empty()
         assert (pin - _reg(ly, c, "Metal1")).is_empty(), "pin shape not on drawn Metal1"

@@ -21,6 +21,7 @@ from pathlib import Path
 
 import pytest
 
+from generators.arrays import tap_row_name
 from unleak import report, rules
 from unleak.db import kdb
 from unleak.rules.ring import NO_TEXT
@@ -64,9 +65,10 @@ def test_cells_pass_ring(mode, built, tmp_path):
     assert rc == 0, log
     assert s["rules"]["ring"] == {"verdict": "pass", "markers": 0, "reason": ""}
     text = (tmp_path / f"cells.{mode}.summary.txt").read_text()
-    # the inverter's NMOS is judged (not skipped), and every judged n+ region is guarded
-    m = re.search(r"cell hv_inv_1: PASS markers=0 \(n\+ regions judged=(\d+),.*n\+ regions guarded=(\d+)\)", text)
-    assert m and int(m.group(1)) >= 1 and m.group(1) == m.group(2), text
+    # each comb cell's NMOS is judged (not skipped), and every judged n+ region is guarded
+    for c in library.names("comb"):
+        m = re.search(rf"cell {c}: PASS markers=0 \(n\+ regions judged=(\d+),.*n\+ regions guarded=(\d+)\)", text)
+        assert m and int(m.group(1)) >= 1 and m.group(1) == m.group(2), text
     for c in ("hv_tap", "hv_fill_1", "hv_fill_2"):
         assert f"cell {c}: PASS markers=0" in text, text
     # a fill cell holds no n+ Activ: nothing is judged in it
@@ -79,7 +81,8 @@ def test_cells_pass_ring(mode, built, tmp_path):
 def test_arrays_pass_ring(mode, built, tmp_path):
     """Top cells made of placed cells (generators.build's abutment arrays) are judged flat and pass."""
     rc, s, log = deck(built / "arrays.gds", [], mode, tmp_path, f"arrays.{mode}",
-                      cells_no_cdl=["row_tap_inv_tap", "row_tap_fill_inv_tap", "abut_array"])
+                      cells_no_cdl=[tap_row_name(c) for c in library.names("comb")]
+                      + ["row_tap_fill_inv_tap", "abut_array"])
     assert rc == 0, log
     assert s["rules"]["ring"] == {"verdict": "pass", "markers": 0, "reason": ""}
 

@@ -23,6 +23,8 @@ setup_env()
 from signoff.drc import (DrcError, DrcResult, expected_categories, judge,  # noqa: E402
                          parse_lyrdb, run)
 from unleak.kit import RUN_DRC, kit_file, rule  # noqa: E402
+from unleak import library  # noqa: E402
+from generators.arrays import tap_row_name  # noqa: E402
 
 GRID_NM = int(round(rule("grid") * 1000))   # the kit's manufacturing grid, nm
 
@@ -133,9 +135,11 @@ def test_exit_code_must_agree_with_the_items(tmp_path):
 # ---------------------------------------------------------------------------------------------
 # kit runs
 # ---------------------------------------------------------------------------------------------
-CLEAN = [("hv_inv_1.gds", "hv_inv_1"), ("hv_tap.gds", "hv_tap"), ("hv_fill_1.gds", "hv_fill_1"),
-         ("hv_fill_2.gds", "hv_fill_2"), ("arrays.gds", "row_tap_inv_tap"), ("arrays.gds", "row_tap_fill_inv_tap"),
-         ("arrays.gds", "abut_array")]
+# every cell of the library on its own, each comb cell between two taps, the row with fill cells and the
+# abutment array
+CLEAN = ([(f"{c}.gds", c) for c in library.names()]
+         + [("arrays.gds", tap_row_name(c)) for c in library.names("comb")]
+         + [("arrays.gds", "row_tap_fill_inv_tap"), ("arrays.gds", "abut_array")])
 
 
 @pytest.mark.ci_stage(0)

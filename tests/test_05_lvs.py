@@ -27,8 +27,10 @@ setup_env()
 
 from signoff.lvs import run  # noqa: E402
 from unleak.cdl import CdlError, parse_cdl, port_order  # noqa: E402
+from generators.arrays import tap_row_name  # noqa: E402
 
 CELLS_DIR = ROOT / "cells"
+TIE_CELLS = tuple(c for c in library.names() if c not in library.names("fill"))   # cells with devices
 
 
 @pytest.fixture(scope="module")
@@ -58,7 +60,7 @@ def _taps(cir_text):
 
 
 @pytest.mark.ci_stage(0)
-@pytest.mark.parametrize("cell", ["hv_inv_1", "hv_tap"])
+@pytest.mark.parametrize("cell", TIE_CELLS)
 def test_cells_match_their_cdl_through_a_parent(bdir, tmp_path, cell):
     res = run(bdir / f"{cell}.gds", cell, tmp_path / "lvs")
     print(res.summary())
@@ -71,7 +73,7 @@ def test_cells_match_their_cdl_through_a_parent(bdir, tmp_path, cell):
 
 
 @pytest.mark.ci_stage(0)
-@pytest.mark.parametrize("top", ["row_tap_inv_tap", "row_tap_fill_inv_tap", "abut_array"])
+@pytest.mark.parametrize("top", [tap_row_name(c) for c in library.names("comb")] + ["row_tap_fill_inv_tap", "abut_array"])
 def test_abutted_rows_match_their_parent_netlist(bdir, tmp_path, top):
     res = run(bdir / "arrays.gds", top, tmp_path / "lvs", parent_cdl=bdir / f"{top}.cdl")
     print(res.summary())
@@ -106,7 +108,7 @@ def test_input_and_output_labels_swapped_fails(bdir, tmp_path):
     assert not res.passed and res.log_nomatch, res.summary()
 
 
-@pytest.mark.parametrize("cell", ["hv_inv_1", "hv_tap"])
+@pytest.mark.parametrize("cell", TIE_CELLS)
 def test_floating_guard_ring_fails(bdir, tmp_path, cell):
     """lvs_taps: a ptap1 ring whose contacts are gone is not tied to VSS."""
     out = tmp_path / "damaged.gds"
@@ -158,7 +160,7 @@ def test_device_length_just_past_the_tolerance(bdir, tmp_path, fault_name, passe
 
 @pytest.mark.parametrize("node,passes", [("none", True), ("nmos_gate", False), ("pmos_gate", False)])
 def test_one_cell_of_an_abutted_row_damaged(bdir, tmp_path, node, passes):
-    """abut_array holds thirty-two inverters, thirty-four taps and the fill cells. One inverter (the fourth, by
+    """abut_array holds every cell of the library many times over. One inverter (the fourth, by
     y then x) is copied into the top cell as flat shapes: with nothing else changed the array still
     matches; with the only Cont of one of its gates removed the array fails, while its sister inverters
     are untouched."""

@@ -114,38 +114,45 @@ def test_pin_rect_just_inside_and_just_past_its_shape(lefdir, bdir, tmp_path, st
     assert out.read_text() != (lefdir / "unleak_hv.lef").read_text()
     lib = parse_lef(out.read_text())
     assert sum(len(m.pins) for m in lib.macros.values()) >= 4
+    # the edited macro: the first one of the library LEF that has a PIN A (tests/faults/lef_edit.py)
+    text = (lefdir / "unleak_hv.lef").read_text()
+    first = [n for n in re.findall(r"^MACRO (\S+)", text, re.M)
+             if re.search(r"^\s+PIN A\b", text[text.index(f"MACRO {n}\n"):text.index(f"END {n}\n")], re.M)][0]
     errs = check_against_gds(lib, bdir / "unleak_hv.gds")
     if caught:
-        assert errs and all("hv_inv_1 PIN A:" in e for e in errs), errs
+        assert errs and all(f"{first} PIN A:" in e for e in errs), errs
     else:
         assert errs == [], errs
 
 
-def test_antenna_areas_are_the_measured_ones(lefdir, bdir):
+@pytest.mark.parametrize("cell", library.names("comb"))
+def test_antenna_areas_are_the_measured_ones(lefdir, bdir, cell):
+    lc = library.cells()[cell]
+    a, y = lc.input, lc.output
     lib_text = (lefdir / "unleak_hv.lef").read_text()
-    inv = lib_text[lib_text.index("MACRO hv_inv_1"):lib_text.index("END hv_inv_1")]
-    gate = float(re.search(r"PIN A\b.*?ANTENNAGATEAREA\s+(\S+)", inv, re.S).group(1))
-    diff = float(re.search(r"PIN Y\b.*?ANTENNADIFFAREA\s+(\S+)", inv, re.S).group(1))
-    # gate area: the sum of W x L of the transistors whose gate is A, from the cell's CDL
-    _, sub = cell_cdl("hv_inv_1", ROOT / "cells")
+    inv = lib_text[lib_text.index(f"MACRO {cell}\n"):lib_text.index(f"END {cell}\n")]
+    gate = float(re.search(rf"PIN {a}\b.*?ANTENNAGATEAREA\s+(\S+)", inv, re.S).group(1))
+    diff = float(re.search(rf"PIN {y}\b.*?ANTENNADIFFAREA\s+(\S+)", inv, re.S).group(1))
+    # gate area: the sum of W x L of the transistors whose gate is the input, from the cell's CDL
+    _, sub = cell_cdl(cell, ROOT / "cells")
     wl = 0.0
     for line in sub.lines:
         m = re.match(r"^M\S+\s+(\S+)\s+(\S+)\s+.*\bw=([\d.]+)u\s+l=([\d.]+)u", line)
-        if m and m.group(2) == "A":
+        if m and m.group(2) == a:
             wl += float(m.group(3)) * float(m.group(4))
-    assert gate == pytest.approx(wl, abs=1e-6)
-    # diffusion area: Activ pieces beside the gates that hold a Cont under Y's Metal1
+    assert gate == pytest.approx(wl, abs=1e-6) and gate > 0
+    # diffusion area: Activ pieces beside the gates that hold a Cont under the output's Metal1
     ly = kdb.Layout()
-    ly.read(str(bdir / "hv_inv_1.gds"))
+    ly.read(str(bdir / f"{cell}.gds"))
     c = ly.top_cell()
     reg = lambda a, b: kdb.Region(c.begin_shapes_rec(ly.find_layer(a, b)))  # noqa: E731
-    pt = [s.text.trans.disp for s in c.shapes(ly.find_layer(8, 25)).each() if s.text.string == "Y"][0]
+    pt = [s.text.trans.disp for s in c.shapes(ly.find_layer(8, 25)).each() if s.text.string == y][0]
     ym1 = kdb.Region([p for p in reg(8, 0).merged().each() if p.inside(kdb.Point(pt.x, pt.y))])
     sd = (reg(1, 0) - reg(5, 0)).merged()
     cont_y = reg(6, 0) & ym1
     want = sum(p.area() for p in sd.each() if not (kdb.Region(p) & cont_y).is_empty()) * 1e-6
     assert diff == pytest.approx(want, abs=1e-6) and diff > 0
-    assert "ANTENNADIFFAREA" not in inv[inv.index("PIN A"):inv.index("END A")]
+    assert "ANTENNADIFFAREA" not in inv[inv.index(f"PIN {a}"):inv.index(f"END {a}")]
 
 
 def lef_check_on_a_copy(bdir: Path, tmp_path: Path) -> tuple[Path, list[str]]:

@@ -305,6 +305,34 @@ def test_liberty_states_corner_units_thresholds_and_the_inverter(corner):
     assert float(pins["A"].attr("max_transition")) == float(s["max_transition_ns"])
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", library.names("comb"))
+def test_every_comb_cell_states_its_pins_function_sense_and_indices(cell, corner):
+    """Each comb cell of the library (config/library.yaml): its input and output pins, the function,
+    the timing sense that follows from it (an inverter negative_unate, a buffer positive_unate), the
+    slew index and its drive's load index, the supply pins, the LEF area."""
+    s = config.setup()
+    lc = library.cells()[cell]
+    lib = liberty.read(committed(cell, corner))
+    cg = [g for g in lib.groups("cell") if g.args == [cell]]
+    assert len(cg) == 1
+    pins = {g.args[0]: g for g in cg[0].groups("pin")}
+    assert sorted(pins) == sorted([lc.input, lc.output])
+    assert pins[lc.output].attr("function") == f'"{lc.function}"'
+    t = pins[lc.output].groups("timing")
+    assert len(t) == 1 and t[0].attr("related_pin") == f'"{lc.input}"'
+    inverting = lc.function.replace(" ", "") in (f"!{lc.input}", f"!({lc.input})")
+    assert t[0].attr("timing_sense") == ("negative_unate" if inverting else "positive_unate")
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        i1, i2, vals = liberty.table_values(t[0].groups(kind)[0])
+        assert i1 == [float(x) for x in s["slew_index_ns"]]
+        assert i2 == config.load_index(cell, s)
+        assert all(v > 0 for row in vals for v in row)
+    assert sorted(g.args[0] for g in cg[0].groups("pg_pin")) == ["VDD", "VSS"]
+    assert float(cg[0].attr("area")) == pytest.approx(config.lef_area(cell))
+    assert 0 < float(pins[lc.output].attr("max_capacitance"))
+
+
 @pytest.mark.parametrize("name", ["hv_tap", "hv_fill_1", "hv_fill_2"])
 def test_tap_and_fill_are_area_and_supply_pins_only(name):
     for corner in CORNERS:

@@ -22,13 +22,15 @@ from signoff.resim import __main__ as resim
 from signoff.resim import bench as rb
 from signoff.resim.libread import ResimError
 from cells_support import liberty_fault_lib
+from unleak import library
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
 FAULTS = ROOT / "tests" / "faults"
 CORNERS = ("tt", "ss")
 LIBNAME = {"tt": "tt_3p30v_25c", "ss": "ss_3p00v_125c"}
-FILLS = ("hv_fill_1", "hv_fill_2")
+FILLS = library.names("fill")
+COMB = library.names("comb")
 pytestmark = pytest.mark.ci_stage(0)
 
 
@@ -40,11 +42,11 @@ def liberty(cell: str, corner: str) -> Path:
 
 @pytest.fixture(scope="session")
 def extracted(run_dir, tmp_path_factory) -> dict[str, Path]:
-    """hv_inv_1, hv_tap and the fill cells from the run folder's GDS through kpex (2.5D, RC), about 5 s
-    each; the fill cells with --no-devices (their netlist must hold no device line)."""
+    """Every cell of the library from the run folder's GDS through kpex (2.5D, RC), about 5 s each; the
+    fill cells with --no-devices (their netlist must hold no device line)."""
     out = tmp_path_factory.mktemp("pex")
     nets = {}
-    for cell in ("hv_inv_1", "hv_tap") + FILLS:
+    for cell in library.names():
         gds = run_dir / "gds" / f"{cell}.gds"
         assert gds.is_file(), f"flow.library did not write {gds}"
         p = subprocess.run([PY, "-m", "signoff.extract", "--gds", str(gds), "--cell", cell, "--out", str(out)]
@@ -56,15 +58,30 @@ def extracted(run_dir, tmp_path_factory) -> dict[str, Path]:
     return nets
 
 
-# --- the inverter: extracted netlist against the Verilog model --------------------------------------
+# --- the comb cells: extracted netlist against the Verilog model -------------------------------------
 
 @pytest.mark.xdist_group("extract")
 @pytest.mark.parametrize("corner", CORNERS)
-def test_extracted_inverter_matches_the_verilog_model(extracted, tmp_path, corner):
-    found = ex.functional_check(extracted["hv_inv_1"], "hv_inv_1", corner, liberty("hv_inv_1", corner),
-                                ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v", tmp_path, 0.5, 0.02,
-                                compare_delays=(corner == "tt"))
-    assert len(found) == (5 if corner == "tt" else 3)
+@pytest.mark.parametrize("cell", COMB)
+def test_extracted_cell_follows_the_verilog_function(extracted, tmp_path, cell, corner):
+    """Both DC output levels and both output edges of the extracted cell as its model's function says
+    (an inverter inverts, a buffer buffers), at both corners."""
+    found = ex.functional_check(extracted[cell], cell, corner, liberty(cell, corner),
+                                ROOT / "cells" / cell / f"{cell}.v", tmp_path, 0.5, 0.02, compare_delays=False)
+    assert len(found) == 3
+    assert all(ok for ok, _ in found), "\n".join(line for _, line in found)
+    inverting = library.cells()[cell].function.startswith("!")
+    assert ("model inverts" if inverting else "model buffers") in found[2][1]
+
+
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("cell", COMB)
+def test_extracted_cell_matches_the_verilog_model(extracted, tmp_path, cell):
+    """The same at the typical corner with the model's specify delays (the re-simulation limit, 5 % or
+    2 ps, at the slew and load they were taken at)."""
+    found = ex.functional_check(extracted[cell], cell, "tt", liberty(cell, "tt"),
+                                ROOT / "cells" / cell / f"{cell}.v", tmp_path, 0.5, 0.02, compare_delays=True)
+    assert len(found) == 5
     assert all(ok for ok, _ in found), "\n".join(line for _, line in found)
 
 
