@@ -49,9 +49,9 @@ def test_specify_delays_are_the_typical_table_values_at_the_stated_point():
 
 @pytest.mark.parametrize("cell", COMB)
 def test_specify_delays_of_every_comb_cell_are_its_typical_table_at_the_stated_point(cell):
-    """The point's load is a table load of a drive-1 cell, where the delay is the table value; a cell
-    of drive D > 1 has its loads scaled by D (signoff.charlib.config.load_index), the point lies
-    between two of them and the delay is the table's linear interpolation there (as STA reads it)."""
+    """Where the cell's load index holds the point's load (every drive-1 cell), the delay is the table
+    value; a cell of drive D > 1 whose loads are scaled by D (signoff.charlib.config.load_index) has the
+    point between two of them and the delay is the table's linear interpolation there (as STA reads it)."""
     s = config.setup()
     vp = s["verilog_point"]
     lc = library.cells()[cell]
@@ -65,10 +65,10 @@ def test_specify_delays_of_every_comb_cell_are_its_typical_table_at_the_stated_p
         i1, i2, vals = liberty.table_values(timing.groups(kind)[0])
         assert i2 == config.load_index(cell, s)
         row = vals[i1.index(slew)]
-        if lc.drive == 1:
+        if load in i2:
             want[kind] = row[i2.index(load)]
         else:
-            assert load not in i2 and i2[0] < load < i2[-1]
+            assert lc.drive > 1 and i2[0] < load < i2[-1]
             k = max(j for j, x in enumerate(i2) if x < load)
             want[kind] = row[k] + (row[k + 1] - row[k]) * (load - i2[k]) / (i2[k + 1] - i2[k])
     text = (ROOT / "cells" / cell / f"{cell}.v").read_text()
