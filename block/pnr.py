@@ -16,6 +16,7 @@ from pathlib import Path
 from template import template as tpl
 from unleak import kit
 from unleak.config import DEFAULT_RULES, ConfigError, load as load_rules
+from unleak.library import LibraryError
 
 from . import netlist, rows
 
@@ -59,6 +60,10 @@ def _tcl(v) -> str:
 
 def config(out_dir: Path, cell_lefs: list[Path], liberty: list[Path], netlist_v: Path, sdc: Path) -> dict:
     t = tpl.load()
+    try:
+        tap, fills = netlist.tap_cell(), netlist.fill_cells()
+    except (netlist.NetlistError, LibraryError) as e:
+        raise PnrError(str(e)) from None
     # the rule file through the deck's loader: a rule file the deck refuses stops here with its line
     try:
         rules = load_rules(RULES_YAML).values
@@ -88,8 +93,8 @@ def config(out_dir: Path, cell_lefs: list[Path], liberty: list[Path], netlist_v:
         "netlist": str(netlist_v),
         "sdc": str(sdc),
         "top": netlist.TOP,
-        "tap_cell": netlist.TAP,
-        "fill_cells": list(netlist.FILLS),
+        "tap_cell": tap,
+        "fill_cells": list(fills),
         "fill_prefix": netlist.FILL_PREFIX,
         "site": t.site_name,
         "site_width": t.site_width,
@@ -179,8 +184,8 @@ def route_ok(log_text: str, drc_report: Path) -> bool:
 
 def summary(log_text: str) -> str:
     m = re.search(r"^unleak: cell width ([\d.]+) um, rows (\d+), core (.*?), die (.*?)$", log_text, re.M)
-    t = re.search(r"^unleak: tap columns (\d+) at pitch ([\d.]+) um, (\d+) hv_tap instances", log_text, re.M)
+    t = re.search(r"^unleak: tap columns (\d+) at pitch ([\d.]+) um, (\d+) (\S+) instances", log_text, re.M)
     if not m or not t:
         raise PnrError("placer log lacks the floorplan or tap column lines")
-    return (f"rows {m.group(2)}, die {m.group(4)}, {t.group(3)} hv_tap in {t.group(1)} columns at pitch "
+    return (f"rows {m.group(2)}, die {m.group(4)}, {t.group(3)} {t.group(4)} in {t.group(1)} columns at pitch "
             f"{t.group(2)} um")

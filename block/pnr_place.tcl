@@ -1,4 +1,4 @@
-# unleak routed block, phase 1: floorplan, hv_tap columns, power rails, placement and fill in OpenROAD.
+# unleak routed block, phase 1: floorplan, tap columns, power rails, placement and fill in OpenROAD.
 # Run as `openroad -no_init -exit block/pnr_place.tcl` with UNLEAK_BLOCK_CFG naming a Tcl file of
 # `set cfg(KEY) VALUE` lines that block/run.py writes from the template, the rule file and the kit.
 # Every number used below comes from that file; this script holds none of its own.
@@ -48,7 +48,7 @@ foreach {layer xoff xpitch yoff ypitch} $cfg(tracks) {
   make_tracks $layer -x_offset $xoff -x_pitch $xpitch -y_offset $yoff -y_pitch $ypitch
 }
 
-# hv_tap columns: one hv_tap per row at core_x + k * pitch (k = 0 .. ncols-1), fixed.
+# tap columns: one tap cell per row at core_x + k * pitch (k = 0 .. ncols-1), fixed.
 set block [ord::get_db_block]
 set r 0
 foreach row [$block getRows] {
@@ -62,7 +62,7 @@ foreach row [$block getRows] {
   }
   incr r
 }
-puts "unleak: tap columns $ncols at pitch $pitch um, [expr {$ncols * $r}] hv_tap instances"
+puts "unleak: tap columns $ncols at pitch $pitch um, [expr {$ncols * $r}] $cfg(tap_cell) instances"
 
 # ---- power: the cells' Metal1 rails joined by Metal2 straps over the tap columns ----
 add_global_connection -net $cfg(power_net) -pin_pattern "^$cfg(power_net)\$" -power

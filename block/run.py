@@ -20,6 +20,7 @@ from pathlib import Path
 
 from template import template as tpl
 from unleak import kit
+from unleak.library import LibraryError
 
 from . import constraints as cons
 from signoff import drc as sdrc
@@ -27,7 +28,6 @@ from signoff import drc as sdrc
 from . import lvs, merge, netlist, pnr, sta
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = (netlist.INV, netlist.TAP, *netlist.FILLS)
 EXTRACT_TCL = Path(__file__).resolve().parent / "extract.tcl"
 
 
@@ -74,6 +74,11 @@ def _file(p: Path, what: str) -> Path:
     return p
 
 
+def block_cells() -> tuple[str, ...]:
+    """The cells of the block: those of the netlist, the tap cell and the fill cells (the library's)."""
+    return (*sorted(netlist.build().masters()), netlist.tap_cell(), *netlist.fill_cells())
+
+
 def resolve_inputs(run_dir: Path, a: argparse.Namespace, c: cons.Constraints) -> dict:
     gds = _file(Path(a.gds) if a.gds else run_dir / "gds" / "unleak_hv.gds",
                 "cell GDS (python -m generators.build --out RUN/gds writes it)")
@@ -81,7 +86,7 @@ def resolve_inputs(run_dir: Path, a: argparse.Namespace, c: cons.Constraints) ->
         [_file(run_dir / "lef" / "unleak_hv.lef", "library LEF (python -m signoff.lef writes it)")]
     lib_dir = Path(a.liberty_dir).resolve() if a.liberty_dir else run_dir / "lib"
     cell_dir = Path(a.cell_dir).resolve() if a.cell_dir else ROOT / "cells"
-    cdls = {cell: _file(cell_dir / cell / f"{cell}.cdl", f"CDL of {cell}") for cell in CELLS}
+    cdls = {cell: _file(cell_dir / cell / f"{cell}.cdl", f"CDL of {cell}") for cell in block_cells()}
     libs = {corner.name: [_file(lib_dir / f"unleak_hv_{corner.liberty_name}.lib",
                                 f"Liberty at corner {corner.name} (python -m signoff.charlib --assemble writes it)")]
             for corner in c.corners}
@@ -166,7 +171,7 @@ def _main(a, run_dir: Path, work: Path, summ: Summary) -> int:
     try:
         c = cons.load()
         inp = resolve_inputs(run_dir, a, c)
-    except (cons.ConstraintError, InputError, kit.KitError) as e:
+    except (cons.ConstraintError, InputError, kit.KitError, netlist.NetlistError, LibraryError) as e:
         summ.step("inputs", "FAIL", str(e))
         return 1
     lefs = site_lef(inp["lefs"], work)
@@ -177,8 +182,9 @@ def _main(a, run_dir: Path, work: Path, summ: Summary) -> int:
     b = netlist.write(work / f"{top}.v", c["clock"]["port"])
     fo = netlist.fanout(b)
     cons.write_sdc(work / f"{top}.sdc", c)
-    summ.step("netlist", "PASS", f"{len(b.insts)} {netlist.INV}, {len(b.inputs)} inputs, {len(b.outputs)} outputs, "
-              f"max fanout {max(fo.values())}")
+    per = ", ".join(f"{n} {m}" for m, n in sorted(b.masters().items()))
+    summ.step("netlist", "PASS", f"{len(b.insts)} instances ({per}), {len(b.inputs)} inputs, {len(b.outputs)} "
+              f"outputs ({len(b.clock_outputs)} clock outputs), max fanout {max(fo.values())}")
     # ---- place and route ----
     tt = c.corners[0].name
     log = work / "pnr.log"
@@ -196,9 +202,9 @@ def _main(a, run_dir: Path, work: Path, summ: Summary) -> int:
         summ.step("pnr", "FAIL", f"router violations {viol} (log {log}); DRC report {drc_rpt} "
                   f"{'not empty' if rpt_n else 'empty'}")
         return 1
-    fills = ", ".join(f"{placed.get(f, 0)} {f}" for f in netlist.FILLS)
-    summ.step("pnr", "PASS", f"{info}; rows covered site by site: {placed.get(netlist.INV, 0)} {netlist.INV}, "
-              f"{placed.get(netlist.TAP, 0)} {netlist.TAP}, {fills}; router violations 0 (log {log})")
+    cover = ", ".join(f"{placed.get(m, 0)} {m}" for m in [*sorted(b.masters()), netlist.tap_cell(),
+                                                          *netlist.fill_cells()])
+    summ.step("pnr", "PASS", f"{info}; rows covered site by site: {cover}; router violations 0 (log {log})")
     # ---- merge ----
     merged = work / f"{top}.gds"
     try:
@@ -238,15 +244,23 @@ def _main(a, run_dir: Path, work: Path, summ: Summary) -> int:
             extract(work / f"{top}.odb", inp["rc_rules"][corner.name], spef, work / f"extract_{corner.name}.log")
             slog = work / f"sta_{corner.name}.log"
             text = sta.run(corner.name, inp["libs"][corner.name], work / f"{top}.routed.v", top,
-                           work / f"{top}.sdc", spef, slog)
-            res = sta.judge(text, c["limits"], [pnr.SETTINGS["power_net"], pnr.SETTINGS["ground_net"]])
+                           work / f"{top}.sdc", spef, slog, clock=(b.clock_port, b.clock_outputs))
+            res = sta.judge(text, c["limits"], [pnr.SETTINGS["power_net"], pnr.SETTINGS["ground_net"]],
+                            b.clock_port, b.clock_outputs)
             (work / f"sta_{corner.name}_worst.txt").write_text(sta.short_report(text))
             det = (f"RC {Path(corner.rc_rules).name}; worst setup slack {res['worst_setup']:.4f} ns, "
                    f"worst hold slack {res['worst_hold']:.4f} ns, max slew slack "
                    f"{res['limits']['max slew']['slack']:.4f} ns, max cap slack "
                    f"{res['limits']['max capacitance']['slack']:.4f} pF, max fanout slack "
                    f"{res['limits']['max fanout']['slack']:g}")
+            clk = res["clock"]
+            worst_dcd = max(clk, key=lambda o: (abs(clk[o]["difference"]), o))
+            det += (f"; clock arrival (lines below: delay from {b.clock_port}'s rising edge, rise, and falling edge, "
+                    f"fall, to each of {len(clk)} clock outputs, latest path with the late cell derate): largest "
+                    f"|rise - fall| {abs(clk[worst_dcd]['difference']):.4f} ns at {worst_dcd}")
             summ.step(name, "PASS" if res["pass"] else "FAIL", det + ("" if res["pass"] else "; " + "; ".join(res["fails"])))
+            for out in b.clock_outputs:
+                summ.note(sta.clock_line(out, corner.name, clk[out]))
         except (sta.StaError, RuntimeError) as e:
             summ.step(name, "FAIL", str(e))
     return status

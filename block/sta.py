@@ -4,7 +4,9 @@ The report of block/sta.tcl is read section by section. The gate fails on a miss
 unparsed count, a worst slack line that is not the least slack of the reported paths, a negative
 worst slack (setup or hold), a violated path, any max transition / max capacitance / max fanout
 violation, a limit that differs from block/constraints.yaml, a signal net without parasitics, or an
-unconstrained endpoint other than the supply ports. The sta run has a hang guard (``timeout_s``, default
+unconstrained endpoint other than the supply ports; it is undecided (StaError) when the clock arrival
+section lacks a line for any clock output and edge, holds a line it cannot parse, or names a port that
+is not a clock output. The sta run has a hang guard (``timeout_s``, default
 signoff/proc.py HANG_GUARD_S["sta"]) that kills it and fails with one line naming sta.
 """
 from __future__ import annotations
@@ -15,7 +17,8 @@ import subprocess
 from pathlib import Path
 
 STA_TCL = Path(__file__).resolve().parent / "sta.tcl"
-SECTIONS = ["units", "annotation", "check_setup", "setup", "hold", "worst", "limits", "violations", "end"]
+SECTIONS = ["units", "annotation", "check_setup", "setup", "hold", "worst", "limits", "violations", "clock_arrival",
+            "end"]
 _NUM = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 
@@ -43,7 +46,67 @@ def _one(pattern: str, text: str, what: str) -> str:
     return m[0]
 
 
-def judge(text: str, limits: dict, supply_nets: list[str]) -> dict:
+_ARRIVAL = re.compile(r"^clock_arrival (\S+) from (rise|fall) start (\S+) " + _NUM + r" end (\S+) ([\^v]) " + _NUM
+                      + r"$")
+
+
+def clock_arrivals(section: str, clock_port: str, clock_outputs: list[str]) -> dict[str, dict]:
+    """The clock arrival section of the report (block/sta.tcl), read strictly: for each clock output, the
+    delay from the clock input's rising edge (``rise``) and from its falling edge (``fall``) to the output
+    (arrival at the output minus arrival at the clock input, ns, as OpenSTA printed them to 4 digits), the
+    output's edge for each, and ``difference`` = rise - fall (the duty-cycle distortion of the fan-out,
+    positive when the rising input edge takes longer). Raises StaError on a line it cannot parse, a line
+    for a port that is not a clock output or that does not start at the clock input, a missing or repeated
+    output and edge, and a delay that is not above zero."""
+    if not clock_outputs:
+        raise StaError("no clock outputs given to read the clock arrival section for")
+    got: dict[str, dict] = {}
+    for ln in section.splitlines():
+        if not ln.strip():
+            continue
+        m = _ARRIVAL.match(ln.strip())
+        if not m:
+            raise StaError(f"STA clock arrival section: unparsed line {ln.strip()!r}")
+        out, edge, start, t0, end, oedge, t1 = m.groups()
+        if out not in clock_outputs:
+            raise StaError(f"STA clock arrival section: {out} is not a clock output of the netlist")
+        if start != clock_port or end != out:
+            raise StaError(f"STA clock arrival section: path {start} -> {end} for {out}, expected "
+                           f"{clock_port} -> {out}")
+        d = got.setdefault(out, {})
+        if edge in d:
+            raise StaError(f"STA clock arrival section: two lines for {out} from {edge}")
+        delay = float(t1) - float(t0)
+        if not delay > 0:
+            raise StaError(f"STA clock arrival section: {out} from {edge}: arrival {t1} not after the clock "
+                           f"input's {t0}")
+        d[edge] = delay
+        d[f"{edge}_edge"] = "rise" if oedge == "^" else "fall"
+    res = {}
+    for out in clock_outputs:
+        d = got.get(out, {})
+        lost = [e for e in ("rise", "fall") if e not in d]
+        if lost:
+            raise StaError(f"STA clock arrival section: no line for {out} from {' or '.join(lost)}")
+        if d["rise_edge"] == d["fall_edge"]:
+            raise StaError(f"STA clock arrival section: {out} has the output edge {d['rise_edge']} for both "
+                           f"clock input edges")
+        res[out] = dict(d, difference=difference(d["rise"], d["fall"]))
+    return res
+
+
+def difference(rise: float, fall: float) -> float:
+    """The duty-cycle distortion of one clock output: rise minus fall (signed), ns."""
+    return rise - fall
+
+
+def clock_line(out: str, corner: str, a: dict) -> str:
+    """One clock output at one corner, as the block summary states it."""
+    return (f"clock {out} {corner}: rise {a['rise']:.4f} ns, fall {a['fall']:.4f} ns, difference "
+            f"{a['difference']:+.4f} ns (rise - fall; output edges {a['rise_edge']} / {a['fall_edge']})")
+
+
+def judge(text: str, limits: dict, supply_nets: list[str], clock_port: str, clock_outputs: list[str]) -> dict:
     sec = split_sections(text)
     fails: list[str] = []
     errs = [ln for ln in text.splitlines() if re.match(r"^\s*(Error|\[ERROR)", ln)]
@@ -124,17 +187,23 @@ def judge(text: str, limits: dict, supply_nets: list[str]) -> dict:
         counts[k] = int(_one(r"^unleak: " + k + r"_violations (\d+)\s*$", v, f"{k} violation count"))
         if counts[k]:
             fails.append(f"{counts[k]} {k} violations")
+    clocks = clock_arrivals(sec["clock_arrival"], clock_port, clock_outputs)
     return {"pass": not fails, "fails": fails, "worst_setup": wmax, "worst_hold": wmin, "tns": tns,
-            "limits": found, "violations": counts, "unannotated": listed}
+            "limits": found, "violations": counts, "unannotated": listed, "clock": clocks}
 
 
-def run(corner: str, liberty: list[Path], netlist: Path, top: str, sdc: Path, spef: Path, log: Path,
-        timeout_s: float | None = None) -> str:
+def run(corner: str, liberty: list[Path], netlist: Path, top: str, sdc: Path, spef: Path, log: Path, *,
+        clock: tuple[str, list[str]], timeout_s: float | None = None) -> str:
+    """``clock``: the clock input port and the clock outputs whose arrivals the report states."""
     for p in list(liberty) + [netlist, sdc, spef]:
         if not Path(p).is_file():
             raise StaError(f"STA input missing: {p}")
+    port, outs = clock
+    if not port or not outs:
+        raise StaError("STA: no clock port or no clock outputs given")
     env = dict(os.environ, UNLEAK_LIBERTY=" ".join(str(p) for p in liberty), UNLEAK_NETLIST=str(netlist),
-               UNLEAK_TOP=top, UNLEAK_SDC=str(sdc), UNLEAK_SPEF=str(spef), UNLEAK_CORNER=corner)
+               UNLEAK_TOP=top, UNLEAK_SDC=str(sdc), UNLEAK_SPEF=str(spef), UNLEAK_CORNER=corner,
+               UNLEAK_CLOCK_PORT=port, UNLEAK_CLOCK_OUTPUTS=" ".join(outs))
     from signoff import proc
     try:
         with open(log, "w") as fh:
@@ -152,4 +221,5 @@ def short_report(text: str) -> str:
     """The worst setup and hold paths and the limit checks, as written by sta (for the run folder)."""
     sec = split_sections(text)
     return ("== worst setup path ==\n" + sec["setup"].strip() + "\n\n== worst hold path ==\n" + sec["hold"].strip()
-            + "\n\n== worst slack ==\n" + sec["worst"].strip() + "\n\n== limits ==\n" + sec["limits"].strip() + "\n")
+            + "\n\n== worst slack ==\n" + sec["worst"].strip() + "\n\n== limits ==\n" + sec["limits"].strip()
+            + "\n\n== clock arrival ==\n" + sec["clock_arrival"].strip() + "\n")

@@ -189,7 +189,8 @@ def test_sta_guard_fails_the_block_sta_and_the_liberty_read(stub_path, tmp_path)
         (d / f).write_text("stub input\n")
         ins.append(d / f)
     with pytest.raises(sta.StaError) as e:
-        sta.run("tt", [ins[0]], ins[1], "top", ins[2], ins[3], d / "sta.log", timeout_s=GUARD_S)
+        sta.run("tt", [ins[0]], ins[1], "top", ins[2], ins[3], d / "sta.log", clock=("clk_in", ["clk_out0"]),
+                timeout_s=GUARD_S)
     assert one_line_naming(str(e.value), "sta"), e.value
     assert no_process_left(d)
     work = tmp_path / "libread"

@@ -24,6 +24,8 @@ from unleak.kit import rule
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 TOP = netlist.TOP
+BLOCK = netlist.build(cons.load()["clock"]["port"])
+CLOCK = (BLOCK.clock_port, BLOCK.clock_outputs)   # the clock input and the clock outputs of the netlist
 STEPS = ["inputs", "netlist", "pnr", "merge", "drc", "lvs", "sta_tt", "sta_ss"]
 GRID_NM = int(round(rule("grid") * 1000))   # the kit's manufacturing grid, nm
 
@@ -113,20 +115,22 @@ def test_rows_full_no_gaps(blk):
 
 
 def test_taps_only_in_columns_and_gaps_filled_with_fill_cells(blk, run_dir):
-    """hv_tap appears only in the tap columns (one per row and column: no tap fills a gap); every other
-    instance is an hv_inv_1 of the netlist or a fill cell named with the fill prefix; the fill cells
-    cover runs of one or more sites, and segments between tap columns hold any number of inverters."""
+    """The tap cell appears only in the tap columns (one per row and column: no tap fills a gap); every
+    other instance is an instance of the netlist, of the netlist's cell, or a fill cell named with the
+    fill prefix; the fill cells cover runs of one or more sites, and segments between tap columns hold
+    any number of cells."""
     text = (blk / f"{TOP}.def").read_text()
     comps = re.findall(r"^\s*- (\S+) (\S+) (?:\+ SOURCE \S+ )?\+ (?:PLACED|FIXED|FIRM) \( (\d+) (\d+) \)", text, re.M)
     nrows = len(re.findall(r"^ROW ", text, re.M))
-    taps = [n for n, m, *_ in comps if m == netlist.TAP]
+    tap, fill_cells = netlist.tap_cell(), netlist.fill_cells()
+    taps = [n for n, m, *_ in comps if m == tap]
     assert len(taps) == nrows * pnr.SETTINGS["tap_columns"] and all(n.startswith("tap_r") for n in taps)
-    invs = [n for n, m, *_ in comps if m == netlist.INV]
-    assert len(invs) == len(netlist.build().insts)
-    fills = [(n, m) for n, m, *_ in comps if m not in (netlist.TAP, netlist.INV)]
-    assert fills and all(m in netlist.FILLS and n.startswith(netlist.FILL_PREFIX) for n, m in fills), fills
+    logic = {n: m for n, m, *_ in comps if m != tap and m not in fill_cells}
+    assert logic == {i.name: i.cell for i in BLOCK.insts}
+    fills = [(n, m) for n, m, *_ in comps if m in fill_cells]
+    assert fills and all(n.startswith(netlist.FILL_PREFIX) for n, m in fills), fills
     summ = (run_dir / "block_summary.txt").read_text()
-    for m in (netlist.INV, netlist.TAP, *netlist.FILLS):
+    for m in (*BLOCK.masters(), tap, *fill_cells):
         n = sum(1 for _, mm, *_ in comps if mm == m)
         assert re.search(rf"\b{n} {m}\b", summ), (m, n)
 
@@ -200,7 +204,7 @@ def test_recorded_exit_code_is_what_decides(blk, tmp_path, gate, code, passes):
 def test_sta_result(blk, corner):
     c = cons.load()
     text = (blk / f"sta_{corner}.log").read_text()
-    r = sta.judge(text, c["limits"], [pnr.SETTINGS["power_net"], pnr.SETTINGS["ground_net"]])
+    r = sta.judge(text, c["limits"], [pnr.SETTINGS["power_net"], pnr.SETTINGS["ground_net"]], *CLOCK)
     assert r["pass"], r["fails"]
     assert (blk / f"sta_{corner}_worst.txt").is_file()
     # the SDC that STA read is the one the constraints file gives
@@ -244,13 +248,13 @@ def test_fault_output_delay_sta(blk, tmp_path, margin, passes):
     """Output delay raised by the worst setup slack plus 0.5 ps fails the STA gate; minus 0.5 ps passes."""
     c = cons.load()
     corner = "tt"
-    worst = sta.judge((blk / f"sta_{corner}.log").read_text(), c["limits"], ["VDD", "VSS"])["worst_setup"]
+    worst = sta.judge((blk / f"sta_{corner}.log").read_text(), c["limits"], ["VDD", "VSS"], *CLOCK)["worst_setup"]
     _fault("block_sdc_output_delay.py", blk / f"{TOP}.sdc", tmp_path / "fault.sdc", "--add", worst + margin)
     libs = sorted((blk.parent / "lib").glob(f"unleak_hv_{c.corners[0].liberty_name}.lib"))
     assert libs
     text = sta.run(corner, libs, blk / f"{TOP}.routed.v", TOP, tmp_path / "fault.sdc", blk / f"{TOP}.{corner}.spef",
-                   tmp_path / "sta.log")
-    r = sta.judge(text, c["limits"], ["VDD", "VSS"])
+                   tmp_path / "sta.log", clock=CLOCK)
+    r = sta.judge(text, c["limits"], ["VDD", "VSS"], *CLOCK)
     assert r["pass"] is passes, (r["worst_setup"], r["fails"])
 
 
@@ -315,13 +319,13 @@ def test_fault_output_delay_in_one_corner_only(blk, tmp_path, bad, margin, passe
     for corner in c.corners:
         sdc = blk / f"{TOP}.sdc"
         if corner.name == bad:
-            worst = sta.judge((blk / f"sta_{bad}.log").read_text(), c["limits"], ["VDD", "VSS"])["worst_setup"]
+            worst = sta.judge((blk / f"sta_{bad}.log").read_text(), c["limits"], ["VDD", "VSS"], *CLOCK)["worst_setup"]
             _fault("block_sdc_output_delay.py", sdc, tmp_path / "fault.sdc", "--add", worst + margin)
             sdc = tmp_path / "fault.sdc"
         lib = blk.parent / "lib" / f"unleak_hv_{corner.liberty_name}.lib"
         text = sta.run(corner.name, [lib], blk / f"{TOP}.routed.v", TOP, sdc, blk / f"{TOP}.{corner.name}.spef",
-                       tmp_path / f"sta_{corner.name}.log")
-        verdicts[corner.name] = sta.judge(text, c["limits"], ["VDD", "VSS"])["pass"]
+                       tmp_path / f"sta_{corner.name}.log", clock=CLOCK)
+        verdicts[corner.name] = sta.judge(text, c["limits"], ["VDD", "VSS"], *CLOCK)["pass"]
     assert verdicts == {cn.name: (passes if cn.name == bad else True) for cn in c.corners}
 
 
@@ -369,18 +373,31 @@ def _path_rows(sec: str) -> list[tuple[list[float], str]]:
     return rows
 
 
+def _views(blk: Path, corner: str) -> dict:
+    """The Liberty view of each cell of the netlist at the corner."""
+    from signoff.resim.libread import CellView, read
+    cn = next(x for x in cons.load().corners if x.name == corner)
+    lib = read(blk.parent / "lib" / f"unleak_hv_{cn.liberty_name}.lib")
+    return {m: CellView(lib, m) for m in BLOCK.masters()}
+
+
+def _inst_cell(pin: str) -> str:
+    """The cell of the netlist instance of an instance pin (inst/PIN)."""
+    cells = {i.name: i.cell for i in BLOCK.insts}
+    return cells[pin.rsplit("/", 1)[0]]
+
+
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_sta_worst_path_recomputed_from_the_liberty(blk, corner, kind):
-    """The worst path STA reports, recomputed here: each hv_inv_1 stage delay is the corner's Liberty
-    table (bilinear at the reported input slew and output load) times the specification's cell derate
-    (late 1.05 for setup, early 0.95 for hold) within 2 % or 1 ps; the arrival is the sum of the delay
-    column; the required time is period - uncertainty - output delay (setup) or uncertainty - output
-    delay (hold), from the constraint file; the slack is their difference and the worst slack line."""
-    from signoff.resim.libread import CellView, read
+    """The worst path STA reports, recomputed here: each cell stage delay is the corner's Liberty table of
+    that stage's cell (bilinear at the reported input slew and output load) times the specification's
+    cell derate (late 1.05 for setup, early 0.95 for hold) within 2 % or 1 ps; the arrival is the sum of
+    the delay column; the required time is period - uncertainty - output delay (setup) or uncertainty -
+    output delay (hold), from the constraint file; the slack is their difference and the worst slack
+    line."""
     c = cons.load()
-    cn = next(x for x in c.corners if x.name == corner)
-    cv = CellView(read(blk.parent / "lib" / f"unleak_hv_{cn.liberty_name}.lib"), "hv_inv_1")
+    views = _views(blk, corner)
     text = (blk / f"sta_{corner}.log").read_text()
     sec = sta.split_sections(text)[kind]
     derate = c["derate"]["cell_late"] if kind == "setup" else c["derate"]["cell_early"]
@@ -388,17 +405,22 @@ def test_sta_worst_path_recomputed_from_the_liberty(blk, corner, kind):
     for nums, desc in _path_rows(sec):
         delays += nums[-2]                        # the Delay column (Time is the last)
         m = re.match(r"^([v^]) (\S+) \((\S+)\)$", desc)
-        if not m or m.group(3) != "hv_inv_1":
+        if not m or m.group(3) not in views:
             continue
-        edge, pin = m.group(1), m.group(2)
-        if pin.endswith("/A"):
+        edge, pin, cell = m.group(1), m.group(2), m.group(3)
+        assert _inst_cell(pin) == cell, (pin, cell)
+        pin_in, pin_out = BLOCK.pins[cell]
+        if pin.endswith("/" + pin_in):
             slew_in = nums[-3]
-        elif pin.endswith("/Y"):
+        elif pin.endswith("/" + pin_out):
             assert len(nums) == 5, (desc, nums)   # fanout, cap, slew, delay, time
             load, delay = nums[1], nums[3]
-            want = derate * _bilinear(cv.table("cell_rise" if edge == "^" else "cell_fall"), slew_in, load)
+            table = views[cell].table("cell_rise" if edge == "^" else "cell_fall")
+            want = derate * _bilinear(table, slew_in, load)
             assert delay == pytest.approx(want, rel=0.02, abs=0.001), (corner, kind, pin, delay, want)
             stages += 1
+        else:
+            raise AssertionError(f"pin {pin} of {cell} is neither its input {pin_in} nor its output {pin_out}")
     assert stages >= 1, sec
     arrival = float(re.search(r"^\s*(-?[\d.]+)\s+data arrival time", sec, re.M).group(1))
     required = float(re.search(r"^\s*(-?[\d.]+)\s+data required time", sec, re.M).group(1))
@@ -410,30 +432,52 @@ def test_sta_worst_path_recomputed_from_the_liberty(blk, corner, kind):
     assert arrival == pytest.approx(delays, abs=5e-4)       # the column's 4-digit figures summed
     want_slack = required - arrival if kind == "setup" else arrival - required
     assert slack == pytest.approx(want_slack, abs=1.5e-4)
-    worst = sta.judge(text, c["limits"], ["VDD", "VSS"])["worst_setup" if kind == "setup" else "worst_hold"]
+    worst = sta.judge(text, c["limits"], ["VDD", "VSS"], *CLOCK)["worst_setup" if kind == "setup" else "worst_hold"]
     assert worst == pytest.approx(slack, abs=1.5e-4)
+
+
+def _limit_pin(text: str, check: str) -> str:
+    lim = sta.split_sections(text)["limits"]
+    m = re.search(rf"^{check}\s*\n\s*\nPin (\S+)", lim, re.M)
+    assert m, lim
+    return m.group(1)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_sta_max_capacitance_limit_is_the_liberty_figure(blk, corner):
     """The unleak specification, section "The block": max capacitance per output pin as in the Liberty.
-    The limit STA judged at each corner is that corner's hv_inv_1 max_capacitance (the two differ)."""
-    from signoff.resim.libread import CellView, read
+    The limit STA judged at each corner is the max_capacitance, in that corner's Liberty, of the cell of
+    the pin it reports (the tt and ss figures of that cell differ)."""
     c = cons.load()
-    figs = {cn.name: CellView(read(blk.parent / "lib" / f"unleak_hv_{cn.liberty_name}.lib"), "hv_inv_1").max_capacitance()
-            for cn in c.corners}
+    text = (blk / f"sta_{corner}.log").read_text()
+    cell = _inst_cell(_limit_pin(text, "max capacitance"))
+    figs = {cn.name: _views(blk, cn.name)[cell].max_capacitance() for cn in c.corners}
     assert figs["tt"] != figs["ss"]
-    r = sta.judge((blk / f"sta_{corner}.log").read_text(), c["limits"], ["VDD", "VSS"])
+    r = sta.judge(text, c["limits"], ["VDD", "VSS"], *CLOCK)
     assert r["limits"]["max capacitance"]["limit"] == pytest.approx(figs[corner], abs=5e-5)
+
+
+def _routed_inputs(blk: Path) -> dict[str, int]:
+    """Net -> number of cell input pins on it, in the routed Verilog (each cell's input pin from the
+    library)."""
+    text = (blk / f"{TOP}.routed.v").read_text()
+    counts: dict[str, int] = {}
+    seen = 0
+    for cell, body in re.findall(r"^\s*(\S+)\s+\S+\s*\((.*?)\);", text, re.M | re.S):
+        if cell not in BLOCK.pins:
+            continue
+        seen += 1
+        pins = dict(re.findall(r"\.(\w+)\((\S+?)\)", body))
+        net = pins[BLOCK.pins[cell][0]]
+        counts[net] = counts.get(net, 0) + 1
+    assert seen == len(BLOCK.insts)
+    return counts
 
 
 def test_reported_max_fanout_is_the_netlist_count(blk, run_dir):
     """The netlist step's "max fanout N" equals the largest count of cell inputs on one net of the
     routed Verilog, and the fanout of the pin STA judged against max fanout at each corner."""
-    text = (blk / f"{TOP}.routed.v").read_text()
-    counts: dict[str, int] = {}
-    for net in re.findall(r"\.A\((\S+?)\)", text):
-        counts[net] = counts.get(net, 0) + 1
+    counts = _routed_inputs(blk)
     assert counts
     reported = int(re.search(r"^step netlist: PASS .* max fanout (\d+)\s*$",
                              (run_dir / "block_summary.txt").read_text(), re.M).group(1))
@@ -447,20 +491,119 @@ def test_reported_max_fanout_is_the_netlist_count(blk, run_dir):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_sta_worst_limit_pins_are_no_better_than_any_pin_seen(blk, corner):
     """The max slew and max capacitance checks report the worst pin: their slack is no larger than the
-    slack of any hv_inv_1 pin slew, or hv_inv_1 output load, printed on the worst setup and hold paths
-    (the best pin taken for the worst would break this)."""
+    slack of any cell pin slew, or cell output load against that cell's Liberty max_capacitance, printed
+    on the worst setup and hold paths (the best pin taken for the worst would break this)."""
     c = cons.load()
+    views = _views(blk, corner)
     text = (blk / f"sta_{corner}.log").read_text()
-    r = sta.judge(text, c["limits"], ["VDD", "VSS"])
+    r = sta.judge(text, c["limits"], ["VDD", "VSS"], *CLOCK)
     secs = sta.split_sections(text)
-    slews, caps = [], []
+    slews, cap_slacks = [], []
     for kind in ("setup", "hold"):
         for nums, desc in _path_rows(secs[kind]):
-            if desc.endswith("(hv_inv_1)"):
+            m = re.search(r"\((\S+)\)$", desc)
+            if m and m.group(1) in views:
                 slews.append(nums[-3])
                 if len(nums) == 5:
-                    caps.append(nums[1])
-    assert slews and caps
+                    cap_slacks.append(views[m.group(1)].max_capacitance() - nums[1])
+    assert slews and cap_slacks
     lim = r["limits"]
     assert lim["max slew"]["slack"] <= lim["max slew"]["limit"] - max(slews) + 1e-4, (lim, max(slews))
-    assert lim["max capacitance"]["slack"] <= lim["max capacitance"]["limit"] - max(caps) + 1e-4, (lim, max(caps))
+    assert lim["max capacitance"]["slack"] <= min(cap_slacks) + 1e-4, (lim, min(cap_slacks))
+
+
+# ---------------------------------------------------------------- clock arrival (the fan-out's duty-cycle distortion)
+_CLOCK_LINE = re.compile(r"^clock (\S+) (\S+): rise (\d+\.\d{4}) ns, fall (\d+\.\d{4}) ns, difference "
+                         r"([+-]\d+\.\d{4}) ns \(rise - fall; output edges (rise|fall) / (rise|fall)\)$")
+
+
+def test_summary_states_every_clock_output_at_every_corner(blk, run_dir):
+    """The unleak specification, section "The block": the summary states, for each clock output at both
+    corners, the rising and falling arrival times and their difference. Every clock output of the
+    netlist has one line per corner, its figures are those of that corner's STA report, and the
+    difference is rise minus fall."""
+    c = cons.load()
+    text = (run_dir / "block_summary.txt").read_text()
+    got = {}
+    for ln in text.splitlines():
+        if ln.startswith("clock "):
+            m = _CLOCK_LINE.match(ln)
+            assert m, ln
+            key = (m.group(1), m.group(2))
+            assert key not in got, ln
+            got[key] = m
+    want = {(o, cn.name) for o in BLOCK.clock_outputs for cn in c.corners}
+    assert set(got) == want
+    for cn in c.corners:
+        rep = sta.judge((blk / f"sta_{cn.name}.log").read_text(), c["limits"], ["VDD", "VSS"], *CLOCK)["clock"]
+        for o in BLOCK.clock_outputs:
+            m = got[(o, cn.name)]
+            rise, fall, diff = float(m.group(3)), float(m.group(4)), float(m.group(5))
+            assert rise == pytest.approx(rep[o]["rise"], abs=5e-5) and fall == pytest.approx(rep[o]["fall"], abs=5e-5)
+            assert diff == pytest.approx(rise - fall, abs=1.5e-4)
+            assert (m.group(6), m.group(7)) == (rep[o]["rise_edge"], rep[o]["fall_edge"])
+        # the clock lines of a corner follow that corner's STA step line
+        lines = text.splitlines()
+        at = lines.index(_step_line(run_dir, f"sta_{cn.name}"))
+        assert [ln.split()[1] for ln in lines[at + 1:at + 1 + len(BLOCK.clock_outputs)]] == BLOCK.clock_outputs
+
+
+CHECK_TCL = """foreach f $::env(UNLEAK_LIBERTY) { read_liberty $f }
+set_cmd_units -time ns -capacitance pF
+read_verilog $::env(UNLEAK_NETLIST)
+link_design $::env(UNLEAK_TOP)
+read_sdc $::env(UNLEAK_SDC)
+read_spef $::env(UNLEAK_SPEF)
+foreach o $::env(UNLEAK_CLOCK_OUTPUTS) {
+  foreach rf {rise fall} {
+    puts "unleak: path $o $rf"
+    report_checks -${rf}_from [get_ports $::env(UNLEAK_CLOCK_PORT)] -to [get_ports $o] -path_delay max \\
+      -format full -digits 4
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_clock_arrival_agrees_with_report_checks(blk, tmp_path, corner):
+    """The clock arrivals of the STA report (find_timing_paths in block/sta.tcl) read again another way:
+    OpenSTA's report_checks from each edge of the clock input to each clock output, on the same routed
+    netlist, SDC and SPEF; its data arrival time minus the input external delay is the report's rise or
+    fall within 0.1 ps, and its first edge is the clock input's."""
+    import os
+
+    c = cons.load()
+    cn = next(x for x in c.corners if x.name == corner)
+    tcl = tmp_path / "check.tcl"
+    tcl.write_text(CHECK_TCL)
+    env = dict(os.environ, UNLEAK_LIBERTY=str(blk.parent / "lib" / f"unleak_hv_{cn.liberty_name}.lib"),
+               UNLEAK_NETLIST=str(blk / f"{TOP}.routed.v"), UNLEAK_TOP=TOP, UNLEAK_SDC=str(blk / f"{TOP}.sdc"),
+               UNLEAK_SPEF=str(blk / f"{TOP}.{corner}.spef"), UNLEAK_CLOCK_PORT=CLOCK[0],
+               UNLEAK_CLOCK_OUTPUTS=" ".join(CLOCK[1]))
+    from signoff import proc
+    p = proc.run_tool("sta", ["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture=True, env=env, cwd=tmp_path)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    rep = sta.judge((blk / f"sta_{corner}.log").read_text(), c["limits"], ["VDD", "VSS"], *CLOCK)["clock"]
+    parts = re.split(r"^unleak: path (\S+) (rise|fall)\n", p.stdout, flags=re.M)[1:]
+    assert len(parts) == 3 * 2 * len(CLOCK[1]), p.stdout[-2000:]
+    for o, rf, body in zip(parts[0::3], parts[1::3], parts[2::3]):
+        ext = re.search(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+) ([v^]) input external delay$", body, re.M)
+        arr = re.search(r"^\s+(-?\d+\.\d+)\s+data arrival time$", body, re.M)
+        assert ext and arr, body
+        assert ext.group(3) == ("^" if rf == "rise" else "v"), body
+        delay = float(arr.group(1)) - float(ext.group(2))
+        assert delay == pytest.approx(rep[o][rf], abs=1.5e-4), (o, rf, delay, rep[o][rf])
+
+
+@pytest.mark.parametrize("extra", ["ctrl_out0", "clk_out_absent"])
+def test_clock_arrival_of_a_port_off_the_clock_fan_out_is_refused(blk, tmp_path, extra):
+    """STA asked for the arrival at a port that the clock input does not reach (a control output) or that
+    does not exist: the report has no arrival line for it, and the STA step is undecided (StaError),
+    never a pass."""
+    c = cons.load()
+    cn = c.corners[0]
+    clock = (CLOCK[0], CLOCK[1] + [extra])
+    with pytest.raises(sta.StaError):
+        text = sta.run(cn.name, [blk.parent / "lib" / f"unleak_hv_{cn.liberty_name}.lib"], blk / f"{TOP}.routed.v",
+                       TOP, blk / f"{TOP}.sdc", blk / f"{TOP}.{cn.name}.spef", tmp_path / "sta.log", clock=clock)
+        sta.judge(text, c["limits"], ["VDD", "VSS"], *clock)

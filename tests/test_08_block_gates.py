@@ -8,6 +8,7 @@ passes. Inputs are the own cases in tests/cases/block/ or written here into tmp_
 from __future__ import annotations
 
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -262,6 +263,35 @@ def test_lvs_schematic_case(tmp_path):
     assert (x["Xu2"]["A"], x["Xu2"]["Y"]) == ("n1", "n2")
 
 
+def test_lvs_schematic_cell_with_other_pin_names(tmp_path):
+    """A buffer whose output pin is X (not the inverter's Y) beside an hv_inv_1: each X line takes the
+    nets of its own cell's ports, in the order of that cell's *.PININFO."""
+    from template import template as tpl
+
+    cells = tmp_path / "cells"
+    for c in ("hv_inv_1", "hv_tap", "hv_fill_1"):
+        (cells / c).mkdir(parents=True)
+        shutil.copy(ROOT / "cells" / c / f"{c}.cdl", cells / c / f"{c}.cdl")
+    (cells / "case_buf").mkdir()
+    (cells / "case_buf" / "case_buf.cdl").write_text(
+        ".SUBCKT case_buf VDD X A VSS VNW VSUB\n*.PININFO A:I X:O VDD:B VSS:B VNW:B VSUB:B\n"
+        "XI0 A n VDD VSS VNW VSUB hv_inv_1\nXI1 n X VDD VSS VNW VSUB hv_inv_1\n.ENDS\n"
+        + (cells / "hv_inv_1" / "hv_inv_1.cdl").read_text())
+    d = tmp_path / "b.def"
+    d.write_text(DEF_BLOCK.replace("    - u2 hv_inv_1 + PLACED", "    - u2 case_buf + PLACED").replace(
+        "NETS 3 ;", "NETS 4 ;").replace("END NETS", "    - n2 ( u2 X ) + USE SIGNAL ;\nEND NETS"))
+    h = round(tpl.load().height * 1000)
+    text = lvs.schematic(d, cells, h, tmp_path / "b.cdl").read_text()
+    lines = {ln.split()[0]: ln.split() for ln in text.splitlines() if ln.startswith("X")}
+    assert lines["Xu2"][-1] == "case_buf"
+    assert lines["Xu2"][1:-1] == ["n1", "n2", "VDD", "VSS", lines["Xu2"][5], "VSUB"]   # A X VDD VSS VNW VSUB
+    assert lines["Xu0"][1:3] == ["a", "n1"] and lines["Xu0"][-1] == "hv_inv_1"
+    # the buffer's X left unconnected: refused, naming the port
+    d.write_text(d.read_text().replace("    - n2 ( u2 X ) + USE SIGNAL ;\n", "").replace("NETS 4 ;", "NETS 3 ;"))
+    with pytest.raises(lvs.LvsError, match="port X of u2"):
+        lvs.schematic(d, cells, h, tmp_path / "b.cdl")
+
+
 def test_lvs_schematic_missing_or_truncated_def_fails(tmp_path):
     with pytest.raises(merge.MergeError):
         lvs.schematic(tmp_path / "absent.def", ROOT / "cells", 7560, tmp_path / "b.cdl")
@@ -277,6 +307,7 @@ def test_lvs_schematic_missing_or_truncated_def_fails(tmp_path):
 # ---------------------------------------------------------------- STA report
 LIMITS = cons.load()["limits"]
 SUPPLY = ["VDD", "VSS"]
+CLOCK = ("clk_in", [f"clk_out{k}" for k in range(8)])   # the clock input and outputs of the report case
 
 
 @pytest.fixture()
@@ -309,15 +340,15 @@ def _two_paths(text: str, kind: str, other: str, first: bool) -> str:
 
 
 def test_sta_case_passes(sta_text):
-    r = sta.judge(sta_text, LIMITS, SUPPLY)
+    r = sta.judge(sta_text, LIMITS, SUPPLY, *CLOCK)
     assert r["pass"], r["fails"]
     assert r["worst_setup"] > 0 and r["worst_hold"] > 0
 
 
 @pytest.mark.parametrize("kind", ["max", "min"])
 def test_sta_worst_slack_limit(sta_text, kind):
-    assert sta.judge(_set_worst(sta_text, kind, "0.0000"), LIMITS, SUPPLY)["pass"]       # just inside
-    assert not sta.judge(_set_worst(sta_text, kind, "-0.0001"), LIMITS, SUPPLY)["pass"]  # just past
+    assert sta.judge(_set_worst(sta_text, kind, "0.0000"), LIMITS, SUPPLY, *CLOCK)["pass"]       # just inside
+    assert not sta.judge(_set_worst(sta_text, kind, "-0.0001"), LIMITS, SUPPLY, *CLOCK)["pass"]  # just past
 
 
 @pytest.mark.parametrize("first", [True, False], ids=["smaller_first", "smaller_last"])
@@ -326,13 +357,13 @@ def test_sta_worst_slack_is_the_least_of_several_paths(sta_text, kind, worst, fi
     """Two paths of one kind with unequal slacks, in both orders: a worst slack line giving the smaller
     passes; one giving the greater (max taken for min) is refused; a negative smaller one fails."""
     t = _two_paths(sta_text, kind, "1.2345", first)
-    assert sta.judge(_set_worst_line(t, worst, "1.2345"), LIMITS, SUPPLY)["pass"]
+    assert sta.judge(_set_worst_line(t, worst, "1.2345"), LIMITS, SUPPLY, *CLOCK)["pass"]
     greater = re.search(rf"^worst slack {worst} (\S+)$", sta_text, re.M).group(1)
     assert float(greater) > 1.2345
     with pytest.raises(sta.StaError, match="least"):
-        sta.judge(_set_worst_line(t, worst, greater), LIMITS, SUPPLY)
+        sta.judge(_set_worst_line(t, worst, greater), LIMITS, SUPPLY, *CLOCK)
     t = _two_paths(sta_text, kind, "-0.0001", first)
-    r = sta.judge(_set_worst_line(t, worst, "-0.0001"), LIMITS, SUPPLY)
+    r = sta.judge(_set_worst_line(t, worst, "-0.0001"), LIMITS, SUPPLY, *CLOCK)
     assert not r["pass"] and any("violated path" in f for f in r["fails"]), r["fails"]
 
 
@@ -342,19 +373,19 @@ def _set_worst_line(text: str, kind: str, value: str) -> str:
 
 def test_sta_violated_path_fails(sta_text):
     t = sta_text.replace("slack (MET)", "slack (VIOLATED)", 1)
-    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+    assert not sta.judge(t, LIMITS, SUPPLY, *CLOCK)["pass"]
 
 
 @pytest.mark.parametrize("check", ["max_slew", "max_capacitance", "max_fanout"])
 def test_sta_limit_violation_count(sta_text, check):
     t = sta_text.replace(f"unleak: {check}_violations 0", f"unleak: {check}_violations 1")
-    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+    assert not sta.judge(t, LIMITS, SUPPLY, *CLOCK)["pass"]
 
 
 def test_sta_limit_slack_negative_fails(sta_text):
     t = re.sub(r"(max slew\n\nPin .*\n.*\n.*\n-+\nSlack\s+)\S+ \(MET\)", r"\g<1>-0.0001 (VIOLATED)", sta_text)
     assert t != sta_text
-    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+    assert not sta.judge(t, LIMITS, SUPPLY, *CLOCK)["pass"]
 
 
 @pytest.mark.parametrize("check,inside,past", [("max slew", "0.0000", "-0.0001"),
@@ -368,8 +399,8 @@ def test_sta_limit_slack_just_inside_and_past(sta_text, check, inside, past):
                    rf"\g<1>{value} ({verdict})", sta_text, flags=re.M)
         assert t != sta_text
         return t
-    assert sta.judge(with_slack(inside), LIMITS, SUPPLY)["pass"]
-    r = sta.judge(with_slack(past), LIMITS, SUPPLY)
+    assert sta.judge(with_slack(inside), LIMITS, SUPPLY, *CLOCK)["pass"]
+    r = sta.judge(with_slack(past), LIMITS, SUPPLY, *CLOCK)
     assert not r["pass"] and r["fails"] == [f"{check} violated (slack {float(past)})"], r["fails"]
 
 
@@ -379,34 +410,34 @@ def test_sta_no_liberty_cap_limit_fails(sta_text):
                flags=re.M | re.S)
     assert t != sta_text
     with pytest.raises(sta.StaError, match="max capacitance"):
-        sta.judge(t, LIMITS, SUPPLY)
+        sta.judge(t, LIMITS, SUPPLY, *CLOCK)
 
 
 def test_sta_warning_fails(sta_text):
     t = sta_text.replace("unleak: section setup\n", "unleak: section setup\nWarning: liberty cell hv_inv_1 ...\n")
-    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+    assert not sta.judge(t, LIMITS, SUPPLY, *CLOCK)["pass"]
 
 
 def test_sta_limit_value_differs_fails(sta_text):
     t = re.sub(r"^max slew(\s+)1\.5000$", r"max slew\g<1>1.6000", sta_text, flags=re.M)
     assert t != sta_text
-    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+    assert not sta.judge(t, LIMITS, SUPPLY, *CLOCK)["pass"]
 
 
 @pytest.mark.parametrize("section", sta.SECTIONS)
 def test_sta_missing_section_fails(sta_text, section):
     t = sta_text.replace(f"unleak: section {section}\n", "")
     with pytest.raises(sta.StaError):
-        sta.judge(t, LIMITS, SUPPLY)
+        sta.judge(t, LIMITS, SUPPLY, *CLOCK)
 
 
 def test_sta_empty_or_garbled_fails(sta_text):
     with pytest.raises(sta.StaError):
-        sta.judge("", LIMITS, SUPPLY)
+        sta.judge("", LIMITS, SUPPLY, *CLOCK)
     with pytest.raises(sta.StaError):
-        sta.judge(re.sub(r"^worst slack max .*$", "worst slack max n/a", sta_text, flags=re.M), LIMITS, SUPPLY)
+        sta.judge(re.sub(r"^worst slack max .*$", "worst slack max n/a", sta_text, flags=re.M), LIMITS, SUPPLY, *CLOCK)
     with pytest.raises(sta.StaError):
-        sta.judge(sta_text.replace("unleak: max_slew_violations 0", "unleak: max_slew_violations"), LIMITS, SUPPLY)
+        sta.judge(sta_text.replace("unleak: max_slew_violations 0", "unleak: max_slew_violations"), LIMITS, SUPPLY, *CLOCK)
 
 
 def _unannotated(text: str, names: list[str]) -> str:
@@ -424,25 +455,142 @@ def _unconstrained(text: str, names: list[str]) -> str:
 
 
 def test_sta_unannotated_supply_passes_signal_fails(sta_text):
-    assert sta.judge(_unannotated(sta_text, ["VDD", "VSS"]), LIMITS, SUPPLY)["pass"]
-    assert not sta.judge(_unannotated(sta_text, ["VDD", "u_clk0/Y"]), LIMITS, SUPPLY)["pass"]
+    assert sta.judge(_unannotated(sta_text, ["VDD", "VSS"]), LIMITS, SUPPLY, *CLOCK)["pass"]
+    assert not sta.judge(_unannotated(sta_text, ["VDD", "u_clk0/Y"]), LIMITS, SUPPLY, *CLOCK)["pass"]
 
 
 def test_sta_unconstrained_supply_passes_signal_fails(sta_text):
-    assert sta.judge(_unconstrained(sta_text, ["VDD", "VSS"]), LIMITS, SUPPLY)["pass"]
-    assert not sta.judge(_unconstrained(sta_text, ["VDD", "clk_out0"]), LIMITS, SUPPLY)["pass"]
+    assert sta.judge(_unconstrained(sta_text, ["VDD", "VSS"]), LIMITS, SUPPLY, *CLOCK)["pass"]
+    assert not sta.judge(_unconstrained(sta_text, ["VDD", "clk_out0"]), LIMITS, SUPPLY, *CLOCK)["pass"]
 
 
 def test_sta_other_check_setup_warning_fails(sta_text):
     t = sta_text.replace("unleak: section check_setup\n",
                          "unleak: section check_setup\nWarning: There is 1 combinational loop in the design.\n")
-    assert not sta.judge(t, LIMITS, SUPPLY)["pass"]
+    assert not sta.judge(t, LIMITS, SUPPLY, *CLOCK)["pass"]
 
 
 def test_sta_missing_input_fails(tmp_path):
     with pytest.raises(sta.StaError):
         sta.run("tt", [tmp_path / "absent.lib"], tmp_path / "n.v", "top", tmp_path / "s.sdc", tmp_path / "x.spef",
-                tmp_path / "log")
+                tmp_path / "log", clock=CLOCK)
+
+
+def test_sta_without_clock_outputs_fails(tmp_path):
+    """Inputs present but no clock port or no clock outputs to report: refused before sta runs."""
+    ins = []
+    for f in ("a.lib", "n.v", "s.sdc", "x.spef"):
+        (tmp_path / f).write_text("input\n")
+        ins.append(tmp_path / f)
+    for clock in (("clk_in", []), ("", ["clk_out0"])):
+        with pytest.raises(sta.StaError, match="clock"):
+            sta.run("tt", [ins[0]], ins[1], "top", ins[2], ins[3], tmp_path / "log", clock=clock)
+
+
+# ---------------------------------------------------------------- clock arrival section of the STA report
+ARRIVALS = """clock_arrival ck_a from rise start clk_in 5.0000 end ck_a ^ 5.8120
+clock_arrival ck_a from fall start clk_in 5.0000 end ck_a v 5.8400
+clock_arrival ck_b from rise start clk_in 5.0000 end ck_b v 5.9000
+clock_arrival ck_b from fall start clk_in 5.0000 end ck_b ^ 5.8500
+"""
+ARR_OUTS = ["ck_a", "ck_b"]
+
+
+def test_clock_arrival_made_up_section_reads():
+    """A made-up section (not a run's): each output's delay from the clock input's rising and falling
+    edge, the output's edges, and the difference rise - fall with its sign (ck_a's rising edge is the
+    faster, ck_b's the slower)."""
+    r = sta.clock_arrivals(ARRIVALS, "clk_in", ARR_OUTS)
+    assert sorted(r) == ARR_OUTS
+    assert r["ck_a"]["rise"] == pytest.approx(0.812) and r["ck_a"]["fall"] == pytest.approx(0.840)
+    assert r["ck_a"]["difference"] == pytest.approx(-0.028)
+    assert (r["ck_a"]["rise_edge"], r["ck_a"]["fall_edge"]) == ("rise", "fall")
+    assert r["ck_b"]["difference"] == pytest.approx(0.050)
+    assert (r["ck_b"]["rise_edge"], r["ck_b"]["fall_edge"]) == ("fall", "rise")
+    assert sta.clock_line("ck_a", "tt", r["ck_a"]) == (
+        "clock ck_a tt: rise 0.8120 ns, fall 0.8400 ns, difference -0.0280 ns (rise - fall; output edges rise / fall)")
+    assert sta.clock_line("ck_b", "ss", r["ck_b"]) == (
+        "clock ck_b ss: rise 0.9000 ns, fall 0.8500 ns, difference +0.0500 ns (rise - fall; output edges fall / rise)")
+
+
+@pytest.mark.parametrize("rise,fall", [(0.9, 0.7), (0.7, 0.9)], ids=["rise_slower", "fall_slower"])
+def test_clock_arrival_difference_is_rise_minus_fall(rise, fall):
+    """Unequal rise and fall, in both orders: the difference is rise minus fall, its sign kept (not the
+    absolute value, not fall minus rise), read from a section and stated with its sign."""
+    assert sta.difference(rise, fall) == pytest.approx(rise - fall)
+    assert sta.difference(fall, rise) == pytest.approx(-(rise - fall))
+    sec = (f"clock_arrival ck from rise start clk_in 5.0000 end ck ^ {5 + rise:.4f}\n"
+           f"clock_arrival ck from fall start clk_in 5.0000 end ck v {5 + fall:.4f}\n")
+    a = sta.clock_arrivals(sec, "clk_in", ["ck"])["ck"]
+    assert a["difference"] == pytest.approx(rise - fall, abs=1e-9)
+    want = f"{rise - fall:+.4f}"
+    assert want[0] == ("+" if rise > fall else "-")
+    assert f"difference {want} ns (rise - fall;" in sta.clock_line("ck", "tt", a)
+
+
+@pytest.mark.parametrize("drop", range(4))
+def test_clock_arrival_missing_line_fails(drop):
+    lines = ARRIVALS.splitlines()
+    del lines[drop]
+    with pytest.raises(sta.StaError, match="no line for"):
+        sta.clock_arrivals("\n".join(lines) + "\n", "clk_in", ARR_OUTS)
+
+
+@pytest.mark.parametrize("bad", ["5.8x20", "n/a", "5.81.2", "", "-"])
+def test_clock_arrival_garbled_number_fails(bad):
+    t = ARRIVALS.replace("end ck_a ^ 5.8120", f"end ck_a ^ {bad}")
+    assert t != ARRIVALS
+    with pytest.raises(sta.StaError, match="unparsed line"):
+        sta.clock_arrivals(t, "clk_in", ARR_OUTS)
+
+
+def test_clock_arrival_one_output_missing_fails():
+    """ck_b's two lines gone, or a third clock output of the netlist with no line: undecided."""
+    only_a = "".join(ln + "\n" for ln in ARRIVALS.splitlines() if " ck_b " not in ln)
+    with pytest.raises(sta.StaError, match="ck_b"):
+        sta.clock_arrivals(only_a, "clk_in", ARR_OUTS)
+    with pytest.raises(sta.StaError, match="ck_c"):
+        sta.clock_arrivals(ARRIVALS, "clk_in", ARR_OUTS + ["ck_c"])
+    with pytest.raises(sta.StaError):
+        sta.clock_arrivals("", "clk_in", ARR_OUTS)
+    with pytest.raises(sta.StaError):
+        sta.clock_arrivals(ARRIVALS, "clk_in", [])
+
+
+@pytest.mark.parametrize("change", [
+    ("clock_arrival ck_b from fall start clk_in 5.0000 end ck_b ^ 5.8500",
+     "clock_arrival ck_b from fall paths 0"),                                   # no path found
+    ("start clk_in 5.0000 end ck_a ^", "start ctrl_in0 5.0000 end ck_a ^"),     # not from the clock input
+    ("end ck_a v 5.8400", "end ck_b v 5.8400"),                                 # ends at another port
+    ("end ck_a v 5.8400", "end ck_a ^ 5.8400"),                                 # one output edge for both
+    ("end ck_a v 5.8400", "end ck_a v 5.0000"),                                 # no delay
+    ("from fall start clk_in 5.0000 end ck_a", "from rise start clk_in 5.0000 end ck_a"),  # two rise lines
+    ("clock_arrival ck_a from rise", "clock_arrival ck_z from rise"),           # not a clock output
+    ("clock_arrival ck_a from rise", "Clock_arrival ck_a from rise"),           # unknown line
+])
+def test_clock_arrival_wrong_lines_fail(change):
+    t = ARRIVALS.replace(*change)
+    assert t != ARRIVALS
+    with pytest.raises(sta.StaError):
+        sta.clock_arrivals(t, "clk_in", ARR_OUTS)
+
+
+def test_clock_arrival_through_the_judge(sta_text):
+    """The recorded report: the judge returns every clock output's arrivals; a line dropped, a number
+    garbled, or the netlist's clock outputs not those of the report, and the judge refuses."""
+    r = sta.judge(sta_text, LIMITS, SUPPLY, *CLOCK)
+    assert sorted(r["clock"]) == sorted(CLOCK[1])
+    lines = [ln for ln in sta_text.splitlines() if ln.startswith("clock_arrival ")]
+    assert len(lines) == 2 * len(CLOCK[1])
+    with pytest.raises(sta.StaError, match="no line"):
+        sta.judge(sta_text.replace(lines[3] + "\n", ""), LIMITS, SUPPLY, *CLOCK)
+    garbled = re.sub(r" (\d+\.\d+)$", " 5.7x", lines[0])
+    with pytest.raises(sta.StaError, match="unparsed"):
+        sta.judge(sta_text.replace(lines[0], garbled), LIMITS, SUPPLY, *CLOCK)
+    with pytest.raises(sta.StaError):
+        sta.judge(sta_text, LIMITS, SUPPLY, "clk_in", CLOCK[1] + ["clk_out99"])
+    with pytest.raises(sta.StaError):
+        sta.judge(sta_text, LIMITS, SUPPLY, "clk_in", CLOCK[1][1:])
 
 
 # ---------------------------------------------------------------- row coverage
@@ -521,12 +669,14 @@ def test_fill_cells_of_the_block_are_the_library_fill_cells():
     is CLASS CORE SPACER."""
     from signoff.lef import parse_lef
 
-    assert netlist.FILLS == FILLS
-    for c in netlist.FILLS:
+    assert netlist.fill_cells() == FILLS
+    for c in netlist.fill_cells():
         lef = parse_lef((ROOT / "cells" / c / f"{c}.lef").read_text())
         assert lef.macros[c].cls == "CORE SPACER"
-    widths = [parse_lef((ROOT / "cells" / c / f"{c}.lef").read_text()).macros[c].size[0] for c in netlist.FILLS]
+    widths = [parse_lef((ROOT / "cells" / c / f"{c}.lef").read_text()).macros[c].size[0]
+              for c in netlist.fill_cells()]
     assert widths == sorted(widths, reverse=True)
+    assert netlist.tap_cell() == "hv_tap"
 
 
 # ---------------------------------------------------------------- netlist
@@ -534,12 +684,105 @@ def test_block_netlist_shape():
     b = netlist.build(cons.load()["clock"]["port"])
     fo = netlist.fanout(b)
     assert max(fo.values()) <= cons.load()["limits"]["max_fanout"]
-    assert 20 <= len(b.insts) <= 60
-    drivers = [y for _, _, y in b.insts]
+    assert 12 <= len(b.insts) <= 60
+    drivers = [i.y for i in b.insts]
     assert len(drivers) == len(set(drivers))
     assert set(b.outputs) <= set(drivers)
     assert set(b.inputs) <= set(fo)
-    assert "clk_in" in b.inputs and sum(1 for o in b.outputs if o.startswith("clk_out")) >= 4
+    assert "clk_in" in b.inputs and len(b.clock_outputs) >= 4
+    assert b.clock_outputs == [o for o in b.outputs if o.startswith("clk_out")]
+    names = [i.name for i in b.insts]
+    assert len(names) == len(set(names))
+
+
+def test_block_netlist_uses_every_comb_cell_of_the_library():
+    """The unleak specification, section "The block": a block that uses every row cell of the library.
+    Every comb cell of config/library.yaml is an instance of the netlist (the tap and fill cells are
+    placed by OpenROAD), and its pins in the Verilog are the library's."""
+    from unleak import library
+
+    b = netlist.build()
+    comb = library.names("comb")
+    assert set(b.masters()) == set(comb)
+    v = netlist.verilog(b)
+    for name in comb:
+        c = library.cells()[name]
+        lines = [ln for ln in v.splitlines() if ln.strip().startswith(f"{name} ")]
+        assert lines and all(f".{c.input}(" in ln and f".{c.output}(" in ln for ln in lines), (name, lines)
+
+
+def _lib(**cells):
+    from unleak import library
+
+    out = {}
+    for name, kw in cells.items():
+        out[name] = library.LibCell(name=name, **kw)
+    return out
+
+
+CASE_LIB = dict(
+    case_inv_1=dict(kind="comb", input="A", output="Y", function="!A", drive=1),
+    case_buf_4=dict(kind="comb", input="A", output="X", function="A", drive=4),
+    case_clk_2=dict(kind="comb", input="CI", output="CO", function="A", drive=2, clock=True),
+    case_clk_8=dict(kind="comb", input="A", output="X", function="A", drive=8, clock=True),
+    case_tap=dict(kind="tap"),
+    case_fill_1=dict(kind="fill", sites=1),
+    case_fill_3=dict(kind="fill", sites=3),
+)
+
+
+def test_block_netlist_made_up_library_cells_and_pins():
+    """A made-up cell list with two clock buffers of other pin names: the root is the strongest clock
+    buffer, the leaves take the clock buffers in drive order round by round, the inverter and the buffer
+    carry the control channels, each instance is written with its own cell's pins, and the shape is
+    the same on every call."""
+    cells = _lib(**CASE_LIB)
+    b = netlist.build("clk_in", cells)
+    insts = {i.name: i for i in b.insts}
+    assert insts["u_clk0"].cell == "case_clk_8" and insts["u_clk0"].a == "clk_in"
+    leaves = [insts[f"u_clk1_{k}"] for k in range(netlist.CLOCK_OUTPUTS)]
+    assert [i.cell for i in leaves] == ["case_clk_2", "case_clk_8"] * (netlist.CLOCK_OUTPUTS // 2)
+    assert [i.y for i in leaves] == b.clock_outputs and {i.a for i in leaves} == {"n_clk0"}
+    ctrl = [i for i in b.insts if i.name.startswith("u_ctrl")]
+    assert {i.cell for i in ctrl} == {"case_inv_1", "case_buf_4"}
+    assert netlist.fanout(b)["n_clk0"] == netlist.CLOCK_OUTPUTS
+    v = netlist.verilog(b)
+    assert "  case_clk_2 u_clk1_0 (.CI(n_clk0), .CO(clk_out0));" in v
+    assert "  case_clk_8 u_clk0 (.A(clk_in), .X(n_clk0));" in v
+    assert re.search(r"^  case_inv_1 u_ctrl\d+_\d+ \(\.A\(\S+\), \.Y\(\S+\)\);$", v, re.M)
+    assert re.search(r"^  case_buf_4 u_ctrl\d+_\d+ \(\.A\(\S+\), \.X\(\S+\)\);$", v, re.M)
+    assert not re.search(r"case_(inv|buf)_\d+ u_clk", v)
+    assert netlist.verilog(netlist.build("clk_in", cells)) == v
+    assert netlist.tap_cell(cells) == "case_tap"
+    assert netlist.fill_cells(cells) == ("case_fill_3", "case_fill_1")
+
+
+def test_block_netlist_without_clock_buffer_uses_the_logic_cells():
+    """A library without a clock buffer (the first release before the buffers): the same tree of the
+    inverters and buffers, the strongest at the root."""
+    cells = _lib(**{k: v for k, v in CASE_LIB.items() if not v.get("clock")})
+    b = netlist.build("clk_in", cells)
+    insts = {i.name: i for i in b.insts}
+    assert insts["u_clk0"].cell == "case_buf_4"
+    assert [insts[f"u_clk1_{k}"].cell for k in range(2)] == ["case_inv_1", "case_buf_4"]
+
+
+def test_block_netlist_refuses_a_library_it_has_no_place_for():
+    """A comb cell of another function, a library with clock buffers only, no tap or two taps, no fill
+    of one site: NetlistError, never a block that leaves a cell out."""
+    odd = dict(CASE_LIB, case_and=dict(kind="comb", input="A", output="Y", function="A&A", drive=1))
+    with pytest.raises(netlist.NetlistError, match="case_and"):
+        netlist.build("clk_in", _lib(**odd))
+    only_clock = {k: v for k, v in CASE_LIB.items() if v.get("clock") or v["kind"] != "comb"}
+    with pytest.raises(netlist.NetlistError, match="control"):
+        netlist.build("clk_in", _lib(**only_clock))
+    two_taps = dict(CASE_LIB, case_tap2=dict(kind="tap"))
+    with pytest.raises(netlist.NetlistError, match="tap"):
+        netlist.tap_cell(_lib(**two_taps))
+    with pytest.raises(netlist.NetlistError, match="tap"):
+        netlist.tap_cell(_lib(**{k: v for k, v in CASE_LIB.items() if v["kind"] != "tap"}))
+    with pytest.raises(netlist.NetlistError, match="one site"):
+        netlist.fill_cells(_lib(**{k: v for k, v in CASE_LIB.items() if k != "case_fill_1"}))
 
 
 # ---------------------------------------------------------------- the block summary's DRC figures
