@@ -387,40 +387,94 @@ def _inst_cell(pin: str) -> str:
     return cells[pin.rsplit("/", 1)[0]]
 
 
+DCALC_TCL = """foreach f $::env(UNLEAK_LIBERTY) { read_liberty $f }
+set_cmd_units -time ns -capacitance pF
+read_verilog $::env(UNLEAK_NETLIST)
+link_design $::env(UNLEAK_TOP)
+read_sdc $::env(UNLEAK_SDC)
+read_spef $::env(UNLEAK_SPEF)
+foreach {a y} $::env(UNLEAK_ARCS) {
+  puts "unleak: dcalc $y"
+  report_dcalc -from $a -to $y -$::env(UNLEAK_MINMAX) -digits 6
+}
+"""
+
+
+def _sta_env(blk: Path, corner: str, **extra) -> dict:
+    import os
+
+    cn = next(x for x in cons.load().corners if x.name == corner)
+    return dict(os.environ, UNLEAK_LIBERTY=str(blk.parent / "lib" / f"unleak_hv_{cn.liberty_name}.lib"),
+                UNLEAK_NETLIST=str(blk / f"{TOP}.routed.v"), UNLEAK_TOP=TOP, UNLEAK_SDC=str(blk / f"{TOP}.sdc"),
+                UNLEAK_SPEF=str(blk / f"{TOP}.{corner}.spef"), **extra)
+
+
+def _ceff(blk: Path, tmp: Path, corner: str, minmax: str, arcs: list[tuple[str, str, str]]) -> dict:
+    """(output pin, output edge) -> (Ceff, C1 + C2) of OpenSTA's delay calculation (report_dcalc) for the
+    stage arcs (input pin, output pin, output edge ^/v) on the routed netlist with the corner's SPEF:
+    the effective capacitance the driver sees on its RC net, and the net's Pi model total."""
+    from signoff import proc
+
+    tcl = tmp / "dcalc.tcl"
+    tcl.write_text(DCALC_TCL)
+    env = _sta_env(blk, corner, UNLEAK_ARCS=" ".join(f"{a} {y}" for a, y, _ in arcs), UNLEAK_MINMAX=minmax)
+    p = proc.run_tool("sta", ["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture=True, env=env, cwd=tmp)
+    assert p.returncode == 0 and not re.search(r"^(Error|Warning)", p.stdout, re.M), p.stdout[-2000:] + p.stderr
+    out = {}
+    for y, body in re.findall(r"^unleak: dcalc (\S+)\n(.*?)(?=^unleak: dcalc |\Z)", p.stdout, re.M | re.S):
+        for edge, pi in re.findall(r"^\S+ [\^v] -> \S+ ([\^v])\n(Pi model .*)$", body, re.M):
+            m = re.match(r"^Pi model C2=(\S+) Rpi=\S+ C1=(\S+), Ceff=(\S+)$", pi)
+            assert m, pi
+            out[(y, edge)] = (float(m.group(3)), float(m.group(1)) + float(m.group(2)))
+    assert all((y, e) in out for _, y, e in arcs), (arcs, sorted(out), p.stdout[-2000:])
+    return out
+
+
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_sta_worst_path_recomputed_from_the_liberty(blk, corner, kind):
+def test_sta_worst_path_recomputed_from_the_liberty(blk, tmp_path, corner, kind):
     """The worst path STA reports, recomputed here: each cell stage delay is the corner's Liberty table of
-    that stage's cell (bilinear at the reported input slew and output load) times the specification's
-    cell derate (late 1.05 for setup, early 0.95 for hold) within 2 % or 1 ps; the arrival is the sum of
-    the delay column; the required time is period - uncertainty - output delay (setup) or uncertainty -
-    output delay (hold), from the constraint file; the slack is their difference and the worst slack
-    line."""
+    that stage's cell, read by this test, bilinear at the reported input slew and at the effective
+    capacitance of the stage's RC output net, times the specification's cell derate (late 1.05 for
+    setup, early 0.95 for hold) within 2 % or 1 ps. The effective capacitance is OpenSTA's own
+    (report_dcalc on the routed netlist and SPEF: the driver of a long net sees less than the net's
+    total); it must lie above zero and at most the net's Pi model total, which must be the Cap column
+    of the path. The arrival is the sum of the delay column; the required time is period - uncertainty
+    - output delay (setup) or uncertainty - output delay (hold), from the constraint file; the slack is
+    their difference and the worst slack line."""
     c = cons.load()
     views = _views(blk, corner)
     text = (blk / f"sta_{corner}.log").read_text()
     sec = sta.split_sections(text)[kind]
     derate = c["derate"]["cell_late"] if kind == "setup" else c["derate"]["cell_early"]
-    stages, delays, slew_in = 0, 0.0, None
+    rows, last_in = [], None
     for nums, desc in _path_rows(sec):
-        delays += nums[-2]                        # the Delay column (Time is the last)
         m = re.match(r"^([v^]) (\S+) \((\S+)\)$", desc)
-        if not m or m.group(3) not in views:
-            continue
-        edge, pin, cell = m.group(1), m.group(2), m.group(3)
-        assert _inst_cell(pin) == cell, (pin, cell)
-        pin_in, pin_out = BLOCK.pins[cell]
-        if pin.endswith("/" + pin_in):
-            slew_in = nums[-3]
-        elif pin.endswith("/" + pin_out):
-            assert len(nums) == 5, (desc, nums)   # fanout, cap, slew, delay, time
-            load, delay = nums[1], nums[3]
-            table = views[cell].table("cell_rise" if edge == "^" else "cell_fall")
-            want = derate * _bilinear(table, slew_in, load)
-            assert delay == pytest.approx(want, rel=0.02, abs=0.001), (corner, kind, pin, delay, want)
-            stages += 1
-        else:
-            raise AssertionError(f"pin {pin} of {cell} is neither its input {pin_in} nor its output {pin_out}")
+        if m and m.group(3) in views:
+            edge, pin, cell = m.group(1), m.group(2), m.group(3)
+            assert _inst_cell(pin) == cell, (pin, cell)
+            pin_in, pin_out = BLOCK.pins[cell]
+            if pin.endswith("/" + pin_in):
+                last_in = (pin, nums[-3])
+            elif pin.endswith("/" + pin_out):
+                assert last_in and last_in[0] == pin.rsplit("/", 1)[0] + "/" + pin_in, (last_in, pin)
+                rows.append((nums, edge, pin, cell, last_in))
+            else:
+                raise AssertionError(f"pin {pin} of {cell} is neither its input {pin_in} nor its output {pin_out}")
+    assert rows, sec
+    ceff = _ceff(blk, tmp_path, corner, "max" if kind == "setup" else "min",
+                 [(a[0], pin, edge) for _, edge, pin, _, a in rows])
+    stages, delays = 0, sum(nums[-2] for nums, _ in _path_rows(sec))   # the Delay column (Time is the last)
+    for nums, edge, pin, cell, (_, slew_in) in rows:
+        assert len(nums) == 5, (pin, nums)   # fanout, cap, slew, delay, time
+        cap, delay = nums[1], nums[3]
+        eff, total = ceff[(pin, edge)]
+        assert total == pytest.approx(cap, abs=1e-4), (pin, total, cap)
+        assert 0 < eff <= total + 1e-6, (pin, eff, total)
+        table = views[cell].table("cell_rise" if edge == "^" else "cell_fall")
+        want = derate * _bilinear(table, slew_in, eff)
+        assert delay == pytest.approx(want, rel=0.02, abs=0.001), (corner, kind, pin, delay, want)
+        stages += 1
     assert stages >= 1, sec
     arrival = float(re.search(r"^\s*(-?[\d.]+)\s+data arrival time", sec, re.M).group(1))
     required = float(re.search(r"^\s*(-?[\d.]+)\s+data required time", sec, re.M).group(1))
