@@ -806,3 +806,25 @@ def test_block_extraction_fails_without_its_database(tmp_path):
     with pytest.raises(RuntimeError, match="extraction"):
         extract(tmp_path / "absent.odb", rules, tmp_path / "x.spef", tmp_path / "extract.log")
     assert not (tmp_path / "x.spef").exists() or (tmp_path / "x.spef").stat().st_size == 0
+
+
+def test_block_run_stops_at_inputs_on_a_library_it_has_no_place_for(tmp_path, monkeypatch):
+    """The library's cell list is an input of the block: a comb cell the netlist has no place for stops
+    the run at the inputs step with the cell named, and the block verdict is FAIL."""
+    from block import run as block_run
+    from unleak import library
+
+    d = tmp_path / "run"
+    for sub, name in (("gds", "unleak_hv.gds"), ("lef", "unleak_hv.lef")):
+        (d / sub).mkdir(parents=True)
+        (d / sub / name).write_text("stand-in, never read\n")
+    (d / "lib").mkdir()
+    for cn in cons.load().corners:
+        (d / "lib" / f"unleak_hv_{cn.liberty_name}.lib").write_text("stand-in, never read\n")
+    odd = dict(library.cells())
+    odd["case_and"] = library.LibCell(name="case_and", kind="comb", input="A", output="Y", function="A&A", drive=1)
+    monkeypatch.setattr(library, "cells", lambda: odd)
+    assert block_run.main(["--run", str(d)]) == 1
+    text = (d / "block_summary.txt").read_text()
+    assert re.search(r"^step inputs: FAIL .*case_and", text, re.M), text
+    assert re.search(r"^verdict: FAIL$", text, re.M) and "step netlist" not in text
