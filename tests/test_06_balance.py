@@ -226,12 +226,14 @@ def test_flow_runs_balance_after_the_liberty_step(tmp_path):
     assert step.cmd[step.cmd.index("--lib-dir") + 1] == str(tmp_path / "lib")
 
 
-@pytest.mark.parametrize("name,passes", [("lim_transition_abs_fall_inside", True),
-                                         ("lim_transition_abs_fall_past", False),
-                                         ("no_clock_cell", False)])
-def test_flow_step_on_a_library_list_with_a_synthetic_clock_cell(tmp_path, name, passes):
+@pytest.mark.parametrize("name,step_ok,passes", [("lim_transition_abs_fall_inside", True, True),
+                                                 ("lim_transition_abs_fall_past", True, False),
+                                                 ("no_clock_cell", False, False)])
+def test_flow_step_on_a_library_list_with_a_synthetic_clock_cell(tmp_path, name, step_ok, passes):
     """The flow's balance step as the flow runs it, on a temporary library list (--library added) whose
-    synthetic clock cell clk_a lies in RUN/lib."""
+    synthetic clock cell clk_a lies in RUN/lib. Points out of balance (exit 1) are a finding the step
+    reports in RUN/balance.txt (FAIL, judged per cell and corner by the run-folder tests below); a gate
+    that judged nothing (exit 2) fails the step."""
     run = tmp_path / "run"
     d = MC.write(name, tmp_path)
     run.mkdir()
@@ -239,7 +241,8 @@ def test_flow_step_on_a_library_list_with_a_synthetic_clock_cell(tmp_path, name,
     step = _balance_step(run)
     step.cmd += ["--library", str(d / "library.yaml")]
     _, rc, _, note = fl.run_step(step, tmp_path)
-    assert (rc == 0) is passes, note
+    assert (rc == 0) is step_ok, note
+    assert ("exit 1 accepted" in note) is (step_ok and not passes), note
     last = (run / "balance.txt").read_text().splitlines()[-1]
     assert (last == "PASS") is passes, last
 
