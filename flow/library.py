@@ -15,7 +15,10 @@ Phases, each after the one before; the steps of a phase run in parallel:
               RUN/deck/kit_<lib>.{lyrdb,summary.txt} (the unleak specification, section "Proof": those
               findings are reported, not required to be zero, so exit 1 (violations) is accepted
               there; a bad input or rule error is not);
-              block.run: the routed block with its DRC, LVS and STA -> RUN/block, RUN/block_summary.txt
+              block.run: the routed block with its DRC, LVS and STA -> RUN/block, RUN/block_summary.txt;
+              signoff.balance: the clock buffers' balance gate on RUN/lib -> RUN/balance.txt (fails while
+              config/library.yaml marks no cell clock: true: a gate with nothing to judge is not a pass);
+              signoff.cell_table: the README cell table from RUN/lib and RUN/lef -> RUN/cell_table.md
 Writes RUN/library_summary.txt: one line per step with its verdict, exit code and seconds.
 A step that fails, or whose outputs are missing, fails the run (exit 1).
 """
@@ -82,6 +85,13 @@ def phases(run: Path) -> list[list[Step]]:
                  "--cdl", str(ROOT / "cells" / c / f"{c}.cdl")],
                 [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"]))
     decks.insert(0, Step("block", [py, "-m", "block.run", "--run", str(run)], [run / "block_summary.txt"]))
+    # after the Liberty step (RUN/lib is written in the views phase)
+    # exit 1 (points out of balance) is a finding reported in RUN/balance.txt and judged per cell and
+    # corner by tests/test_06_balance.py; exit 2 (nothing judged, a missing or garbled file) fails here
+    decks.append(Step("balance", [py, "-m", "signoff.balance", "--lib-dir", str(lib), "--out", str(run / "balance.txt")],
+                      [run / "balance.txt"], ok_codes=(0, 1)))
+    decks.append(Step("cell_table", [py, "-m", "signoff.cell_table", "--lib-dir", str(lib), "--lef", str(lef),
+                                     "--out", str(run / "cell_table.md")], [run / "cell_table.md"]))
     for lib, rel in KIT_LIBS.items():
         kgds = kit_gds(rel)
         name = f"kit_{lib}"
