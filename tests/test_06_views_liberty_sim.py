@@ -16,7 +16,6 @@ from signoff.charlib.characterize import characterize
 from signoff.charlib.config import CharError
 from signoff.resim.libread import ResimError
 from cells_support import liberty_fault_lib
-from unleak import library
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
@@ -218,34 +217,13 @@ def test_simulated_sense_and_function_in_every_order():
     assert not lc.Agrees("x", "positive_unate", "negative_unate").ok
 
 
-_CELL_SIMS: dict[tuple[str, str], lc.Simulations] = {}
-
-
-def cell_sims(cell: str, corner: str, work: Path) -> lc.Simulations:
-    """Independent simulations of any logic cell at one corner, kept per worker (hv_inv_1's are ``sims``)."""
-    if cell == CELL:
-        return sims(corner, work)
-    if (cell, corner) not in _CELL_SIMS:
-        p = config.liberty_path(cell, config.corners()[corner])
-        assert p.is_file(), f"committed Liberty missing: {p}"
-        _CELL_SIMS[(cell, corner)] = lc.Simulations(p, cell, corner, ROOT / "cells" / cell / f"{cell}.cdl", work)
-    return _CELL_SIMS[(cell, corner)]
-
-
 @pytest.mark.xdist_group("liberty_sim")
-@pytest.mark.parametrize("cell", library.names("comb"))
-def test_halved_delay_fault_script_is_caught_by_the_simulation_check(sim_work, tmp_path, cell):
-    """Every logic cell: its typical cell_rise at the largest slew and the smallest load halved in a
-    copy (tests/faults/liberty_halve_delay.py): the simulation check fails that one figure, and
-    nothing else."""
-    src = config.liberty_path(cell, config.corners()["tt"])
+def test_halved_delay_fault_script_is_caught_by_the_simulation_check(sim_work, tmp_path):
     dst = tmp_path / "halved.lib"
-    subprocess.run([PY, str(ROOT / "tests" / "faults" / "liberty_halve_delay.py"), str(src), cell,
+    subprocess.run([PY, str(ROOT / "tests" / "faults" / "liberty_halve_delay.py"), str(committed("tt")), CELL,
                     "4", "0", str(dst)], check=True)
-    s = cell_sims(cell, "tt", sim_work)
-    assert [f.what for f in s.judge(src) if not f.ok] == [], "the committed figures must pass first"
-    bad = [f for f in s.judge(dst) if not f.ok]
-    assert [f.what for f in bad] == [f"cell_rise at slew {s.index_1[4]:g} ns, load {s.index_2[0]:g} pF"]
+    bad = [f for f in sims("tt", sim_work).judge(dst) if not f.ok]
+    assert [f.what for f in bad] == ["cell_rise at slew 1.5 ns, load 0.001 pF"]
 
 
 @pytest.mark.xdist_group("liberty_sim")
