@@ -47,6 +47,7 @@ class Step:
     cmd: list[str]
     outputs: list[Path] = field(default_factory=list)
     ok_codes: tuple[int, ...] = (0,)
+    accepted: str = "findings reported, not required to be zero"   # what an accepted non-zero exit means
 
 
 def phases(run: Path) -> list[list[Step]]:
@@ -89,7 +90,9 @@ def phases(run: Path) -> list[list[Step]]:
     # exit 1 (points out of balance) is a finding reported in RUN/balance.txt and judged per cell and
     # corner by tests/test_06_balance.py; exit 2 (nothing judged, a missing or garbled file) fails here
     decks.append(Step("balance", [py, "-m", "signoff.balance", "--lib-dir", str(lib), "--out", str(run / "balance.txt")],
-                      [run / "balance.txt"], ok_codes=(0, 1)))
+                      [run / "balance.txt"], ok_codes=(0, 1),
+                      accepted="points out of balance reported in balance.txt, judged per clock cell and corner "
+                               "by tests/test_06_balance.py"))
     decks.append(Step("cell_table", [py, "-m", "signoff.cell_table", "--lib-dir", str(lib), "--lef", str(lef),
                                      "--out", str(run / "cell_table.md")], [run / "cell_table.md"]))
     for lib, rel in KIT_LIBS.items():
@@ -128,7 +131,7 @@ def run_step(step: Step, logdir: Path) -> tuple[Step, int, float, str]:
     missing = [str(p) for p in step.outputs if not p.is_file()]
     note = ""
     if rc in step.ok_codes and rc != 0:
-        note = f"exit {rc} accepted: findings reported, not required to be zero; "
+        note = f"exit {rc} accepted: {step.accepted}; "
         rc = 0
     if rc == 0 and missing:
         rc, note = 3, "missing output: " + ", ".join(missing) + "; "

@@ -95,6 +95,17 @@ def test_a_buffer_model_of_the_inverter_is_caught(extracted, tmp_path):
     assert [ok for ok, _ in found] == [False, False, False]
 
 
+@pytest.mark.xdist_group("extract")
+@pytest.mark.parametrize("cell", [n for n, c in library.cells().items() if c.kind == "comb" and c.function == c.input])
+def test_an_inverter_model_of_a_buffer_is_caught(extracted, tmp_path, cell):
+    bad = tmp_path / f"{cell}.v"
+    subprocess.run([PY, str(FAULTS / "verilog_inverter_for_buffer.py"), str(ROOT / "cells" / cell / f"{cell}.v"),
+                    str(bad)], check=True)
+    found = ex.functional_check(extracted[cell], cell, "tt", liberty(cell, "tt"), bad, tmp_path,
+                                0.5, 0.02, compare_delays=False)
+    assert [ok for ok, _ in found] == [False, False, False]
+
+
 def test_logic_level_limits_just_inside_and_past():
     lim = ex._limits()
     v = 3.3
