@@ -17,7 +17,7 @@ export UNLEAK_RUN ?= $(ROOT)/runs/ci
 RUN ?= $(ROOT)/runs/main
 JOBS ?= $(shell nproc)
 
-.PHONY: setup library test tools clean
+.PHONY: setup library test tools clean bench-charlib
 
 $(VENV)/.done: requirements.lock pyproject.toml
 	@test -n "$(PY312)" || { echo "unleak: no python3.12 on PATH"; exit 1; }
@@ -40,6 +40,10 @@ library: setup
 test: setup
 	$(PY) -m flow.library --run $(UNLEAK_RUN) --jobs $(JOBS)
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup -p no:cacheprovider tests
+
+# the characterizer's benchmark (not a test): every cell at both corners from a fresh build, JOBS jobs
+bench-charlib: setup
+	JOBS=$(JOBS) PY=$(PY) bash scripts/bench_charlib.sh
 
 clean:
 	rm -rf runs build

@@ -6,10 +6,12 @@
     python -m signoff.liberty_check sta LIB [LIB ...] --cells hv_inv_1,hv_tap
         OpenSTA (`sta`) reads the files; any line it prints besides this script's own fails, as do a
         non-zero exit and a cell missing from a library
-    python -m signoff.liberty_check sim --liberty LIB --cell hv_inv_1 --corner tt --netlist CDL --work DIR
+    python -m signoff.liberty_check sim --liberty LIB --cell hv_inv_1 --corner tt --netlist NET --work DIR
         the Liberty's tables, input capacitances, leakage states, cell leakage, max_capacitance,
         timing sense and function against fresh simulations of the independent re-simulation bench
-        (signoff/resim)
+        (signoff/resim) on the cell's extracted netlist NET (the circuit the Liberty was characterised
+        on); a netlist without R and C on every signal net (the extraction gate, signoff/extract.py
+        check_parasitics), such as the CDL, is refused before any simulation
 
 Each prints one line per finding and `PASS` or `FAIL` last; exit 0 only on PASS.
 Limits: signoff/liberty_limits.yaml; max transition: signoff/charlib/charlib.yaml (a setting, read as
@@ -263,7 +265,10 @@ class Simulations:
     TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
     def __init__(self, liberty: Path, cell: str, corner_key: str, netlist: Path, work: Path,
-                 lim: dict | None = None):
+                 lim: dict | None = None, cells_dir: Path | None = None):
+        """``netlist``: the cell's extracted netlist; ``cells_dir``: the folder of the cells' CDL, read by
+        the extraction gate for the signal ports (default cells/)."""
+        from signoff.resim.__main__ import require_parasitics
         self.lim = lim or limits()
         self.cell, self.corner_key, self.work = cell, corner_key, Path(work)
         cv = self._view(liberty)
@@ -272,6 +277,7 @@ class Simulations:
         self.dut = rbench.load_cell(netlist, cell)
         if self.dut.devices == 0:
             raise CheckError(f"{netlist}: no transistors in {cell}")
+        require_parasitics(netlist, cell, cells_dir)
         t0 = cv.table("cell_rise")
         self.index_1, self.index_2 = list(t0.index_1), list(t0.index_2)
         pts = self.lim["table_check"]["points"]
@@ -375,8 +381,8 @@ class Simulations:
 
 
 def sim_check(liberty: Path, cell: str, corner_key: str, netlist: Path, work: Path,
-              lim: dict | None = None) -> list:
-    return Simulations(liberty, cell, corner_key, netlist, work, lim).judge(liberty)
+              lim: dict | None = None, cells_dir: Path | None = None) -> list:
+    return Simulations(liberty, cell, corner_key, netlist, work, lim, cells_dir).judge(liberty)
 
 
 def greatest(a: float, b: float) -> float:

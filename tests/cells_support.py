@@ -104,3 +104,44 @@ def ring_cases():
 def liberty_fault_lib():
     """tests/faults/_liberty_fault_lib.py: edits of a Liberty text for the damaged copies."""
     return load_module(FAULTS / "_liberty_fault_lib.py")
+
+
+def extracted_cells(run_dir: Path, tmp_path_factory, cells: tuple[str, ...] | None = None) -> dict[str, Path]:
+    """{cell: extracted netlist} of the run folder's built cells (RUN/gds/<cell>.gds), each through
+    ``python -m signoff.extract --gds`` (klayout-pex 2.5D, RC; a fill cell with --no-devices), which must
+    exit 0 and print the netlist path last. Extracted once per test session into a folder shared by the
+    pytest-xdist workers (a file lock per cell), a few cells at a time; default: every cell of the
+    library's cell list."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from unleak import library
+    cells = tuple(cells or library.names())
+    d = shared_dir(tmp_path_factory) / "unleak_pex"
+    d.mkdir(parents=True, exist_ok=True)
+
+    def one(cell: str) -> Path:
+        done = d / f"{cell}.done"
+        with open(d / f".{cell}.lock", "w") as lk:
+            fcntl.flock(lk, fcntl.LOCK_EX)
+            try:
+                if not done.is_file():
+                    gds = run_dir / "gds" / f"{cell}.gds"
+                    if not gds.is_file():
+                        raise RuntimeError(f"flow.library did not write {gds}")
+                    fill = library.cells()[cell].kind == "fill"
+                    p = subprocess.run([PY, "-m", "signoff.extract", "--gds", str(gds), "--cell", cell,
+                                        "--out", str(d)] + (["--no-devices"] if fill else []),
+                                       cwd=ROOT, env=env(), capture_output=True, text=True)
+                    if p.returncode != 0:
+                        raise RuntimeError(f"signoff.extract on {cell} exit {p.returncode}: {p.stdout}{p.stderr}")
+                    path = Path(p.stdout.strip().splitlines()[-1])
+                    if not path.is_file():
+                        raise RuntimeError(f"signoff.extract on {cell} printed no netlist path: {p.stdout}")
+                    done.write_text(str(path))
+            finally:
+                fcntl.flock(lk, fcntl.LOCK_UN)
+        return Path(done.read_text())
+
+    threads = max(1, min(len(cells), (os.cpu_count() or 1) // 4))
+    with ThreadPoolExecutor(max_workers=threads) as ex:
+        return dict(zip(cells, ex.map(one, cells)))

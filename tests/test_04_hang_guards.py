@@ -101,7 +101,9 @@ def test_run_tool_passes_a_run_inside_its_guard_and_reports_a_missing_tool(tmp_p
 
 def test_every_tool_has_a_generous_guard_and_every_tool_start_goes_through_proc():
     """One place for the guards (minutes, not seconds); no product module starts a process by itself,
-    except flow/library.py, which starts the project's own Python steps (each bounded inside)."""
+    except flow/library.py, which starts the project's own Python steps (each bounded inside), and the
+    characterizer's one start of the project's own cell build (python -m generators.build; signoff/ and
+    generators/ do not import each other)."""
     assert set(proc.HANG_GUARD_S) == {"ngspice", "kpex", "openroad", "sta", "run_drc.py", "run_lvs.py"}
     assert all(v >= 300 for v in proc.HANG_GUARD_S.values())
     assert drc.TIMEOUT_S == proc.HANG_GUARD_S["run_drc.py"] and lvs.TIMEOUT_S == proc.HANG_GUARD_S["run_lvs.py"]
@@ -114,7 +116,10 @@ def test_every_tool_has_a_generous_guard_and_every_tool_start_goes_through_proc(
             for no, line in enumerate(f.read_text().splitlines(), 1):
                 if starts.search(line):
                     found.append(f"{f.relative_to(ROOT)}:{no}")
-    assert len(found) == 1 and found[0].startswith("flow/library.py:"), found
+    assert sorted(f.split(":")[0] for f in found) == ["flow/library.py", "signoff/charlib/__main__.py"], found
+    build = [f for f in found if f.startswith("signoff/")][0]
+    line = (ROOT / build.split(":")[0]).read_text().splitlines()[int(build.split(":")[1]) - 1]
+    assert '"-m", "generators.build"' in line, line
 
 
 # --- one test per tool ----------------------------------------------------------------------------------

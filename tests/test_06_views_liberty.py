@@ -3,6 +3,7 @@ choosers of worst/least/greatest values (the unleak specification, sections "The
 "Sign-off")."""
 from __future__ import annotations
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -31,11 +32,18 @@ def committed(cell: str, corner: str) -> Path:
 
 
 @pytest.fixture(scope="session")
-def regenerated(tmp_path_factory) -> Path:
-    """Every cell at every corner characterised afresh (about 10 s on two processes)."""
+def regenerated(run_dir, tmp_path_factory) -> Path:
+    """Every cell at every corner characterised afresh on the extracted netlists of the run folder's
+    built cells (RUN/gds, rebuilt from source by flow.library): each comb cell extracted by the
+    characterizer (klayout-pex, RC) and characterised at both corners, as `--update-cells` does. Jobs:
+    the characterizer's default (the cores available), or UNLEAK_JOBS when set. Its stdout is kept in
+    OUT/charlib_stdout.txt."""
     out = tmp_path_factory.mktemp("charlib_regen")
-    p = subprocess.run([PY, "-m", "signoff.charlib", "--all", "--out", str(out), "--work", str(out / "work")],
+    jobs = os.environ.get("UNLEAK_JOBS")
+    p = subprocess.run([PY, "-m", "signoff.charlib", "--all", "--out", str(out), "--work", str(out / "work"),
+                        "--gds", str(run_dir / "gds")] + (["--jobs", jobs] if jobs else []),
                        cwd=ROOT, capture_output=True, text=True)
+    (out / "charlib_stdout.txt").write_text(p.stdout)
     assert p.returncode == 0, f"the characterizer failed: {p.stdout}{p.stderr}"
     return out
 
@@ -150,6 +158,32 @@ def test_committed_liberty_equals_regenerated(regenerated, cell, corner):
     problems = lc.compare_regenerated(committed(cell, corner).read_text(),
                                       config.liberty_path(cell, c, regenerated).read_text(), g["rel"], g["abs_ns"])
     assert problems == [], "\n".join(problems[:20])
+
+
+@pytest.mark.xdist_group("liberty_regen")
+def test_regeneration_prints_and_records_its_wall_times(regenerated):
+    """The characterizer's run: one wall-time line per extraction (every comb cell), per cell and corner
+    (every cell), and the total, printed and written to charlib_times.txt; every comb cell's Liberty
+    states the extracted netlist as its circuit."""
+    printed = (regenerated / "charlib_stdout.txt").read_text()
+    times = (regenerated / "charlib_times.txt").read_text().splitlines()
+    import re
+    for cell in library.names("comb"):
+        assert any(re.fullmatch(rf"extract {cell} \d+\.\d s", t) for t in times), (cell, times)
+        assert re.search(rf"^extracted \S+/{cell}\.RC\.pex\.spice \(\d+\.\d s\): parasitics of {cell}: ",
+                         printed, re.M), printed
+    for cell in CELLS:
+        for corner in CORNERS:
+            assert any(re.fullmatch(rf"{cell} {corner} \d+\.\d s", t) for t in times), (cell, corner, times)
+            path = config.liberty_path(cell, config.corners()[corner], regenerated)
+            assert re.search(rf"^wrote {re.escape(str(path))} \(\d+\.\d s\)$", printed, re.M), printed
+    assert re.fullmatch(r"total \d+\.\d s \(\d+ jobs\)", times[-1]), times
+    assert re.search(r"^total \d+\.\d s \(\d+ jobs\)$", printed, re.M)
+    assert not any(t.startswith("build ") for t in times)      # --gds: the run folder's cells, no build
+    for cell in library.names("comb"):
+        for corner in CORNERS:
+            lib = liberty.read(config.liberty_path(cell, config.corners()[corner], regenerated))
+            assert "on the extracted netlist of each built cell" in lib.attr("comment"), cell
 
 
 @pytest.mark.xdist_group("liberty_regen")

@@ -1,7 +1,8 @@
-"""The Liberty against fresh simulations of the independent re-simulation bench (signoff/liberty_check.py),
-and the damaged copies each entry type must be caught in: a factor of 2, a rise figure given for a fall
-one, the timing sense or the function turned round, the least value written for the greatest, and the
-unleak specification's "Liberty delay halved" (section "Sign-off")."""
+"""The Liberty against fresh simulations of the independent re-simulation bench (signoff/liberty_check.py)
+on the extracted netlist of each built cell (the circuit the Liberty is characterised on), and the
+damaged copies each entry type must be caught in: a factor of 2, a rise figure given for a fall one, the
+timing sense or the function turned round, the least value written for the greatest, and the unleak
+specification's "Liberty delay halved" (section "Sign-off")."""
 from __future__ import annotations
 
 import subprocess
@@ -15,7 +16,8 @@ from signoff.charlib import bench, config, netlist
 from signoff.charlib.characterize import characterize
 from signoff.charlib.config import CharError
 from signoff.resim.libread import ResimError
-from cells_support import liberty_fault_lib
+from cells_support import extracted_cells, liberty_fault_lib
+from unleak import library
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
@@ -24,20 +26,29 @@ CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 pytestmark = pytest.mark.ci_stage(0)
 
 
-def committed(corner: str) -> Path:
-    p = config.liberty_path(CELL, config.corners()[corner])
+def committed(corner: str, cell: str = CELL) -> Path:
+    p = config.liberty_path(cell, config.corners()[corner])
     assert p.is_file(), f"committed Liberty missing: {p}"
     return p
 
 
-_SIMS: dict[str, lc.Simulations] = {}
+COMB = library.names("comb")      # every comb cell of config/library.yaml
+_SIMS: dict[tuple[str, str], lc.Simulations] = {}
 
 
-def sims(corner: str, work: Path) -> lc.Simulations:
-    """One set of independent simulations per corner and worker (about 10 s each)."""
-    if corner not in _SIMS:
-        _SIMS[corner] = lc.Simulations(committed(corner), CELL, corner, CDL, work)
-    return _SIMS[corner]
+@pytest.fixture(scope="session")
+def pex(run_dir, tmp_path_factory) -> dict[str, Path]:
+    """The extracted netlists (klayout-pex 2.5D, RC) of every comb cell of the run folder, shared by the
+    workers (tests/cells_support.py extracted_cells)."""
+    return extracted_cells(run_dir, tmp_path_factory, COMB)
+
+
+def sims(corner: str, work: Path, net: Path, cell: str = CELL) -> lc.Simulations:
+    """One set of independent simulations per cell, corner and worker, on the cell's extracted netlist
+    (about 15 s for hv_inv_1)."""
+    if (cell, corner) not in _SIMS:
+        _SIMS[(cell, corner)] = lc.Simulations(committed(corner, cell), cell, corner, net, work / cell)
+    return _SIMS[(cell, corner)]
 
 
 @pytest.fixture(scope="module")
@@ -51,11 +62,19 @@ def judge(s: lc.Simulations, text: str, tmp_path: Path) -> list[lc.Finding]:
     return [f for f in s.judge(p) if not f.ok]
 
 
-@pytest.mark.xdist_group("liberty_sim")
+def _per_cell_group(cell: str):
+    """hv_inv_1 shares its simulations with the copy tests below (group liberty_sim); every other comb
+    cell has a group of its own, so that the cells spread over the workers."""
+    return pytest.param(cell, marks=pytest.mark.xdist_group("liberty_sim" if cell == CELL else f"liberty_sim_{cell}"))
+
+
 @pytest.mark.parametrize("corner", list(config.corners()))
-def test_committed_liberty_matches_independent_simulation(sim_work, corner):
-    s = sims(corner, sim_work)
-    found = s.judge(committed(corner))
+@pytest.mark.parametrize("cell", [_per_cell_group(c) for c in COMB])
+def test_committed_liberty_matches_independent_simulation(pex, sim_work, cell, corner):
+    """Every comb cell at both corners: every entry of its committed Liberty against the independent
+    bench on its extracted netlist, within the allowances of signoff/liberty_limits.yaml."""
+    s = sims(corner, sim_work, pex[cell], cell)
+    found = s.judge(committed(corner, cell))
     kinds = {f.what.split(" ")[0] for f in found}
     # every entry type is compared: delay, transition, internal power, capacitance, leakage, max_capacitance
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
@@ -151,12 +170,12 @@ EDITS = ["timing sense positive for negative", "function without its inversion",
 @pytest.mark.xdist_group("liberty_sim")
 @pytest.mark.parametrize("corner", list(config.corners()))
 @pytest.mark.parametrize("name", EDITS)
-def test_liberty_copy_judged_against_simulation(sim_work, tmp_path, corner, name):
+def test_liberty_copy_judged_against_simulation(pex, sim_work, tmp_path, corner, name):
     edit, ok = _fl_edit(name)
     text = committed(corner).read_text()
     copy = edit(text)
     assert copy != text
-    bad = judge(sims(corner, sim_work), copy, tmp_path)
+    bad = judge(sims(corner, sim_work, pex[CELL]), copy, tmp_path)
     assert (bad == []) == ok, "\n".join(f.line() for f in bad) or "nothing caught"
 
 
@@ -183,12 +202,12 @@ FIGURES = [f"{k} {tag}" for k in lc.Simulations.TABLES for tag in ("smallest", "
 @pytest.mark.xdist_group("liberty_sim")
 @pytest.mark.parametrize("corner", list(config.corners()))
 @pytest.mark.parametrize("figure", FIGURES)
-def test_one_figure_just_past_and_just_inside_its_allowance(sim_work, tmp_path, corner, figure):
+def test_one_figure_just_past_and_just_inside_its_allowance(pex, sim_work, tmp_path, corner, figure):
     """One figure of the copy set to the simulated value plus or minus its allowance (the time floor
     governs at the tables' smallest point, the relative one at their largest) times 1.02 (just past:
     that figure alone fails, every other figure still passes) or 0.98 (just inside: nothing fails)."""
     fl = liberty_fault_lib()
-    s = sims(corner, sim_work)
+    s = sims(corner, sim_work, pex[CELL])
     key, edit = _figure_edit(fl, figure)
     if isinstance(key, tuple):
         i, j, k = key
@@ -218,58 +237,72 @@ def test_simulated_sense_and_function_in_every_order():
 
 
 @pytest.mark.xdist_group("liberty_sim")
-def test_halved_delay_fault_script_is_caught_by_the_simulation_check(sim_work, tmp_path):
+def test_halved_delay_fault_script_is_caught_by_the_simulation_check(pex, sim_work, tmp_path):
     dst = tmp_path / "halved.lib"
     subprocess.run([PY, str(ROOT / "tests" / "faults" / "liberty_halve_delay.py"), str(committed("tt")), CELL,
                     "4", "0", str(dst)], check=True)
-    bad = [f for f in sims("tt", sim_work).judge(dst) if not f.ok]
+    bad = [f for f in sims("tt", sim_work, pex[CELL]).judge(dst) if not f.ok]
     assert [f.what for f in bad] == ["cell_rise at slew 1.5 ns, load 0.001 pF"]
 
 
 @pytest.mark.xdist_group("liberty_sim")
 @pytest.mark.parametrize("corner", list(config.corners()))
-def test_max_capacitance_from_the_faster_edge_is_caught(sim_work, tmp_path, corner):
+def test_max_capacitance_from_the_faster_edge_is_caught(pex, sim_work, tmp_path, corner):
     """The characterizer's search run with min in place of max (tests/faults/charlib_faster_edge.py)."""
     p = subprocess.run([PY, str(ROOT / "tests" / "faults" / "charlib_faster_edge.py"), CELL, corner,
-                        str(tmp_path / "work")], capture_output=True, text=True, check=True)
+                        str(pex[CELL]), str(tmp_path / "work")], capture_output=True, text=True, check=True)
     wrong = float(p.stdout.split()[-1])
     fl = liberty_fault_lib()
     text = committed(corner).read_text()
     right = fl.get_attr(text, CELL, "max_capacitance")
     assert wrong != right
-    bad = judge(sims(corner, sim_work), fl.set_attr(text, CELL, "max_capacitance", wrong), tmp_path)
+    bad = judge(sims(corner, sim_work, pex[CELL]), fl.set_attr(text, CELL, "max_capacitance", wrong), tmp_path)
     assert [f.what.split(" ")[0] for f in bad] == ["max_capacitance"]
 
 
-def test_simulation_check_fails_without_its_inputs(tmp_path):
+@pytest.mark.xdist_group("liberty_sim")
+def test_simulation_check_fails_without_its_inputs(pex, tmp_path):
+    net = pex[CELL]
     with pytest.raises((ResimError, lc.CheckError)):
-        lc.sim_check(tmp_path / "absent.lib", CELL, "tt", CDL, tmp_path)
+        lc.sim_check(tmp_path / "absent.lib", CELL, "tt", net, tmp_path)
     with pytest.raises((ResimError, lc.CheckError)):
-        lc.sim_check(committed("tt"), CELL, "tt", tmp_path / "absent.cdl", tmp_path)
+        lc.sim_check(committed("tt"), CELL, "tt", tmp_path / "absent.spice", tmp_path)
     (tmp_path / "cut.lib").write_text(committed("tt").read_text()[:5000])
     with pytest.raises((ResimError, lc.CheckError)):
-        lc.sim_check(tmp_path / "cut.lib", CELL, "tt", CDL, tmp_path)
+        lc.sim_check(tmp_path / "cut.lib", CELL, "tt", net, tmp_path)
     with pytest.raises((ResimError, lc.CheckError)):   # the slow file judged at the typical corner
-        lc.sim_check(committed("ss"), CELL, "tt", CDL, tmp_path)
+        lc.sim_check(committed("ss"), CELL, "tt", net, tmp_path)
+    # the CDL (no parasitics) is not the circuit the Liberty was characterised on: refused, nothing simulated
+    with pytest.raises(ResimError, match="^not an extracted netlist: .*lacks parasitics"):
+        lc.sim_check(committed("tt"), CELL, "tt", CDL, tmp_path / "cdl")
+    assert not (tmp_path / "cdl").exists(), "the check ran ngspice on a netlist it must refuse"
     assert lc.main(["sim", "--liberty", str(tmp_path / "absent.lib"), "--cell", CELL, "--corner", "tt",
+                    "--netlist", str(net), "--work", str(tmp_path)]) == 1
+    assert lc.main(["sim", "--liberty", str(committed("tt")), "--cell", CELL, "--corner", "tt",
                     "--netlist", str(CDL), "--work", str(tmp_path)]) == 1
 
 
 # --- the characterizer refuses what it cannot decide ------------------------------------------------
 
-def test_characterizer_refuses_bad_cdl(tmp_path):
+@pytest.mark.xdist_group("liberty_sim")
+def test_characterizer_refuses_bad_cdl(pex, tmp_path):
+    """A CDL the characterizer cannot read in full (it reads the CDL for the ports and the body ports),
+    or whose ports do not fit the extracted netlist, is refused before any simulation."""
     good = CDL.read_text()
     cases = {
         "no_l": good.replace(" l=0.45u", ""),
         "unknown_model": good.replace("sg13_hv_nmos", "sg13_xx_nmos"),
         "no_ends": good.replace(".ENDS", ""),
-        "loose_bulk": "\n".join(x for x in good.splitlines() if "ptap1" not in x),
+        # a CDL port that the extracted netlist does not have; the output pin not among the CDL ports
+        "extra_port": good.replace("VDD VSS VNW VSUB", "VDD VSS VNW VSUB B").replace("VSUB:B", "VSUB:B B:I"),
+        "no_output_port": good.replace(" Y ", " Z ").replace("Y:O", "Z:O"),
     }
     for name, text in cases.items():
         p = tmp_path / f"{name}.cdl"
         p.write_text(text)
         with pytest.raises(CharError):
-            characterize(CELL, config.corners()["tt"], tmp_path / name, cdl=p)
+            characterize(CELL, config.corners()["tt"], tmp_path / name, pex[CELL], cdl=p)
+        assert not (tmp_path / name).exists(), f"{name}: a deck was written"
     with pytest.raises(CharError):
         netlist.read_cdl(tmp_path / "absent.cdl", CELL)
     with pytest.raises(CharError):
@@ -294,13 +327,15 @@ def test_characterizer_cli_fails_on_bad_input(tmp_path):
     assert main(["--cell", "hv_nothing", "--corner", "tt", "--out", str(tmp_path)]) == 1
     assert main(["--cell", CELL, "--corner", "tt", "--out", str(tmp_path), "--lef", str(tmp_path / "absent.lef")]) == 1
     assert main(["--assemble"]) == 1
+    assert not list(tmp_path.glob("*.lib"))
 
 
-def test_characterizer_max_capacitance_search_is_bounded(tmp_path, monkeypatch):
+@pytest.mark.xdist_group("liberty_sim")
+def test_characterizer_max_capacitance_search_is_bounded(pex, tmp_path, monkeypatch):
     """A search that cannot settle within its simulation budget fails instead of writing a figure."""
     from signoff.charlib import config as cfg
     s = cfg.setup()
     s["simulation"]["max_cap_search_limit"] = 2
-    monkeypatch.setattr(cfg, "setup", lambda path=cfg.SETUP_YAML: s)
+    monkeypatch.setattr(cfg, "setup", lambda *a, **k: s)
     with pytest.raises(CharError, match="max_capacitance search"):
-        characterize(CELL, cfg.corners()["tt"], tmp_path)
+        characterize(CELL, cfg.corners()["tt"], tmp_path, pex[CELL])

@@ -21,7 +21,8 @@ from signoff import extract as ex
 from signoff.resim import __main__ as resim
 from signoff.resim import bench as rb
 from signoff.resim.libread import ResimError
-from cells_support import liberty_fault_lib
+from cells_support import extracted_cells, liberty_fault_lib
+from unleak import library
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
@@ -29,6 +30,7 @@ FAULTS = ROOT / "tests" / "faults"
 CORNERS = ("tt", "ss")
 LIBNAME = {"tt": "tt_3p30v_25c", "ss": "ss_3p00v_125c"}
 FILLS = ("hv_fill_1", "hv_fill_2")
+COMB = library.names("comb")      # every comb cell of config/library.yaml
 pytestmark = pytest.mark.ci_stage(0)
 
 
@@ -40,20 +42,11 @@ def liberty(cell: str, corner: str) -> Path:
 
 @pytest.fixture(scope="session")
 def extracted(run_dir, tmp_path_factory) -> dict[str, Path]:
-    """hv_inv_1, hv_tap and the fill cells from the run folder's GDS through kpex (2.5D, RC), about 5 s
-    each; the fill cells with --no-devices (their netlist must hold no device line)."""
-    out = tmp_path_factory.mktemp("pex")
-    nets = {}
-    for cell in ("hv_inv_1", "hv_tap") + FILLS:
-        gds = run_dir / "gds" / f"{cell}.gds"
-        assert gds.is_file(), f"flow.library did not write {gds}"
-        p = subprocess.run([PY, "-m", "signoff.extract", "--gds", str(gds), "--cell", cell, "--out", str(out)]
-                           + (["--no-devices"] if cell in FILLS else []),
-                           cwd=ROOT, capture_output=True, text=True)
-        assert p.returncode == 0, p.stdout + p.stderr
-        nets[cell] = Path(p.stdout.strip().splitlines()[-1])
-        assert nets[cell].is_file()
-    return nets
+    """Every cell of the library (config/library.yaml) from the run folder's GDS through
+    `python -m signoff.extract --gds` (kpex 2.5D, RC), about 5 s each, extracted once per session for
+    all workers (tests/cells_support.py extracted_cells); the fill cells with --no-devices (their netlist
+    must hold no device line)."""
+    return extracted_cells(run_dir, tmp_path_factory)
 
 
 # --- the inverter: extracted netlist against the Verilog model --------------------------------------
@@ -91,32 +84,38 @@ def test_logic_level_limits_just_inside_and_past():
 
 @pytest.mark.xdist_group("extract")
 @pytest.mark.parametrize("corner", CORNERS)
-def test_one_arc_resimulated_from_the_extracted_netlist_is_within_limit(extracted, tmp_path, corner):
-    r = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", corner, liberty("hv_inv_1", corner), tmp_path)
-    assert r.table == "cell_fall" and (r.slew, r.load) == (0.5, 0.05)
+@pytest.mark.parametrize("cell", COMB)
+def test_one_arc_resimulated_from_the_extracted_netlist_is_within_limit(extracted, tmp_path, cell, corner):
+    """Every comb cell at both corners: the arc of signoff/liberty_limits.yaml (cell_fall at the table's
+    middle point: slew 0.5 ns, load 0.05 pF times the cell's drive) re-simulated from the cell's extracted
+    netlist lies within 5 % or 2 ps of the committed table value."""
+    r = resim.check_arc(extracted[cell], cell, corner, liberty(cell, corner), tmp_path)
+    drive = library.cells()[cell].drive
+    assert r.table == "cell_fall" and r.slew == 0.5 and r.load == pytest.approx(0.05 * drive, rel=1e-9)
     assert r.ok, r.line()
 
 
-def _with_value(src: Path, value: float, dst: Path) -> Path:
+def _with_value(src: Path, value: float, dst: Path, cell: str = "hv_inv_1") -> Path:
     fl = liberty_fault_lib()
     lim = resim.arc_limits()
     i, j = lim["point"]
-    dst.write_text(fl.set_value(src.read_text(), "hv_inv_1", lim["table"], i, j, value))
+    dst.write_text(fl.set_value(src.read_text(), cell, lim["table"], i, j, value))
     return dst
 
 
 @pytest.mark.xdist_group("extract")
 @pytest.mark.parametrize("side", ["table above simulation", "table below simulation"])
-def test_resim_limit_just_past_fails_and_just_inside_passes(extracted, tmp_path, side):
-    src = liberty("hv_inv_1", "tt")
-    s = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", "tt", src, tmp_path).simulated
+@pytest.mark.parametrize("cell", COMB)
+def test_resim_limit_just_past_fails_and_just_inside_passes(extracted, tmp_path, cell, side):
+    src = liberty(cell, "tt")
+    s = resim.check_arc(extracted[cell], cell, "tt", src, tmp_path).simulated
     rel = float(resim.arc_limits()["rel"])
     edge = s / (1 - rel) if side == "table above simulation" else s / (1 + rel)   # |s - L| = rel * L
     assert rel * edge > float(resim.arc_limits()["abs_ns"])    # the 5 % allowance governs at this point
     past = edge * (1.001 if side == "table above simulation" else 0.999)
     inside = edge * (0.999 if side == "table above simulation" else 1.001)
-    r_past = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", "tt", _with_value(src, past, tmp_path / "p.lib"), tmp_path)
-    r_in = resim.check_arc(extracted["hv_inv_1"], "hv_inv_1", "tt", _with_value(src, inside, tmp_path / "i.lib"), tmp_path)
+    r_past = resim.check_arc(extracted[cell], cell, "tt", _with_value(src, past, tmp_path / "p.lib", cell), tmp_path)
+    r_in = resim.check_arc(extracted[cell], cell, "tt", _with_value(src, inside, tmp_path / "i.lib", cell), tmp_path)
     assert r_past.simulated == s and r_in.simulated == s
     assert not r_past.ok, r_past.line()
     assert r_in.ok, r_in.line()

@@ -13,7 +13,7 @@ module hv_inv_1 (
 );
   assign Y = ~A;
   specify
-    (A => Y) = (0.229, 0.171);
+    (A => Y) = (0.234, 0.176);
   endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 /* unleak_hv_ss_3p00v_125c: written by signoff.charlib; regenerate, do not edit. */
 library (unleak_hv_ss_3p00v_125c) {
-  comment : "unleak 3.3 V thick-oxide cells at mos_ss 3 V 125 C (kit cornerMOShv), characterised with ngspice by signoff.charlib. Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
+  comment : "unleak 3.3 V thick-oxide cells at mos_ss 3 V 125 C (kit cornerMOShv), characterised with ngspice by signoff.charlib on the extracted netlist of each built cell (klayout-pex 2.5D, R and C). Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -57,7 +57,7 @@ library (unleak_hv_ss_3p00v_125c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 118.904;
+    cell_leakage_power : 118.926;
     leakage_power () {
       when : "!A";
       value : 26.2132;
@@ -65,16 +65,16 @@ library (unleak_hv_ss_3p00v_125c) {
     }
     leakage_power () {
       when : "A";
-      value : 118.904;
+      value : 118.926;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00623303;
-      rise_capacitance : 0.00623275;
-      fall_capacitance : 0.00623331;
+      capacitance : 0.0073267;
+      rise_capacitance : 0.00732661;
+      fall_capacitance : 0.0073268;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -82,7 +82,7 @@ library (unleak_hv_ss_3p00v_125c) {
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.1793;
+      max_capacitance : 0.1783;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,44 +92,44 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0433152, 0.152121, 0.318074, 0.592924, 1.14176", \
-            "0.0669819, 0.199769, 0.364754, 0.639488, 1.18838", \
-            "0.0978887, 0.283417, 0.465014, 0.737366, 1.28443", \
-            "0.135355, 0.378831, 0.612645, 0.90694, 1.44997", \
-            "0.166035, 0.454081, 0.725171, 1.06744, 1.61942" \
+            "0.0494794, 0.159187, 0.325539, 0.600775, 1.15021", \
+            "0.0772331, 0.20626, 0.371781, 0.647047, 1.19667", \
+            "0.111732, 0.29106, 0.471647, 0.744546, 1.29244", \
+            "0.153364, 0.38781, 0.62013, 0.913809, 1.45765", \
+            "0.187142, 0.464212, 0.733317, 1.07473, 1.62689" \
           );
         }
         rise_transition (delay_hv_inv_1) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0281158, 0.175199, 0.413311, 0.810167, 1.60391", \
-            "0.0533765, 0.18386, 0.413312, 0.810177, 1.6039", \
-            "0.0879305, 0.244153, 0.439818, 0.811373, 1.60391", \
-            "0.134755, 0.329603, 0.536855, 0.866231, 1.60714", \
-            "0.175171, 0.40391, 0.634967, 0.956573, 1.64896" \
+            "0.0323835, 0.18161, 0.419993, 0.817313, 1.61197", \
+            "0.0607614, 0.189398, 0.42, 0.817318, 1.61197", \
+            "0.0976963, 0.249875, 0.445636, 0.818307, 1.61197", \
+            "0.148098, 0.336106, 0.542307, 0.872482, 1.61498", \
+            "0.19151, 0.411045, 0.64114, 0.962544, 1.65633" \
           );
         }
         cell_fall (delay_hv_inv_1) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0396856, 0.130474, 0.267828, 0.495237, 0.94931", \
-            "0.0558111, 0.175752, 0.312212, 0.539417, 0.993433", \
-            "0.0683418, 0.243684, 0.40754, 0.632489, 1.08458", \
-            "0.0749955, 0.309206, 0.527236, 0.793354, 1.24206", \
-            "0.0749364, 0.353238, 0.610657, 0.92545, 1.40373" \
+            "0.0454268, 0.136525, 0.274263, 0.50212, 0.956977", \
+            "0.0655438, 0.181355, 0.318327, 0.546088, 1.00097", \
+            "0.0818229, 0.250813, 0.413475, 0.638869, 1.09191", \
+            "0.092632, 0.317958, 0.534316, 0.799669, 1.24914", \
+            "0.0956616, 0.363284, 0.618577, 0.932461, 1.41063" \
           );
         }
         fall_transition (delay_hv_inv_1) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0204554, 0.134182, 0.318836, 0.626608, 1.24217", \
-            "0.0462425, 0.146211, 0.318826, 0.626612, 1.24216", \
-            "0.0824954, 0.21479, 0.357423, 0.632758, 1.24217", \
-            "0.131206, 0.309247, 0.474537, 0.709669, 1.25671", \
-            "0.173514, 0.389547, 0.580566, 0.824289, 1.32129" \
+            "0.0239072, 0.139241, 0.324283, 0.632708, 1.24958", \
+            "0.052354, 0.150283, 0.324279, 0.632711, 1.24958", \
+            "0.0917282, 0.218909, 0.361741, 0.638455, 1.24958", \
+            "0.144309, 0.314393, 0.478721, 0.714527, 1.26364", \
+            "0.189771, 0.395575, 0.585282, 0.828683, 1.32767" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0417111, 0.045597, 0.0467904, 0.0472815, 0.0475194", \
-            "0.0496761, 0.0467252, 0.0468222, 0.047151, 0.0474105", \
-            "0.0697846, 0.0590009, 0.0542373, 0.0516108, 0.0499296", \
-            "0.10508, 0.0869129, 0.0754386, 0.0668019, 0.0597399", \
-            "0.140972, 0.118027, 0.10138, 0.0872694, 0.0742371" \
+            "0.0502912, 0.0547734, 0.0561612, 0.0567471, 0.0570357", \
+            "0.0574571, 0.0553268, 0.0557895, 0.0563526, 0.0567771", \
+            "0.077045, 0.0671615, 0.0627795, 0.0604632, 0.0590529", \
+            "0.111931, 0.0947351, 0.0836346, 0.0753087, 0.068571", \
+            "0.147569, 0.125627, 0.109367, 0.0955572, 0.0828558" \
           );
         }
         fall_power (power_hv_inv_1) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "-0.017757, -0.013529, -0.0123159, -0.0118064, -0.0115279", \
-            "-0.0105158, -0.0124208, -0.0121065, -0.0117742, -0.0115348", \
-            "0.00957064, -8.17207e-05, -0.00434834, -0.0068073, -0.00855212", \
-            "0.044986, 0.0285035, 0.0174892, 0.00920774, 0.00221721", \
-            "0.080987, 0.0603825, 0.0442606, 0.0305086, 0.0176908" \
+            "-0.0184588, -0.0138234, -0.0124577, -0.0118737, -0.0115529", \
+            "-0.0120249, -0.0132112, -0.0125811, -0.0120559, -0.0116843", \
+            "0.00758248, -0.00130687, -0.00520586, -0.00738734, -0.00890017", \
+            "0.0426425, 0.0269381, 0.0162906, 0.00831405, 0.0016196", \
+            "0.0784292, 0.0586113, 0.0428535, 0.0294056, 0.0169045" \
           );
         }
       }

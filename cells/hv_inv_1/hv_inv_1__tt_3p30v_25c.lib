@@ -1,6 +1,6 @@
 /* unleak_hv_tt_3p30v_25c: written by signoff.charlib; regenerate, do not edit. */
 library (unleak_hv_tt_3p30v_25c) {
-  comment : "unleak 3.3 V thick-oxide cells at mos_tt 3.3 V 25 C (kit cornerMOShv), characterised with ngspice by signoff.charlib. Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
+  comment : "unleak 3.3 V thick-oxide cells at mos_tt 3.3 V 25 C (kit cornerMOShv), characterised with ngspice by signoff.charlib on the extracted netlist of each built cell (klayout-pex 2.5D, R and C). Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -57,24 +57,24 @@ library (unleak_hv_tt_3p30v_25c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1.63807;
+    cell_leakage_power : 1.6381;
     leakage_power () {
       when : "!A";
-      value : 0.393148;
+      value : 0.393164;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 1.63807;
+      value : 1.6381;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00653971;
-      rise_capacitance : 0.00653937;
-      fall_capacitance : 0.00654004;
+      capacitance : 0.0076334;
+      rise_capacitance : 0.00763328;
+      fall_capacitance : 0.00763351;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -82,7 +82,7 @@ library (unleak_hv_tt_3p30v_25c) {
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.2842;
+      max_capacitance : 0.2828;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,44 +92,44 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0322972, 0.103648, 0.210606, 0.387555, 0.740654", \
-            "0.0563204, 0.154341, 0.25993, 0.435823, 0.788374", \
-            "0.0903839, 0.229066, 0.363174, 0.539473, 0.88868", \
-            "0.135783, 0.321573, 0.493417, 0.711266, 1.06372", \
-            "0.175871, 0.397371, 0.599389, 0.850231, 1.24306" \
+            "0.0376076, 0.108135, 0.21548, 0.392822, 0.746549", \
+            "0.0637812, 0.158767, 0.264405, 0.44079, 0.794074", \
+            "0.100892, 0.234385, 0.367752, 0.544111, 0.894094", \
+            "0.149636, 0.328075, 0.498652, 0.716077, 1.06884", \
+            "0.192159, 0.404839, 0.605167, 0.855423, 1.24804" \
           );
         }
         rise_transition (delay_hv_inv_1) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0224954, 0.111219, 0.262624, 0.514968, 1.01966", \
-            "0.0430206, 0.12877, 0.264566, 0.51497, 1.01966", \
-            "0.0742992, 0.186522, 0.31011, 0.529816, 1.01966", \
-            "0.116206, 0.26331, 0.409138, 0.612094, 1.05082", \
-            "0.15301, 0.330219, 0.493175, 0.714999, 1.12427" \
+            "0.0248068, 0.115406, 0.26709, 0.519895, 1.02553", \
+            "0.0481656, 0.132186, 0.268759, 0.519905, 1.02553", \
+            "0.0819864, 0.190519, 0.313808, 0.534313, 1.02554", \
+            "0.126987, 0.267935, 0.413256, 0.616224, 1.05621", \
+            "0.16606, 0.335635, 0.49761, 0.719238, 1.1294" \
           );
         }
         cell_fall (delay_hv_inv_1) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.02832, 0.0939469, 0.190469, 0.350234, 0.669146", \
-            "0.0344003, 0.131282, 0.229269, 0.387973, 0.706229", \
-            "0.0325256, 0.170839, 0.303403, 0.470354, 0.785201", \
-            "0.0187677, 0.202366, 0.374992, 0.590188, 0.924813", \
-            "6.8957e-05, 0.217302, 0.420314, 0.670841, 1.05878" \
+            "0.0333034, 0.0981577, 0.195018, 0.355173, 0.674753", \
+            "0.0419255, 0.135694, 0.233538, 0.392713, 0.711711", \
+            "0.0430168, 0.176329, 0.308065, 0.474854, 0.790498", \
+            "0.0324287, 0.20919, 0.380498, 0.595225, 0.929911", \
+            "0.0160795, 0.225161, 0.426531, 0.676391, 1.06416" \
           );
         }
         fall_transition (delay_hv_inv_1) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0178847, 0.0917339, 0.218461, 0.429682, 0.852128", \
-            "0.0400446, 0.115306, 0.223408, 0.429683, 0.852131", \
-            "0.0740247, 0.179898, 0.284331, 0.456415, 0.852832", \
-            "0.120335, 0.265787, 0.395246, 0.5659, 0.908582", \
-            "0.161333, 0.3395, 0.490414, 0.68241, 1.00861" \
+            "0.0205355, 0.0952428, 0.222303, 0.434081, 0.857649", \
+            "0.0449689, 0.11789, 0.226893, 0.434084, 0.857648", \
+            "0.0817279, 0.183176, 0.287168, 0.460243, 0.858254", \
+            "0.131355, 0.269938, 0.398606, 0.569194, 0.913427", \
+            "0.175001, 0.3445, 0.49417, 0.686018, 1.01305" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0536677, 0.0565025, 0.0583097, 0.0592215, 0.0597584", \
-            "0.0739889, 0.0649955, 0.0622301, 0.0611767, 0.0607091", \
-            "0.119147, 0.0991855, 0.0870104, 0.0781793, 0.07125", \
-            "0.196349, 0.166825, 0.144073, 0.12374, 0.103896", \
-            "0.274202, 0.238879, 0.20849, 0.179088, 0.147306" \
+            "0.0635633, 0.0673375, 0.0694901, 0.0705758, 0.0712298", \
+            "0.0829561, 0.0750047, 0.0727271, 0.0720416, 0.0718628", \
+            "0.127482, 0.108638, 0.0969127, 0.0884783, 0.0819591", \
+            "0.204164, 0.175798, 0.153508, 0.133537, 0.114113", \
+            "0.281671, 0.24752, 0.217614, 0.188562, 0.157177" \
           );
         }
         fall_power (power_hv_inv_1) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "-0.0219805, -0.0183937, -0.0168033, -0.0160585, -0.0156307", \
-            "-0.00253379, -0.0103465, -0.012594, -0.0136302, -0.0142825", \
-            "0.0424594, 0.0233207, 0.011666, 0.00341144, -0.0032745", \
-            "0.119668, 0.0913542, 0.0684885, 0.0484785, 0.0293671", \
-            "0.197567, 0.163872, 0.133399, 0.103691, 0.0724731" \
+            "-0.0232044, -0.0189524, -0.0171104, -0.0162395, -0.0157358", \
+            "-0.00471436, -0.011582, -0.0134088, -0.0141596, -0.0145979", \
+            "0.0396607, 0.0215145, 0.0103222, 0.00243131, -0.00392068", \
+            "0.116373, 0.0890787, 0.0666752, 0.0470472, 0.0283292", \
+            "0.193944, 0.161288, 0.131279, 0.101952, 0.0711416" \
           );
         }
       }

@@ -1,4 +1,5 @@
-"""ngspice benches of the characterizer (ngspice 45 in batch mode, one thread per run).
+"""ngspice benches of the characterizer (ngspice 45 in batch mode, one thread per run), on the
+extracted netlist of the cell (signoff/charlib/netlist.py: devices, tie devices, R and C).
 
 One run per cell and corner holds every table point: a `.control` script that re-runs `tran` with
 `alter` of the load and of the input PULSE per point (unrolled here in Python); each `.meas` result is
@@ -94,11 +95,19 @@ def run_ngspice(deck: str, workdir: Path, name: str, expect: list[str],
     return out
 
 
+# The kit's resistor library, for the ptap1/ntap1 subcircuits of the extracted tie devices (each a fixed
+# resistor, the same in every section of cornerRES.lib; section res_typ is read).
+RES_LIB = "libs.tech/ngspice/models/cornerRES.lib"
+RES_SECTION = "res_typ"
+
+
 def header(corner: Corner, cell_text: str) -> str:
     model = kit.kit_file(corner.model_lib)
+    res = kit.kit_file(RES_LIB)
     return (f"* unleak characterisation bench, corner {corner.key} ({corner.model_section}, "
             f"{corner.vdd:g} V, {corner.temperature:g} C)\n"
             f".lib {model} {corner.model_section}\n"
+            f".lib {res} {RES_SECTION}\n"
             f".temp {corner.temperature:g}\n"
             f"{cell_text}")
 
@@ -211,17 +220,44 @@ def arc_control(points: list[Point], corner: Corner, th: Thresholds, negative: b
     return "\n".join(lines) + "\n"
 
 
-def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
-              th: Thresholds, negative: bool, drive: float, sim: dict, points: list[Point],
-              leakage: bool, body: dict[str, str] | None = None) -> str:
-    """Deck of a one-input cell. pins: input/output/supply/ground pin names; body: body port -> the
-    port it is tied to (the bench gives it that port's net)."""
+def leakage_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
+                 body: list[str] | None = None) -> str:
+    """Deck of the DC leakage of a one-input cell: an operating point with the input at each rail; keys
+    leak_i<state> (the supply source's current) and leak_y<state> (the output voltage). ``cell_text``:
+    the DC form of the extracted cell (netlist.spice_extracted with dc=True)."""
     v = corner.vdd
     pin_nets = {pins["input"]: "in", pins["output"]: "out", pins["supply"]: "vdd", pins["ground"]: "vss"}
-    for bp, tp in (body or {}).items():
-        if tp not in pin_nets:
-            raise CharError(f"{cell}: body port '{bp}' is tied to '{tp}', which has no bench net")
-        pin_nets[bp] = pin_nets[tp]
+    if len(pin_nets) != 4:
+        raise CharError(f"{cell}: input, output, supply and ground must be four different ports ({pins})")
+    for k, bp in enumerate(body or []):
+        if bp in pin_nets:
+            raise CharError(f"{cell}: body net '{bp}' is also a pin of the bench")
+        pin_nets[bp] = f"nbody{k}"
+    ctl = ["set num_threads=1", "set numdgt=10", proc.ngspice_bounds(proc.NGSPICE_POINTS_EXTRA).strip()]
+    for state, level in enumerate((0.0, v)):
+        ctl += [f"alter va dc = {_n(level)}", "op", f"let leak_i{state} = i(vdd)", f"let leak_y{state} = v(out)",
+                f"print leak_i{state}", f"print leak_y{state}", "destroy all"]
+    return (header(corner, cell_text)
+            + instance_line(ports, pin_nets, cell)
+            + f"VDD vdd 0 {_n(v)}\nVSS vss 0 0\nVA in 0 0\n"
+            + ".control\n" + "\n".join(ctl) + "\nquit\n.endc\n.end\n")
+
+
+def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
+              th: Thresholds, negative: bool, drive: float, sim: dict, points: list[Point],
+              leakage: bool, body: list[str] | None = None) -> str:
+    """Deck of a one-input cell (any number of stages inside; inverting or not). pins: input, output,
+    supply and ground port names as the cell text names them; body: the ports that are body nets of
+    the cell's tie devices (the substrate, a well): each gets a bench node of its own, joined to the
+    rest only through the cell's own ties."""
+    v = corner.vdd
+    pin_nets = {pins["input"]: "in", pins["output"]: "out", pins["supply"]: "vdd", pins["ground"]: "vss"}
+    if len(pin_nets) != 4:
+        raise CharError(f"{cell}: input, output, supply and ground must be four different ports ({pins})")
+    for k, bp in enumerate(body or []):
+        if bp in pin_nets:
+            raise CharError(f"{cell}: body net '{bp}' is also a pin of the bench")
+        pin_nets[bp] = f"nbody{k}"
     # `stop after N` halts an analysis at its N-th point: N = bound + 1 lets the bound through
     ctl = ["set num_threads=1", "set numdgt=10", proc.ngspice_bounds(point_bound(points, th, drive, sim) + 1).strip()]
     if leakage:

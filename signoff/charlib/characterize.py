@@ -1,10 +1,23 @@
 """Characterise one cell at one corner: NLDM tables, input capacitance, leakage, internal power and
-max_capacitance, from ngspice runs of the cell's CDL."""
+max_capacitance, from ngspice runs of the cell's extracted netlist (klayout-pex, RC: the layout's
+devices, tie devices, wire resistors and capacitors), so that the pin capacitances and delays are the
+layout's (the unleak specification, section "The library").
+
+The extracted netlist must pass the extraction gate (signoff/extract.py ``check_netlist``: the cell's
+.SUBCKT, a device, R and C on every signal net) before anything is simulated; a netlist without
+parasitics, such as the CDL, is refused. The CDL is read for the ports (each signal and supply port of
+the CDL must be a port of the extracted netlist) and the body ports; it is not simulated. Cells without
+logic (tap, fill) get area and supply pins only: their CDL is checked for the devices they may hold.
+
+A comb cell is any one-input, one-output cell whose Liberty function is its input or its inversion
+(an inverter, a buffer of two or more stages with inner nodes), of any drive and pin names.
+"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from signoff import extract
 from unleak.cdl import BODY_PORTS
 
 from . import bench, config, netlist, select
@@ -52,14 +65,50 @@ def _check_settled(res: dict[str, float], key: str, want_high: bool, vdd: float,
                         f"within {tol:.0%} of {vdd:g} V); raise the settle time in charlib.yaml")
 
 
-def characterize(cell: str, corner: Corner, work: Path, lef: Path | None = None,
-                 cdl: Path | None = None) -> CellResult:
-    s = config.setup()
+def extracted_circuit(cell: str, path: Path, cdl: netlist.Subckt, roles: list[str],
+                      cells_dir: Path | None = None) -> tuple[str, str, list[str], list[str], str]:
+    """(ngspice text, its DC form for the leakage, ports in order, body-net ports, one line on the
+    parasitics) of the extracted netlist ``path`` of ``cell``, after the extraction gate. ``roles``: the ports the bench drives (input,
+    output, supply, ground), each of which must be a port of the extracted netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{cell}: missing extracted netlist: {path}")
+    try:
+        line = extract.check_netlist(path.read_text(errors="replace"), cell, True, cells_dir or extract.CELLS)
+    except extract.ExtractError as e:
+        raise CharError(f"{cell}: not an extracted netlist ({path}): {e}") from None
+    ext = netlist.read_extracted(path, cell)
+    body = [p for p in ext.ports if p in set(ext.body_nets)]
+    signal_cdl = [p for p in cdl.ports if p not in set(netlist.body_ports(cdl)) | set(BODY_PORTS)]
+    lost = [p for p in signal_cdl if p not in ext.ports]
+    if lost:
+        raise CharError(f"{cell}: CDL port(s) {', '.join(lost)} not among the extracted netlist's ports "
+                        f"{ext.ports} ({path})")
+    extra = [p for p in ext.ports if p not in signal_cdl and p not in body]
+    if extra:
+        raise CharError(f"{cell}: extracted port(s) {', '.join(extra)} are neither CDL ports nor body nets of "
+                        f"a tie device ({path})")
+    for p in roles:
+        if p not in ext.ports:
+            raise CharError(f"{cell}: pin '{p}' is not a port of the extracted netlist {ext.ports} ({path})")
+    text = netlist.spice_extracted(ext, cell)
+    dc_text = netlist.spice_extracted(ext, cell, dc=True)
+    safe_ports = [netlist.safe(p) for p in ext.ports]
+    return text, dc_text, safe_ports, [netlist.safe(p) for p in body], line
+
+
+def characterize(cell: str, corner: Corner, work: Path, netlist_path: Path | None = None,
+                 lef: Path | None = None, cdl: Path | None = None, cells_dir: Path | None = None,
+                 library_yaml: Path | None = None) -> CellResult:
+    """One cell at one corner. ``netlist_path``: the cell's extracted netlist (required for a comb cell);
+    ``cells_dir``: the folder of the cells' CDL and LEF (default cells/); ``cdl``, ``lef``: other files
+    than those; ``library_yaml``: another cell list than config/library.yaml."""
+    s = config.setup(library_yaml=library_yaml)
     cs = config.cell_setup(cell, s)
     th = config.thresholds()
     supply, ground = config.supply_nets()
-    area = config.lef_area(cell, lef)
-    sub = netlist.read_cdl(cdl or config.cdl_path(cell), cell)
+    area = config.lef_area(cell, lef, cells_dir)
+    sub = netlist.read_cdl(cdl or config.cdl_path(cell, cells_dir), cell)
     for p in (supply, ground):
         if p not in sub.ports:
             raise CharError(f"{cell}: supply pin '{p}' not among the CDL ports {sub.ports}")
@@ -86,19 +135,25 @@ def characterize(cell: str, corner: Corner, work: Path, lef: Path | None = None,
     for p in (r.input, r.output):
         if p not in sub.ports:
             raise CharError(f"{cell}: pin '{p}' not among the CDL ports {sub.ports}")
+    if netlist_path is None:
+        raise CharError(f"{cell}: no extracted netlist given; a comb cell is characterised on its extracted netlist")
+    text, dc_text, ports, body, line = extracted_circuit(cell, netlist_path, sub, [r.input, r.output, supply, ground],
+                                                cells_dir)
+    r.notes.append(f"circuit: extracted netlist {netlist_path}; {line}")
     r.negative = unateness(r.function, r.input)
     drive = float(cs.get("drive", 1))
     sim = s["simulation"]
     r.slews = [float(x) for x in s["slew_index_ns"]]
     r.loads = config.load_index(cell, s)
-    pins = {"input": r.input, "output": r.output, "supply": supply, "ground": ground}
-    text = netlist.spice_subckt(sub)
-    body = netlist.body_ports(sub)
+    pins = {k: netlist.safe(v) for k, v in
+            (("input", r.input), ("output", r.output), ("supply", supply), ("ground", ground))}
     points = [bench.Point(sl, ld) for sl in r.slews for ld in r.loads]
-    deck = bench.comb_deck(cell, text, sub.ports, pins, corner, th, r.negative, drive, sim, points, leakage=True,
+    deck = bench.comb_deck(cell, text, ports, pins, corner, th, r.negative, drive, sim, points, leakage=False,
                            body=body)
-    res = bench.run_ngspice(deck, work, f"{cell}_{corner.key}_tables",
-                            bench.point_keys(len(points)) + list(bench.LEAK_KEYS))
+    res = bench.run_ngspice(deck, work, f"{cell}_{corner.key}_tables", bench.point_keys(len(points)))
+    # leakage: operating points of the DC form of the extracted cell (wire resistors as shorts)
+    res.update(bench.run_ngspice(bench.leakage_deck(cell, dc_text, ports, pins, corner, body), work,
+                                 f"{cell}_{corner.key}_leakage", list(bench.LEAK_KEYS)))
     v = corner.vdd
     tol = float(sim["settle_check"])
     start_high = r.negative  # output level with the input low
@@ -134,12 +189,12 @@ def characterize(cell: str, corner: Corner, work: Path, lef: Path | None = None,
         _check_settled(res, f"leak_y{state}", y_high, v, tol)
         when = f"!{r.input}" if state == 0 else r.input
         r.leakage[when] = -v * res[f"leak_i{state}"] * 1e12   # pW
-    r.max_capacitance = max_capacitance(r, text, sub.ports, pins, th, drive, sim, work, body)
+    r.max_capacitance = max_capacitance(r, text, ports, pins, th, drive, sim, work, body)
     return r
 
 
 def max_capacitance(r: CellResult, text: str, ports: list[str], pins: dict[str, str], th, drive: float,
-                    sim: dict, work: Path, body: dict[str, str]) -> float:
+                    sim: dict, work: Path, body: list[str]) -> float:
     """The largest load at which the slower output edge stays within max transition, with the input
     at the largest table slew (the specification's max transition). Found by rounds of simulations over
     a shrinking bracket that starts from the table."""

@@ -1,6 +1,7 @@
-"""Set-up of the characterizer: its own YAML (table indices, simulation settings, cells), the corners
-(config/corners.yaml), the supply nets (config/unleak.yaml, read through the deck's loader
-unleak.config.load) and the cell area (from the committed LEF)."""
+"""Set-up of the characterizer: its own YAML (table indices, simulation settings), the cells (kind,
+pins, function, drive: config/library.yaml), the corners (config/corners.yaml), the supply nets
+(config/unleak.yaml, read through the deck's loader unleak.config.load) and the cell area (from the
+committed LEF)."""
 from __future__ import annotations
 
 import re
@@ -135,16 +136,16 @@ def load_index(cell: str, s: dict | None = None) -> list[float]:
     return [base[0]] + [round(x * drive, 9) for x in base[1:]]
 
 
-def cdl_path(cell: str) -> Path:
-    p = CELLS_DIR / cell / f"{cell}.cdl"
+def cdl_path(cell: str, cells_dir: Path | None = None) -> Path:
+    p = (cells_dir or CELLS_DIR) / cell / f"{cell}.cdl"
     if not p.is_file():
         raise CharError(f"missing CDL: {p}")
     return p
 
 
-def lef_area(cell: str, lef: Path | None = None) -> float:
+def lef_area(cell: str, lef: Path | None = None, cells_dir: Path | None = None) -> float:
     """Cell area in um^2 from the SIZE of its MACRO in a LEF (default: the committed cells/<cell>/<cell>.lef)."""
-    lef = lef or CELLS_DIR / cell / f"{cell}.lef"
+    lef = lef or (cells_dir or CELLS_DIR) / cell / f"{cell}.lef"
     if not lef.is_file():
         raise CharError(f"no LEF for {cell} ({lef}): the cell area is unknown")
     text = lef.read_text()

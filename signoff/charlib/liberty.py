@@ -193,7 +193,8 @@ def library_group(corner: Corner, max_transition: float, supply: str, ground: st
     th = config.thresholds()
     lib = Group("library", [config.library_name(corner)])
     lib.add("comment", f"unleak 3.3 V thick-oxide cells at {corner.model_section} {num(corner.vdd)} V "
-            f"{num(corner.temperature)} C (kit cornerMOShv), characterised with ngspice by signoff.charlib. "
+            f"{num(corner.temperature)} C (kit cornerMOShv), characterised with ngspice by signoff.charlib on the "
+            "extracted netlist of each built cell (klayout-pex 2.5D, R and C). "
             "Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per "
             "transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. "
             "cell_leakage_power: the state that leaks most.", quote=True)

@@ -215,6 +215,49 @@ class Cell:
     ties: list[tuple[str, str, str]]    # (ptap1|ntap1, net 1, net 2) as the netlist names them
     body_ports: list[str]               # ports that are a tie device's second net (well, substrate)
 
+    @property
+    def dc_text(self) -> str:
+        """The DC form of text (``dc_form``), for the leakage."""
+        return dc_form(self.text)
+
+
+def dc_form(text: str) -> str:
+    """The subcircuit ``text`` (as ``cell_netlist`` writes it) for DC operating points: the parasitic
+    resistors taken as shorts (the nets each joins become one node, named by a port when one is among
+    them) and the capacitors dropped; device and tie lines kept with their nets renamed. At DC the
+    wire resistors carry only the leakage current, and the milliohm rail resistors of an extracted
+    netlist would limit ngspice's resolution of the supply current to steps of about 3e-14 A."""
+    lines = text.splitlines()
+    head = lines[0].split()
+    ports = head[2:]
+    parent: dict[str, str] = {}
+
+    def root(a: str) -> str:
+        while parent.get(a, a) != a:
+            a = parent[a]
+        return a
+
+    body = lines[1:-1]
+    for line in body:
+        w = line.split()
+        if w[0][0] == "R":            # parasitic resistors (ties are X calls here)
+            a, b = root(w[1]), root(w[2])
+            if a == b:
+                continue
+            if a in ports and b in ports:
+                raise ResimError(f"ports {a} and {b} are joined by parasitic resistors alone")
+            keep, drop = (a, b) if a in ports or (b not in ports and a < b) else (b, a)
+            parent[drop] = keep
+    out = [lines[0]]
+    for line in body:
+        w = line.split()
+        if w[0][0] in "RC":
+            continue
+        nets = 2 if len(w) == 4 and w[3] in TIE_DEVICES else 4
+        out.append(" ".join([w[0]] + [root(x) for x in w[1:1 + nets]] + w[1 + nets:]))
+    out.append(lines[-1])
+    return "\n".join(out) + "\n"
+
 
 def load_cell(path: Path, cell: str) -> Cell:
     ports, text, n, t = cell_netlist(path, cell)
@@ -298,13 +341,14 @@ def edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground:
 
 def leakage(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground: str, work: Path,
             name: str, timeout_s: float | None = None) -> dict[int, tuple[float, float]]:
-    """{input level 0/1: (power pW drawn from the supply, output voltage)} from a two-point DC sweep."""
+    """{input level 0/1: (power pW drawn from the supply, output voltage)} from a two-point DC sweep of
+    the cell's DC form (``dc_form``: parasitic resistors as shorts, capacitors left out)."""
     v = c.vdd
     roles = {pin_in: "nin", pin_out: "nout", supply: "nvdd", ground: "0"}
     src = f"Vsup nvdd 0 {v}\nVin nin 0 0\n"
     ctl = f"dc vin 0 {v} {v}\nwrdata {name}.txt i(vsup) v(nout)\n"
     n = proc.NGSPICE_POINTS_EXTRA
-    _run(_deck(c, cell.text, _call(cell, roles), src, ctl, n), work, name, n, timeout_s)
+    _run(_deck(c, cell.dc_text, _call(cell, roles), src, ctl, n), work, name, n, timeout_s)
     head, cols = _table(work / f"{name}.txt")
     if len(cols[0]) != 2:
         raise ResimError(f"{name}: wanted 2 DC points, got {len(cols[0])}")

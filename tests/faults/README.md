@@ -5,7 +5,7 @@ of a GDS, CDL, LEF, Liberty, SDC, DEF, Verilog model, extracted netlist or a gat
 gate fail (or, for the "just inside" variants, pass), and the helpers they share. None of them is used
 by the product code. Each copy script takes an input path and writes a new output path; the GDS scripts (through `_gds.py`),
 the ring scripts and the netlist insertions (through `_spice.py`) refuse to write over their input. One script changes behaviour instead of data:
-`charlib_faster_edge.py` runs the characterizer in its own process with the max_capacitance search's
+`charlib_faster_edge.py` runs the characterizer (on the extracted netlist it is given) in its own process with the max_capacitance search's
 choice of the slower output edge replaced by the faster one (a patch of the imported module in that
 process; the code on disk is not changed) and prints the figure it finds, which the test writes into a
 copy of the Liberty file.
