@@ -315,7 +315,7 @@ def functional_check(netlist: Path, cell: str, corner_key: str, liberty: Path, v
         out.append((level_ok(yv, c.vdd, want_high, lim),
                     f"DC {a}={level}: {y} = {yv:.4g} V, model wants {'1' if want_high else '0'}"))
     e = rb.edges(dut, c, a, y, cv.supply, cv.ground, slew_ns, load_pf, cv.th, work, f"func_{cell}_{corner_key}_tr",
-                 timeout_s=timeout_s)
+                 timeout_s=timeout_s, max_capacitance_pf=cv.max_capacitance())
     out.append((e.out_follows_input != inverting,
                 f"{a} rises then falls: {y} {'rises then falls' if e.out_follows_input else 'falls then rises'}, "
                 f"model {'inverts' if inverting else 'buffers'} (delays {e.delay_rise:.4g} / {e.delay_fall:.4g} ns)"))

@@ -280,6 +280,7 @@ class Simulations:
         require_parasitics(netlist, cell, cells_dir)
         t0 = cv.table("cell_rise")
         self.index_1, self.index_2 = list(t0.index_1), list(t0.index_2)
+        self.max_cap = cv.max_capacitance()   # scales the bench's hold times (signoff/resim/bench.py hold_ns)
         pts = self.lim["table_check"]["points"]
         if pts == "all":
             pts = [(i, j) for i in range(len(self.index_1)) for j in range(len(self.index_2))]
@@ -290,7 +291,8 @@ class Simulations:
             if not (0 <= i < len(self.index_1) and 0 <= j < len(self.index_2)):
                 raise CheckError(f"table point ({i}, {j}) outside the {len(self.index_1)}x{len(self.index_2)} tables")
             self.edges[(i, j)] = rbench.edges(self.dut, self.c, a, y, sup, gnd, self.index_1[i], self.index_2[j],
-                                              self.th, self.work, f"chk_{corner_key}_{i}_{j}")
+                                              self.th, self.work, f"chk_{corner_key}_{i}_{j}",
+                                              max_capacitance_pf=self.max_cap)
         self.leak = rbench.leakage(self.dut, self.c, a, y, sup, gnd, self.work, f"chk_{corner_key}_leak")
         self._maxcap: dict[float, rbench.Edges] = {}
 
@@ -307,7 +309,8 @@ class Simulations:
         if key not in self._maxcap:
             a, y, sup, gnd = self.pins
             self._maxcap[key] = rbench.edges(self.dut, self.c, a, y, sup, gnd, slew, load, self.th, self.work,
-                                             f"chk_{self.corner_key}_load{len(self._maxcap)}")
+                                             f"chk_{self.corner_key}_load{len(self._maxcap)}",
+                                             max_capacitance_pf=self.max_cap)
         return self._maxcap[key]
 
     def judge(self, liberty: Path) -> list:

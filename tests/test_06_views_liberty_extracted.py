@@ -155,7 +155,7 @@ def test_pin_capacitance_and_delay_written_are_the_extracted_ones(inv_net, tmp_p
 
     def bench(net: Path, i: int, j: int, tag: str) -> rb.Edges:
         return rb.edges(rb.load_cell(net, CELL), c, a, y, cv.supply, cv.ground, fall.index_1[i], fall.index_2[j],
-                        cv.th, tmp_path, tag)
+                        cv.th, tmp_path, tag, max_capacitance_pf=cv.max_capacitance())
 
     figures = []     # (what, Liberty, extracted bench, CDL bench, allowance function)
     ext, sch = bench(inv_net, *centre, "cap_ext"), bench(CDL, *centre, "cap_cdl")

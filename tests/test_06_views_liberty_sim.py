@@ -33,14 +33,15 @@ def committed(corner: str, cell: str = CELL) -> Path:
 
 
 COMB = library.names("comb")      # every comb cell of config/library.yaml
+CENTRAL_COMB = tuple(c for c in COMB if library.cells()[c].central)
 _SIMS: dict[tuple[str, str], lc.Simulations] = {}
 
 
 @pytest.fixture(scope="session")
 def pex(run_dir, tmp_path_factory) -> dict[str, Path]:
-    """The extracted netlists (klayout-pex 2.5D, RC) of every comb cell of the run folder, shared by the
-    workers (tests/cells_support.py extracted_cells)."""
-    return extracted_cells(run_dir, tmp_path_factory, COMB)
+    """The extracted netlists (klayout-pex 2.5D, RC) of the central comb cells of the run folder, shared
+    by the workers (tests/cells_support.py extracted_cells)."""
+    return extracted_cells(run_dir, tmp_path_factory, CENTRAL_COMB)
 
 
 def sims(corner: str, work: Path, net: Path, cell: str = CELL) -> lc.Simulations:
@@ -62,17 +63,18 @@ def judge(s: lc.Simulations, text: str, tmp_path: Path) -> list[lc.Finding]:
     return [f for f in s.judge(p) if not f.ok]
 
 
-def _per_cell_group(cell: str):
-    """hv_inv_1 shares its simulations with the copy tests below (group liberty_sim); every other comb
-    cell has a group of its own, so that the cells spread over the workers."""
-    return pytest.param(cell, marks=pytest.mark.xdist_group("liberty_sim" if cell == CELL else f"liberty_sim_{cell}"))
+def _grouped(cell: str, corner: str):
+    """hv_inv_1 shares its simulations with the copy tests below (group liberty_sim); every other cell
+    and corner has a group of its own, so that they spread over the workers."""
+    group = "liberty_sim" if cell == CELL else f"liberty_sim_{cell}_{corner}"
+    return pytest.param(cell, corner, marks=pytest.mark.xdist_group(group))
 
 
-@pytest.mark.parametrize("corner", list(config.corners()))
-@pytest.mark.parametrize("cell", [_per_cell_group(c) for c in COMB])
+@pytest.mark.parametrize("cell,corner", [_grouped(c, k) for c in CENTRAL_COMB for k in config.corners()])
 def test_committed_liberty_matches_independent_simulation(pex, sim_work, cell, corner):
-    """Every comb cell at both corners: every entry of its committed Liberty against the independent
-    bench on its extracted netlist, within the allowances of signoff/liberty_limits.yaml."""
+    """Every central comb cell (the unleak specification, section "The library": hv_inv_1, hv_buf_4,
+    hv_clkbuf_8) at both corners: every entry of its committed Liberty against the independent bench on
+    its extracted netlist, within the allowances of signoff/liberty_limits.yaml."""
     s = sims(corner, sim_work, pex[cell], cell)
     found = s.judge(committed(corner, cell))
     kinds = {f.what.split(" ")[0] for f in found}

@@ -162,7 +162,7 @@ def test_verilog_delay_just_past_and_just_inside_the_limit(extracted, tmp_path, 
     cv = CellView(read(lib), "hv_inv_1")
     a, y = cv.one_arc()
     e = rb.edges(rb.load_cell(extracted["hv_inv_1"], "hv_inv_1"), rb.corner("tt"), a, y, cv.supply, cv.ground,
-                 0.5, 0.02, cv.th, tmp_path, "verilog_point")
+                 0.5, 0.02, cv.th, tmp_path, "verilog_point", max_capacitance_pf=cv.max_capacitance())
     d = getattr(e, f"delay_{edge}")
     rel = float(resim.arc_limits()["rel"])
     at_limit = d / (1 - rel) if side == "model above simulation" else d / (1 + rel)

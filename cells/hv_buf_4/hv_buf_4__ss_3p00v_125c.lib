@@ -1,6 +1,6 @@
 /* unleak_hv_ss_3p00v_125c: written by signoff.charlib; regenerate, do not edit. */
 library (unleak_hv_ss_3p00v_125c) {
-  comment : "unleak 3.3 V thick-oxide cells at mos_ss 3 V 125 C (kit cornerMOShv), characterised with ngspice by signoff.charlib. Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
+  comment : "unleak 3.3 V thick-oxide cells at mos_ss 3 V 125 C (kit cornerMOShv), characterised with ngspice by signoff.charlib on the extracted netlist of each built cell (klayout-pex 2.5D, R and C). Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -57,24 +57,24 @@ library (unleak_hv_ss_3p00v_125c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 498.393;
+    cell_leakage_power : 498.508;
     leakage_power () {
       when : "!A";
-      value : 498.393;
+      value : 498.508;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 222.952;
+      value : 223.001;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00623331;
-      rise_capacitance : 0.00623299;
-      fall_capacitance : 0.00623363;
+      capacitance : 0.00741383;
+      rise_capacitance : 0.00741358;
+      fall_capacitance : 0.00741407;
       max_transition : 1.5;
     }
     pin (X) {
@@ -82,7 +82,7 @@ library (unleak_hv_ss_3p00v_125c) {
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.745;
+      max_capacitance : 0.7409;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,44 +92,44 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.175763, 0.316794, 0.485337, 0.76079, 1.30996", \
-            "0.221554, 0.361901, 0.53028, 0.805789, 1.35505", \
-            "0.300339, 0.444702, 0.612061, 0.886921, 1.43592", \
-            "0.380333, 0.535379, 0.703645, 0.977734, 1.52583", \
-            "0.436265, 0.600301, 0.770395, 1.04383, 1.59145" \
+            "0.204635, 0.348604, 0.518847, 0.795149, 1.34541", \
+            "0.249695, 0.393156, 0.563268, 0.839629, 1.38998", \
+            "0.334351, 0.479945, 0.648915, 0.92463, 1.47475", \
+            "0.422727, 0.578581, 0.748816, 1.02365, 1.57277", \
+            "0.485091, 0.649395, 0.821586, 1.09581, 1.64434" \
           );
         }
         rise_transition (delay_hv_buf_4) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.0387871, 0.187659, 0.41875, 0.813734, 1.60729", \
-            "0.0388158, 0.187842, 0.418795, 0.813738, 1.60729", \
-            "0.0483226, 0.192782, 0.419925, 0.813859, 1.6073", \
-            "0.0615728, 0.205277, 0.425461, 0.815533, 1.60749", \
-            "0.0724282, 0.217089, 0.431653, 0.818013, 1.6085" \
+            "0.0475879, 0.196364, 0.425965, 0.820646, 1.61554", \
+            "0.0476078, 0.19651, 0.426007, 0.82065, 1.61554", \
+            "0.0564535, 0.200916, 0.427087, 0.820795, 1.61554", \
+            "0.0714544, 0.214838, 0.433684, 0.822784, 1.61568", \
+            "0.0836596, 0.227506, 0.440746, 0.825694, 1.6169" \
           );
         }
         cell_fall (delay_hv_buf_4) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.208236, 0.345404, 0.490772, 0.71976, 1.17412", \
-            "0.25619, 0.392849, 0.538184, 0.767233, 1.22166", \
-            "0.348552, 0.487086, 0.631839, 0.860416, 1.31458", \
-            "0.456918, 0.604653, 0.751622, 0.980323, 1.4336", \
-            "0.542833, 0.698289, 0.847255, 1.07562, 1.52909" \
+            "0.239913, 0.380832, 0.529676, 0.760456, 1.21632", \
+            "0.287077, 0.427543, 0.576377, 0.807212, 1.26315", \
+            "0.383336, 0.523908, 0.672076, 0.902509, 1.35824", \
+            "0.498933, 0.648456, 0.799188, 1.02961, 1.48437", \
+            "0.590398, 0.747008, 0.899887, 1.13045, 1.58529" \
           );
         }
         fall_transition (delay_hv_buf_4) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.0412993, 0.163457, 0.335448, 0.636307, 1.24956", \
-            "0.041336, 0.163636, 0.335513, 0.636319, 1.24956", \
-            "0.0485637, 0.168116, 0.337054, 0.636699, 1.24959", \
-            "0.0607863, 0.181743, 0.345186, 0.640026, 1.25007", \
-            "0.0709108, 0.193805, 0.352199, 0.643733, 1.25205" \
+            "0.0515271, 0.174862, 0.346015, 0.645719, 1.25975", \
+            "0.0515429, 0.17501, 0.346079, 0.645728, 1.25975", \
+            "0.0578928, 0.178374, 0.347453, 0.646121, 1.25979", \
+            "0.0718292, 0.193438, 0.356631, 0.649819, 1.26029", \
+            "0.0832689, 0.206099, 0.364861, 0.654463, 1.26255" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.173729, 0.158288, 0.161048, 0.162894, 0.16392", \
-            "0.177063, 0.15927, 0.16166, 0.163791, 0.16518", \
-            "0.213944, 0.179663, 0.177108, 0.177579, 0.178548", \
-            "0.277594, 0.223357, 0.213693, 0.210369, 0.209448", \
-            "0.338789, 0.270016, 0.254509, 0.247413, 0.244077" \
+            "0.199689, 0.182102, 0.185034, 0.187209, 0.188493", \
+            "0.201437, 0.182141, 0.184713, 0.187155, 0.188805", \
+            "0.235789, 0.201405, 0.198875, 0.19962, 0.200892", \
+            "0.300429, 0.245027, 0.234889, 0.231522, 0.230757", \
+            "0.362656, 0.291932, 0.275596, 0.268173, 0.264819" \
           );
         }
         fall_power (power_hv_buf_4) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.226152, 0.202925, 0.203349, 0.203998, 0.204439", \
-            "0.228167, 0.203245, 0.203467, 0.204456, 0.205249", \
-            "0.259417, 0.222371, 0.218242, 0.217644, 0.217847", \
-            "0.318553, 0.264852, 0.253678, 0.249402, 0.24756", \
-            "0.37618, 0.310632, 0.293455, 0.285436, 0.281179" \
+            "0.270028, 0.242488, 0.242318, 0.242829, 0.243219", \
+            "0.270919, 0.242006, 0.241586, 0.242436, 0.243181", \
+            "0.298891, 0.259556, 0.254896, 0.254238, 0.254497", \
+            "0.359411, 0.302339, 0.290054, 0.285372, 0.283374", \
+            "0.417849, 0.34836, 0.329687, 0.321013, 0.316431" \
           );
         }
       }

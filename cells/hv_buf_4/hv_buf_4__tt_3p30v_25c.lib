@@ -1,6 +1,6 @@
 /* unleak_hv_tt_3p30v_25c: written by signoff.charlib; regenerate, do not edit. */
 library (unleak_hv_tt_3p30v_25c) {
-  comment : "unleak 3.3 V thick-oxide cells at mos_tt 3.3 V 25 C (kit cornerMOShv), characterised with ngspice by signoff.charlib. Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
+  comment : "unleak 3.3 V thick-oxide cells at mos_tt 3.3 V 25 C (kit cornerMOShv), characterised with ngspice by signoff.charlib on the extracted netlist of each built cell (klayout-pex 2.5D, R and C). Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -57,24 +57,24 @@ library (unleak_hv_tt_3p30v_25c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 6.9091;
+    cell_leakage_power : 6.94241;
     leakage_power () {
       when : "!A";
-      value : 6.9091;
+      value : 6.94241;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 3.14931;
+      value : 3.18198;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00653984;
-      rise_capacitance : 0.00653956;
-      fall_capacitance : 0.00654012;
+      capacitance : 0.00772038;
+      rise_capacitance : 0.0077202;
+      fall_capacitance : 0.00772055;
       max_transition : 1.5;
     }
     pin (X) {
@@ -82,7 +82,7 @@ library (unleak_hv_tt_3p30v_25c) {
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 1.176;
+      max_capacitance : 1.169;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,44 +92,44 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.130321, 0.221187, 0.329489, 0.506626, 0.859841", \
-            "0.171258, 0.261174, 0.368937, 0.545921, 0.899131", \
-            "0.224174, 0.320365, 0.427712, 0.603699, 0.956279", \
-            "0.272341, 0.377415, 0.485817, 0.6609, 1.01265", \
-            "0.300872, 0.413237, 0.524252, 0.699615, 1.05071" \
+            "0.150672, 0.243391, 0.352898, 0.53073, 0.884977", \
+            "0.191393, 0.283217, 0.392266, 0.569973, 0.924238", \
+            "0.250296, 0.347224, 0.455886, 0.632488, 0.98608", \
+            "0.304932, 0.410104, 0.519951, 0.695656, 1.04832", \
+            "0.338554, 0.45062, 0.563187, 0.738889, 1.09074" \
           );
         }
         rise_transition (delay_hv_buf_4) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.0275875, 0.121313, 0.267539, 0.518499, 1.02307", \
-            "0.0288409, 0.121808, 0.267668, 0.518515, 1.02307", \
-            "0.0386334, 0.128906, 0.270168, 0.519103, 1.02308", \
-            "0.0504021, 0.140763, 0.276218, 0.521507, 1.02398", \
-            "0.0600114, 0.151921, 0.284204, 0.52555, 1.02569" \
+            "0.0334982, 0.127318, 0.272612, 0.523576, 1.02959", \
+            "0.0337117, 0.12768, 0.272736, 0.523597, 1.02958", \
+            "0.0445263, 0.135045, 0.275548, 0.524218, 1.0296", \
+            "0.0575241, 0.147652, 0.282447, 0.527074, 1.03062", \
+            "0.0682569, 0.159541, 0.291014, 0.531193, 1.03226" \
           );
         }
         cell_fall (delay_hv_buf_4) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.141894, 0.234152, 0.334564, 0.494657, 0.813444", \
-            "0.19351, 0.284839, 0.384965, 0.544985, 0.863773", \
-            "0.278398, 0.374748, 0.475093, 0.634213, 0.952301", \
-            "0.38248, 0.486517, 0.588912, 0.747677, 1.06493", \
-            "0.467775, 0.578532, 0.684394, 0.843269, 1.15976" \
+            "0.161844, 0.256446, 0.359006, 0.520145, 0.840034", \
+            "0.212789, 0.306654, 0.408991, 0.570089, 0.89", \
+            "0.302478, 0.400016, 0.502401, 0.662602, 0.981813", \
+            "0.411954, 0.516563, 0.62146, 0.781568, 1.09981", \
+            "0.501754, 0.612723, 0.720954, 0.88109, 1.19866" \
           );
         }
         fall_transition (delay_hv_buf_4) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.0277287, 0.109869, 0.227521, 0.434478, 0.85575", \
-            "0.027957, 0.110368, 0.227717, 0.434519, 0.855753", \
-            "0.0375026, 0.11858, 0.231282, 0.435356, 0.855805", \
-            "0.0490509, 0.131853, 0.239589, 0.439097, 0.856991", \
-            "0.0587243, 0.144706, 0.249413, 0.44356, 0.858585" \
+            "0.0344052, 0.117223, 0.234231, 0.440566, 0.86294", \
+            "0.0344896, 0.117603, 0.234411, 0.440611, 0.862944", \
+            "0.0443459, 0.125567, 0.238064, 0.441508, 0.863015", \
+            "0.0570008, 0.139648, 0.247708, 0.446075, 0.864343", \
+            "0.0679452, 0.153016, 0.258014, 0.451048, 0.866169" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.234085, 0.201577, 0.203377, 0.205534, 0.207134", \
-            "0.254297, 0.214003, 0.212345, 0.213767, 0.215497", \
-            "0.338694, 0.269972, 0.25753, 0.253325, 0.252235", \
-            "0.472057, 0.373247, 0.347703, 0.334425, 0.327202", \
-            "0.59952, 0.478713, 0.442991, 0.421677, 0.408065" \
+            "0.266833, 0.230863, 0.232426, 0.234779, 0.236633", \
+            "0.282457, 0.240875, 0.23933, 0.241111, 0.24322", \
+            "0.366802, 0.29658, 0.283515, 0.279226, 0.278309", \
+            "0.501998, 0.400366, 0.373494, 0.359561, 0.352097", \
+            "0.631736, 0.506929, 0.469246, 0.446813, 0.432505" \
           );
         }
         fall_power (power_hv_buf_4) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.08, 0.2, 0.4, 0.8");
           values ( \
-            "0.296703, 0.259985, 0.258215, 0.257999, 0.257931", \
-            "0.312335, 0.269749, 0.266101, 0.265716, 0.265883", \
-            "0.391969, 0.324932, 0.31087, 0.30528, 0.302613", \
-            "0.519655, 0.427101, 0.399399, 0.385023, 0.376517", \
-            "0.643767, 0.532914, 0.49405, 0.471454, 0.456647" \
+            "0.350407, 0.308212, 0.305403, 0.304831, 0.304566", \
+            "0.362363, 0.315713, 0.311311, 0.310719, 0.310801", \
+            "0.441173, 0.370397, 0.355069, 0.348983, 0.346088", \
+            "0.570524, 0.473057, 0.443334, 0.427977, 0.418907", \
+            "0.696641, 0.579993, 0.538359, 0.514302, 0.498544" \
           );
         }
       }

@@ -1,6 +1,6 @@
 /* unleak_hv_ss_3p00v_125c: written by signoff.charlib; regenerate, do not edit. */
 library (unleak_hv_ss_3p00v_125c) {
-  comment : "unleak 3.3 V thick-oxide cells at mos_ss 3 V 125 C (kit cornerMOShv), characterised with ngspice by signoff.charlib. Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
+  comment : "unleak 3.3 V thick-oxide cells at mos_ss 3 V 125 C (kit cornerMOShv), characterised with ngspice by signoff.charlib on the extracted netlist of each built cell (klayout-pex 2.5D, R and C). Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -57,24 +57,24 @@ library (unleak_hv_ss_3p00v_125c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1058.36;
+    cell_leakage_power : 1058.61;
     leakage_power () {
       when : "!A";
-      value : 1058.36;
+      value : 1058.61;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 442.681;
+      value : 442.798;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0122266;
-      rise_capacitance : 0.0122255;
-      fall_capacitance : 0.0122277;
+      capacitance : 0.0143797;
+      rise_capacitance : 0.0143792;
+      fall_capacitance : 0.0143801;
       max_transition : 1.5;
     }
     pin (X) {
@@ -82,7 +82,7 @@ library (unleak_hv_ss_3p00v_125c) {
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 1.602;
+      max_capacitance : 1.594;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,44 +92,44 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.179699, 0.319287, 0.47729, 0.733259, 1.24326", \
-            "0.225857, 0.364965, 0.522863, 0.778889, 1.28896", \
-            "0.309908, 0.452999, 0.610171, 0.865627, 1.37544", \
-            "0.400498, 0.555187, 0.71417, 0.969088, 1.47804", \
-            "0.467708, 0.631766, 0.793307, 1.0479, 1.55644" \
+            "0.209867, 0.352816, 0.513085, 0.770172, 1.28151", \
+            "0.25501, 0.397546, 0.557729, 0.814869, 1.32628", \
+            "0.343895, 0.48843, 0.647783, 0.904386, 1.41556", \
+            "0.442093, 0.597689, 0.759217, 1.01526, 1.5255", \
+            "0.515189, 0.679557, 0.843764, 1.0996, 1.60939" \
           );
         }
         rise_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0404563, 0.180482, 0.392964, 0.758475, 1.49513", \
-            "0.0404107, 0.180638, 0.393005, 0.75848, 1.49513", \
-            "0.0499063, 0.185658, 0.394301, 0.758676, 1.49513", \
-            "0.0638142, 0.199451, 0.400892, 0.760695, 1.49536", \
-            "0.0748257, 0.21205, 0.408067, 0.763643, 1.49642" \
+            "0.0491103, 0.189591, 0.400688, 0.765772, 1.5039", \
+            "0.0491172, 0.189731, 0.400731, 0.765779, 1.5039", \
+            "0.0578101, 0.194055, 0.401966, 0.766001, 1.50391", \
+            "0.0733256, 0.209169, 0.40969, 0.768446, 1.50411", \
+            "0.0857707, 0.222524, 0.417787, 0.771943, 1.50544" \
           );
         }
         cell_fall (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.200198, 0.343288, 0.501787, 0.7562, 1.26251", \
-            "0.248179, 0.39073, 0.549177, 0.803669, 1.31008", \
-            "0.336538, 0.481089, 0.638617, 0.892525, 1.39867", \
-            "0.435717, 0.588867, 0.747468, 1.00111, 1.50629", \
-            "0.511364, 0.672328, 0.831916, 1.08485, 1.59003" \
+            "0.229568, 0.376654, 0.538115, 0.794284, 1.30286", \
+            "0.276926, 0.423513, 0.584939, 0.841177, 1.34984", \
+            "0.369213, 0.516188, 0.676665, 0.932377, 1.44082", \
+            "0.474978, 0.630286, 0.792315, 1.04761, 1.55502", \
+            "0.555835, 0.718228, 0.881438, 1.13638, 1.64363" \
           );
         }
         fall_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0384523, 0.172322, 0.367498, 0.705766, 1.39074", \
-            "0.0384538, 0.172487, 0.367549, 0.705773, 1.39074", \
-            "0.0456413, 0.176893, 0.368822, 0.706034, 1.39076", \
-            "0.0574524, 0.18909, 0.375484, 0.708729, 1.39106", \
-            "0.067424, 0.200353, 0.381137, 0.711724, 1.39286" \
+            "0.0481172, 0.183163, 0.377329, 0.71569, 1.40356", \
+            "0.0481228, 0.18332, 0.377386, 0.715696, 1.40356", \
+            "0.0546842, 0.186903, 0.378608, 0.715977, 1.40358", \
+            "0.0680125, 0.200576, 0.386351, 0.718954, 1.40387", \
+            "0.0791567, 0.212442, 0.393121, 0.722647, 1.40586" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.369221, 0.323994, 0.326868, 0.329226, 0.33063", \
-            "0.37459, 0.32595, 0.328422, 0.331317, 0.333333", \
-            "0.447334, 0.367298, 0.360405, 0.359985, 0.360894", \
-            "0.575407, 0.454865, 0.434001, 0.42621, 0.423264", \
-            "0.697414, 0.547674, 0.515175, 0.500097, 0.492453" \
+            "0.415153, 0.368519, 0.372033, 0.375021, 0.37686", \
+            "0.418084, 0.368613, 0.371604, 0.37506, 0.377493", \
+            "0.485306, 0.407382, 0.400911, 0.401133, 0.402621", \
+            "0.615858, 0.494867, 0.473472, 0.465798, 0.463191", \
+            "0.739922, 0.588084, 0.554376, 0.538878, 0.531357" \
           );
         }
         fall_power (power_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.43178, 0.391013, 0.394559, 0.397524, 0.399563", \
-            "0.436027, 0.391579, 0.394743, 0.398512, 0.401367", \
-            "0.498648, 0.428673, 0.422747, 0.423401, 0.425289", \
-            "0.614023, 0.511274, 0.491189, 0.484486, 0.482544", \
-            "0.727566, 0.601256, 0.569189, 0.554872, 0.548149" \
+            "0.510502, 0.464077, 0.46731, 0.470454, 0.472704", \
+            "0.51319, 0.463567, 0.46624, 0.470125, 0.473147", \
+            "0.570955, 0.498215, 0.491806, 0.492626, 0.494808", \
+            "0.688494, 0.580819, 0.559305, 0.552219, 0.550276", \
+            "0.803564, 0.670989, 0.636823, 0.621682, 0.614657" \
           );
         }
       }

@@ -1,6 +1,6 @@
 /* unleak_hv_tt_3p30v_25c: written by signoff.charlib; regenerate, do not edit. */
 library (unleak_hv_tt_3p30v_25c) {
-  comment : "unleak 3.3 V thick-oxide cells at mos_tt 3.3 V 25 C (kit cornerMOShv), characterised with ngspice by signoff.charlib. Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
+  comment : "unleak 3.3 V thick-oxide cells at mos_tt 3.3 V 25 C (kit cornerMOShv), characterised with ngspice by signoff.charlib on the extracted netlist of each built cell (klayout-pex 2.5D, R and C). Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -57,24 +57,24 @@ library (unleak_hv_tt_3p30v_25c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 14.6559;
+    cell_leakage_power : 14.7428;
     leakage_power () {
       when : "!A";
-      value : 14.6559;
+      value : 14.7428;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 6.20256;
+      value : 6.28987;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0128427;
-      rise_capacitance : 0.0128418;
-      fall_capacitance : 0.0128435;
+      capacitance : 0.0149956;
+      rise_capacitance : 0.0149954;
+      fall_capacitance : 0.0149958;
       max_transition : 1.5;
     }
     pin (X) {
@@ -82,7 +82,7 @@ library (unleak_hv_tt_3p30v_25c) {
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 2.527;
+      max_capacitance : 2.504;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,44 +92,44 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.133345, 0.223799, 0.325475, 0.490149, 0.818296", \
-            "0.175676, 0.265256, 0.366544, 0.531116, 0.859263", \
-            "0.235515, 0.331789, 0.433091, 0.596795, 0.924337", \
-            "0.296197, 0.401808, 0.504933, 0.66803, 0.994828", \
-            "0.337792, 0.450945, 0.557255, 0.720866, 1.04708" \
+            "0.15489, 0.24765, 0.351095, 0.51673, 0.846163", \
+            "0.196424, 0.288444, 0.391561, 0.557114, 0.886564", \
+            "0.26162, 0.358846, 0.462015, 0.626654, 0.955478", \
+            "0.328177, 0.433996, 0.539142, 0.703296, 1.03135", \
+            "0.374482, 0.48744, 0.595782, 0.760246, 1.08759" \
           );
         }
         rise_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0291846, 0.117522, 0.25188, 0.484151, 0.952792", \
-            "0.0299149, 0.117931, 0.252008, 0.484172, 0.952793", \
-            "0.0402336, 0.125584, 0.254928, 0.484879, 0.952823", \
-            "0.0523109, 0.138352, 0.261966, 0.48769, 0.95375", \
-            "0.0622153, 0.150156, 0.270752, 0.492086, 0.955473" \
+            "0.0349677, 0.123977, 0.257488, 0.489637, 0.959891", \
+            "0.0349827, 0.124302, 0.257622, 0.489664, 0.959891", \
+            "0.0460653, 0.132059, 0.260871, 0.490436, 0.959926", \
+            "0.0592224, 0.145402, 0.268854, 0.493898, 0.961055", \
+            "0.0699301, 0.157786, 0.278183, 0.498486, 0.962797" \
           );
         }
         cell_fall (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.137274, 0.23371, 0.343509, 0.521491, 0.876473", \
-            "0.188342, 0.28371, 0.39312, 0.571021, 0.926022", \
-            "0.267948, 0.368237, 0.477205, 0.654001, 1.00828", \
-            "0.361335, 0.46944, 0.579176, 0.755144, 1.10839", \
-            "0.434912, 0.549804, 0.662335, 0.837956, 1.19037" \
+            "0.156184, 0.255334, 0.367054, 0.546223, 0.903014", \
+            "0.206698, 0.304945, 0.416352, 0.595467, 0.952295", \
+            "0.290764, 0.392708, 0.503663, 0.68167, 1.03777", \
+            "0.389225, 0.498141, 0.61043, 0.787777, 1.14272", \
+            "0.466943, 0.582243, 0.697323, 0.874141, 1.22834" \
           );
         }
         fall_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0257919, 0.115995, 0.249785, 0.482212, 0.952165", \
-            "0.026005, 0.11646, 0.249935, 0.48224, 0.952167", \
-            "0.0353698, 0.124118, 0.252786, 0.482825, 0.952193", \
-            "0.0465511, 0.136512, 0.259455, 0.485821, 0.953212", \
-            "0.0559662, 0.148851, 0.268307, 0.489666, 0.954633" \
+            "0.0321236, 0.123219, 0.256256, 0.489059, 0.961762", \
+            "0.0322229, 0.123619, 0.256421, 0.489088, 0.961765", \
+            "0.0419868, 0.131236, 0.259504, 0.489727, 0.961796", \
+            "0.0542742, 0.144329, 0.267517, 0.493329, 0.962886", \
+            "0.0647888, 0.157167, 0.276797, 0.497494, 0.96444" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.502705, 0.41654, 0.415675, 0.417404, 0.418925", \
-            "0.538413, 0.440359, 0.434108, 0.434838, 0.436659", \
-            "0.706936, 0.552821, 0.525512, 0.515315, 0.511418", \
-            "0.971701, 0.757712, 0.704289, 0.676583, 0.660881", \
-            "1.22426, 0.966704, 0.892439, 0.849014, 0.821017" \
+            "0.558426, 0.470208, 0.469679, 0.471936, 0.473923", \
+            "0.586908, 0.489507, 0.484018, 0.485539, 0.488034", \
+            "0.754724, 0.601047, 0.57323, 0.563211, 0.559736", \
+            "1.02289, 0.80667, 0.751387, 0.722931, 0.707022", \
+            "1.27944, 1.01729, 0.939919, 0.894967, 0.866042" \
           );
         }
         fall_power (power_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.568464, 0.501601, 0.501583, 0.503398, 0.504853", \
-            "0.600311, 0.520742, 0.516462, 0.517984, 0.520106", \
-            "0.756652, 0.627896, 0.602516, 0.593612, 0.590402", \
-            "1.0086, 0.829059, 0.776393, 0.749545, 0.734584", \
-            "1.25331, 1.03748, 0.963033, 0.919613, 0.891906" \
+            "0.664152, 0.590478, 0.589569, 0.591272, 0.592733", \
+            "0.690211, 0.606104, 0.601291, 0.602874, 0.605143", \
+            "0.845853, 0.712224, 0.685285, 0.675908, 0.672592", \
+            "1.10044, 0.913473, 0.857974, 0.82985, 0.81425", \
+            "1.34899, 1.12326, 1.04465, 0.999108, 0.970116" \
           );
         }
       }

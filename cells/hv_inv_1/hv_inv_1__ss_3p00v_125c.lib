@@ -72,9 +72,9 @@ library (unleak_hv_ss_3p00v_125c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0073267;
-      rise_capacitance : 0.00732661;
-      fall_capacitance : 0.0073268;
+      capacitance : 0.00732636;
+      rise_capacitance : 0.00732616;
+      fall_capacitance : 0.00732655;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -82,7 +82,7 @@ library (unleak_hv_ss_3p00v_125c) {
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.1783;
+      max_capacitance : 0.1782;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,9 +92,9 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0494794, 0.159187, 0.325539, 0.600775, 1.15021", \
-            "0.0772331, 0.20626, 0.371781, 0.647047, 1.19667", \
-            "0.111732, 0.29106, 0.471647, 0.744546, 1.29244", \
+            "0.0494794, 0.159187, 0.325515, 0.600743, 1.15018", \
+            "0.0772331, 0.20626, 0.371781, 0.647045, 1.19666", \
+            "0.111732, 0.29106, 0.471649, 0.744545, 1.29244", \
             "0.153364, 0.38781, 0.62013, 0.913809, 1.45765", \
             "0.187142, 0.464212, 0.733317, 1.07473, 1.62689" \
           );
@@ -103,9 +103,9 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0323835, 0.18161, 0.419993, 0.817313, 1.61197", \
-            "0.0607614, 0.189398, 0.42, 0.817318, 1.61197", \
-            "0.0976963, 0.249875, 0.445636, 0.818307, 1.61197", \
+            "0.0323835, 0.181615, 0.420012, 0.817329, 1.61197", \
+            "0.0607614, 0.189403, 0.420008, 0.817331, 1.61198", \
+            "0.0976963, 0.249875, 0.445641, 0.818304, 1.61198", \
             "0.148098, 0.336106, 0.542307, 0.872482, 1.61498", \
             "0.19151, 0.411045, 0.64114, 0.962544, 1.65633" \
           );
@@ -114,9 +114,9 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0454268, 0.136525, 0.274263, 0.50212, 0.956977", \
-            "0.0655438, 0.181355, 0.318327, 0.546088, 1.00097", \
-            "0.0818229, 0.250813, 0.413475, 0.638869, 1.09191", \
+            "0.0454268, 0.13652, 0.27423, 0.502087, 0.95694", \
+            "0.0655438, 0.181351, 0.318319, 0.546081, 1.00096", \
+            "0.0818229, 0.250813, 0.413473, 0.638868, 1.09191", \
             "0.092632, 0.317958, 0.534316, 0.799669, 1.24914", \
             "0.0956616, 0.363284, 0.618577, 0.932461, 1.41063" \
           );
@@ -125,9 +125,9 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0239072, 0.139241, 0.324283, 0.632708, 1.24958", \
-            "0.052354, 0.150283, 0.324279, 0.632711, 1.24958", \
-            "0.0917282, 0.218909, 0.361741, 0.638455, 1.24958", \
+            "0.0239072, 0.139244, 0.324299, 0.632719, 1.24958", \
+            "0.052354, 0.15029, 0.324294, 0.632714, 1.24958", \
+            "0.0917282, 0.218909, 0.361746, 0.638463, 1.24958", \
             "0.144309, 0.314393, 0.478721, 0.714527, 1.26364", \
             "0.189771, 0.395575, 0.585282, 0.828683, 1.32767" \
           );
@@ -139,9 +139,9 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0502912, 0.0547734, 0.0561612, 0.0567471, 0.0570357", \
-            "0.0574571, 0.0553268, 0.0557895, 0.0563526, 0.0567771", \
-            "0.077045, 0.0671615, 0.0627795, 0.0604632, 0.0590529", \
+            "0.0502912, 0.0547696, 0.0561474, 0.0567306, 0.0570144", \
+            "0.0574571, 0.0553264, 0.0557856, 0.0563499, 0.0567738", \
+            "0.077045, 0.0671615, 0.0627798, 0.0604632, 0.0590529", \
             "0.111931, 0.0947351, 0.0836346, 0.0753087, 0.068571", \
             "0.147569, 0.125627, 0.109367, 0.0955572, 0.0828558" \
           );
@@ -150,9 +150,9 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "-0.0184588, -0.0138234, -0.0124577, -0.0118737, -0.0115529", \
-            "-0.0120249, -0.0132112, -0.0125811, -0.0120559, -0.0116843", \
-            "0.00758248, -0.00130687, -0.00520586, -0.00738734, -0.00890017", \
+            "-0.0184588, -0.0138144, -0.0123792, -0.0118004, -0.0114793", \
+            "-0.0120249, -0.0132093, -0.0125672, -0.012045, -0.0116711", \
+            "0.00758248, -0.00130687, -0.00520372, -0.00738532, -0.00890003", \
             "0.0426425, 0.0269381, 0.0162906, 0.00831405, 0.0016196", \
             "0.0784292, 0.0586113, 0.0428535, 0.0294056, 0.0169045" \
           );

@@ -57,24 +57,24 @@ library (unleak_hv_tt_3p30v_25c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1.6381;
+    cell_leakage_power : 1.63812;
     leakage_power () {
       when : "!A";
-      value : 0.393164;
+      value : 0.393166;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 1.6381;
+      value : 1.63812;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0076334;
-      rise_capacitance : 0.00763328;
-      fall_capacitance : 0.00763351;
+      capacitance : 0.00763303;
+      rise_capacitance : 0.0076328;
+      fall_capacitance : 0.00763326;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -82,7 +82,7 @@ library (unleak_hv_tt_3p30v_25c) {
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.2828;
+      max_capacitance : 0.2827;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,9 +92,9 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0376076, 0.108135, 0.21548, 0.392822, 0.746549", \
-            "0.0637812, 0.158767, 0.264405, 0.44079, 0.794074", \
-            "0.100892, 0.234385, 0.367752, 0.544111, 0.894094", \
+            "0.0376076, 0.108135, 0.215456, 0.392792, 0.746513", \
+            "0.0637812, 0.158768, 0.264402, 0.440787, 0.794067", \
+            "0.100892, 0.234385, 0.367751, 0.54411, 0.894094", \
             "0.149636, 0.328075, 0.498652, 0.716077, 1.06884", \
             "0.192159, 0.404839, 0.605167, 0.855423, 1.24804" \
           );
@@ -103,9 +103,9 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0248068, 0.115406, 0.26709, 0.519895, 1.02553", \
-            "0.0481656, 0.132186, 0.268759, 0.519905, 1.02553", \
-            "0.0819864, 0.190519, 0.313808, 0.534313, 1.02554", \
+            "0.0248068, 0.115413, 0.267107, 0.519909, 1.02554", \
+            "0.0481656, 0.13219, 0.268796, 0.519916, 1.02554", \
+            "0.0819864, 0.190519, 0.313817, 0.53432, 1.02554", \
             "0.126987, 0.267935, 0.413256, 0.616224, 1.05621", \
             "0.16606, 0.335635, 0.49761, 0.719238, 1.1294" \
           );
@@ -114,9 +114,9 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0333034, 0.0981577, 0.195018, 0.355173, 0.674753", \
-            "0.0419255, 0.135694, 0.233538, 0.392713, 0.711711", \
-            "0.0430168, 0.176329, 0.308065, 0.474854, 0.790498", \
+            "0.0333034, 0.098154, 0.194996, 0.355145, 0.674722", \
+            "0.0419255, 0.135693, 0.233537, 0.392708, 0.711705", \
+            "0.0430168, 0.176329, 0.308063, 0.474854, 0.790498", \
             "0.0324287, 0.20919, 0.380498, 0.595225, 0.929911", \
             "0.0160795, 0.225161, 0.426531, 0.676391, 1.06416" \
           );
@@ -125,9 +125,9 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0205355, 0.0952428, 0.222303, 0.434081, 0.857649", \
-            "0.0449689, 0.11789, 0.226893, 0.434084, 0.857648", \
-            "0.0817279, 0.183176, 0.287168, 0.460243, 0.858254", \
+            "0.0205355, 0.0952515, 0.222326, 0.434094, 0.857654", \
+            "0.0449689, 0.1179, 0.226916, 0.434095, 0.857658", \
+            "0.0817279, 0.183176, 0.287183, 0.460248, 0.858253", \
             "0.131355, 0.269938, 0.398606, 0.569194, 0.913427", \
             "0.175001, 0.3445, 0.49417, 0.686018, 1.01305" \
           );
@@ -139,9 +139,9 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "0.0635633, 0.0673375, 0.0694901, 0.0705758, 0.0712298", \
-            "0.0829561, 0.0750047, 0.0727271, 0.0720416, 0.0718628", \
-            "0.127482, 0.108638, 0.0969127, 0.0884783, 0.0819591", \
+            "0.0635633, 0.0673287, 0.069466, 0.070553, 0.0711968", \
+            "0.0829561, 0.0750023, 0.0727168, 0.0720314, 0.0718572", \
+            "0.127482, 0.108638, 0.0969141, 0.0884779, 0.0819581", \
             "0.204164, 0.175798, 0.153508, 0.133537, 0.114113", \
             "0.281671, 0.24752, 0.217614, 0.188562, 0.157177" \
           );
@@ -150,9 +150,9 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.02, 0.05, 0.1, 0.2");
           values ( \
-            "-0.0232044, -0.0189524, -0.0171104, -0.0162395, -0.0157358", \
-            "-0.00471436, -0.011582, -0.0134088, -0.0141596, -0.0145979", \
-            "0.0396607, 0.0215145, 0.0103222, 0.00243131, -0.00392068", \
+            "-0.0232044, -0.0189434, -0.0170244, -0.0161499, -0.0156458", \
+            "-0.00471436, -0.0115802, -0.0133875, -0.0141428, -0.0145858", \
+            "0.0396607, 0.0215145, 0.0103248, 0.00243417, -0.00392008", \
             "0.116373, 0.0890787, 0.0666752, 0.0470472, 0.0283292", \
             "0.193944, 0.161288, 0.131279, 0.101952, 0.0711416" \
           );

@@ -106,6 +106,8 @@ def run_jobs(cells: list[str], corners: list[str], kinds: dict[str, str], netlis
     """Extractions and characterisations on one pool of ``jobs`` processes. ``report(line)`` gets one
     line per finished job ('extract CELL S s' or 'CELL CORNER S s')."""
     pex = work / "pex"
+    # the largest drives first: their extraction and characterisation take longest
+    cells = sorted(cells, key=lambda c: -float(config.cell_setup(c).get("drive", 0)))
     todo_extract = [c for c in cells if kinds[c] == "comb" and c not in netlists]
     ctx = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx) as ex:

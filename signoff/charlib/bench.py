@@ -36,6 +36,9 @@ from unleak import kit
 from .config import CharError, Corner, Thresholds
 
 NGSPICE = "ngspice"
+# ngspice's KLU sparse solver: on hv_clkbuf_8's extracted netlist (about 1300 elements) a deck of five
+# table points ran in 21 s with it and 34 s without, the figures 0.13 ps or less apart.
+SOLVER = "klu"
 RESULT = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -141,10 +144,19 @@ def settle_ns(load_pf: float, drive: float, sim: dict) -> float:
                float(sim["settle_tau"]) * float(sim["r_est_kohm"]) / drive * (load_pf + 0.01))
 
 
-def tran_step_ns(ramp_ns: float, sim: dict) -> float:
-    """ngspice tran step (also its largest internal step): a fraction of the input ramp, within bounds."""
+def output_transition_floor_ns(load_pf: float, drive: float, sim: dict) -> float:
+    """A deliberately low estimate of the output's 20-80 % transition at ``load_pf``: ln 4 x r_low_kohm /
+    drive x load (an RC with a low estimate of the output resistance)."""
+    return math.log(4.0) * float(sim["r_low_kohm"]) / drive * load_pf
+
+
+def tran_step_ns(ramp_ns: float, sim: dict, out_floor_ns: float = 0.0) -> float:
+    """ngspice tran step (also its largest internal step): a fraction of the input ramp or of the output
+    transition's low estimate, whichever allows the larger step, within bounds. The output moves no
+    faster than its estimate, and the input ramp is a straight line whose corners are breakpoints."""
     lo, hi = float(sim["tstep_min_ps"]) * 1e-3, float(sim["tstep_max_ps"]) * 1e-3
-    return min(hi, max(lo, ramp_ns / float(sim["steps_per_ramp"])))
+    step = max(ramp_ns / float(sim["steps_per_ramp"]), out_floor_ns / float(sim["steps_per_output"]))
+    return min(hi, max(lo, step))
 
 
 def _n(x: float) -> str:
@@ -172,7 +184,7 @@ class Window:
 def window(pt: Point, th: Thresholds, drive: float, sim: dict) -> Window:
     t0 = float(sim["start_ns"])
     ramp = pt.slew / (th.upper - th.lower)
-    step = tran_step_ns(ramp, sim)
+    step = tran_step_ns(ramp, sim, output_transition_floor_ns(pt.load, drive, sim))
     hold = ramp + settle_ns(pt.load, drive, sim)
     t_mid = t0 + ramp + hold
     return Window(ramp, step, hold, t_mid, t_mid + ramp + hold)
@@ -233,7 +245,7 @@ def leakage_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, st
         if bp in pin_nets:
             raise CharError(f"{cell}: body net '{bp}' is also a pin of the bench")
         pin_nets[bp] = f"nbody{k}"
-    ctl = ["set num_threads=1", "set numdgt=10", proc.ngspice_bounds(proc.NGSPICE_POINTS_EXTRA).strip()]
+    ctl = ["set num_threads=1", "set numdgt=10", f"option {SOLVER}", proc.ngspice_bounds(proc.NGSPICE_POINTS_EXTRA).strip()]
     for state, level in enumerate((0.0, v)):
         ctl += [f"alter va dc = {_n(level)}", "op", f"let leak_i{state} = i(vdd)", f"let leak_y{state} = v(out)",
                 f"print leak_i{state}", f"print leak_y{state}", "destroy all"]
@@ -259,7 +271,8 @@ def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str],
             raise CharError(f"{cell}: body net '{bp}' is also a pin of the bench")
         pin_nets[bp] = f"nbody{k}"
     # `stop after N` halts an analysis at its N-th point: N = bound + 1 lets the bound through
-    ctl = ["set num_threads=1", "set numdgt=10", proc.ngspice_bounds(point_bound(points, th, drive, sim) + 1).strip()]
+    ctl = ["set num_threads=1", "set numdgt=10", f"option {SOLVER}",
+           proc.ngspice_bounds(point_bound(points, th, drive, sim) + 1).strip()]
     if leakage:
         for state, (v1, v2) in enumerate(((0.0, v), (v, 0.0))):
             ctl += [f"alter @va[pulse] = [ {_n(v1)} {_n(v2)} 1 1n 1n 1n 100 ]", "op",

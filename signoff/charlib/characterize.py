@@ -197,7 +197,10 @@ def max_capacitance(r: CellResult, text: str, ports: list[str], pins: dict[str, 
                     sim: dict, work: Path, body: list[str]) -> float:
     """The largest load at which the slower output edge stays within max transition, with the input
     at the largest table slew (the specification's max transition). Found by rounds of simulations over
-    a shrinking bracket that starts from the table."""
+    a shrinking bracket that starts from the table: three probes around the table's estimate, then two
+    probes just either side of the crossing interpolated inside the bracket, with a round of quarter
+    steps after any round that did not close it, until the bracket is within max_cap_resolution; at most
+    max_cap_search_limit simulations. The lower end of the final bracket, rounded down to 4 digits."""
     limit = r.max_transition
     slew = r.slews[-1]
     a = len(r.slews) - 1
@@ -229,18 +232,28 @@ def max_capacitance(r: CellResult, text: str, ports: list[str], pins: dict[str, 
     spread = 0.02
     cand = [est * (1 - spread), est, est * (1 + spread)]
     res_rel = float(sim["max_cap_resolution"])
+    seen = dict(zip(r.loads, worst))     # load -> slower output transition (ns), table and probes
+    interpolate = True
     while True:
         cand = sorted(c for c in cand if c > lo and (hi is None or c < hi))
         if cand:
-            w = probe(cand)
-            got = select.largest_passing(cand, w, limit)
-            nh = select.smallest_failing(cand, w, limit)
-            lo = got if got is not None else lo
-            hi = nh if nh is not None else hi
+            seen.update(zip(cand, probe(cand)))
+            loads = sorted(seen)
+            # every load seen must pass below the crossing and fail above it (else undecided: CharError)
+            lo = select.largest_passing(loads, [seen[c] for c in loads], limit)
+            hi = select.smallest_failing(loads, [seen[c] for c in loads], limit)
         if hi is not None and (hi - lo) / lo <= res_rel:
             break
         if hi is None:
             cand = [lo * f for f in (1.1, 1.3, 1.6)]
+        elif interpolate and seen[hi] > seen[lo]:
+            # the crossing by linear interpolation inside the bracket, probed just below and just above
+            # it; a round that does not close the bracket is followed by one of quarter steps
+            x = lo + (limit - seen[lo]) * (hi - lo) / (seen[hi] - seen[lo])
+            cand = [x * (1 - 0.45 * res_rel), x * (1 + 0.45 * res_rel)]
+            interpolate = False
+            continue
         else:
             cand = [lo + (hi - lo) * k / 4 for k in (1, 2, 3)]
+        interpolate = True
     return select.floor_sig(lo, 4)

@@ -93,7 +93,7 @@ def check_arc(netlist: Path, cell: str, corner_key: str, liberty: Path, work: Pa
         raise ResimError(f"resim_arc point ({i}, {j}) outside the table")
     slew, load, value = t.at(i, j)
     e = bench.edges(dut, c, a, y, cv.supply, cv.ground, slew, load, cv.th, work, f"resim_{cell}_{corner_key}",
-                    timeout_s=timeout_s)
+                    timeout_s=timeout_s, max_capacitance_pf=cv.max_capacitance())
     sim = getattr(e, ARCS[lim["table"]])
     return ArcResult(lim["table"], slew, load, value, sim, allowed(value, float(lim["rel"]), float(lim["abs_ns"])))
 

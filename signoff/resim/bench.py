@@ -5,7 +5,8 @@ device `R.. <tie net> <bulk net> ptap1|ntap1` becomes a call of the kit's ptap1/
 262.8 Ohm resistor in `cornerRES.lib` res_typ, as in an extracted netlist) or an extracted SPICE netlist (klayout-pex: X device calls, C and R parasitics), used as
 they are.
 
-A transient per point: the input is a PWL ramp up, a hold, a ramp down, a hold; the waveforms are
+ngspice runs with its KLU sparse solver (option klu). A transient per point: the input is a PWL ramp up,
+a hold (``hold_ns``), a ramp down, a hold; the waveforms are
 written with `wrdata` and read here. Every deck carries the count bounds of signoff/proc.py (accepted
 timepoints per transient, Newton iterations per point); a run that meets the timepoint bound fails, and
 each ngspice run has a hang guard (``timeout_s``, default signoff/proc.py HANG_GUARD_S["ngspice"]). Crossings are found by linear interpolation between the written
@@ -121,7 +122,7 @@ def _deck(c: Corner, sub: str, call: str, sources: str, control: str, max_points
         raise ResimError(f"missing {res}")
     return (f"* unleak re-simulation bench ({c.section}, {c.vdd} V, {c.temperature} C)\n"
             f".lib {c.model_lib} {c.section}\n.lib {res} res_typ\n.temp {c.temperature}\n{sub}{call}{sources}"
-            f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+            f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\noption klu\n"
             # `stop after N` halts an analysis at its N-th point: N = max_points + 1 lets max_points through
             f"{proc.ngspice_bounds(max_points + 1)}{control}quit\n.endc\n.end\n")
 
@@ -279,16 +280,27 @@ def _call(cell: Cell, roles: dict[str, str]) -> str:
     return "XC " + " ".join(nets) + f" rs_{cell.name}\n"
 
 
+def hold_ns(ramp_ns: float, load_pf: float, max_capacitance_pf: float | None = None) -> float:
+    """Time the input is held after each ramp: 2 ns + twice the ramp + a settling time for the load.
+    With ``max_capacitance_pf`` (the Liberty's, where the slower output edge takes max transition, about
+    1 ns of time constant) the settling time is 15 ns x load / max_capacitance, about 14 time constants;
+    without it, 60 ns per pF of load (a drive-1 inverter's output). A window that proves too short fails
+    the settled check of ``edges``, never a figure."""
+    settle = 15.0 * load_pf / max_capacitance_pf if max_capacitance_pf else 60.0 * load_pf
+    return 2.0 + 2 * ramp_ns + settle
+
+
 def edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground: str, slew_ns: float,
           load_pf: float, th: dict[str, float], work: Path, name: str, max_points: int | None = None,
-          timeout_s: float | None = None) -> Edges:
+          timeout_s: float | None = None, max_capacitance_pf: float | None = None) -> Edges:
     """One pulse. ``max_points``: the transient's timepoint bound (default signoff/proc.py's, from its
-    length and largest step); ``timeout_s``: the hang guard of the run (default signoff/proc.py's)."""
+    length and largest step); ``timeout_s``: the hang guard of the run (default signoff/proc.py's);
+    ``max_capacitance_pf``: the output's max_capacitance, which scales the hold time (``hold_ns``)."""
     v = c.vdd
     # input ramp: 0-100 % time such that its lower-upper threshold time is the slew
     ramp_r = slew_ns / (th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"])
     ramp_f = slew_ns / (th["slew_upper_threshold_pct_fall"] - th["slew_lower_threshold_pct_fall"])
-    hold = 2.0 + 2 * max(ramp_r, ramp_f) + 60.0 * load_pf     # ns
+    hold = hold_ns(max(ramp_r, ramp_f), load_pf, max_capacitance_pf)     # ns
     t1 = 0.2
     t2 = t1 + ramp_r
     t3 = t2 + hold
