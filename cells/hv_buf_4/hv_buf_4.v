@@ -14,7 +14,7 @@ module hv_buf_4 (
 );
   assign X = A;
   specify
-    (A => X) = (0.247, 0.302);
+    (A => X) = (0.274, 0.326);
   endspecify
 endmodule
 `endcelldefine

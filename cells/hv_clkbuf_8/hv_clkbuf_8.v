@@ -14,7 +14,7 @@ module hv_clkbuf_8 (
 );
   assign X = A;
   specify
-    (A => X) = (0.247, 0.280);
+    (A => X) = (0.273, 0.303);
   endspecify
 endmodule
 `endcelldefine
