@@ -144,6 +144,18 @@ def ngspice_bounds(points: int) -> str:
             f"stop after {int(points)}\n")
 
 
+NGSPICE_ABORTED = ("timestep too small", "simulation(s) aborted")
+
+
+def ngspice_aborted(output: str) -> str | None:
+    """The line where ngspice says it gave up an analysis (its time step collapsed: "Timestep too
+    small", "simulation(s) aborted"), or None. ngspice then still exits 0, with the analysis cut short."""
+    for line in output.splitlines():
+        if any(k in line.lower() for k in NGSPICE_ABORTED):
+            return line.strip()
+    return None
+
+
 def ngspice_stopped(output: str) -> str | None:
     """The line where ngspice says it met the timepoint bound, or None."""
     for line in output.splitlines():

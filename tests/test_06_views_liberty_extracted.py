@@ -313,3 +313,63 @@ def test_dc_form_takes_wire_resistors_as_shorts_in_both_benches(tmp_path):
     from signoff.resim.libread import ResimError
     with pytest.raises(ResimError, match="joined by parasitic resistors alone"):
         rb.load_cell(short, BUF).dc_text
+
+
+# --- ngspice giving up an analysis ------------------------------------------------------------------------
+
+def _aborting_case():
+    """hv_inv_1's CDL on the re-simulation bench at slew 1.5 ns (ramps 2.5 ns) and load 0.281 pF with a
+    hold of 21.925 ns: the input PWL has a corner at 24.625 ns, where ngspice 45 gives up the transient
+    ("Timestep too small") and still exits 0 (seen on the CDL and on the extracted netlist alike)."""
+    cv = CellView(read(config.liberty_path(CELL, config.corners()["tt"])), CELL)
+    return rb.load_cell(CDL, CELL), rb.corner("tt"), cv.th
+
+
+def test_a_transient_ngspice_gives_up_is_caught_and_run_again(tmp_path):
+    """Both benches read ngspice's give-up lines (signoff/proc.py ngspice_aborted) as a failed run, never
+    as results; the re-simulation bench runs such a transient again with its holds 1 ps longer."""
+    from signoff import proc
+    from signoff.charlib import bench as cbench
+    assert proc.ngspice_aborted("doAnalyses: TRAN:  Timestep too small; time = 2.4625e-08") is not None
+    assert proc.ngspice_aborted("tran simulation(s) aborted") is not None
+    assert proc.ngspice_aborted("No. of Data Rows : 24572\nngspice-45 done") is None
+    cell, c, th = _aborting_case()
+    with pytest.raises(rb.Aborted, match="Timestep too small"):
+        rb._edges(cell, c, "A", "Y", "VDD", "VSS", 0.2812865, th, tmp_path, "gives_up", None, None, 2.5, 2.5, 21.925)
+    # the same deck through the characterizer's runner
+    with pytest.raises(cbench.Aborted, match="Timestep too small"):
+        cbench.run_ngspice((tmp_path / "gives_up.cir").read_text(), tmp_path / "c", "gives_up", [])
+    # the bench's own hold there (hold_ns with max_capacitance 0.2827 pF) is that hold: run again, 1 ps later
+    assert rb.hold_ns(2.5, 0.2812865, 0.2827) == pytest.approx(21.925, abs=1e-9)
+    e = rb.edges(cell, c, "A", "Y", "VDD", "VSS", 1.5, 0.2812865, th, tmp_path, "again", max_capacitance_pf=0.2827)
+    assert not e.out_follows_input and e.delay_fall > 0
+    assert " 24.626n 3.3 " in (tmp_path / "again.cir").read_text()     # the corner 1 ps later
+
+
+def test_the_characterizer_writes_a_given_up_deck_again_with_longer_holds(tmp_path, monkeypatch):
+    """run_points: a deck whose run ngspice gives up is written again with every hold 1 ps longer, at most
+    bench.HOLD_RETRIES times; past that the run fails."""
+    from signoff.charlib import bench as cbench
+    from signoff.charlib import characterize as ch
+    decks = []
+
+    def fake(deck, work, name, expect, timeout_s=None):
+        decks.append(deck)
+        if len(decks) <= gives_up:
+            raise cbench.Aborted("ngspice gave up an analysis: Timestep too small")
+        return {k: 1.0 for k in expect}
+
+    monkeypatch.setattr(cbench, "run_ngspice", fake)
+    s = config.setup()
+    args = (CELL, ".subckt hv_inv_1 A Y VDD VSS\n.ends\n", ["A", "Y", "VDD", "VSS"],
+            {"input": "A", "output": "Y", "supply": "VDD", "ground": "VSS"}, config.corners()["tt"],
+            config.thresholds(), True, 1.0, s["simulation"], [cbench.Point(1.5, 0.2)], [], tmp_path, "t")
+    gives_up = 1
+    assert ch.run_points(*args)["p0_cell_fall"] == 1.0
+    holds = [float(re.search(r"alter @va\[pulse\] = \[ \S+ \S+ \S+ \S+ \S+ (\S+)n", d).group(1)) for d in decks]
+    assert len(holds) == 2 and holds[1] - holds[0] == pytest.approx(cbench.HOLD_RETRY_NS, abs=1e-9)
+    decks.clear()
+    gives_up = cbench.HOLD_RETRIES + 1
+    with pytest.raises(cbench.Aborted):
+        ch.run_points(*args)
+    assert len(decks) == cbench.HOLD_RETRIES + 1

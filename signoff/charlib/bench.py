@@ -1,10 +1,12 @@
 """ngspice benches of the characterizer (ngspice 45 in batch mode, one thread per run), on the
 extracted netlist of the cell (signoff/charlib/netlist.py: devices, tie devices, R and C).
 
-One run per cell and corner holds every table point: a `.control` script that re-runs `tran` with
-`alter` of the load and of the input PULSE per point (unrolled here in Python); each `.meas` result is
-printed (`key = value`, 10 digits) and parsed. A `.meas` that did not trigger prints no value, and the
-run fails.
+One run per cell and corner holds every table point (the max_capacitance search runs a few points
+per run): a `.control` script that re-runs `tran` with `alter` of the load and of the input PULSE per
+point (unrolled here in Python); each `.meas` result is printed (`key = value`, 10 digits) and parsed.
+A `.meas` that did not trigger prints no value, and the run fails; so does a run in which ngspice gave
+up an analysis (``Aborted``; the caller may write the deck again with longer holds). ngspice runs with
+its KLU solver (``SOLVER``).
 
 Per point (input slew s, load C): the input ramps over s / (upper - lower) (so its lower-upper
 threshold time is s), first towards the opposite rail of its start, then back. Measured:
@@ -14,7 +16,9 @@ threshold time is s), first towards the opposite rail of its start, then back. M
                 half has C * VDD^2 taken off (the energy that charges the load, which a timer
                 counts as switching power), the output-fall half is taken as it is
   input charge  integral of the input source current over each half, over VDD: rise/fall capacitance
-Leakage: `op` with the input at each rail, P = -VDD * I(VDD source).
+Leakage (``leakage_deck``, a run of its own): `op` with the input at each rail on the DC form of the
+extracted cell (wire resistors as shorts, capacitors left out: netlist.spice_extracted), P = -VDD *
+I(VDD source).
 
 Bounds (signoff/proc.py): the deck carries ngspice's count bounds, Newton iterations per point
 (itl1/itl2/itl4) and accepted timepoints per transient (`stop after N`, N from the longest transient of
@@ -36,6 +40,18 @@ from unleak import kit
 from .config import CharError, Corner, Thresholds
 
 NGSPICE = "ngspice"
+
+
+class Aborted(CharError):
+    """ngspice gave up an analysis (its time step collapsed, "Timestep too small") and exited 0 with
+    it cut short; the caller may run the deck again with its holds lengthened (``window``)."""
+
+
+# A deck that ngspice gives up is written again with every hold HOLD_RETRY_NS longer, at most
+# HOLD_RETRIES times. The re-simulation bench met such a give-up on hv_inv_1's extracted netlist at an
+# input corner at 24.625 ns, and ran through with the corner 0.1 ps later.
+HOLD_RETRY_NS = 0.001
+HOLD_RETRIES = 3
 # ngspice's KLU sparse solver: on hv_clkbuf_8's extracted netlist (about 1300 elements) a deck of five
 # table points ran in 21 s with it and 34 s without, the figures 0.13 ps or less apart.
 SOLVER = "klu"
@@ -69,6 +85,9 @@ def run_ngspice(deck: str, workdir: Path, name: str, expect: list[str],
     (workdir / f"{name}.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0:
         raise CharError(f"ngspice exit {p.returncode} on {cir} (log {workdir / (name + '.log')})")
+    aborted = proc.ngspice_aborted(p.stdout + p.stderr)
+    if aborted:
+        raise Aborted(f"ngspice gave up an analysis on {cir}: {aborted} (log {workdir / (name + '.log')})")
     stopped = proc.ngspice_stopped(p.stdout + p.stderr)
     if stopped:
         raise CharError(f"ngspice met its count bound on {cir} ({stopped}): a transient took more timepoints "
@@ -181,29 +200,30 @@ class Window:
         return min(self.step, self.tstop / 50)
 
 
-def window(pt: Point, th: Thresholds, drive: float, sim: dict) -> Window:
+def window(pt: Point, th: Thresholds, drive: float, sim: dict, extra_hold_ns: float = 0.0) -> Window:
     t0 = float(sim["start_ns"])
     ramp = pt.slew / (th.upper - th.lower)
     step = tran_step_ns(ramp, sim, output_transition_floor_ns(pt.load, drive, sim))
-    hold = ramp + settle_ns(pt.load, drive, sim)
+    hold = ramp + settle_ns(pt.load, drive, sim) + extra_hold_ns
     t_mid = t0 + ramp + hold
     return Window(ramp, step, hold, t_mid, t_mid + ramp + hold)
 
 
-def point_bound(points: list[Point], th: Thresholds, drive: float, sim: dict) -> int:
+def point_bound(points: list[Point], th: Thresholds, drive: float, sim: dict, extra_hold_ns: float = 0.0) -> int:
     """The timepoint bound of a deck: signoff/proc.py's bound of its longest transient (in steps)."""
-    return max(proc.ngspice_point_bound(w.tstop, w.tmax) for w in (window(pt, th, drive, sim) for pt in points))
+    return max(proc.ngspice_point_bound(w.tstop, w.tmax)
+               for w in (window(pt, th, drive, sim, extra_hold_ns) for pt in points))
 
 
 def arc_control(points: list[Point], corner: Corner, th: Thresholds, negative: bool, drive: float,
-                sim: dict, prefix: str = "p") -> str:
+                sim: dict, prefix: str = "p", extra_hold_ns: float = 0.0) -> str:
     """Control lines measuring every point. Keys: <prefix><i>_<quantity>."""
     v = corner.vdd
     vd, vl, vu = th.delay * v, th.lower * v, th.upper * v
     t0 = float(sim["start_ns"])
     lines = []
     for i, pt in enumerate(points):
-        w = window(pt, th, drive, sim)
+        w = window(pt, th, drive, sim, extra_hold_ns)
         ramp, step, hold, t_mid, t_end = w.ramp, w.step, w.hold, w.t_mid, w.t_end
         k = f"{prefix}{i}"
         lines += [
@@ -257,7 +277,7 @@ def leakage_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, st
 
 def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
               th: Thresholds, negative: bool, drive: float, sim: dict, points: list[Point],
-              leakage: bool, body: list[str] | None = None) -> str:
+              leakage: bool, body: list[str] | None = None, extra_hold_ns: float = 0.0) -> str:
     """Deck of a one-input cell (any number of stages inside; inverting or not). pins: input, output,
     supply and ground port names as the cell text names them; body: the ports that are body nets of
     the cell's tie devices (the substrate, a well): each gets a bench node of its own, joined to the
@@ -272,7 +292,7 @@ def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str],
         pin_nets[bp] = f"nbody{k}"
     # `stop after N` halts an analysis at its N-th point: N = bound + 1 lets the bound through
     ctl = ["set num_threads=1", "set numdgt=10", f"option {SOLVER}",
-           proc.ngspice_bounds(point_bound(points, th, drive, sim) + 1).strip()]
+           proc.ngspice_bounds(point_bound(points, th, drive, sim, extra_hold_ns) + 1).strip()]
     if leakage:
         for state, (v1, v2) in enumerate(((0.0, v), (v, 0.0))):
             ctl += [f"alter @va[pulse] = [ {_n(v1)} {_n(v2)} 1 1n 1n 1n 100 ]", "op",
@@ -284,5 +304,5 @@ def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str],
             + f"VA in 0 PULSE(0 {_n(v)} 1 1n 1n 1n 100)\n"
             + "CL out 0 1f\n"
             + ".control\n" + "\n".join(ctl) + "\n"
-            + arc_control(points, corner, th, negative, drive, sim)
+            + arc_control(points, corner, th, negative, drive, sim, extra_hold_ns=extra_hold_ns)
             + "quit\n.endc\n.end\n")

@@ -148,9 +148,8 @@ def characterize(cell: str, corner: Corner, work: Path, netlist_path: Path | Non
     pins = {k: netlist.safe(v) for k, v in
             (("input", r.input), ("output", r.output), ("supply", supply), ("ground", ground))}
     points = [bench.Point(sl, ld) for sl in r.slews for ld in r.loads]
-    deck = bench.comb_deck(cell, text, ports, pins, corner, th, r.negative, drive, sim, points, leakage=False,
-                           body=body)
-    res = bench.run_ngspice(deck, work, f"{cell}_{corner.key}_tables", bench.point_keys(len(points)))
+    res = run_points(cell, text, ports, pins, corner, th, r.negative, drive, sim, points, body, work,
+                     f"{cell}_{corner.key}_tables")
     # leakage: operating points of the DC form of the extracted cell (wire resistors as shorts)
     res.update(bench.run_ngspice(bench.leakage_deck(cell, dc_text, ports, pins, corner, body), work,
                                  f"{cell}_{corner.key}_leakage", list(bench.LEAK_KEYS)))
@@ -193,6 +192,22 @@ def characterize(cell: str, corner: Corner, work: Path, netlist_path: Path | Non
     return r
 
 
+def run_points(cell: str, text: str, ports: list[str], pins: dict[str, str], corner: Corner, th, negative: bool,
+               drive: float, sim: dict, points: list, body: list[str], work: Path, name: str) -> dict[str, float]:
+    """One ngspice run of the table points ``points``; a run that ngspice gives up (bench.Aborted) is
+    written again with every hold bench.HOLD_RETRY_NS longer, at most bench.HOLD_RETRIES times."""
+    for attempt in range(bench.HOLD_RETRIES + 1):
+        deck = bench.comb_deck(cell, text, ports, pins, corner, th, negative, drive, sim, points, leakage=False,
+                               body=body, extra_hold_ns=attempt * bench.HOLD_RETRY_NS)
+        try:
+            return bench.run_ngspice(deck, work, name if attempt == 0 else f"{name}_retry{attempt}",
+                                     bench.point_keys(len(points)))
+        except bench.Aborted:
+            if attempt == bench.HOLD_RETRIES:
+                raise
+    raise CharError(f"{name}: no run")
+
+
 def max_capacitance(r: CellResult, text: str, ports: list[str], pins: dict[str, str], th, drive: float,
                     sim: dict, work: Path, body: list[str]) -> float:
     """The largest load at which the slower output edge stays within max transition, with the input
@@ -219,9 +234,8 @@ def max_capacitance(r: CellResult, text: str, ports: list[str], pins: dict[str, 
         if runs > budget:
             raise CharError(f"{r.cell} {r.corner.key}: max_capacitance search took more than {budget} simulations")
         pts = [bench.Point(slew, c) for c in loads]
-        deck = bench.comb_deck(r.cell, text, ports, pins, r.corner, th, r.negative, drive, sim, pts, leakage=False,
-                               body=body)
-        res = bench.run_ngspice(deck, work, f"{r.cell}_{r.corner.key}_maxcap{runs}", bench.point_keys(len(pts)))
+        res = run_points(r.cell, text, ports, pins, r.corner, th, r.negative, drive, sim, pts, body, work,
+                         f"{r.cell}_{r.corner.key}_maxcap{runs}")
         return [select.worst_transition(res[f"p{i}_rise_transition"], res[f"p{i}_fall_transition"]) * 1e9
                 for i in range(len(pts))]
 

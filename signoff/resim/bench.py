@@ -33,6 +33,18 @@ CORNERS = ROOT / "config" / "corners.yaml"
 TIE_DEVICES = ("ptap1", "ntap1")
 
 
+class Aborted(ResimError):
+    """ngspice gave up an analysis (its time step collapsed) and exited 0 with it cut short."""
+
+
+# A transient that ngspice gives up is run again with its holds lengthened by HOLD_RETRY_NS, at most
+# HOLD_RETRIES times. Seen on hv_inv_1's extracted netlist (slew 1.5 ns, load 0.281 pF): ngspice gave up
+# at the corner of the input PWL at 24.625 ns ("Timestep too small ... vin#branch"), with or without
+# KLU, and ran through with that corner at 24.6251 ns; corners at 24.125 and 24.375 ns failed as well.
+HOLD_RETRY_NS = 0.001
+HOLD_RETRIES = 3
+
+
 @dataclass
 class Corner:
     key: str
@@ -148,6 +160,9 @@ def _run(deck: str, work: Path, name: str, max_points: int, timeout_s: float | N
     if proc.ngspice_stopped(p.stdout + p.stderr):
         raise ResimError(f"ngspice met its count bound: an analysis took more than {max_points} timepoints "
                          f"({work / (name + '.log')})")
+    aborted = proc.ngspice_aborted(p.stdout + p.stderr)
+    if aborted:
+        raise Aborted(f"ngspice gave up an analysis: {aborted} ({work / (name + '.log')})")
     for line in (p.stdout + p.stderr).splitlines():
         if re.match(r"\s*(error|warning)\b", line, re.I):
             raise ResimError(f"ngspice: {line.strip()} ({work / (name + '.log')})")
@@ -295,12 +310,28 @@ def edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground:
           timeout_s: float | None = None, max_capacitance_pf: float | None = None) -> Edges:
     """One pulse. ``max_points``: the transient's timepoint bound (default signoff/proc.py's, from its
     length and largest step); ``timeout_s``: the hang guard of the run (default signoff/proc.py's);
-    ``max_capacitance_pf``: the output's max_capacitance, which scales the hold time (``hold_ns``)."""
-    v = c.vdd
+    ``max_capacitance_pf``: the output's max_capacitance, which scales the hold time (``hold_ns``).
+    A run that ngspice gives up (``Aborted``) is run again with its holds HOLD_RETRY_NS longer, at most
+    HOLD_RETRIES times; the last one given up fails."""
     # input ramp: 0-100 % time such that its lower-upper threshold time is the slew
     ramp_r = slew_ns / (th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"])
     ramp_f = slew_ns / (th["slew_upper_threshold_pct_fall"] - th["slew_lower_threshold_pct_fall"])
-    hold = hold_ns(max(ramp_r, ramp_f), load_pf, max_capacitance_pf)     # ns
+    for attempt in range(HOLD_RETRIES + 1):
+        hold = hold_ns(max(ramp_r, ramp_f), load_pf, max_capacitance_pf) + attempt * HOLD_RETRY_NS   # ns
+        try:
+            return _edges(cell, c, pin_in, pin_out, supply, ground, load_pf, th, work, name, max_points, timeout_s,
+                          ramp_r, ramp_f, hold)
+        except Aborted:
+            if attempt == HOLD_RETRIES:
+                raise
+    raise ResimError(f"{name}: no run")
+
+
+def _edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground: str, load_pf: float,
+           th: dict[str, float], work: Path, name: str, max_points: int | None, timeout_s: float | None,
+           ramp_r: float, ramp_f: float, hold: float) -> Edges:
+    """One pulse with the given ramps and hold (ns); see ``edges``."""
+    v = c.vdd
     t1 = 0.2
     t2 = t1 + ramp_r
     t3 = t2 + hold
