@@ -11,7 +11,9 @@ written with `wrdata` and read here. Every deck carries the count bounds of sign
 timepoints per transient, Newton iterations per point); a run that meets the timepoint bound fails, and
 each ngspice run has a hang guard (``timeout_s``, default signoff/proc.py HANG_GUARD_S["ngspice"]). Crossings are found by linear interpolation between the written
 samples; charge and energy by the trapezoid rule. Which half makes the output rise is read from the
-waveform, not from the Liberty.
+waveform, not from the Liberty. A transient that ngspice gives up ("Timestep too small", exit 0) is
+run again with longer holds (``edges``). Leakage and DC levels come from a DC sweep of the cell's DC
+form (``dc_form``: parasitic resistors as shorts, capacitors left out).
 """
 from __future__ import annotations
 
