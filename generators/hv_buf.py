@@ -44,9 +44,15 @@ class Stage:
 # The buffers' sizes: (stage 1, stage 2). A change of size is one edit here; the CDL
 # (cells/<cell>/<cell>.cdl) states the same sizes (total W = fingers x W per finger, ng = fingers),
 # and tests/test_02_buffers.py compares the two.
+# hv_clkbuf_8 is sized for the balance of the unleak specification, section "The library": stage 2 at
+# P/N 2.4 (balanced transitions at large loads at the typical corner), stage 1 at P/N 2.7 (its switching
+# threshold near half the supply at both corners). Its stage 1 NMOS was chosen among 0.8, 0.85 and 0.9 um
+# per finger (stage 2 NMOS 0.85, 0.9, 0.95 um) by characterising each on its extracted netlist and
+# running the balance gate (signoff/balance.py); 0.8 / 0.9 um gave the smallest worst point. The
+# balance is still not met at every point (UNMET.md; scripts/clock_vm_corners.py shows why).
 SIZES: dict[str, tuple[Stage, Stage]] = {
     "hv_buf_4": (Stage(1, 1.0, 2.0), Stage(4, 1.0, 2.0)),
-    "hv_clkbuf_8": (Stage(2, 0.9, 2.16), Stage(8, 0.9, 2.16)),
+    "hv_clkbuf_8": (Stage(2, 0.8, 2.16), Stage(8, 0.9, 2.16)),
 }
 
 

@@ -14,7 +14,7 @@ module hv_clkbuf_8 (
 );
   assign X = A;
   specify
-    (A => X) = (0.273, 0.303);
+    (A => X) = (0.296, 0.299);
   endspecify
 endmodule
 `endcelldefine

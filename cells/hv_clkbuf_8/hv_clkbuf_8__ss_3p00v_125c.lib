@@ -48,7 +48,7 @@ library (unleak_hv_ss_3p00v_125c) {
     index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
   }
   cell (hv_clkbuf_8) {
-    area : 76.2048;
+    area : 79.8336;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -57,10 +57,10 @@ library (unleak_hv_ss_3p00v_125c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1058.61;
+    cell_leakage_power : 1054.18;
     leakage_power () {
       when : "!A";
-      value : 1058.61;
+      value : 1054.18;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -72,9 +72,9 @@ library (unleak_hv_ss_3p00v_125c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0143797;
-      rise_capacitance : 0.0143792;
-      fall_capacitance : 0.0143801;
+      capacitance : 0.0138501;
+      rise_capacitance : 0.0138496;
+      fall_capacitance : 0.0138505;
       max_transition : 1.5;
     }
     pin (X) {
@@ -82,7 +82,7 @@ library (unleak_hv_ss_3p00v_125c) {
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 1.594;
+      max_capacitance : 1.592;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,44 +92,44 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.209867, 0.352816, 0.513085, 0.770172, 1.28151", \
-            "0.25501, 0.397546, 0.557729, 0.814869, 1.32628", \
-            "0.343895, 0.48843, 0.647783, 0.904386, 1.41556", \
-            "0.442093, 0.597689, 0.759217, 1.01526, 1.5255", \
-            "0.515189, 0.679557, 0.843764, 1.0996, 1.60939" \
+            "0.230102, 0.377266, 0.539174, 0.796654, 1.30808", \
+            "0.274882, 0.421742, 0.583564, 0.841081, 1.35257", \
+            "0.369011, 0.516527, 0.677478, 0.934484, 1.44575", \
+            "0.478962, 0.637637, 0.800889, 1.05722, 1.5675", \
+            "0.563112, 0.730403, 0.896516, 1.15287, 1.66256" \
           );
         }
         rise_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0491103, 0.189591, 0.400688, 0.765772, 1.5039", \
-            "0.0491172, 0.189731, 0.400731, 0.765779, 1.5039", \
-            "0.0578101, 0.194055, 0.401966, 0.766001, 1.50391", \
-            "0.0733256, 0.209169, 0.40969, 0.768446, 1.50411", \
-            "0.0857707, 0.222524, 0.417787, 0.771943, 1.50544" \
+            "0.0533552, 0.194752, 0.404108, 0.767714, 1.50524", \
+            "0.0533583, 0.194861, 0.404151, 0.76772, 1.50524", \
+            "0.0605241, 0.198095, 0.405217, 0.767944, 1.50525", \
+            "0.0763888, 0.213705, 0.41319, 0.770429, 1.50543", \
+            "0.0890501, 0.227237, 0.42187, 0.774229, 1.50673" \
           );
         }
         cell_fall (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.229568, 0.376654, 0.538115, 0.794284, 1.30286", \
-            "0.276926, 0.423513, 0.584939, 0.841177, 1.34984", \
-            "0.369213, 0.516188, 0.676665, 0.932377, 1.44082", \
-            "0.474978, 0.630286, 0.792315, 1.04761, 1.55502", \
-            "0.555835, 0.718228, 0.881438, 1.13638, 1.64363" \
+            "0.228867, 0.375937, 0.537394, 0.793572, 1.30216", \
+            "0.276126, 0.422712, 0.584145, 0.840392, 1.34907", \
+            "0.366794, 0.513846, 0.674317, 0.930023, 1.43847", \
+            "0.467945, 0.623525, 0.785553, 1.04083, 1.5482", \
+            "0.543068, 0.705963, 0.869279, 1.12412, 1.63133" \
           );
         }
         fall_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0481172, 0.183163, 0.377329, 0.71569, 1.40356", \
-            "0.0481228, 0.18332, 0.377386, 0.715696, 1.40356", \
-            "0.0546842, 0.186903, 0.378608, 0.715977, 1.40358", \
-            "0.0680125, 0.200576, 0.386351, 0.718954, 1.40387", \
-            "0.0791567, 0.212442, 0.393121, 0.722647, 1.40586" \
+            "0.0481259, 0.183179, 0.377347, 0.715707, 1.40358", \
+            "0.0481563, 0.183333, 0.377405, 0.715717, 1.40359", \
+            "0.0549546, 0.187074, 0.378663, 0.716008, 1.40361", \
+            "0.0685228, 0.201073, 0.386605, 0.71907, 1.40392", \
+            "0.0799689, 0.213396, 0.393667, 0.722857, 1.40594" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.415153, 0.368519, 0.372033, 0.375021, 0.37686", \
-            "0.418084, 0.368613, 0.371604, 0.37506, 0.377493", \
-            "0.485306, 0.407382, 0.400911, 0.401133, 0.402621", \
-            "0.615858, 0.494867, 0.473472, 0.465798, 0.463191", \
-            "0.739922, 0.588084, 0.554376, 0.538878, 0.531357" \
+            "0.433841, 0.373394, 0.374475, 0.376683, 0.378147", \
+            "0.435444, 0.372999, 0.373614, 0.376143, 0.378117", \
+            "0.495361, 0.409617, 0.401136, 0.400404, 0.401388", \
+            "0.624621, 0.4954, 0.47151, 0.462426, 0.458919", \
+            "0.745893, 0.585967, 0.549564, 0.532383, 0.523743" \
           );
         }
         fall_power (power_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.510502, 0.464077, 0.46731, 0.470454, 0.472704", \
-            "0.51319, 0.463567, 0.46624, 0.470125, 0.473147", \
-            "0.570955, 0.498215, 0.491806, 0.492626, 0.494808", \
-            "0.688494, 0.580819, 0.559305, 0.552219, 0.550276", \
-            "0.803564, 0.670989, 0.636823, 0.621682, 0.614657" \
+            "0.508763, 0.462357, 0.465639, 0.468781, 0.471046", \
+            "0.511344, 0.461753, 0.464451, 0.468359, 0.471401", \
+            "0.567916, 0.494715, 0.488125, 0.488881, 0.491041", \
+            "0.683292, 0.574373, 0.552235, 0.544801, 0.542654", \
+            "0.796123, 0.66169, 0.626518, 0.61073, 0.603275" \
           );
         }
       }

@@ -48,7 +48,7 @@ library (unleak_hv_tt_3p30v_25c) {
     index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
   }
   cell (hv_clkbuf_8) {
-    area : 76.2048;
+    area : 79.8336;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -57,24 +57,24 @@ library (unleak_hv_tt_3p30v_25c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 14.7428;
+    cell_leakage_power : 14.6667;
     leakage_power () {
       when : "!A";
-      value : 14.7428;
+      value : 14.6667;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 6.28987;
+      value : 6.28979;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0149956;
-      rise_capacitance : 0.0149954;
-      fall_capacitance : 0.0149958;
+      capacitance : 0.01444;
+      rise_capacitance : 0.0144398;
+      fall_capacitance : 0.0144402;
       max_transition : 1.5;
     }
     pin (X) {
@@ -92,44 +92,44 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.15489, 0.24765, 0.351095, 0.51673, 0.846163", \
-            "0.196424, 0.288444, 0.391561, 0.557114, 0.886564", \
-            "0.26162, 0.358846, 0.462015, 0.626654, 0.955478", \
-            "0.328177, 0.433996, 0.539142, 0.703296, 1.03135", \
-            "0.374482, 0.48744, 0.595782, 0.760246, 1.08759" \
+            "0.169746, 0.265293, 0.36981, 0.535672, 0.865136", \
+            "0.211318, 0.306397, 0.410644, 0.576439, 0.905922", \
+            "0.284115, 0.383461, 0.487602, 0.652474, 0.98132", \
+            "0.362681, 0.470434, 0.576844, 0.741313, 1.06925", \
+            "0.420746, 0.535505, 0.64512, 0.809833, 1.13705" \
           );
         }
         rise_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0349677, 0.123977, 0.257488, 0.489637, 0.959891", \
-            "0.0349827, 0.124302, 0.257622, 0.489664, 0.959891", \
-            "0.0460653, 0.132059, 0.260871, 0.490436, 0.959926", \
-            "0.0592224, 0.145402, 0.268854, 0.493898, 0.961055", \
-            "0.0699301, 0.157786, 0.278183, 0.498486, 0.962797" \
+            "0.0380956, 0.127718, 0.260019, 0.491087, 0.960897", \
+            "0.0380807, 0.127934, 0.260139, 0.491115, 0.960897", \
+            "0.0482229, 0.135123, 0.263211, 0.491816, 0.960938", \
+            "0.0614845, 0.148612, 0.271716, 0.495528, 0.962009", \
+            "0.0724382, 0.161018, 0.281156, 0.500193, 0.963657" \
           );
         }
         cell_fall (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.156184, 0.255334, 0.367054, 0.546223, 0.903014", \
-            "0.206698, 0.304945, 0.416352, 0.595467, 0.952295", \
-            "0.290764, 0.392708, 0.503663, 0.68167, 1.03777", \
-            "0.389225, 0.498141, 0.61043, 0.787777, 1.14272", \
-            "0.466943, 0.582243, 0.697323, 0.874141, 1.22834" \
+            "0.155774, 0.254927, 0.366652, 0.545827, 0.902626", \
+            "0.205824, 0.304048, 0.415457, 0.594576, 0.951412", \
+            "0.287223, 0.389291, 0.500258, 0.67823, 1.03431", \
+            "0.379349, 0.488669, 0.601057, 0.778313, 1.1332", \
+            "0.449795, 0.565674, 0.680997, 0.857788, 1.21183" \
           );
         }
         fall_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0321236, 0.123219, 0.256256, 0.489059, 0.961762", \
-            "0.0322229, 0.123619, 0.256421, 0.489088, 0.961765", \
-            "0.0419868, 0.131236, 0.259504, 0.489727, 0.961796", \
-            "0.0542742, 0.144329, 0.267517, 0.493329, 0.962886", \
-            "0.0647888, 0.157167, 0.276797, 0.497494, 0.96444" \
+            "0.0321246, 0.12323, 0.256274, 0.489074, 0.961785", \
+            "0.0322516, 0.123651, 0.256441, 0.489101, 0.961789", \
+            "0.0422541, 0.13153, 0.259665, 0.489777, 0.961823", \
+            "0.0550374, 0.145158, 0.268005, 0.493521, 0.962956", \
+            "0.06582, 0.158418, 0.277735, 0.497923, 0.964586" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.558426, 0.470208, 0.469679, 0.471936, 0.473923", \
-            "0.586908, 0.489507, 0.484018, 0.485539, 0.488034", \
-            "0.754724, 0.601047, 0.57323, 0.563211, 0.559736", \
-            "1.02289, 0.80667, 0.751387, 0.722931, 0.707022", \
-            "1.27944, 1.01729, 0.939919, 0.894967, 0.866042" \
+            "0.587541, 0.479741, 0.474761, 0.475207, 0.476253", \
+            "0.609692, 0.496073, 0.486994, 0.486846, 0.48842", \
+            "0.769836, 0.604578, 0.573121, 0.560997, 0.556205", \
+            "1.03133, 0.804253, 0.745051, 0.714041, 0.696326", \
+            "1.28041, 1.00816, 0.92665, 0.878919, 0.847819" \
           );
         }
         fall_power (power_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.664152, 0.590478, 0.589569, 0.591272, 0.592733", \
-            "0.690211, 0.606104, 0.601291, 0.602874, 0.605143", \
-            "0.845853, 0.712224, 0.685285, 0.675908, 0.672592", \
-            "1.10044, 0.913473, 0.857974, 0.82985, 0.81425", \
-            "1.34899, 1.12326, 1.04465, 0.999108, 0.970116" \
+            "0.66225, 0.588651, 0.587778, 0.589524, 0.591026", \
+            "0.687277, 0.602996, 0.59812, 0.599709, 0.602001", \
+            "0.840479, 0.705448, 0.677799, 0.668039, 0.664504", \
+            "1.09074, 0.900957, 0.843815, 0.814563, 0.798167", \
+            "1.33406, 1.10477, 1.02393, 0.976656, 0.946304" \
           );
         }
       }

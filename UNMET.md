@@ -7,13 +7,20 @@ cut while it holds a row.
 ## Cells (the unleak specification, section "The library")
 | item | reason |
 |---|---|
-| hv_buf_4 (central) | not built yet: this release carries the spine (hv_inv_1, hv_tap) through every sign-off step first |
-| hv_clkbuf_8 (central) | not built yet: same reason |
-| hv_tiehi, hv_tielo (central) | not built yet: same reason |
-| inverters 2, 4, 8, 16 | not built yet: the generator takes drive as a parameter; only drive 1 is drawn, checked and characterised |
-| buffers 1, 2, 4, 8, 16 | not built yet |
-| clock buffers 2, 4, 8, 16 with balanced rise and fall | not built yet |
-| decap | not built yet |
+| hv_tiehi (central) | not built yet: the tie cells are the next issue (a transistor drives the output; the DC test of the unleak specification, section "The library") |
+| hv_tielo (central) | not built yet: same reason |
+| hv_inv_2 | not built yet: hv_inv draws drive 1 only; the buffers' finger plan (generators/hv_buf.py) is the base for the larger drives |
+| hv_inv_4 | not built yet: hv_inv draws drive 1 only; the buffers' finger plan (generators/hv_buf.py) is the base for the larger drives |
+| hv_inv_8 | not built yet: hv_inv draws drive 1 only; the buffers' finger plan (generators/hv_buf.py) is the base for the larger drives |
+| hv_inv_16 | not built yet: hv_inv draws drive 1 only; the buffers' finger plan (generators/hv_buf.py) is the base for the larger drives |
+| hv_buf_1 | not built yet: generators/hv_buf.py draws hv_buf_4 only among the buffers |
+| hv_buf_2 | not built yet: generators/hv_buf.py draws hv_buf_4 only among the buffers |
+| hv_buf_8 | not built yet: generators/hv_buf.py draws hv_buf_4 only among the buffers |
+| hv_buf_16 | not built yet: generators/hv_buf.py draws hv_buf_4 only among the buffers |
+| hv_clkbuf_2 | not built yet: hv_clkbuf_8 is the only clock buffer; its balance is not met (see Figures not met), so no further drive was sized on the same plan |
+| hv_clkbuf_4 | not built yet: hv_clkbuf_8 is the only clock buffer; its balance is not met (see Figures not met), so no further drive was sized on the same plan |
+| hv_clkbuf_16 | not built yet: hv_clkbuf_8 is the only clock buffer; its balance is not met (see Figures not met), so no further drive was sized on the same plan |
+| hv_decap | not built yet: decap, with its DC test (leakage at both corners, capacitance between the rails from an AC simulation of the extracted netlist) |
 | LVS of a fill cell alone (hv_fill_1, hv_fill_2) | the kit LVS deck cannot judge a cell without devices: after its netlist simplification neither the extracted netlist nor the schematic holds a circuit, and it reports "Netlists don't match" (seen on hv_fill_1 and hv_fill_2 alone). The fill cells are LVS-checked in rows instead: row_tap_fill_inv_tap, abut_array and the routed block match their parent netlists, and a fill with its rails joined fails the row |
 
 ## Figures not met
@@ -44,7 +51,8 @@ cut while it holds a row.
 ## The block (the unleak specification, section "The block")
 | item | reason |
 |---|---|
-| a block that uses every row cell (clock buffers, buffers of every drive, tie cells, decap) | only hv_inv_1, hv_tap and the fill cells exist: the block is inverter chains with hv_tap columns, its rows filled with hv_fill_1 and hv_fill_2 |
+| tie cells driving constant outputs, and decap in the rows | the library has no tie cell and no decap yet (see Cells); the block uses every row cell that exists: hv_clkbuf_8, hv_buf_4, hv_inv_1, hv_tap, hv_fill_1, hv_fill_2 |
+| inverters and buffers of every drive | the block takes its comb cells from config/library.yaml; only hv_inv_1, hv_buf_4 and hv_clkbuf_8 are drawn (see Cells) |
 
 ## Proof (the unleak specification, section "Proof")
 | item | reason |
@@ -53,13 +61,12 @@ cut while it holds a row.
 | deck verdicts agree with run_drc.py where a deck spacing equals a kit rule | no deck spacing rule built yet (nwell_distance) |
 | planted patch: an NWell moved just inside twice the minimum | nwell_distance not built |
 | planted patch: a pin moved off track | pin_access not built |
-| planted patch: a tap removed from one buffer | tap_distance and buffers not built |
+| planted patch: a tap removed from one buffer | tap_distance not built (the buffers hv_buf_4 and hv_clkbuf_8 exist; the rule that would judge the patch does not) |
 
 ## Damaged copies (the unleak specification, section "Sign-off")
 | item | reason |
 |---|---|
-| two inputs of an asymmetric cell swapped | no asymmetric cell built; hv_inv_1's input and output labels swapped stands in (LVS catches it) |
-| an inner node cut | no cell with an inner node built |
+| two inputs of an asymmetric cell swapped | no cell with two inputs is built (the first release's cells are one-input); the input and output labels of each logic cell swapped stands in, and LVS catches it |
 
 ## Bounds on external runs (by count where the tool allows it, else a hang guard)
 | item | reason |
