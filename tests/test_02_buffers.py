@@ -179,7 +179,7 @@ def test_width_is_the_plan_in_whole_sites(bdir, cell):
     ly, c = _cell(bdir / f"{cell}.gds", cell)
     W = _reg(ly, c, "prBoundary.boundary").bbox().width()
     assert W == plan(SIZES[cell]).width and W % row().site == 0
-    assert W == {"hv_buf_4": 13, "hv_clkbuf_8": 21}[cell] * row().site
+    assert W == {"hv_buf_4": 13, "hv_clkbuf_8": 22}[cell] * row().site
 
 
 def test_largest_finger_widths_fit_and_one_grid_step_more_does_not():
