@@ -1,6 +1,6 @@
 /* unleak_hv_ss_3p00v_125c: written by signoff.charlib; regenerate, do not edit. */
 library (unleak_hv_ss_3p00v_125c) {
-  comment : "unleak 3.3 V thick-oxide cells at mos_ss 3 V 125 C (kit cornerMOShv), characterised with ngspice by signoff.charlib. Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
+  comment : "unleak 3.3 V thick-oxide cells at mos_ss 3 V 125 C (kit cornerMOShv), characterised with ngspice by signoff.charlib on the extracted netlist of each built cell (klayout-pex 2.5D, R and C). Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -48,7 +48,7 @@ library (unleak_hv_ss_3p00v_125c) {
     index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
   }
   cell (hv_clkbuf_8) {
-    area : 76.2048;
+    area : 79.8336;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -57,24 +57,24 @@ library (unleak_hv_ss_3p00v_125c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 1058.36;
+    cell_leakage_power : 1054.18;
     leakage_power () {
       when : "!A";
-      value : 1058.36;
+      value : 1054.18;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 442.681;
+      value : 442.798;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0122266;
-      rise_capacitance : 0.0122255;
-      fall_capacitance : 0.0122277;
+      capacitance : 0.0138501;
+      rise_capacitance : 0.0138496;
+      fall_capacitance : 0.0138505;
       max_transition : 1.5;
     }
     pin (X) {
@@ -82,7 +82,7 @@ library (unleak_hv_ss_3p00v_125c) {
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 1.602;
+      max_capacitance : 1.592;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,44 +92,44 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.179699, 0.319287, 0.47729, 0.733259, 1.24326", \
-            "0.225857, 0.364965, 0.522863, 0.778889, 1.28896", \
-            "0.309908, 0.452999, 0.610171, 0.865627, 1.37544", \
-            "0.400498, 0.555187, 0.71417, 0.969088, 1.47804", \
-            "0.467708, 0.631766, 0.793307, 1.0479, 1.55644" \
+            "0.230102, 0.377266, 0.539174, 0.796654, 1.30808", \
+            "0.274882, 0.421742, 0.583564, 0.841081, 1.35257", \
+            "0.369011, 0.516527, 0.677478, 0.934484, 1.44575", \
+            "0.478962, 0.637637, 0.800889, 1.05722, 1.5675", \
+            "0.563112, 0.730403, 0.896516, 1.15287, 1.66256" \
           );
         }
         rise_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0404563, 0.180482, 0.392964, 0.758475, 1.49513", \
-            "0.0404107, 0.180638, 0.393005, 0.75848, 1.49513", \
-            "0.0499063, 0.185658, 0.394301, 0.758676, 1.49513", \
-            "0.0638142, 0.199451, 0.400892, 0.760695, 1.49536", \
-            "0.0748257, 0.21205, 0.408067, 0.763643, 1.49642" \
+            "0.0533552, 0.194752, 0.404108, 0.767714, 1.50524", \
+            "0.0533583, 0.194861, 0.404151, 0.76772, 1.50524", \
+            "0.0605241, 0.198095, 0.405217, 0.767944, 1.50525", \
+            "0.0763888, 0.213705, 0.41319, 0.770429, 1.50543", \
+            "0.0890501, 0.227237, 0.42187, 0.774229, 1.50673" \
           );
         }
         cell_fall (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.200198, 0.343288, 0.501787, 0.7562, 1.26251", \
-            "0.248179, 0.39073, 0.549177, 0.803669, 1.31008", \
-            "0.336538, 0.481089, 0.638617, 0.892525, 1.39867", \
-            "0.435717, 0.588867, 0.747468, 1.00111, 1.50629", \
-            "0.511364, 0.672328, 0.831916, 1.08485, 1.59003" \
+            "0.228867, 0.375937, 0.537394, 0.793572, 1.30216", \
+            "0.276126, 0.422712, 0.584145, 0.840392, 1.34907", \
+            "0.366794, 0.513846, 0.674317, 0.930023, 1.43847", \
+            "0.467945, 0.623525, 0.785553, 1.04083, 1.5482", \
+            "0.543068, 0.705963, 0.869279, 1.12412, 1.63133" \
           );
         }
         fall_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0384523, 0.172322, 0.367498, 0.705766, 1.39074", \
-            "0.0384538, 0.172487, 0.367549, 0.705773, 1.39074", \
-            "0.0456413, 0.176893, 0.368822, 0.706034, 1.39076", \
-            "0.0574524, 0.18909, 0.375484, 0.708729, 1.39106", \
-            "0.067424, 0.200353, 0.381137, 0.711724, 1.39286" \
+            "0.0481259, 0.183179, 0.377347, 0.715707, 1.40358", \
+            "0.0481563, 0.183333, 0.377405, 0.715717, 1.40359", \
+            "0.0549546, 0.187074, 0.378663, 0.716008, 1.40361", \
+            "0.0685228, 0.201073, 0.386605, 0.71907, 1.40392", \
+            "0.0799689, 0.213396, 0.393667, 0.722857, 1.40594" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_ss_3p00v_125c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.369221, 0.323994, 0.326868, 0.329226, 0.33063", \
-            "0.37459, 0.32595, 0.328422, 0.331317, 0.333333", \
-            "0.447334, 0.367298, 0.360405, 0.359985, 0.360894", \
-            "0.575407, 0.454865, 0.434001, 0.42621, 0.423264", \
-            "0.697414, 0.547674, 0.515175, 0.500097, 0.492453" \
+            "0.433841, 0.373394, 0.374475, 0.376683, 0.378147", \
+            "0.435444, 0.372999, 0.373614, 0.376143, 0.378117", \
+            "0.495361, 0.409617, 0.401136, 0.400404, 0.401388", \
+            "0.624621, 0.4954, 0.47151, 0.462426, 0.458919", \
+            "0.745893, 0.585967, 0.549564, 0.532383, 0.523743" \
           );
         }
         fall_power (power_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.43178, 0.391013, 0.394559, 0.397524, 0.399563", \
-            "0.436027, 0.391579, 0.394743, 0.398512, 0.401367", \
-            "0.498648, 0.428673, 0.422747, 0.423401, 0.425289", \
-            "0.614023, 0.511274, 0.491189, 0.484486, 0.482544", \
-            "0.727566, 0.601256, 0.569189, 0.554872, 0.548149" \
+            "0.508763, 0.462357, 0.465639, 0.468781, 0.471046", \
+            "0.511344, 0.461753, 0.464451, 0.468359, 0.471401", \
+            "0.567916, 0.494715, 0.488125, 0.488881, 0.491041", \
+            "0.683292, 0.574373, 0.552235, 0.544801, 0.542654", \
+            "0.796123, 0.66169, 0.626518, 0.61073, 0.603275" \
           );
         }
       }

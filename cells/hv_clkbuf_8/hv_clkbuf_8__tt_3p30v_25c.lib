@@ -1,6 +1,6 @@
 /* unleak_hv_tt_3p30v_25c: written by signoff.charlib; regenerate, do not edit. */
 library (unleak_hv_tt_3p30v_25c) {
-  comment : "unleak 3.3 V thick-oxide cells at mos_tt 3.3 V 25 C (kit cornerMOShv), characterised with ngspice by signoff.charlib. Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
+  comment : "unleak 3.3 V thick-oxide cells at mos_tt 3.3 V 25 C (kit cornerMOShv), characterised with ngspice by signoff.charlib on the extracted netlist of each built cell (klayout-pex 2.5D, R and C). Units: time ns, capacitance pF, voltage V, current mA, leakage pW, internal power pJ per transition. Internal power: supply energy per output edge, less C*VDD^2 on a rising output. cell_leakage_power: the state that leaks most.";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -48,7 +48,7 @@ library (unleak_hv_tt_3p30v_25c) {
     index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
   }
   cell (hv_clkbuf_8) {
-    area : 76.2048;
+    area : 79.8336;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -57,24 +57,24 @@ library (unleak_hv_tt_3p30v_25c) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 14.6559;
+    cell_leakage_power : 14.6667;
     leakage_power () {
       when : "!A";
-      value : 14.6559;
+      value : 14.6667;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 6.20256;
+      value : 6.28979;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0128427;
-      rise_capacitance : 0.0128418;
-      fall_capacitance : 0.0128435;
+      capacitance : 0.01444;
+      rise_capacitance : 0.0144398;
+      fall_capacitance : 0.0144402;
       max_transition : 1.5;
     }
     pin (X) {
@@ -82,7 +82,7 @@ library (unleak_hv_tt_3p30v_25c) {
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 2.527;
+      max_capacitance : 2.504;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -92,44 +92,44 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.133345, 0.223799, 0.325475, 0.490149, 0.818296", \
-            "0.175676, 0.265256, 0.366544, 0.531116, 0.859263", \
-            "0.235515, 0.331789, 0.433091, 0.596795, 0.924337", \
-            "0.296197, 0.401808, 0.504933, 0.66803, 0.994828", \
-            "0.337792, 0.450945, 0.557255, 0.720866, 1.04708" \
+            "0.169746, 0.265293, 0.36981, 0.535672, 0.865136", \
+            "0.211318, 0.306397, 0.410644, 0.576439, 0.905922", \
+            "0.284115, 0.383461, 0.487602, 0.652474, 0.98132", \
+            "0.362681, 0.470434, 0.576844, 0.741313, 1.06925", \
+            "0.420746, 0.535505, 0.64512, 0.809833, 1.13705" \
           );
         }
         rise_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0291846, 0.117522, 0.25188, 0.484151, 0.952792", \
-            "0.0299149, 0.117931, 0.252008, 0.484172, 0.952793", \
-            "0.0402336, 0.125584, 0.254928, 0.484879, 0.952823", \
-            "0.0523109, 0.138352, 0.261966, 0.48769, 0.95375", \
-            "0.0622153, 0.150156, 0.270752, 0.492086, 0.955473" \
+            "0.0380956, 0.127718, 0.260019, 0.491087, 0.960897", \
+            "0.0380807, 0.127934, 0.260139, 0.491115, 0.960897", \
+            "0.0482229, 0.135123, 0.263211, 0.491816, 0.960938", \
+            "0.0614845, 0.148612, 0.271716, 0.495528, 0.962009", \
+            "0.0724382, 0.161018, 0.281156, 0.500193, 0.963657" \
           );
         }
         cell_fall (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.137274, 0.23371, 0.343509, 0.521491, 0.876473", \
-            "0.188342, 0.28371, 0.39312, 0.571021, 0.926022", \
-            "0.267948, 0.368237, 0.477205, 0.654001, 1.00828", \
-            "0.361335, 0.46944, 0.579176, 0.755144, 1.10839", \
-            "0.434912, 0.549804, 0.662335, 0.837956, 1.19037" \
+            "0.155774, 0.254927, 0.366652, 0.545827, 0.902626", \
+            "0.205824, 0.304048, 0.415457, 0.594576, 0.951412", \
+            "0.287223, 0.389291, 0.500258, 0.67823, 1.03431", \
+            "0.379349, 0.488669, 0.601057, 0.778313, 1.1332", \
+            "0.449795, 0.565674, 0.680997, 0.857788, 1.21183" \
           );
         }
         fall_transition (delay_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.0257919, 0.115995, 0.249785, 0.482212, 0.952165", \
-            "0.026005, 0.11646, 0.249935, 0.48224, 0.952167", \
-            "0.0353698, 0.124118, 0.252786, 0.482825, 0.952193", \
-            "0.0465511, 0.136512, 0.259455, 0.485821, 0.953212", \
-            "0.0559662, 0.148851, 0.268307, 0.489666, 0.954633" \
+            "0.0321246, 0.12323, 0.256274, 0.489074, 0.961785", \
+            "0.0322516, 0.123651, 0.256441, 0.489101, 0.961789", \
+            "0.0422541, 0.13153, 0.259665, 0.489777, 0.961823", \
+            "0.0550374, 0.145158, 0.268005, 0.493521, 0.962956", \
+            "0.06582, 0.158418, 0.277735, 0.497923, 0.964586" \
           );
         }
       }
@@ -139,22 +139,22 @@ library (unleak_hv_tt_3p30v_25c) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.502705, 0.41654, 0.415675, 0.417404, 0.418925", \
-            "0.538413, 0.440359, 0.434108, 0.434838, 0.436659", \
-            "0.706936, 0.552821, 0.525512, 0.515315, 0.511418", \
-            "0.971701, 0.757712, 0.704289, 0.676583, 0.660881", \
-            "1.22426, 0.966704, 0.892439, 0.849014, 0.821017" \
+            "0.587541, 0.479741, 0.474761, 0.475207, 0.476253", \
+            "0.609692, 0.496073, 0.486994, 0.486846, 0.48842", \
+            "0.769836, 0.604578, 0.573121, 0.560997, 0.556205", \
+            "1.03133, 0.804253, 0.745051, 0.714041, 0.696326", \
+            "1.28041, 1.00816, 0.92665, 0.878919, 0.847819" \
           );
         }
         fall_power (power_hv_clkbuf_8) {
           index_1 ("0.05, 0.2, 0.5, 1, 1.5");
           index_2 ("0.001, 0.16, 0.4, 0.8, 1.6");
           values ( \
-            "0.568464, 0.501601, 0.501583, 0.503398, 0.504853", \
-            "0.600311, 0.520742, 0.516462, 0.517984, 0.520106", \
-            "0.756652, 0.627896, 0.602516, 0.593612, 0.590402", \
-            "1.0086, 0.829059, 0.776393, 0.749545, 0.734584", \
-            "1.25331, 1.03748, 0.963033, 0.919613, 0.891906" \
+            "0.66225, 0.588651, 0.587778, 0.589524, 0.591026", \
+            "0.687277, 0.602996, 0.59812, 0.599709, 0.602001", \
+            "0.840479, 0.705448, 0.677799, 0.668039, 0.664504", \
+            "1.09074, 0.900957, 0.843815, 0.814563, 0.798167", \
+            "1.33406, 1.10477, 1.02393, 0.976656, 0.946304" \
           );
         }
       }

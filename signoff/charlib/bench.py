@@ -1,9 +1,12 @@
-"""ngspice benches of the characterizer (ngspice 45 in batch mode, one thread per run).
+"""ngspice benches of the characterizer (ngspice 45 in batch mode, one thread per run), on the
+extracted netlist of the cell (signoff/charlib/netlist.py: devices, tie devices, R and C).
 
-One run per cell and corner holds every table point: a `.control` script that re-runs `tran` with
-`alter` of the load and of the input PULSE per point (unrolled here in Python); each `.meas` result is
-printed (`key = value`, 10 digits) and parsed. A `.meas` that did not trigger prints no value, and the
-run fails.
+One run per cell and corner holds every table point (the max_capacitance search runs a few points
+per run): a `.control` script that re-runs `tran` with `alter` of the load and of the input PULSE per
+point (unrolled here in Python); each `.meas` result is printed (`key = value`, 10 digits) and parsed.
+A `.meas` that did not trigger prints no value, and the run fails; so does a run in which ngspice gave
+up an analysis (``Aborted``; the caller may write the deck again with longer holds). ngspice runs with
+its KLU solver (``SOLVER``).
 
 Per point (input slew s, load C): the input ramps over s / (upper - lower) (so its lower-upper
 threshold time is s), first towards the opposite rail of its start, then back. Measured:
@@ -13,7 +16,9 @@ threshold time is s), first towards the opposite rail of its start, then back. M
                 half has C * VDD^2 taken off (the energy that charges the load, which a timer
                 counts as switching power), the output-fall half is taken as it is
   input charge  integral of the input source current over each half, over VDD: rise/fall capacitance
-Leakage: `op` with the input at each rail, P = -VDD * I(VDD source).
+Leakage (``leakage_deck``, a run of its own): `op` with the input at each rail on the DC form of the
+extracted cell (wire resistors as shorts, capacitors left out: netlist.spice_extracted), P = -VDD *
+I(VDD source).
 
 Bounds (signoff/proc.py): the deck carries ngspice's count bounds, Newton iterations per point
 (itl1/itl2/itl4) and accepted timepoints per transient (`stop after N`, N from the longest transient of
@@ -35,6 +40,21 @@ from unleak import kit
 from .config import CharError, Corner, Thresholds
 
 NGSPICE = "ngspice"
+
+
+class Aborted(CharError):
+    """ngspice gave up an analysis (its time step collapsed, "Timestep too small") and exited 0 with
+    it cut short; the caller may run the deck again with its holds lengthened (``window``)."""
+
+
+# A deck that ngspice gives up is written again with every hold HOLD_RETRY_NS longer, at most
+# HOLD_RETRIES times. The re-simulation bench met such a give-up on hv_inv_1's extracted netlist at an
+# input corner at 24.625 ns, and ran through with the corner 0.1 ps later.
+HOLD_RETRY_NS = 0.001
+HOLD_RETRIES = 3
+# ngspice's KLU sparse solver: on hv_clkbuf_8's extracted netlist (about 1300 elements) a deck of five
+# table points ran in 21 s with it and 34 s without, the figures 0.13 ps or less apart.
+SOLVER = "klu"
 RESULT = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -65,6 +85,9 @@ def run_ngspice(deck: str, workdir: Path, name: str, expect: list[str],
     (workdir / f"{name}.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0:
         raise CharError(f"ngspice exit {p.returncode} on {cir} (log {workdir / (name + '.log')})")
+    aborted = proc.ngspice_aborted(p.stdout + p.stderr)
+    if aborted:
+        raise Aborted(f"ngspice gave up an analysis on {cir}: {aborted} (log {workdir / (name + '.log')})")
     stopped = proc.ngspice_stopped(p.stdout + p.stderr)
     if stopped:
         raise CharError(f"ngspice met its count bound on {cir} ({stopped}): a transient took more timepoints "
@@ -94,11 +117,19 @@ def run_ngspice(deck: str, workdir: Path, name: str, expect: list[str],
     return out
 
 
+# The kit's resistor library, for the ptap1/ntap1 subcircuits of the extracted tie devices (each a fixed
+# resistor, the same in every section of cornerRES.lib; section res_typ is read).
+RES_LIB = "libs.tech/ngspice/models/cornerRES.lib"
+RES_SECTION = "res_typ"
+
+
 def header(corner: Corner, cell_text: str) -> str:
     model = kit.kit_file(corner.model_lib)
+    res = kit.kit_file(RES_LIB)
     return (f"* unleak characterisation bench, corner {corner.key} ({corner.model_section}, "
             f"{corner.vdd:g} V, {corner.temperature:g} C)\n"
             f".lib {model} {corner.model_section}\n"
+            f".lib {res} {RES_SECTION}\n"
             f".temp {corner.temperature:g}\n"
             f"{cell_text}")
 
@@ -132,10 +163,19 @@ def settle_ns(load_pf: float, drive: float, sim: dict) -> float:
                float(sim["settle_tau"]) * float(sim["r_est_kohm"]) / drive * (load_pf + 0.01))
 
 
-def tran_step_ns(ramp_ns: float, sim: dict) -> float:
-    """ngspice tran step (also its largest internal step): a fraction of the input ramp, within bounds."""
+def output_transition_floor_ns(load_pf: float, drive: float, sim: dict) -> float:
+    """A deliberately low estimate of the output's 20-80 % transition at ``load_pf``: ln 4 x r_low_kohm /
+    drive x load (an RC with a low estimate of the output resistance)."""
+    return math.log(4.0) * float(sim["r_low_kohm"]) / drive * load_pf
+
+
+def tran_step_ns(ramp_ns: float, sim: dict, out_floor_ns: float = 0.0) -> float:
+    """ngspice tran step (also its largest internal step): a fraction of the input ramp or of the output
+    transition's low estimate, whichever allows the larger step, within bounds. The output moves no
+    faster than its estimate, and the input ramp is a straight line whose corners are breakpoints."""
     lo, hi = float(sim["tstep_min_ps"]) * 1e-3, float(sim["tstep_max_ps"]) * 1e-3
-    return min(hi, max(lo, ramp_ns / float(sim["steps_per_ramp"])))
+    step = max(ramp_ns / float(sim["steps_per_ramp"]), out_floor_ns / float(sim["steps_per_output"]))
+    return min(hi, max(lo, step))
 
 
 def _n(x: float) -> str:
@@ -160,29 +200,30 @@ class Window:
         return min(self.step, self.tstop / 50)
 
 
-def window(pt: Point, th: Thresholds, drive: float, sim: dict) -> Window:
+def window(pt: Point, th: Thresholds, drive: float, sim: dict, extra_hold_ns: float = 0.0) -> Window:
     t0 = float(sim["start_ns"])
     ramp = pt.slew / (th.upper - th.lower)
-    step = tran_step_ns(ramp, sim)
-    hold = ramp + settle_ns(pt.load, drive, sim)
+    step = tran_step_ns(ramp, sim, output_transition_floor_ns(pt.load, drive, sim))
+    hold = ramp + settle_ns(pt.load, drive, sim) + extra_hold_ns
     t_mid = t0 + ramp + hold
     return Window(ramp, step, hold, t_mid, t_mid + ramp + hold)
 
 
-def point_bound(points: list[Point], th: Thresholds, drive: float, sim: dict) -> int:
+def point_bound(points: list[Point], th: Thresholds, drive: float, sim: dict, extra_hold_ns: float = 0.0) -> int:
     """The timepoint bound of a deck: signoff/proc.py's bound of its longest transient (in steps)."""
-    return max(proc.ngspice_point_bound(w.tstop, w.tmax) for w in (window(pt, th, drive, sim) for pt in points))
+    return max(proc.ngspice_point_bound(w.tstop, w.tmax)
+               for w in (window(pt, th, drive, sim, extra_hold_ns) for pt in points))
 
 
 def arc_control(points: list[Point], corner: Corner, th: Thresholds, negative: bool, drive: float,
-                sim: dict, prefix: str = "p") -> str:
+                sim: dict, prefix: str = "p", extra_hold_ns: float = 0.0) -> str:
     """Control lines measuring every point. Keys: <prefix><i>_<quantity>."""
     v = corner.vdd
     vd, vl, vu = th.delay * v, th.lower * v, th.upper * v
     t0 = float(sim["start_ns"])
     lines = []
     for i, pt in enumerate(points):
-        w = window(pt, th, drive, sim)
+        w = window(pt, th, drive, sim, extra_hold_ns)
         ramp, step, hold, t_mid, t_end = w.ramp, w.step, w.hold, w.t_mid, w.t_end
         k = f"{prefix}{i}"
         lines += [
@@ -211,19 +252,47 @@ def arc_control(points: list[Point], corner: Corner, th: Thresholds, negative: b
     return "\n".join(lines) + "\n"
 
 
-def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
-              th: Thresholds, negative: bool, drive: float, sim: dict, points: list[Point],
-              leakage: bool, body: dict[str, str] | None = None) -> str:
-    """Deck of a one-input cell. pins: input/output/supply/ground pin names; body: body port -> the
-    port it is tied to (the bench gives it that port's net)."""
+def leakage_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
+                 body: list[str] | None = None) -> str:
+    """Deck of the DC leakage of a one-input cell: an operating point with the input at each rail; keys
+    leak_i<state> (the supply source's current) and leak_y<state> (the output voltage). ``cell_text``:
+    the DC form of the extracted cell (netlist.spice_extracted with dc=True)."""
     v = corner.vdd
     pin_nets = {pins["input"]: "in", pins["output"]: "out", pins["supply"]: "vdd", pins["ground"]: "vss"}
-    for bp, tp in (body or {}).items():
-        if tp not in pin_nets:
-            raise CharError(f"{cell}: body port '{bp}' is tied to '{tp}', which has no bench net")
-        pin_nets[bp] = pin_nets[tp]
+    if len(pin_nets) != 4:
+        raise CharError(f"{cell}: input, output, supply and ground must be four different ports ({pins})")
+    for k, bp in enumerate(body or []):
+        if bp in pin_nets:
+            raise CharError(f"{cell}: body net '{bp}' is also a pin of the bench")
+        pin_nets[bp] = f"nbody{k}"
+    ctl = ["set num_threads=1", "set numdgt=10", f"option {SOLVER}", proc.ngspice_bounds(proc.NGSPICE_POINTS_EXTRA).strip()]
+    for state, level in enumerate((0.0, v)):
+        ctl += [f"alter va dc = {_n(level)}", "op", f"let leak_i{state} = i(vdd)", f"let leak_y{state} = v(out)",
+                f"print leak_i{state}", f"print leak_y{state}", "destroy all"]
+    return (header(corner, cell_text)
+            + instance_line(ports, pin_nets, cell)
+            + f"VDD vdd 0 {_n(v)}\nVSS vss 0 0\nVA in 0 0\n"
+            + ".control\n" + "\n".join(ctl) + "\nquit\n.endc\n.end\n")
+
+
+def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
+              th: Thresholds, negative: bool, drive: float, sim: dict, points: list[Point],
+              leakage: bool, body: list[str] | None = None, extra_hold_ns: float = 0.0) -> str:
+    """Deck of a one-input cell (any number of stages inside; inverting or not). pins: input, output,
+    supply and ground port names as the cell text names them; body: the ports that are body nets of
+    the cell's tie devices (the substrate, a well): each gets a bench node of its own, joined to the
+    rest only through the cell's own ties."""
+    v = corner.vdd
+    pin_nets = {pins["input"]: "in", pins["output"]: "out", pins["supply"]: "vdd", pins["ground"]: "vss"}
+    if len(pin_nets) != 4:
+        raise CharError(f"{cell}: input, output, supply and ground must be four different ports ({pins})")
+    for k, bp in enumerate(body or []):
+        if bp in pin_nets:
+            raise CharError(f"{cell}: body net '{bp}' is also a pin of the bench")
+        pin_nets[bp] = f"nbody{k}"
     # `stop after N` halts an analysis at its N-th point: N = bound + 1 lets the bound through
-    ctl = ["set num_threads=1", "set numdgt=10", proc.ngspice_bounds(point_bound(points, th, drive, sim) + 1).strip()]
+    ctl = ["set num_threads=1", "set numdgt=10", f"option {SOLVER}",
+           proc.ngspice_bounds(point_bound(points, th, drive, sim, extra_hold_ns) + 1).strip()]
     if leakage:
         for state, (v1, v2) in enumerate(((0.0, v), (v, 0.0))):
             ctl += [f"alter @va[pulse] = [ {_n(v1)} {_n(v2)} 1 1n 1n 1n 100 ]", "op",
@@ -235,5 +304,5 @@ def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str],
             + f"VA in 0 PULSE(0 {_n(v)} 1 1n 1n 1n 100)\n"
             + "CL out 0 1f\n"
             + ".control\n" + "\n".join(ctl) + "\n"
-            + arc_control(points, corner, th, negative, drive, sim)
+            + arc_control(points, corner, th, negative, drive, sim, extra_hold_ns=extra_hold_ns)
             + "quit\n.endc\n.end\n")

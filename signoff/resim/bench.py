@@ -5,12 +5,15 @@ device `R.. <tie net> <bulk net> ptap1|ntap1` becomes a call of the kit's ptap1/
 262.8 Ohm resistor in `cornerRES.lib` res_typ, as in an extracted netlist) or an extracted SPICE netlist (klayout-pex: X device calls, C and R parasitics), used as
 they are.
 
-A transient per point: the input is a PWL ramp up, a hold, a ramp down, a hold; the waveforms are
+ngspice runs with its KLU sparse solver (option klu). A transient per point: the input is a PWL ramp up,
+a hold (``hold_ns``), a ramp down, a hold; the waveforms are
 written with `wrdata` and read here. Every deck carries the count bounds of signoff/proc.py (accepted
 timepoints per transient, Newton iterations per point); a run that meets the timepoint bound fails, and
 each ngspice run has a hang guard (``timeout_s``, default signoff/proc.py HANG_GUARD_S["ngspice"]). Crossings are found by linear interpolation between the written
 samples; charge and energy by the trapezoid rule. Which half makes the output rise is read from the
-waveform, not from the Liberty.
+waveform, not from the Liberty. A transient that ngspice gives up ("Timestep too small", exit 0) is
+run again with longer holds (``edges``). Leakage and DC levels come from a DC sweep of the cell's DC
+form (``dc_form``: parasitic resistors as shorts, capacitors left out).
 """
 from __future__ import annotations
 
@@ -30,6 +33,18 @@ from .libread import ResimError
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ROOT / "config" / "corners.yaml"
 TIE_DEVICES = ("ptap1", "ntap1")
+
+
+class Aborted(ResimError):
+    """ngspice gave up an analysis (its time step collapsed) and exited 0 with it cut short."""
+
+
+# A transient that ngspice gives up is run again with its holds lengthened by HOLD_RETRY_NS, at most
+# HOLD_RETRIES times. Seen on hv_inv_1's extracted netlist (slew 1.5 ns, load 0.281 pF): ngspice gave up
+# at the corner of the input PWL at 24.625 ns ("Timestep too small ... vin#branch"), with or without
+# KLU, and ran through with that corner at 24.6251 ns; corners at 24.125 and 24.375 ns failed as well.
+HOLD_RETRY_NS = 0.001
+HOLD_RETRIES = 3
 
 
 @dataclass
@@ -121,7 +136,7 @@ def _deck(c: Corner, sub: str, call: str, sources: str, control: str, max_points
         raise ResimError(f"missing {res}")
     return (f"* unleak re-simulation bench ({c.section}, {c.vdd} V, {c.temperature} C)\n"
             f".lib {c.model_lib} {c.section}\n.lib {res} res_typ\n.temp {c.temperature}\n{sub}{call}{sources}"
-            f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+            f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\noption klu\n"
             # `stop after N` halts an analysis at its N-th point: N = max_points + 1 lets max_points through
             f"{proc.ngspice_bounds(max_points + 1)}{control}quit\n.endc\n.end\n")
 
@@ -147,6 +162,9 @@ def _run(deck: str, work: Path, name: str, max_points: int, timeout_s: float | N
     if proc.ngspice_stopped(p.stdout + p.stderr):
         raise ResimError(f"ngspice met its count bound: an analysis took more than {max_points} timepoints "
                          f"({work / (name + '.log')})")
+    aborted = proc.ngspice_aborted(p.stdout + p.stderr)
+    if aborted:
+        raise Aborted(f"ngspice gave up an analysis: {aborted} ({work / (name + '.log')})")
     for line in (p.stdout + p.stderr).splitlines():
         if re.match(r"\s*(error|warning)\b", line, re.I):
             raise ResimError(f"ngspice: {line.strip()} ({work / (name + '.log')})")
@@ -215,6 +233,49 @@ class Cell:
     ties: list[tuple[str, str, str]]    # (ptap1|ntap1, net 1, net 2) as the netlist names them
     body_ports: list[str]               # ports that are a tie device's second net (well, substrate)
 
+    @property
+    def dc_text(self) -> str:
+        """The DC form of text (``dc_form``), for the leakage."""
+        return dc_form(self.text)
+
+
+def dc_form(text: str) -> str:
+    """The subcircuit ``text`` (as ``cell_netlist`` writes it) for DC operating points: the parasitic
+    resistors taken as shorts (the nets each joins become one node, named by a port when one is among
+    them) and the capacitors dropped; device and tie lines kept with their nets renamed. At DC the
+    wire resistors carry only the leakage current, and the milliohm rail resistors of an extracted
+    netlist would limit ngspice's resolution of the supply current to steps of about 3e-14 A."""
+    lines = text.splitlines()
+    head = lines[0].split()
+    ports = head[2:]
+    parent: dict[str, str] = {}
+
+    def root(a: str) -> str:
+        while parent.get(a, a) != a:
+            a = parent[a]
+        return a
+
+    body = lines[1:-1]
+    for line in body:
+        w = line.split()
+        if w[0][0] == "R":            # parasitic resistors (ties are X calls here)
+            a, b = root(w[1]), root(w[2])
+            if a == b:
+                continue
+            if a in ports and b in ports:
+                raise ResimError(f"ports {a} and {b} are joined by parasitic resistors alone")
+            keep, drop = (a, b) if a in ports or (b not in ports and a < b) else (b, a)
+            parent[drop] = keep
+    out = [lines[0]]
+    for line in body:
+        w = line.split()
+        if w[0][0] in "RC":
+            continue
+        nets = 2 if len(w) == 4 and w[3] in TIE_DEVICES else 4
+        out.append(" ".join([w[0]] + [root(x) for x in w[1:1 + nets]] + w[1 + nets:]))
+    out.append(lines[-1])
+    return "\n".join(out) + "\n"
+
 
 def load_cell(path: Path, cell: str) -> Cell:
     ports, text, n, t = cell_netlist(path, cell)
@@ -236,16 +297,43 @@ def _call(cell: Cell, roles: dict[str, str]) -> str:
     return "XC " + " ".join(nets) + f" rs_{cell.name}\n"
 
 
+def hold_ns(ramp_ns: float, load_pf: float, max_capacitance_pf: float | None = None) -> float:
+    """Time the input is held after each ramp: 2 ns + twice the ramp + a settling time for the load.
+    With ``max_capacitance_pf`` (the Liberty's, where the slower output edge takes max transition, about
+    1 ns of time constant) the settling time is 15 ns x load / max_capacitance, about 14 time constants;
+    without it, 60 ns per pF of load (a drive-1 inverter's output). A window that proves too short fails
+    the settled check of ``edges``, never a figure."""
+    settle = 15.0 * load_pf / max_capacitance_pf if max_capacitance_pf else 60.0 * load_pf
+    return 2.0 + 2 * ramp_ns + settle
+
+
 def edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground: str, slew_ns: float,
           load_pf: float, th: dict[str, float], work: Path, name: str, max_points: int | None = None,
-          timeout_s: float | None = None) -> Edges:
+          timeout_s: float | None = None, max_capacitance_pf: float | None = None) -> Edges:
     """One pulse. ``max_points``: the transient's timepoint bound (default signoff/proc.py's, from its
-    length and largest step); ``timeout_s``: the hang guard of the run (default signoff/proc.py's)."""
-    v = c.vdd
+    length and largest step); ``timeout_s``: the hang guard of the run (default signoff/proc.py's);
+    ``max_capacitance_pf``: the output's max_capacitance, which scales the hold time (``hold_ns``).
+    A run that ngspice gives up (``Aborted``) is run again with its holds HOLD_RETRY_NS longer, at most
+    HOLD_RETRIES times; the last one given up fails."""
     # input ramp: 0-100 % time such that its lower-upper threshold time is the slew
     ramp_r = slew_ns / (th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"])
     ramp_f = slew_ns / (th["slew_upper_threshold_pct_fall"] - th["slew_lower_threshold_pct_fall"])
-    hold = 2.0 + 2 * max(ramp_r, ramp_f) + 60.0 * load_pf     # ns
+    for attempt in range(HOLD_RETRIES + 1):
+        hold = hold_ns(max(ramp_r, ramp_f), load_pf, max_capacitance_pf) + attempt * HOLD_RETRY_NS   # ns
+        try:
+            return _edges(cell, c, pin_in, pin_out, supply, ground, load_pf, th, work, name, max_points, timeout_s,
+                          ramp_r, ramp_f, hold)
+        except Aborted:
+            if attempt == HOLD_RETRIES:
+                raise
+    raise ResimError(f"{name}: no run")
+
+
+def _edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground: str, load_pf: float,
+           th: dict[str, float], work: Path, name: str, max_points: int | None, timeout_s: float | None,
+           ramp_r: float, ramp_f: float, hold: float) -> Edges:
+    """One pulse with the given ramps and hold (ns); see ``edges``."""
+    v = c.vdd
     t1 = 0.2
     t2 = t1 + ramp_r
     t3 = t2 + hold
@@ -298,13 +386,14 @@ def edges(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground:
 
 def leakage(cell: Cell, c: Corner, pin_in: str, pin_out: str, supply: str, ground: str, work: Path,
             name: str, timeout_s: float | None = None) -> dict[int, tuple[float, float]]:
-    """{input level 0/1: (power pW drawn from the supply, output voltage)} from a two-point DC sweep."""
+    """{input level 0/1: (power pW drawn from the supply, output voltage)} from a two-point DC sweep of
+    the cell's DC form (``dc_form``: parasitic resistors as shorts, capacitors left out)."""
     v = c.vdd
     roles = {pin_in: "nin", pin_out: "nout", supply: "nvdd", ground: "0"}
     src = f"Vsup nvdd 0 {v}\nVin nin 0 0\n"
     ctl = f"dc vin 0 {v} {v}\nwrdata {name}.txt i(vsup) v(nout)\n"
     n = proc.NGSPICE_POINTS_EXTRA
-    _run(_deck(c, cell.text, _call(cell, roles), src, ctl, n), work, name, n, timeout_s)
+    _run(_deck(c, cell.dc_text, _call(cell, roles), src, ctl, n), work, name, n, timeout_s)
     head, cols = _table(work / f"{name}.txt")
     if len(cols[0]) != 2:
         raise ResimError(f"{name}: wanted 2 DC points, got {len(cols[0])}")
