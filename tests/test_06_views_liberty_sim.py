@@ -238,13 +238,19 @@ def test_simulated_sense_and_function_in_every_order():
     assert not lc.Agrees("x", "positive_unate", "negative_unate").ok
 
 
-@pytest.mark.xdist_group("liberty_sim")
-def test_halved_delay_fault_script_is_caught_by_the_simulation_check(pex, sim_work, tmp_path):
+@pytest.mark.parametrize("cell",
+                         [pytest.param(c, marks=pytest.mark.xdist_group("liberty_sim" if c == CELL else
+                                                                      f"liberty_sim_{c}_tt")) for c in CENTRAL_COMB])
+def test_halved_delay_fault_script_is_caught_by_the_simulation_check(pex, sim_work, tmp_path, cell):
+    """Every central comb cell: its typical cell_rise at the largest slew and the smallest load halved in
+    a copy (tests/faults/liberty_halve_delay.py): the simulation check on its extracted netlist fails
+    that one figure, and nothing else."""
     dst = tmp_path / "halved.lib"
-    subprocess.run([PY, str(ROOT / "tests" / "faults" / "liberty_halve_delay.py"), str(committed("tt")), CELL,
+    subprocess.run([PY, str(ROOT / "tests" / "faults" / "liberty_halve_delay.py"), str(committed("tt", cell)), cell,
                     "4", "0", str(dst)], check=True)
-    bad = [f for f in sims("tt", sim_work, pex[CELL]).judge(dst) if not f.ok]
-    assert [f.what for f in bad] == ["cell_rise at slew 1.5 ns, load 0.001 pF"]
+    s = sims("tt", sim_work, pex[cell], cell)
+    bad = [f for f in s.judge(dst) if not f.ok]
+    assert [f.what for f in bad] == [f"cell_rise at slew {s.index_1[4]:g} ns, load {s.index_2[0]:g} pF"]
 
 
 @pytest.mark.xdist_group("liberty_sim")
