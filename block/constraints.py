@@ -8,7 +8,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
+from unleak.yamlfile import read_mapping
 
 ROOT = Path(__file__).resolve().parent.parent
 CONSTRAINTS_YAML = Path(__file__).resolve().parent / "constraints.yaml"
@@ -55,14 +55,7 @@ def _num(sec: str, key: str, v) -> float:
 
 def load(path: Path | str = CONSTRAINTS_YAML, corners_path: Path | str = CORNERS_YAML) -> Constraints:
     p = Path(path)
-    if not p.is_file():
-        raise ConstraintError(f"constraint file missing: {p}")
-    try:
-        raw = yaml.safe_load(p.read_text())
-    except yaml.YAMLError as e:
-        raise ConstraintError(f"constraint file {p} is not valid YAML: {e}") from None
-    if not isinstance(raw, dict):
-        raise ConstraintError(f"constraint file {p} is not a YAML mapping")
+    raw = read_mapping(p, ConstraintError, "constraint file")
     unknown = set(raw) - set(_KEYS)
     missing = set(_KEYS) - set(raw)
     if unknown or missing:
@@ -86,9 +79,7 @@ def load(path: Path | str = CONSTRAINTS_YAML, corners_path: Path | str = CORNERS
     if abs(1000.0 / raw["clock"]["frequency_mhz"] - per) > 1e-9:
         raise ConstraintError(f"clock period {per} ns does not match {raw['clock']['frequency_mhz']} MHz")
     cp = Path(corners_path)
-    if not cp.is_file():
-        raise ConstraintError(f"corner file missing: {cp}")
-    ctab = (yaml.safe_load(cp.read_text()) or {}).get("corners")
+    ctab = read_mapping(cp, ConstraintError, "corner file").get("corners")
     if not isinstance(ctab, dict):
         raise ConstraintError(f"corner file {cp} has no 'corners' mapping")
     names = raw["corners"]

@@ -28,8 +28,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
+from unleak.yamlfile import read_mapping
 from signoff import libtables as lt
 from signoff.charlib import config as chconfig
 from unleak import library
@@ -56,14 +55,8 @@ class Limit:
 def limits(path: Path = LIMITS) -> dict[str, Limit]:
     """The `balance` section: {'delay': Limit, 'transition': Limit}; anything missing, unknown or not a
     positive number is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise BalanceError(f"missing limits file {path}")
-    try:
-        d = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        raise BalanceError(f"garbled YAML in {path}: {str(e).splitlines()[0]}") from None
-    b = d.get("balance") if isinstance(d, dict) else None
+    d = read_mapping(path, BalanceError, "limits file")
+    b = d.get("balance")
     if not isinstance(b, dict):
         raise BalanceError(f"{path}: no 'balance' section")
     if set(b) != set(KINDS):

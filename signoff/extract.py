@@ -37,6 +37,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from signoff import proc
+from signoff.netgroups import NetGroups
 from unleak.cdl import BODY_PORTS, CdlError, cell_cdl, logical_lines
 from unleak.config import DEFAULT_RULES, ConfigError, load
 
@@ -374,15 +375,7 @@ def fill_dc_check(netlist: Path, cell: str, supply: str, ground: str) -> list[tu
     ports_ok = sup in dut.ports and gnd in dut.ports and sup != gnd
     out.append((ports_ok, f"ports {', '.join(dut.ports)}: {supply} and {ground} "
                           f"{'both present' if ports_ok else 'not both present'}"))
-    parent: dict[str, str] = {}
-
-    def find(a: str) -> str:
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
-
+    groups = NetGroups()
     n_res = 0
     for line in dut.text.splitlines()[1:-1]:
         w = line.split()
@@ -390,8 +383,8 @@ def fill_dc_check(netlist: Path, cell: str, supply: str, ground: str) -> list[tu
             continue
         # resistors, and any tie device (a resistor in the kit's model): conducting at DC
         n_res += 1
-        parent[find(w[1])] = find(w[2])
-    joined = find(sup) == find(gnd)
+        groups.join(w[1], w[2])
+    joined = groups.find(sup) == groups.find(gnd)
     out.append((ports_ok and not joined,
                 f"DC path {supply}-{ground} through the {n_res} resistors and ties of the netlist: "
                 f"{'present' if joined else 'none'}"))

@@ -28,6 +28,7 @@ from pathlib import Path
 
 import yaml
 
+from unleak.yamlfile import read_mapping
 from signoff.resim import bench as rbench
 from signoff.resim.libread import CellView, ResimError, lex, read
 
@@ -44,14 +45,9 @@ class CheckError(RuntimeError):
 
 
 def limits(path: Path = LIMITS) -> dict:
-    if not path.is_file():
-        raise CheckError(f"missing {path}")
-    try:
-        d = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        raise CheckError(f"garbled YAML in {path}") from e
+    d = read_mapping(path, CheckError, "limits file")
     for k in ("regenerated", "resim_arc", "table_check", "extraction"):
-        if not isinstance(d, dict) or k not in d:
+        if k not in d:
             raise CheckError(f"{path}: missing section '{k}'")
     return d
 

@@ -145,3 +145,22 @@ def extracted_cells(run_dir: Path, tmp_path_factory, cells: tuple[str, ...] | No
     threads = max(1, min(len(cells), (os.cpu_count() or 1) // 4))
     with ThreadPoolExecutor(max_workers=threads) as ex:
         return dict(zip(cells, ex.map(one, cells)))
+
+
+def gds_cell(path: Path, name: str):
+    """(layout, cell) of the cell ``name`` read from the GDS ``path``; the cell must be there."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(path))
+    c = ly.cell(name)
+    assert c is not None, f"{name} not in {path}"
+    return ly, c
+
+
+def gds_region(ly, c, name: str):
+    """Every shape of the project layer ``name`` (unleak/layers.py) in the tree of cell ``c``, as one
+    region; empty when the layout lacks the layer."""
+    import klayout.db as kdb
+    from unleak.layers import layer
+    li = ly.find_layer(*layer(name))
+    return kdb.Region(c.begin_shapes_rec(li)) if li is not None else kdb.Region()

@@ -159,7 +159,7 @@ LIB_TEXT = library.LIBRARY_YAML.read_text()
 
 @pytest.mark.parametrize("garble, message", [
     ("missing", "missing library cell list"),
-    ("not_yaml", "garbled YAML"),
+    ("not_yaml", "is not valid YAML"),
     ("no_cells", "must hold one key 'cells'"),
     ("unknown_key", "unknown key\\(s\\) colour"),
     ("missing_key", "missing key\\(s\\) function"),

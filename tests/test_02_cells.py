@@ -13,7 +13,7 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
-from cells_support import PY, ROOT, built, env, setup_env
+from cells_support import PY, ROOT, built, env, setup_env, gds_cell, gds_region
 
 setup_env()
 
@@ -40,17 +40,7 @@ def bdir(tmp_path_factory):
     return built(tmp_path_factory)
 
 
-def _cell(path, name):
-    ly = kdb.Layout()
-    ly.read(str(path))
-    c = ly.cell(name)
-    assert c is not None, f"{name} not in {path}"
-    return ly, c
-
-
-def _reg(ly, c, name):
-    li = ly.find_layer(*layer(name))
-    return kdb.Region(c.begin_shapes_rec(li)) if li is not None else kdb.Region()
+_cell, _reg = gds_cell, gds_region   # tests/cells_support.py
 
 
 def _labels(ly, c):

@@ -79,7 +79,7 @@ def test_extracted_cell_matches_the_verilog_model(extracted, tmp_path, cell):
 @pytest.mark.xdist_group("extract")
 def test_a_buffer_model_of_the_inverter_is_caught(extracted, tmp_path):
     bad = tmp_path / "hv_inv_1.v"
-    subprocess.run([PY, str(FAULTS / "verilog_buffer_for_inverter.py"), str(ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v"),
+    subprocess.run([PY, str(FAULTS / "verilog_flip_function.py"), str(ROOT / "cells" / "hv_inv_1" / "hv_inv_1.v"),
                     str(bad)], check=True)
     found = ex.functional_check(extracted["hv_inv_1"], "hv_inv_1", "tt", liberty("hv_inv_1", "tt"), bad, tmp_path,
                                 0.5, 0.02, compare_delays=False)
@@ -90,7 +90,7 @@ def test_a_buffer_model_of_the_inverter_is_caught(extracted, tmp_path):
 @pytest.mark.parametrize("cell", [n for n, c in library.cells().items() if c.kind == "comb" and c.function == c.input])
 def test_an_inverter_model_of_a_buffer_is_caught(extracted, tmp_path, cell):
     bad = tmp_path / f"{cell}.v"
-    subprocess.run([PY, str(FAULTS / "verilog_inverter_for_buffer.py"), str(ROOT / "cells" / cell / f"{cell}.v"),
+    subprocess.run([PY, str(FAULTS / "verilog_flip_function.py"), str(ROOT / "cells" / cell / f"{cell}.v"),
                     str(bad)], check=True)
     found = ex.functional_check(extracted[cell], cell, "tt", liberty(cell, "tt"), bad, tmp_path,
                                 0.5, 0.02, compare_delays=False)

@@ -12,9 +12,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-import yaml
-
 from .errors import InputError
+from .yamlfile import read_mapping
 
 LIBRARY_YAML = Path(__file__).resolve().parent.parent / "config" / "library.yaml"
 KINDS = ("comb", "tap", "fill")
@@ -79,13 +78,8 @@ def _cell(name: str, v, where: str) -> LibCell:
 def load(path: Path = LIBRARY_YAML) -> dict[str, LibCell]:
     """Cell name -> LibCell, in the file's order."""
     path = Path(path)
-    if not path.is_file():
-        raise LibraryError(f"missing library cell list: {path}")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        raise LibraryError(f"garbled YAML in {path}: {str(e).splitlines()[0]}") from None
-    if not isinstance(data, dict) or set(data) != {"cells"} or not isinstance(data["cells"], dict) or not data["cells"]:
+    data = read_mapping(path, LibraryError, "library cell list")
+    if set(data) != {"cells"} or not isinstance(data["cells"], dict) or not data["cells"]:
         raise LibraryError(f"{path}: must hold one key 'cells', a non-empty mapping of cell name to set-up")
     return {str(n): _cell(str(n), v, str(path)) for n, v in data["cells"].items()}
 

@@ -8,8 +8,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
+from unleak.yamlfile import read_mapping
 from unleak import library
 from unleak.config import DEFAULT_RULES, ConfigError, load as load_rules
 
@@ -42,15 +41,7 @@ class Thresholds:
 
 
 def _load_yaml(path: Path) -> dict:
-    if not path.is_file():
-        raise CharError(f"missing file: {path}")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        raise CharError(f"garbled YAML in {path}: {str(e).splitlines()[0]}") from e
-    if not isinstance(data, dict):
-        raise CharError(f"{path}: not a YAML mapping")
-    return data
+    return read_mapping(path, CharError, "characterizer set-up file")
 
 
 def _get(d: dict, key: str, where: str):

@@ -26,6 +26,8 @@ from pathlib import Path
 
 from unleak.cdl import CdlError, logical_lines
 
+from signoff.netgroups import NetGroups
+
 from .config import CharError
 
 TIE_MODELS = ("ptap1", "ntap1")
@@ -227,28 +229,13 @@ def dc_groups(ext: Extracted) -> dict[str, str]:
     """net -> the net that stands for its group when every wire resistor is taken as a short (the DC
     form of ``spice_extracted``): a port when the group holds one, else the group's first name in
     sorted order. Two ports in one group (joined by wire resistors alone) raise CharError."""
-    parent: dict[str, str] = {}
-
-    def find(a: str) -> str:
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
-
     nets = set(ext.ports) | {n for d in ext.devices for n in d.nets} | {n for t in ext.ties for n in t[:2]} \
         | {n for r in ext.resistors + ext.capacitors for n in r[1:3]}
-    for n in nets:
-        find(n)
+    groups = NetGroups(sorted(nets))
     for _, a, b, _ in ext.resistors:
-        ra, rb = find(a), find(b)
-        if ra != rb:
-            parent[max(ra, rb)] = min(ra, rb)
-    members: dict[str, list[str]] = {}
-    for n in nets:
-        members.setdefault(find(n), []).append(n)
+        groups.join(a, b)
     out: dict[str, str] = {}
-    for group in members.values():
+    for group in groups.members().values():
         ports = [p for p in ext.ports if p in group]
         if len(ports) > 1:
             raise CharError(f"{ext.path}: ports {', '.join(ports)} are joined by wire resistors alone")
