@@ -32,17 +32,25 @@ def first_stage(cell: str) -> tuple[str, netlist.Subckt]:
     stage = [d for d in sub.devices if d.nets[1] == lc.input]
     if not stage:
         raise SystemExit(f"{cell}: no transistor has its gate on {lc.input}")
-    ties = netlist.tie_map(sub)
+    ties = {bulk: tie for tie, bulk, _ in sub.ties}     # the body ports to the rails their ties hold
+    supply, ground = config.supply_nets()
     lines = [".subckt stage1 in y vdd vss"]
     for d in stage:
         def net(n):
             n = ties.get(n, n)
-            return {lc.input: "in", "VDD": "vdd", "VSS": "vss"}.get(n, "y")
+            return {lc.input: "in", supply: "vdd", ground: "vss"}.get(n, "y")
         nets = [net(n) for n in d.nets]
         ps = " ".join(f"{k}={v}" for k, v in d.params.items())
         lines.append(f"X{d.name} {' '.join(nets)} {d.model} {ps}")
     lines.append(".ends")
     return "\n".join(lines) + "\n", sub
+
+
+def first_stage_difference_ps(vm_frac: float, delay_th: float, slew_ns: float, span: float) -> float:
+    """cell_rise - cell_fall (ps) that a first stage switching at ``vm_frac`` of the supply adds for a
+    buffer, at an input slew ``slew_ns`` measured over ``span`` of the supply: positive when VM lies
+    above the delay threshold (a rising input reaches it late, a falling one early)."""
+    return 2 * (vm_frac - delay_th) * slew_ns / span * 1000
 
 
 def main(argv=None) -> int:
@@ -63,8 +71,7 @@ def main(argv=None) -> int:
         print(f"{a.cell} {key} ({c.model_section}, {c.vdd:g} V, {c.temperature:g} C): VM/VDD = {vm[key]:.4f}")
     span = th.upper - th.lower
     for s in slews:
-        t_full = s / span
-        diffs = ", ".join(f"{k} {2 * (vm[k] - th.delay) * t_full * 1000:+.1f} ps" for k in vm)
+        diffs = ", ".join(f"{k} {first_stage_difference_ps(vm[k], th.delay, s, span):+.1f} ps" for k in vm)
         print(f"input slew {s:g} ns: first stage alone makes cell_rise - cell_fall: {diffs}")
     return 0
 
