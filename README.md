@@ -29,8 +29,16 @@ to the number of cores (`nproc`). `.ci/run` runs `make test` and prints UNMET.md
 
 `make library` does not characterise: it assembles the library-wide Liberty files from the
 committed per-cell files in `cells/<cell>/`. Characterisation is its own command,
-`python -m signoff.charlib --all --update-cells` (ngspice, both corners, writing the per-cell files),
-and the tests regenerate the Liberty and compare it with the committed files.
+`python -m signoff.charlib --all --update-cells`: it builds the cells from source
+(`python -m generators.build`, or takes `--gds RUN/gds`), extracts each logic cell with klayout-pex
+(2.5D, wire R and coupling C; the extraction gate must pass), and characterises every table, the pin
+capacitances, leakage, internal power and max_capacitance on the extracted netlist at both corners
+(the unleak specification, section "The library"), on as many jobs as cores, one single-threaded
+ngspice each; the CDL is read for the ports only. It prints and writes (`charlib_times.txt`) the wall
+time per extraction and per cell and corner. `python -m signoff.charlib.verilog --all --update-cells`
+writes the Verilog specify delays from the Liberty. The tests regenerate the Liberty of every cell and
+compare it with the committed files. `make bench-charlib` times the whole characterisation from a
+fresh build (a benchmark, not a test).
 
 ## The deck
 
@@ -62,11 +70,12 @@ UNMET.md). The rules, their values and cases: [docs/deck_rules.md](docs/deck_rul
 | `generators/` | gdsfactory cell functions (the project's own layout code), `python -m generators.build` |
 | `cells/<cell>/` | each cell's CDL (a schematic written as text, not derived from the layout), Verilog model, LEF and per-corner Liberty |
 | `unleak/` | the deck: rule file loader, one file per rule in `unleak/rules/`, report writers, CLI |
-| `config/` | the deck's YAML rule file (`unleak.yaml`) and the library corners (`corners.yaml`) |
-| `signoff/` | kit DRC and LVS gates, LEF writer, characterizer, extraction, re-simulation bench |
+| `config/` | the deck's YAML rule file (`unleak.yaml`), the library's cell list (`library.yaml`: kind, pins, function, drive, clock) and the library corners (`corners.yaml`) |
+| `signoff/` | kit DRC and LVS gates, LEF writer, characterizer, extraction, re-simulation bench, clock-buffer balance gate (`balance.py`), cell table (`cell_table.py`) |
+| `scripts/` | tool check, characterisation benchmark (`bench_charlib.sh`), the clock buffer's first-stage bench (`clock_vm_corners.py`) |
 | `block/` | the OpenROAD block: netlist, scripts, constraints |
 | `flow/` | `python -m flow.library`: the build of cells, views and deck runs into a run folder |
-| `tests/` | tests numbered by level; `tests/cases/` own inputs, `tests/fixtures/` inputs from elsewhere, `tests/faults/` the damaged copies |
+| `tests/` | tests numbered by level; `tests/cases/` own inputs, `tests/fixtures/` inputs from elsewhere, `tests/faults/` the damaged copies; a test that fails because a figure is not met is a listed miss (`tests/conftest.py` LISTED_MISSES, a strict expected failure naming its UNMET.md row) |
 
 ## Tools
 
@@ -78,29 +87,85 @@ project's own on ngspice (the registry does not serve `lctime`).
 
 ## Results
 
-Figures from one run of `bash .ci/run` on a clean clone of commit `0256cd8` with an empty `HOME`, on
-8 cores (whole run 199 s, venv set-up included; pytest 864 passed in 138 s). They are read from that
-run's `runs/ci/block_summary.txt`, `runs/ci/library_summary.txt`, `runs/ci/kit_xor.txt` and deck
-summaries; the Liberty figures are the committed files, which that run regenerated and compared
-within 1 % or 0.5 ps. The extraction and re-simulation rows were run by hand in the same clone after
-it (`python -m signoff.extract`, then `python -m signoff.resim` at each corner).
+Figures from one run of `bash .ci/run` on a clean clone of commit `f689f9e` with an empty `HOME`,
+limited to 6 of the machine's 8 cores (`taskset -c 2-7`, so `nproc` gave 6) while a 2-core run of the
+same commit used the other two: whole run 12 min 39 s (venv set-up included), pytest 1214 passed and
+2 listed misses (the hv_clkbuf_8 balance rows of UNMET.md) in 680 s. The 2-core run of the same
+commit (`taskset -c 0,1`): see the closing line of this section. Figures are read from that run's
+`runs/ci/block_summary.txt`, `runs/ci/balance.txt`, `runs/ci/cell_table.md`, `runs/ci/kit_xor.txt`
+and deck summaries; the Liberty figures are the committed files, which that run regenerated (on the
+extracted netlists) and compared within 1 % or 0.5 ps. The re-simulation rows were run in the same
+clone after it (`python -m signoff.extract`, then `python -m signoff.resim` at each corner).
+
+### The cells
+
+Every cell below passed in that run: the kit DRC gate (`run_drc.py --no_density`, extra rules on, 0
+errors) alone, between two hv_tap and in the abutment array that holds every cell in every
+orientation pairing; the kit LVS gate through a parent netlist that places the cell by position (the
+cell's CDL is a schematic written as text); the deck's ring rule in modes full and partial;
+extraction (klayout-pex 2.5D, R and C on every signal net) and ngspice against the Verilog model at
+both corners, both output levels and both edges; the LEF check; the XOR against the kit's cells.
+
+| cell | what | size (µm) |
+|---|---|---|
+| hv_inv_1 | inverter, N 1.0 / P 2.0 µm | 2.40 × 7.56 |
+| hv_buf_4 | buffer X = A: stage 1 one finger N 1.0 / P 2.0 µm, stage 2 four fingers N 1.0 / P 2.0 µm | 6.24 × 7.56 |
+| hv_clkbuf_8 | clock buffer X = A: stage 1 two fingers N 0.8 / P 2.16 µm, stage 2 eight fingers N 0.9 / P 2.16 µm | 10.56 × 7.56 |
+| hv_tap | p+ substrate and n+ well ties (ptap1, ntap1) | 0.96 × 7.56 |
+| hv_fill_1, hv_fill_2 | fill: no device, rails, wells and implants continued | 0.48, 0.96 × 7.56 |
+
+All devices are `sg13_hv_nmos` at L 0.45 µm (kit Gat.a3) and `sg13_hv_pmos` at L 0.40 µm (kit
+Gat.a4) under ThickGateOx, W per finger at or above the rule file's narrow floor 0.8 µm; a closed p+
+guard ring on VSS encloses every NMOS of a cell. The buffers join each stage's gate fingers by a poly
+bar on each side of the ring and the N and P gates in Metal1; hv_clkbuf_8 carries contacts with Metal1
+islands on its ring's top segment (the kit's LU.d1). Its sizes were chosen by characterising nine
+candidates on their extracted netlists and running the balance gate (`generators/hv_buf.py`).
+
+### Liberty (characterised on the extracted netlists)
+
+At the block's input transition 0.5 ns and output load 0.02 pF (the unleak specification, section "The
+block"), by bilinear interpolation of the NLDM tables (`python -m signoff.cell_table`, the committed
+copy is [docs/cell_table.md](docs/cell_table.md)). The kit's cells are read from
+`sg13g2_stdcell_typ_1p20V_25C.lib` (its typical corner, 1.2 V, 25 °C) and LEF; all files measure
+slews 20-80 % and delays at 50 %. Leakage: the greatest `leakage_power` state.
+
+| cell | corner | area (µm²) | input C (fF) | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | leakage (pW) |
+|---|---|---|---|---|---|---|---|---|
+| hv_inv_1 | tt 3.3 V 25 °C | 18.14 | 7.63 | 234.4 | 176.3 | 190.5 | 183.2 | 1.638 |
+| hv_inv_1 | ss 3.0 V 125 °C | 18.14 | 7.33 | 291.1 | 250.8 | 249.9 | 218.9 | 118.9 |
+| hv_buf_4 | tt 3.3 V 25 °C | 47.17 | 7.72 | 273.6 | 325.9 | 66.3 | 63.9 | 6.942 |
+| hv_buf_4 | ss 3.0 V 125 °C | 47.17 | 7.41 | 369.4 | 417.1 | 91.2 | 86.9 | 498.5 |
+| hv_clkbuf_8 | tt 3.3 V 25 °C | 79.83 | 14.4 | 296.0 | 299.4 | 58.6 | 52.9 | 14.67 |
+| hv_clkbuf_8 | ss 3.0 V 125 °C | 79.83 | 13.9 | 386.6 | 384.4 | 77.0 | 70.7 | 1054 |
+| sg13g2_inv_1 (kit) | typical 1.2 V 25 °C | 5.44 | 2.87 | 226.4 | 218.3 | 185.1 | 162.2 | 82.47 |
+| sg13g2_buf_4 (kit) | typical 1.2 V 25 °C | 14.52 | 3.70 | 239.6 | 200.9 | 57.8 | 50.2 | 382.8 |
+| sg13g2_buf_8 (kit) | typical 1.2 V 25 °C | 23.59 | 8.57 | 189.5 | 195.5 | 44.6 | 43.7 | 789.9 |
 
 | what | figure |
 |---|---|
-| cells | hv_inv_1, hv_tap, hv_fill_1, hv_fill_2: the kit DRC gate (`run_drc.py --no_density`, extra rules on, 0 errors required) passed in that run's tests, and the kit LVS gate for hv_inv_1 and hv_tap (the fill cells are LVS-checked in rows, see UNMET.md); deck rule ring PASS in modes full and partial. The kit LVS of a cell alone fails on the body ports VNW and VSUB (they have no layout pin: "Netlists don't match" with every device and net matched), so the gate runs it through a parent netlist that places the cell by position |
-| block | 28 hv_inv_1, 12 hv_tap in 3 columns at 19.68 µm, 82 hv_fill_2, 8 hv_fill_1; 4 rows, die 49.920 × 45.360 µm; router violations 0 |
-| block sign-off | merged GDS: kit DRC 862 rule categories, 0 errors; kit LVS (`run_lvs.py --run_mode=deep`) netlists match |
-| block STA, typical (`mos_tt` 3.3 V 25 °C, nominal RC rules) | worst setup slack 14.170 ns, worst hold slack 9.952 ns, max slew slack 0.998 ns, max cap slack 0.247 pF |
-| block STA, slow (`mos_ss` 3.0 V 125 °C, maximum RC rules) | worst setup slack 13.953 ns, worst hold slack 10.041 ns, max slew slack 0.998 ns, max cap slack 0.140 pF |
-| hv_inv_1 Liberty | max_capacitance 0.2842 pF typical, 0.1793 pF slow; cell_leakage_power 1.638 pW typical, 118.9 pW slow |
-| hv_inv_1 extraction gate (`python -m signoff.extract`, klayout-pex 2.5D, RC) | R and C on every signal net: A 7 R, 56 C; Y 19 R, 65 C (a netlist without them is refused by the gate and by the re-simulation) |
-| hv_inv_1 re-simulation from the klayout-pex netlist (`python -m signoff.resim`) | cell_fall at slew 0.5 ns, load 0.05 pF: typical Liberty 0.3034 ns, re-simulated 0.3081 ns (+1.5 %, allowed 0.0152 ns); slow Liberty 0.4075 ns, re-simulated 0.4135 ns (+1.5 %, allowed 0.0204 ns) |
-| no cell equal to a kit cell (`python -m signoff.kit_xor`, Activ, GatPoly and Metal1, R0/MX/MY/R180, every site offset in both halves of the row) | sg13g2_stdcell: 22 of 84 cells fit a project cell, 384 window comparisons, 0 equal; the other 62 are wider than every project cell. sg13g2_io: all 46 cells are larger than every project cell, so no window exists |
-| deck on sg13g2_stdcell (ring, full mode, no `--cell`) | 84 of 84 cells judged (all hold Activ), 0 pass; 179 markers, every one "no closed p+ ring encloses it" with NWell in the same area: the kit's cells carry no p+ guard ring (0.9 s) |
-| deck on sg13g2_io (ring, full mode, no `--cell`) | 45 of 46 cells judged (sg13g2_RCClampResistor holds no Activ), 13 pass, 32 fail; 374 markers: 228 n+ regions with no closed p+ ring around them, 146 with a ring tied to nets other than the rule file's ground net VSS (the pad cells name their grounds iovss, guard, anode); the top cell sg12g2_Gallery, which places the other cells, holds 162 of them (30.6 s) |
-| bounds on external runs (`signoff/proc.py`) | ngspice: at most 10 × tstop/tmax + 1000 accepted timepoints per transient (`stop after`), itl1/itl2/itl4; OpenROAD: `droute_end_iter` 64, `global_route -congestion_iterations` 50; each of ngspice, klayout-pex, openroad, sta, run_drc.py and run_lvs.py under a hang guard (900 to 3600 s) that fails the gate with one line naming the tool (tests/test_04_hang_guards.py, a never-ending stub per tool) |
+| extracted against schematic, hv_inv_1, typical | input capacitance 7.633 fF extracted, 6.540 fF from the CDL (+16.7 %); cell_rise / cell_fall at 0.05 ns, 0.001 pF 37.6 / 33.3 ps extracted, 32.3 / 28.3 ps from the CDL (characterizer at `e8dc042`, both runs) |
+| re-simulated arc (`python -m signoff.resim`, cell_fall at the table's middle point, limit 5 % or 2 ps) | hv_inv_1 tt 0.308063 / 0.308072 ns, ss 0.413473 / 0.41348 ns; hv_buf_4 tt 0.502401 / 0.50239 ns, ss 0.672076 / 0.672069 ns; hv_clkbuf_8 tt 0.500258 / 0.500246 ns, ss 0.674317 / 0.67431 ns (Liberty / re-simulated) |
+| extraction gate | R and C on every signal net: hv_inv_1 A 7 R 56 C, Y 19 R 65 C; hv_buf_4 A 7 R 67 C, X 38 R 205 C, inner node 35 R 267 C; hv_clkbuf_8 A 9 R 105 C, X 68 R 397 C, inner node 49 R 488 C |
+| clock-buffer balance (`python -m signoff.balance`, the unleak specification, section "The library") | hv_clkbuf_8 **not met** (listed in UNMET.md): typical, 8 of 25 delay points and 4 of 25 transition points out; worst delay at slew 0.05 ns, load 0.001 pF, cell_rise 169.7 ps against cell_fall 155.8 ps (13.97 ps, allowed 8.14 ps); slow, 0 of 25 delay points and 4 of 25 transition points out (the near-empty 0.001 pF column), worst transition at slew 1 ns: 76.4 against 68.5 ps (7.87 ps, allowed 7.25 ps) |
+| the first stage's switching threshold (`python scripts/clock_vm_corners.py --cell hv_clkbuf_8`, at `7f2145b`) | VM/VDD 0.4941 typical, 0.5075 slow: at 1.5 ns input slew the first stage alone makes cell_rise - cell_fall -29.5 ps typical and +37.3 ps slow, a 67 ps swing between the corners for one sizing |
+| characterisation benchmark (`make bench-charlib`, 8 jobs, at `cb43204`, other work on the machine at load about 2) | 117.6 s for every cell at both corners from a fresh build, extraction included; the longest job hv_clkbuf_8 typical 89.8 s |
 
-The Liberty of hv_inv_1 is characterised on the cell's CDL (the schematic netlist), not on the
-extracted one; the re-simulation above is how far the extracted cell lies from it on the one arc the
-unleak specification, section "Sign-off", asks for. The input capacitance was not measured on the
-extracted netlist in this run.
+### The block
+
+| what | figure |
+|---|---|
+| netlist | clk_in through one hv_clkbuf_8 to eight hv_clkbuf_8 leaves, one per clock output; slow-control inputs through pairs and a chain of hv_inv_1 and hv_buf_4: 22 cells (9 hv_clkbuf_8, 6 hv_buf_4, 7 hv_inv_1), 7 inputs, 14 outputs (8 clock), max fanout 8 |
+| placed and routed (OpenROAD) | 8 rows, die 49.920 × 75.600 µm; 24 hv_tap in 3 columns at 19.68 µm, 150 hv_fill_2, 13 hv_fill_1; router violations 0 |
+| merged GDS | kit DRC 862 rule categories, 0 errors; kit LVS (`run_lvs.py --run_mode=deep`, strict ports) netlists match |
+| STA typical (`mos_tt`, nominal RC rules) | worst setup slack 14.135 ns, hold 9.952 ns, max slew slack 0.997 ns, max cap slack 0.252 pF |
+| STA slow (`mos_ss`, maximum RC rules) | worst setup slack 13.909 ns, hold 10.035 ns, max slew slack 0.997 ns, max cap slack 0.146 pF |
+| clock arrival per output (latest path, late derate; the summary lists all 8) | typical: rise 0.6067 to 0.6154 ns, fall 0.6016 to 0.6103 ns, rise - fall +0.0051 to +0.0052 ns; slow: rise 0.8309 to 0.8409 ns, fall 0.8260 to 0.8359 ns, rise - fall +0.0049 to +0.0050 ns |
+
+### Checks around them
+
+| what | figure |
+|---|---|
+| damaged copies (`tests/faults`, each finding its target in the cell's own shapes, labels and netlist) | on hv_inv_1, hv_buf_4 and hv_clkbuf_8 (and hv_tap where it applies), each caught with the tool's own category or LVS pair, each just-inside partner passing: Metal1 space one grid step below M1.b (DRC); the only Cont of a gate removed, all Cont of the ring or well tie (one left passes); one instance damaged in an abutted row; W or L grown by 1.1e-6 of itself (0.9e-6 passes); two ports swapped in the `.subckt` line; input and output labels swapped; a floating ring; a LEF pin moved off its shape; a Liberty delay halved (regeneration gate and simulation check); the inner node of hv_buf_4 and hv_clkbuf_8 cut in Metal1 or at its Cont (LVS); an inverter's model given to a buffer and a buffer's to the inverter (extraction against Verilog) |
+| no cell equal to a kit cell (`python -m signoff.kit_xor`, Activ, GatPoly and Metal1, R0/MX/MY/R180, every site offset in both halves of the row) | sg13g2_stdcell: 73 of 84 cells fit a project cell, 12552 window comparisons, 0 equal; sg13g2_io: every cell is larger than every project cell |
+| deck on the kit's libraries (ring, full mode) | findings reported, not required to be zero: the kit's standard cells carry no p+ guard ring; see `runs/ci/deck/kit_*.summary.txt` |
+| bounds on external runs (`signoff/proc.py`) | ngspice: at most 10 × tstop/tmax + 1000 accepted timepoints per transient, itl1/itl2/itl4, a transient ngspice gives up retried at most 3 times; OpenROAD: `droute_end_iter` 64, `global_route -congestion_iterations` 50; each of ngspice, klayout-pex, openroad, sta, run_drc.py and run_lvs.py under a hang guard that fails the gate with one line naming the tool |

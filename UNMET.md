@@ -26,8 +26,9 @@ cut while it holds a row.
 ## Figures not met
 | item | reason |
 |---|---|
-| hv_clkbuf_8 balance at tt_3p30v_25c | figures to be filled from the run |
-| hv_clkbuf_8 balance at ss_3p00v_125c | figures to be filled from the run |
+| hv_clkbuf_8 balance at tt_3p30v_25c | the unleak specification, section "The library": cell_rise and cell_fall within 5 % of their mean or 5 ps, transitions within 10 % or 5 ps, at every table point. Clean-clone CI at f689f9e (`runs/ci/balance.txt`): 8 of 25 delay points and 4 of 25 transition points out; worst delay at slew 0.05 ns, load 0.001 pF (rise 169.7 ps, fall 155.8 ps, allowed 8.1 ps), the slew-1.5 ns row next (fall slower). The first stage's switching threshold lies at 0.4941 of the supply at this corner and 0.5075 at the slow one (`scripts/clock_vm_corners.py`): at 1.5 ns input slew that alone swings cell_rise - cell_fall by 67 ps between the corners, more than the two 5 % bands hold together; and at the near-empty 0.001 pF load the output rises slower than it falls. Nine sizings were characterised on their extracted netlists (generators/hv_buf.py); the one drawn has the smallest worst point. A first stage whose threshold does not move with the corner has not been found |
+| hv_clkbuf_8 balance at ss_3p00v_125c | same run: all 25 delay points within the limit; 4 of 25 transition points out, all at the 0.001 pF load (worst at slew 1 ns: rise 76.4 ps, fall 68.5 ps, allowed 7.25 ps): same cause as the typical row |
+| a measured characterisation time of the whole first-release library (aim: under 5 minutes on 8 cores) | measured only on the cells that exist: `make bench-charlib` at cb43204, 8 jobs, 117.6 s for every cell at both corners (README, Results); to be measured again when the other cells are drawn |
 
 ## Rules of the deck (the unleak specification, section "Rules of the deck")
 | rule | reason |
