@@ -91,7 +91,8 @@ Figures from one run of `bash .ci/run` on a clean clone of commit `f689f9e` with
 limited to 6 of the machine's 8 cores (`taskset -c 2-7`, so `nproc` gave 6) while a 2-core run of the
 same commit used the other two: whole run 12 min 39 s (venv set-up included), pytest 1214 passed and
 2 listed misses (the hv_clkbuf_8 balance rows of UNMET.md) in 680 s. The 2-core run of the same
-commit (`taskset -c 0,1`): see the closing line of this section. Figures are read from that run's
+commit (`taskset -c 0,1`, `nproc` 2): whole run 25 min 31 s, pytest the same 1214 passed and 2 listed
+misses in 1431 s, within the 60 minutes of the unleak specification, section "Sign-off". Figures are read from that run's
 `runs/ci/block_summary.txt`, `runs/ci/balance.txt`, `runs/ci/cell_table.md`, `runs/ci/kit_xor.txt`
 and deck summaries; the Liberty figures are the committed files, which that run regenerated (on the
 extracted netlists) and compared within 1 % or 0.5 ps. The re-simulation rows were run in the same
