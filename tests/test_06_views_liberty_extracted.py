@@ -30,7 +30,7 @@ from signoff.charlib.config import CharError
 from signoff.resim import __main__ as resim
 from signoff.resim import bench as rb
 from signoff.resim.libread import CellView, read
-from cells_support import extracted_cells
+from cells_support import extracted_cells, load_module
 
 ROOT = Path(__file__).resolve().parent.parent
 PY = sys.executable
@@ -39,7 +39,12 @@ CELL = "hv_inv_1"
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 CASES = ROOT / "tests" / "cases" / "charlib"
 BUF = "hv_tbuf_2"
-BUF_NET = CASES / f"{BUF}.pex.spice"
+
+
+@pytest.fixture(scope="module")
+def buf_net(tmp_path_factory) -> Path:
+    """The test buffer's extracted-form netlist, written by tests/cases/charlib/make_case.py."""
+    return load_module(CASES / "make_case.py").write(tmp_path_factory.mktemp("tbuf"))
 CORNERS = tuple(config.corners())
 pytestmark = pytest.mark.ci_stage(0)
 
@@ -173,8 +178,8 @@ def test_pin_capacitance_and_delay_written_are_the_extracted_ones(inv_net, tmp_p
 
 # --- the buffer path -----------------------------------------------------------------------------------
 
-def _buffer_liberty(corner: str, work: Path) -> Path:
-    r = characterize(BUF, config.corners()[corner], work / f"{BUF}_{corner}", BUF_NET, cells_dir=CASES,
+def _buffer_liberty(corner: str, work: Path, buf_net: Path) -> Path:
+    r = characterize(BUF, config.corners()[corner], work / f"{BUF}_{corner}", buf_net, cells_dir=CASES,
                      library_yaml=CASES / "library.yaml")
     p = config.liberty_path(BUF, config.corners()[corner], work)
     p.write_text(liberty.cell_library(r))
@@ -183,12 +188,12 @@ def _buffer_liberty(corner: str, work: Path) -> Path:
 
 @pytest.mark.xdist_group("charx_buffer")
 @pytest.mark.parametrize("corner", CORNERS)
-def test_a_two_stage_buffer_is_characterised_and_judged(tmp_path, corner):
+def test_a_two_stage_buffer_is_characterised_and_judged(tmp_path, corner, buf_net):
     """The test buffer hv_tbuf_2 (pins A and X, drive 2, an inner node n1, no pin named Y): a positive
     unate arc, function "A", loads of drive 2, delay and transition tables rising with the load; every
     entry within its allowance of the independent bench on the same netlist; the re-simulated arc within
     5 % or 2 ps; OpenSTA reads the file."""
-    lib = _buffer_liberty(corner, tmp_path)
+    lib = _buffer_liberty(corner, tmp_path, buf_net)
     g = liberty.read(lib)
     cell = [x for x in g.groups("cell") if x.args == [BUF]][0]
     pins = {x.args[0]: x for x in cell.groups("pin")}
@@ -203,21 +208,21 @@ def test_a_two_stage_buffer_is_characterised_and_judged(tmp_path, corner):
         assert i2 == config.load_index(BUF, s)
         for row in vals:
             assert all(b > a > 0 for a, b in zip(row, row[1:])), (kind, row)
-    found = lc.sim_check(lib, BUF, corner, BUF_NET, tmp_path / "chk", cells_dir=CASES)
+    found = lc.sim_check(lib, BUF, corner, buf_net, tmp_path / "chk", cells_dir=CASES)
     kinds = {f.what.split(" ")[0] for f in found}
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
               "pin", "leakage_power", "cell_leakage_power", "max_capacitance", "timing_sense", "function"):
         assert k in kinds, k
     bad = [f.line() for f in found if not f.ok]
     assert bad == [], "\n".join(bad)
-    r = resim.check_arc(BUF_NET, BUF, corner, lib, tmp_path / "resim", cells_dir=CASES)
+    r = resim.check_arc(buf_net, BUF, corner, lib, tmp_path / "resim", cells_dir=CASES)
     assert r.ok, r.line()
     assert lc.sta_read([lib], [BUF], tmp_path / "sta") == []
 
 
-def test_buffer_netlist_without_parasitics_is_refused(tmp_path):
+def test_buffer_netlist_without_parasitics_is_refused(tmp_path, buf_net):
     bad = tmp_path / "devices_only.spice"
-    subprocess.run([PY, str(FAULTS / "netlist_drop_parasitics.py"), str(BUF_NET), str(bad)], check=True,
+    subprocess.run([PY, str(FAULTS / "netlist_drop_parasitics.py"), str(buf_net), str(bad)], check=True,
                    capture_output=True)
     with pytest.raises(CharError, match=r"lacks parasitics on signal nets A \(no R and no C\), X \(no R and no C\), "
                                         r"n1 \(no R and no C\)$"):
@@ -228,8 +233,8 @@ def test_buffer_netlist_without_parasitics_is_refused(tmp_path):
 
 # --- the reader of extracted netlists ------------------------------------------------------------------
 
-def test_extracted_reader_keeps_every_element_and_writes_safe_names():
-    ext = netlist.read_extracted(BUF_NET, BUF)
+def test_extracted_reader_keeps_every_element_and_writes_safe_names(buf_net):
+    ext = netlist.read_extracted(buf_net, BUF)
     assert ext.ports == ["VSS", "X", "A", "VDD", "sub!"]
     assert len(ext.devices) == 4 and len(ext.ties) == 2
     assert len(ext.resistors) == 17 and len(ext.capacitors) == 16
@@ -254,8 +259,8 @@ def test_extracted_reader_keeps_every_element_and_writes_safe_names():
     ((".ENDS hv_tbuf_2", ""), "not closed"),
     ((".SUBCKT hv_tbuf_2", ".SUBCKT hv_other"), "no .SUBCKT hv_tbuf_2"),
 ])
-def test_extracted_reader_refuses_what_it_cannot_read(tmp_path, edit, want):
-    text = BUF_NET.read_text()
+def test_extracted_reader_refuses_what_it_cannot_read(tmp_path, edit, want, buf_net):
+    text = buf_net.read_text()
     assert edit[0] in text
     p = tmp_path / "x.spice"
     p.write_text(text.replace(edit[0], edit[1], 1))
@@ -266,10 +271,10 @@ def test_extracted_reader_refuses_what_it_cannot_read(tmp_path, edit, want):
             netlist.read_extracted(p, BUF)
 
 
-def test_extracted_ports_must_fit_the_cdl(tmp_path):
+def test_extracted_ports_must_fit_the_cdl(tmp_path, buf_net):
     """An extracted port that is neither a CDL port nor a tie's body net, and a CDL port the extracted
     netlist lacks, are refused before any simulation."""
-    text = BUF_NET.read_text()
+    text = buf_net.read_text()
     extra = tmp_path / "extra.spice"
     extra.write_text(text.replace(".SUBCKT hv_tbuf_2 VSS X A VDD sub!", ".SUBCKT hv_tbuf_2 VSS X A VDD sub! B")
                      .replace("Rext_1 A A.$0.Metal1 0.15", "Rext_1 A A.$0.Metal1 0.15\nRb B A 1\nCb B VSS 1f"))
@@ -290,16 +295,16 @@ def test_jobs_default_to_the_cores_available():
 
 # --- the DC form of the extracted cell (leakage) --------------------------------------------------------
 
-def test_dc_form_takes_wire_resistors_as_shorts_in_both_benches(tmp_path):
+def test_dc_form_takes_wire_resistors_as_shorts_in_both_benches(tmp_path, buf_net):
     """The leakage is simulated on the extracted cell with its wire resistors as shorts and its
     capacitors left out (the characterizer's netlist.spice_extracted(dc=True) and the re-simulation
     bench's dc_form, each its own code): the buffer's nets fall into one node per wire (A, X, VDD, VSS,
     n1, the NWell, sub!), devices and ties kept; two ports joined by wire resistors alone are refused."""
-    ext = netlist.read_extracted(BUF_NET, BUF)
+    ext = netlist.read_extracted(buf_net, BUF)
     g = netlist.dc_groups(ext)
     assert sorted(set(g.values())) == sorted(["A", "X", "VDD", "VSS", "sub!", "$9", "n1.$0.Metal1"])
     assert g["A.P1.GatPoly"] == "A" and g["n1.P0.GatPoly"] == "n1.$0.Metal1" and g["VDD.P0.nSD"] == "VDD"
-    for text in (netlist.spice_extracted(ext, BUF, dc=True), rb.load_cell(BUF_NET, BUF).dc_text):
+    for text in (netlist.spice_extracted(ext, BUF, dc=True), rb.load_cell(buf_net, BUF).dc_text):
         lines = text.splitlines()
         assert not [x for x in lines if x[0] in "RC"], text
         assert len(lines) == 1 + 4 + 2 + 1
@@ -307,7 +312,7 @@ def test_dc_form_takes_wire_resistors_as_shorts_in_both_benches(tmp_path):
                  and n not in ("ptap1", "ntap1")}
         assert len(nodes) == 7, nodes
     short = tmp_path / "short.spice"
-    short.write_text(BUF_NET.read_text().replace("Rext_1 A A.$0.Metal1 0.15", "Rext_1 A A.$0.Metal1 0.15\nRs A X 1"))
+    short.write_text(buf_net.read_text().replace("Rext_1 A A.$0.Metal1 0.15", "Rext_1 A A.$0.Metal1 0.15\nRs A X 1"))
     with pytest.raises(CharError, match="ports X, A are joined by wire resistors alone|ports A, X are joined"):
         netlist.spice_extracted(netlist.read_extracted(short, BUF), BUF, dc=True)
     from signoff.resim.libread import ResimError

@@ -1,6 +1,6 @@
 * hv_tbuf_2: a test buffer of the characterizer's tests, not a library cell. Two thick-oxide inverter
 * stages: stage 1 (A -> n1) N 1/0.45 um, P 2/0.40 um; stage 2 (n1 -> X) N 2/0.45 um, P 4/0.40 um.
-* Written by hand; its extracted form is tests/cases/charlib/hv_tbuf_2.pex.spice.
+* Written by hand; its extracted form is written by tests/cases/charlib/make_case.py.
 .SUBCKT hv_tbuf_2 A X VDD VSS VNW VSUB
 *.PININFO A:I X:O VDD:B VSS:B VNW:B VSUB:B
 MN0 n1 A VSS VSUB sg13_hv_nmos m=1 w=1.0u l=0.45u ng=1
