@@ -88,10 +88,14 @@ def procs_in(d: Path, wait_s: float = 0.0) -> list[int]:
 
 
 @functools.cache
-def load_module(path: Path):
-    """The module in the file ``path`` (a helper outside the test modules), loaded once per process."""
-    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+def load_module(path: Path, name: str | None = None):
+    """The module in the file ``path`` (a helper outside the test modules), loaded once per process.
+    With ``name`` it is also entered in sys.modules under that name (a module whose dataclasses look
+    their module up by name needs it; several case scripts share the file name make_cases.py)."""
+    spec = importlib.util.spec_from_file_location(name or Path(path).stem, path)
     mod = importlib.util.module_from_spec(spec)
+    if name:
+        sys.modules[name] = mod
     spec.loader.exec_module(mod)
     return mod
 

@@ -11,7 +11,6 @@ RUN/balance.txt (test_run_folder_balance_report reads it).
 """
 from __future__ import annotations
 
-import importlib.util
 import re
 import subprocess
 import sys
@@ -20,6 +19,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from cells_support import load_module
 from flow import library as fl
 from signoff import balance as bal
 from unleak import library
@@ -29,16 +29,7 @@ SPEC = ROOT.parent / "shared" / "specification.md"
 PY = sys.executable
 
 
-def _cases():
-    path = ROOT / "tests" / "cases" / "balance" / "make_cases.py"
-    spec = importlib.util.spec_from_file_location("balance_make_cases", path)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = mod          # its dataclasses look their module up by name
-    spec.loader.exec_module(mod)
-    return mod
-
-
-MC = _cases()
+MC = load_module(ROOT / "tests" / "cases" / "balance" / "make_cases.py", "balance_make_cases")
 VERDICT = re.compile(r"^(pass|FAIL)\s+(\S+)\s+(\S+)\s+\(.*?\): (\d+) arc\(s\); points judged: delay (\d+) "
                      r"\((\d+) out of balance\), transition (\d+) \((\d+) out of balance\)$")
 WORST = re.compile(r"^\s+worst (delay|transition): arc (.+?), slew (\S+) ns, load (\S+) pF: ")

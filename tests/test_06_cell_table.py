@@ -7,7 +7,6 @@ Made-up Liberty files are written by tests/cases/balance/make_cases.py (liberty_
 """
 from __future__ import annotations
 
-import importlib.util
 import re
 import subprocess
 import sys
@@ -15,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from cells_support import load_module
 from flow import library as fl
 from signoff import cell_table as ct
 from signoff import libtables as lt
@@ -26,16 +26,7 @@ PY = sys.executable
 DOC = ROOT / "docs" / "cell_table.md"
 
 
-def _cases():
-    path = ROOT / "tests" / "cases" / "balance" / "make_cases.py"
-    spec = importlib.util.spec_from_file_location("balance_make_cases", path)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = mod          # its dataclasses look their module up by name
-    spec.loader.exec_module(mod)
-    return mod
-
-
-MC = _cases()
+MC = load_module(ROOT / "tests" / "cases" / "balance" / "make_cases.py", "balance_make_cases")
 
 
 def _table(index_1, index_2, values) -> Table:

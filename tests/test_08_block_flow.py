@@ -387,13 +387,18 @@ def _inst_cell(pin: str) -> str:
     return cells[pin.rsplit("/", 1)[0]]
 
 
-DCALC_TCL = """foreach f $::env(UNLEAK_LIBERTY) { read_liberty $f }
+# OpenSTA set-up of the tests' own Tcl: the corner's Liberty, ns/pF units, the routed netlist, the SDC and
+# the corner's SPEF (environment variables set by the test)
+STA_PREAMBLE = """foreach f $::env(UNLEAK_LIBERTY) { read_liberty $f }
 set_cmd_units -time ns -capacitance pF
 read_verilog $::env(UNLEAK_NETLIST)
 link_design $::env(UNLEAK_TOP)
 read_sdc $::env(UNLEAK_SDC)
 read_spef $::env(UNLEAK_SPEF)
-foreach {a y} $::env(UNLEAK_ARCS) {
+"""
+
+
+DCALC_TCL = STA_PREAMBLE + """foreach {a y} $::env(UNLEAK_ARCS) {
   puts "unleak: dcalc $y"
   report_dcalc -from $a -to $y -$::env(UNLEAK_MINMAX) -digits 6
 }
@@ -602,13 +607,7 @@ def test_summary_states_every_clock_output_at_every_corner(blk, run_dir):
         assert [ln.split()[1] for ln in lines[at + 1:at + 1 + len(BLOCK.clock_outputs)]] == BLOCK.clock_outputs
 
 
-CHECK_TCL = """foreach f $::env(UNLEAK_LIBERTY) { read_liberty $f }
-set_cmd_units -time ns -capacitance pF
-read_verilog $::env(UNLEAK_NETLIST)
-link_design $::env(UNLEAK_TOP)
-read_sdc $::env(UNLEAK_SDC)
-read_spef $::env(UNLEAK_SPEF)
-foreach o $::env(UNLEAK_CLOCK_OUTPUTS) {
+CHECK_TCL = STA_PREAMBLE + """foreach o $::env(UNLEAK_CLOCK_OUTPUTS) {
   foreach rf {rise fall} {
     puts "unleak: path $o $rf"
     report_checks -${rf}_from [get_ports $::env(UNLEAK_CLOCK_PORT)] -to [get_ports $o] -path_delay max \\

@@ -252,12 +252,10 @@ def arc_control(points: list[Point], corner: Corner, th: Thresholds, negative: b
     return "\n".join(lines) + "\n"
 
 
-def leakage_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
-                 body: list[str] | None = None) -> str:
-    """Deck of the DC leakage of a one-input cell: an operating point with the input at each rail; keys
-    leak_i<state> (the supply source's current) and leak_y<state> (the output voltage). ``cell_text``:
-    the DC form of the extracted cell (netlist.spice_extracted with dc=True)."""
-    v = corner.vdd
+def bench_nets(cell: str, pins: dict[str, str], body: list[str] | None) -> dict[str, str]:
+    """Port -> bench node of a one-input cell: input in, output out, supply vdd, ground vss, and each
+    body net (the substrate, a well) a node of its own, nbody<k>, joined to the rest only through the
+    cell's own ties."""
     pin_nets = {pins["input"]: "in", pins["output"]: "out", pins["supply"]: "vdd", pins["ground"]: "vss"}
     if len(pin_nets) != 4:
         raise CharError(f"{cell}: input, output, supply and ground must be four different ports ({pins})")
@@ -265,6 +263,16 @@ def leakage_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, st
         if bp in pin_nets:
             raise CharError(f"{cell}: body net '{bp}' is also a pin of the bench")
         pin_nets[bp] = f"nbody{k}"
+    return pin_nets
+
+
+def leakage_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str], corner: Corner,
+                 body: list[str] | None = None) -> str:
+    """Deck of the DC leakage of a one-input cell: an operating point with the input at each rail; keys
+    leak_i<state> (the supply source's current) and leak_y<state> (the output voltage). ``cell_text``:
+    the DC form of the extracted cell (netlist.spice_extracted with dc=True)."""
+    v = corner.vdd
+    pin_nets = bench_nets(cell, pins, body)
     ctl = ["set num_threads=1", "set numdgt=10", f"option {SOLVER}", proc.ngspice_bounds(proc.NGSPICE_POINTS_EXTRA).strip()]
     for state, level in enumerate((0.0, v)):
         ctl += [f"alter va dc = {_n(level)}", "op", f"let leak_i{state} = i(vdd)", f"let leak_y{state} = v(out)",
@@ -283,13 +291,7 @@ def comb_deck(cell: str, cell_text: str, ports: list[str], pins: dict[str, str],
     the cell's tie devices (the substrate, a well): each gets a bench node of its own, joined to the
     rest only through the cell's own ties."""
     v = corner.vdd
-    pin_nets = {pins["input"]: "in", pins["output"]: "out", pins["supply"]: "vdd", pins["ground"]: "vss"}
-    if len(pin_nets) != 4:
-        raise CharError(f"{cell}: input, output, supply and ground must be four different ports ({pins})")
-    for k, bp in enumerate(body or []):
-        if bp in pin_nets:
-            raise CharError(f"{cell}: body net '{bp}' is also a pin of the bench")
-        pin_nets[bp] = f"nbody{k}"
+    pin_nets = bench_nets(cell, pins, body)
     # `stop after N` halts an analysis at its N-th point: N = bound + 1 lets the bound through
     ctl = ["set num_threads=1", "set numdgt=10", f"option {SOLVER}",
            proc.ngspice_bounds(point_bound(points, th, drive, sim, extra_hold_ns) + 1).strip()]
