@@ -78,7 +78,11 @@ def test_summary_lists_every_rule(ring_case_dir, tmp_path):
     assert list(summ["rules"]) == rules.RULE_IDS
     for rid in rules.RULE_IDS[1:]:
         r = summ["rules"][rid]
-        assert (r["verdict"], r["markers"], r["reason"]) == ("not built", None, "not built in this release; not asked")
+        if rid in rules.BUILT:
+            want = ("not asked", None, "not among the rules asked: ring, by command line --rules-only ring")
+        else:
+            want = ("not built", None, "not built in this release; not asked")
+        assert (r["verdict"], r["markers"], r["reason"]) == want, rid
     text = (tmp_path / "run.summary.txt").read_text()
     assert "value: mode = full (command line --mode" in text
     assert "value: ground nets = VSS (rule file nets.ground)" in text

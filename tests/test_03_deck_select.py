@@ -3,9 +3,10 @@
 Rules asked (unleak/rules/__init__.py, unleak/cli.py): --rules-only or the rule file's `run` key. A
 run that did not run a rule asked is never a pass: asking for a rule not built stops with one line
 (exit 2) before judging; the summary lists every other rule as NOT ASKED (built) or NOT BUILT; exit
-0 only when every rule asked ran and passed. Only rule ring is built in this release, so the NOT
-ASKED and one-of-two-rules cases put a stand-in module for rule narrow into the catalogue of this
-test's own process (monkeypatch; the product's catalogue on disk is unchanged).
+0 only when every rule asked ran and passed. Rule lvs_taps (rule 6, not built in this release) is the
+example of a rule not built. The NOT ASKED and one-of-two-rules cases put a stand-in module for rule
+narrow into the catalogue of this test's own process (monkeypatch; the product's catalogue on disk is
+unchanged), so that its verdict is set by the test.
 Cells (the unleak specification, section "Inputs"; unleak/layout.py): with no --cell, every cell whose
 tree holds Activ (tests/cases/deck/make_cases.py, case tree); a GDS whose cells hold no Activ has
 its top cells judged with nothing to judge. A layer absent from the GDS is stated with what each
@@ -94,7 +95,7 @@ def test_default_run_through_python_m_unleak(ring_case_dir, tmp_path):
     assert p.returncode == 2 and p.stderr.count("\n") == 1 and "not built" in p.stderr, p.stdout + p.stderr
 
 
-@pytest.mark.parametrize("asked,unbuilt", [("ring,narrow", "narrow"), ("narrow", "narrow"),
+@pytest.mark.parametrize("asked,unbuilt", [("ring,lvs_taps", "lvs_taps"), ("lvs_taps", "lvs_taps"),
                                            ("all", ", ".join(NOT_BUILT)), ("antenna,ring", "antenna")])
 def test_asking_a_rule_not_built_exits_with_one_line(asked, unbuilt, ring_case_dir, tmp_path, capsys):
     rc, err = run(capsys, "--gds", closed(ring_case_dir), "--rules-only", asked, "--out", tmp_path, "--name", "r")
@@ -125,7 +126,7 @@ def test_rule_file_run_key_selects(ring_case_dir, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("value,needle", [
-    (["ring", "narrow"], "rules asked but not built in this release: narrow (asked by rule file run: ring, narrow"),
+    (["ring", "lvs_taps"], "rules asked but not built in this release: lvs_taps (asked by rule file run: ring, lvs_taps"),
     (["rings"], "rule file key 'run': unknown rule 'rings'"),
     ([], "rule file key 'run': the rules asked must be 'all' or a non-empty list"),
     ("ring", "rule file key 'run': the rules asked must be 'all' or a non-empty list"),
@@ -149,7 +150,7 @@ def test_rule_file_without_run_key_is_refused(tmp_path, capsys):
 
 def test_command_line_overrides_the_rule_file(ring_case_dir, tmp_path, capsys):
     """The rule file asks for a rule not built; --rules-only ring replaces that selection."""
-    rc, err = run(capsys, "--gds", closed(ring_case_dir), "--rules", rule_file(tmp_path, run=["narrow"]),
+    rc, err = run(capsys, "--gds", closed(ring_case_dir), "--rules", rule_file(tmp_path, run=["lvs_taps"]),
                   "--rules-only", "ring", "--out", tmp_path, "--name", "r")
     assert rc == 0, err
     s = report.read_summary(tmp_path / "r.summary.txt")
@@ -234,7 +235,8 @@ def test_overall_a_rule_asked_that_did_not_run_is_an_error():
 
 @pytest.fixture()
 def summary_two_cells(narrow_built, ring_case_dir, tmp_path, capsys) -> Path:
-    """A summary with rule ring failing one cell (one marker), narrow NOT ASKED, the rest NOT BUILT."""
+    """A summary with rule ring failing one cell (one marker), narrow NOT ASKED (a stand-in), the rest
+    NOT ASKED or NOT BUILT."""
     narrow_built(PASS)
     gds, _ = CASES.write_case("two_rings_one_on_signal", ring_case_dir)
     rc, err = run(capsys, "--gds", gds, "--rules-only", "ring", "--out", tmp_path, "--name", "r")
@@ -434,7 +436,7 @@ KLAYOUT = shutil.which("klayout")
 
 @pytest.mark.parametrize("extra,code,needle", [
     ([], 2, "rules asked but not built"),                     # no rules_only: the rule file's run: all
-    (["-rd", "rules_only=ring,narrow"], 2, "not built in this release: narrow"),
+    (["-rd", "rules_only=ring,lvs_taps"], 2, "not built in this release: lvs_taps"),
     (["-rd", "rules_only=ring,rings"], 2, "unknown rule 'rings'"),
     (["-rd", "rules_only=ring"], 0, ""),                     # no cell: every cell whose tree holds Activ
 ])
