@@ -17,7 +17,7 @@ export UNLEAK_RUN ?= $(ROOT)/runs/ci
 RUN ?= $(ROOT)/runs/main
 JOBS ?= $(shell nproc)
 
-.PHONY: setup library test tools clean bench-charlib
+.PHONY: setup library test tools clean bench-charlib bench-deck
 
 $(VENV)/.done: requirements.lock pyproject.toml
 	@test -n "$(PY312)" || { echo "unleak: no python3.12 on PATH"; exit 1; }
@@ -44,6 +44,12 @@ test: setup
 # the characterizer's benchmark (not a test): every cell at both corners from a fresh build, JOBS jobs
 bench-charlib: setup
 	JOBS=$(JOBS) PY=$(PY) bash scripts/bench_charlib.sh
+
+# the deck's benchmark (not a test): the deck's built rules and the kit's run_drc.py --no_density on every
+# Activ cell of sg13g2_stdcell, one after the other; ratios of wall time and peak memory. WORK=DIR (outside
+# the repository; default: a new tmp folder) receives the array GDS, both runs and bench_deck.txt
+bench-deck: setup
+	$(PY) scripts/bench_deck.py $(if $(WORK),--work $(WORK))
 
 clean:
 	rm -rf runs build

@@ -19,6 +19,8 @@ Phases, each after the one before; the steps of a phase run in parallel:
               signoff.balance: the clock buffers' balance gate on RUN/lib -> RUN/balance.txt (fails while
               config/library.yaml marks no cell clock: true: a gate with nothing to judge is not a pass);
               signoff.cell_table: the README cell table from RUN/lib and RUN/lef -> RUN/cell_table.md
+  4. reports: flow.kit_findings: the deck's findings on the two kit libraries per rule and per cell,
+              from RUN/deck/kit_<lib>.summary.txt -> RUN/deck/kit_findings.md
 Writes RUN/library_summary.txt: one line per step with its verdict, exit code and seconds.
 A step that fails, or whose outputs are missing, fails the run (exit 1).
 """
@@ -103,7 +105,10 @@ def phases(run: Path) -> list[list[Step]]:
             [py, "-m", "unleak", "--gds", str(kgds), "--rules", rules_file, "--rules-only", asked,
              "--out", str(deck), "--name", name],
             [deck / f"{name}.lyrdb", deck / f"{name}.summary.txt"], ok_codes=(0, 1)))
-    return [cells, views, decks]
+    # after the deck runs on the kit's libraries (phase 3), whose summaries it reads
+    reports = [Step("kit_findings", [py, "-m", "flow.kit_findings", "--deck", str(deck), "--rules", asked],
+                    [deck / "kit_findings.md"])]
+    return [cells, views, decks, reports]
 
 
 KIT_LIBS = {
