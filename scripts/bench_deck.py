@@ -314,7 +314,7 @@ def report_text(rules: list[str], cells: list[str], selection: str, deck: Measur
         f"deck exit: {deck.rc} (result {deck_result.upper()})",
         f"kit wall: {kit.wall_s:.2f} s",
         f"kit peak memory: {mib(kit.maxrss_kb):.1f} MiB",
-        f"kit exit: {kit.rc} ({kit_items} markers)",
+        f"kit exit: {kit.rc} (markers={kit_items})",
         f"wall ratio deck/kit: {wr:.3f} (aim <= {WALL_AIM}: {met[wr <= WALL_AIM]})",
         f"memory ratio deck/kit: {mr:.3f} (aim < {MEM_AIM:g}: {met[mr < MEM_AIM]})",
         "peak memory: ru_maxrss of the waited children (resource.getrusage(RUSAGE_CHILDREN)) taken by a wrapper "

@@ -107,7 +107,7 @@ def test_two_cell_bench_output(tmp_path):
         assert abs(r - num[d] / num[k]) <= 0.002 + 0.01 * r, (key, r, num)   # printed figures are rounded
         assert (m.group(2) == "met") == ok(r)
     assert re.fullmatch(r"[01] \(result (PASS|FAIL)\)", f["deck exit"]), f["deck exit"]
-    assert re.fullmatch(r"[01] \(\d+ markers\)", f["kit exit"]), f["kit exit"]
+    assert re.fullmatch(r"[01] \(markers=\d+\)", f["kit exit"]), f["kit exit"]
     assert re.fullmatch(r"[0-9a-f]{40}(-dirty)?", f["commit"]), f["commit"]
     assert f["nproc"] == subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
     assert "--cells" in f["command"] and "bench_deck.py" in f["command"]
