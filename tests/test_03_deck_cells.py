@@ -6,6 +6,9 @@ crossing"), and "a ring break at a legal poly crossing still passes in partial m
 the scripts in tests/faults/ (ring_segment_deleted.py, ring_poly_break.py), applied to a copy of the
 built hv_inv_1 GDS.
 
+The deck runs asked for every rule built in this release (unleak.rules.BUILT), so each built rule
+(ring, tap_distance) judges the cells, the arrays and the damaged copies; the cells and arrays must
+pass every one of them.
 The cells come from the tests' one build per session (cells_support.built, generators.build);
 test_flow_deck_outputs reads what `python -m flow.library` wrote into the run folder (UNLEAK_RUN).
 A fill cell's own GDS holds no Activ and passes with nothing to judge; a copy of hv_inv_1 with its
@@ -47,7 +50,7 @@ def built(tmp_path_factory) -> Path:
 
 
 def deck(gds: Path, cells, mode: str, out: Path, name: str, cells_no_cdl=()) -> tuple[int, dict, str]:
-    argv = [sys.executable, "-m", "unleak", "--gds", str(gds), "--rules", str(RULES), "--rules-only", "ring",
+    argv = [sys.executable, "-m", "unleak", "--gds", str(gds), "--rules", str(RULES), "--rules-only", ",".join(rules.BUILT),
             "--mode", mode, "--out", str(out), "--name", name]
     for c in cells:
         argv += ["--cell", c, "--cdl", str(ROOT / "cells" / c / f"{c}.cdl")]
@@ -64,6 +67,7 @@ def test_cells_pass_ring(mode, built, tmp_path):
     rc, s, log = deck(built / "unleak_hv.gds", CELLS, mode, tmp_path, f"cells.{mode}")
     assert rc == 0, log
     assert s["rules"]["ring"] == {"verdict": "pass", "markers": 0, "reason": ""}
+    assert all(s["rules"][r] == {"verdict": "pass", "markers": 0, "reason": ""} for r in rules.BUILT), s["rules"]
     text = (tmp_path / f"cells.{mode}.summary.txt").read_text()
     # each comb cell's NMOS is judged (not skipped), and every judged n+ region is guarded
     for c in library.names("comb"):

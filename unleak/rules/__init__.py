@@ -9,7 +9,7 @@ rule that was not asked is listed as "NOT ASKED".
 """
 from __future__ import annotations
 
-from . import ring
+from . import ring, tap_distance
 from ..errors import InputError
 
 NOT_BUILT = "not built in this release"
@@ -20,7 +20,7 @@ CATALOGUE = [
     ("ring", 1, ring),
     ("nwell_distance", 2, None),
     ("narrow", 3, None),
-    ("tap_distance", 4, None),
+    ("tap_distance", 4, tap_distance),
     ("thick_oxide", 5, None),
     ("lvs_taps", 6, None),
     ("pin_access", 7, None),

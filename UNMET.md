@@ -42,6 +42,7 @@ cut while it holds a row.
 | 8 antenna (deck rule) | not built as a deck rule |
 | a deck run with the project's rule file as it stands (`run: all`) | exits 2 with one line naming rules 2 to 8 as asked but not built: a run that did not run a rule asked is never a pass. Only a run that asks for the built rule (`--rules-only ring`, as the flow does) gives a verdict |
 | ring: a short between ground and a signal named by two different placements | the ring rule compares the labels that one placement (the judged cell itself, or one placed instance) puts on the ring's net; a parent that labels a placed cell's ground net with a signal name is not compared with the cell's own VSS label, because the abutment arrays name their rows VSS0/VSS1 above cells labelled VSS. Such a short is left to the kit LVS of the parent |
+| tap_distance at the kit's value: the kit's LU.b on n+ Activ partly beyond 20 um (a finding on the kit) | cases n_x_past, n_y_past, n_diag_past, n_x_clear_at, n_y_clear_at, n_diag_clear_at, n_partly_beyond, n_two_fail_left, n_two_fail_right of tests/cases/tap_distance/make_cases.py, drawn for the kit's LU_b (20 um): deck FAIL, kit LU.b PASS. The kit's LU.b text (its rule_decks/feol/7_2_latchup.drc: "Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie") asks any portion; its code flags `nact_fet.not_interacting(lu_b_ptap_sized)`, only an n+ region that does not touch the grown ties at all. The deck follows the text; tests/test_03_deck_tap_distance.py::test_kit_agreement asserts both verdicts as they are. The other 17 cases agree (LU.a on every p+ case, LU.b on n_*_in, n_*_clear_past and n_wrong_tie) |
 
 ## Views and corners
 | item | reason |

@@ -12,7 +12,7 @@ comments cite the reference document by title and section. The cases are generat
 | ring | "Rules of the deck", rule 1 | mode: *YAML* `ring.mode` or the command line `--mode` (full / partial); ground nets: *YAML* `nets.ground`; bridge bound (partial mode): *kit* `Gat_d` (Gat.d, GatPoly space to Activ) | `poly_break_at_bound` (ring ends at Gat_d from the crossing poly: partial passes); `ring_via1_metal2` (ground tie through Via1 and Metal2 only: passes); `hier_parent_names_ground` (VSS in the placed cell, VSS0 from the parent: passes); `nmos_abuts_nwell` (drain edge on the NWell edge: not partly inside); `corner_cut_one_grid_short` (corner square cut one *kit* `grid` short of the ring width: closed) | `poly_break_past_bound` (one end at Gat_d + *kit* `grid`: partial fails); `ring_via1_metal2_no_via1`, `ring_via1_metal2_on_signal` (fail); `ring_extra_label`, `ring_vss_and_signal` (VSS and another label in one cell: fail, naming it); `nmos_nwell_one_grid_in` (NWell edge one *kit* `grid` into the drain: fails, partly inside NWell); `corner_break` (corner square of the ring width removed: the sides meet at a point, fails with the gap box) | built |
 | nwell_distance | "Rules of the deck", rule 2 | multiple: *YAML* `nwell_distance.multiple` (1 or 2); minimum: *kit* `NW_d1` | none yet | none yet | not built |
 | narrow | "Rules of the deck", rule 3 | floor: *YAML* `narrow.min_width` | none yet | none yet | not built |
-| tap_distance | "Rules of the deck", rule 4 | distance: *YAML* `tap_distance.max_distance`, bounded by *kit* `LU_a` / `LU_b` (checked when the rule file loads) | none yet | none yet | not built |
+| tap_distance | "Rules of the deck", rule 4 | distance: *YAML* `tap_distance.max_distance`, bounded by *kit* `LU_a` / `LU_b` (checked when the rule file loads); substrate tie reach: the kit's LU.b growth (0.5 um steps, `octagon_limit`), read from the kit's `rule_decks/feol/7_2_latchup.drc`; well tie reach: the kit's LU.a growth (0.1 um steps, `acute_limit`, each step inside NWell), read from the kit's `rule_decks/sg13g2_maximal.drc` | `n_x_in`, `n_y_in`, `n_diag_in`, `p_x_in`, `p_y_in`, `p_diag_in` (the Activ's far edge or corner at the farthest offset on the *kit* `grid` that the measure reaches: pass) | `n_x_past` ... `p_diag_past` (one *kit* `grid` farther: fail); `n_wrong_tie`, `p_wrong_tie`, `n_partly_beyond`, `p_partly_beyond`, `*_two_fail_left/right` (fail, one marker) | built |
 | thick_oxide | "Rules of the deck", rule 5 | rows: *YAML* `thick_oxide.rows`; L minimum: *kit* `Gat_a3` (NMOS), `Gat_a4` (PMOS) | none yet | none yet | not built |
 | lvs_taps | "Rules of the deck", rule 6 | *YAML* `lvs_taps.required`; nets: *YAML* `nets.ground`, `nets.supply` | none yet | none yet | not built |
 | pin_access | "Rules of the deck", rule 7 | landings: *YAML* `pin_access.min_landings`; Via1 enclosure and Metal2 rules: *kit* | none yet | none yet | not built |
@@ -119,6 +119,121 @@ Planted faults on a copy of the built `hv_inv_1` (scripts in `tests/faults/`):
 `ring_corner_deleted.py` (the ring's lower left corner cut: fails both modes, the marker gives the
 cut's box) and `ring_label_short.py` (a Metal1 label A on the ring's Metal1: fails both modes,
 naming A).
+
+## tap_distance
+
+Rule text (the unleak specification, section "Rules of the deck", rule 4): no Activ lies farther
+than a YAML distance from a substrate tie or well tie of its own well, for latch-up. The kit's
+LU.a/LU.b value is an upper bound on the YAML value.
+
+Values and where each comes from (each stated in the summary):
+
+- max distance: *YAML* `tap_distance.max_distance` (10 um in the project's rule file; its comment
+  cites the reference document). `unleak/config.py` refuses a value above *kit* `LU_a` or `LU_b`
+  (20 um) when the rule file loads.
+- substrate tie reach: how the kit's LU.b grows p+ substrate ties, read at run time from the kit's
+  `libs.tech/klayout/tech/drc/rule_decks/feol/7_2_latchup.drc` (`lu_b_ptap_sized.sized(0.5.um,
+  octagon_limit)` repeated): steps of 0.5 um in KLayout sizing mode 1.
+- well tie reach: how the kit's LU.a grows n+ well ties, read at run time from the kit's extra deck
+  `libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc` (`all_ntie.ext_enlarge_inside(NWell,
+  20.0.um, 0.1.um)`, whose method sizes each step with `@engine.acute_limit` and ANDs it with NWell):
+  steps of 0.1 um in KLayout sizing mode 3, each kept inside NWell.
+- The sizing mode numbers of the kit's limit names (diamond_limit 0, octagon_limit 1, square_limit 2,
+  acute_limit 3, no_limit 4) were printed by KLayout 0.30.8's DRC engine (`klayout -b -r`).
+  A kit deck in which these lines are not found stops the rule (an error, never a pass).
+
+How the deck reads it (`unleak/rules/tap_distance.py`, on the flat view of each cell):
+
+- substrate ties = p+ Activ (Activ and pSD) outside NWell; well ties = n+ Activ (Activ not pSD)
+  inside NWell. No Cont is asked of a tie (whether a tie reaches a net is rule 6, lvs_taps). The
+  kit's LU.b asks none either; its LU.a counts an n+ Activ in NWell covering a Cont, or one without
+  Cont inside a pSD polygon's box (`ntap`, `soft_n_tie`): an uncontacted n+ Activ in NWell elsewhere
+  is a well tie for the deck and not for the kit's LU.a (no case draws one).
+- judged: the merged polygons of n+ Activ outside NWell and of p+ Activ inside NWell, clipped at the
+  NWell edge, as the kit takes them (its `nact_fet = nactiv and pwell`, its `PAct_NWell`): a
+  transistor's source, gate and drain are one region, and an Activ polygon across an NWell edge is
+  judged on its part on the judged side (its other part is a tie of that side).
+- reach: the ties sized floor(D / step) times by the step, then once by the remainder when D is not
+  a whole number of steps, each result ANDed with NWell for the well ties. The reach is D itself,
+  never more: the kit's LU.b loop (`while sz < value`) would add a whole step for such a value, and
+  its LU.a method rounds the number of steps to the nearest. At the kit's 20 um, a whole number of
+  both steps, the polygons are the kit's own. Along x and y a tie reaches D. At a tie's corner the
+  substrate reach is the octagon's cut: at 10 um the corner of an Activ reaches 7.075 um each way
+  on the kit grid, at 20 um 14.155 um (a straight line: 7.071, 14.142); the well reach is a square
+  corner (D each way at once), kept inside the NWell.
+- a judged region passes when no portion of it lies outside the reach of its own kind of tie (the
+  kit's LU.a/LU.b text: "any portion"). A tie of the wrong kind does not count.
+- the kit's LU.b code departs from its own text: it flags `nact_fet.not_interacting(grown ptap)`,
+  only an n+ region that does not touch the grown ties at all, so an n+ region partly beyond 20 um
+  passes the kit. The deck follows the text; UNMET.md lists the cases where the two differ.
+- one marker per judged region with a portion out of reach: the Activ polygon and the part out of
+  reach; the message names the kind, the distance, the measure (steps, mode) and the box of the part
+  out of reach, and says so when the cell holds no tie of that kind at all.
+- counts per cell: n+ regions judged, p+ regions judged, p+ substrate ties, n+ well ties, regions
+  out of reach.
+- a cell holding Activ in a GDS with no pSD or no NWell: the rule cannot tell ties from devices, and
+  the cell's verdict is ERROR (one line, exit 3).
+- cost: a growth is skipped when its side of the cell has nothing to judge (or no tie: all of it is
+  out of reach), and stops (a pass) once every judged region of that side lies inside it, or once a
+  step adds nothing (the NWell holds it). On the kit's `sg13g2_stdcell` GDS (84 cells) the rule's
+  checks took 0.05 s in all, and `python -m unleak` asking for this rule only 0.5 s wall time (the
+  interpreter started, the GDS read and the reports written); growing both tie kinds of all 84 cells the full 20 um without stopping
+  early took 0.35 s (runs of `tests/test_03_deck_tap_distance.py::test_kit_stdcells_judged` and of
+  the rule's `check` on this machine).
+
+Cases (`tests/cases/tap_distance/make_cases.py`): each drawn at run time for a distance, with the
+placements found from the measure (the tie grown as the rule grows it, the offset searched on the
+*kit* `grid`). `project`: drawn for and judged at the rule file's 10 um; `kit value`: drawn for and
+judged at the *kit*'s LU_a = LU_b (20 um); `kit`: the kit's own LU.a/LU.b on the kit-value cases.
+The n kind is an NMOS-like n+ Activ outside NWell with a p+ substrate tie (and an NWell holding only
+an n+ well tie below it); the p kind a PMOS-like p+ Activ with an n+ well tie in one NWell.
+
+| case | project | kit value | kit | what it shows |
+|---|---|---|---|---|
+| n_x_in | pass | pass | pass | n+ Activ right of a p+ substrate tie, far edge at D (just inside) |
+| n_x_past | fail (1 marker) | fail (1 marker) | pass (LU.b departs) | one grid farther (just past) |
+| n_y_in | pass | pass | pass | above the tie, far edge at D |
+| n_y_past | fail (1 marker) | fail (1 marker) | pass (LU.b departs) | one grid farther |
+| n_diag_in | pass | pass | pass | up and right of the tie, far corner at the octagon's cut (7.075 / 14.155 um each way) |
+| n_diag_past | fail (1 marker) | fail (1 marker) | pass (LU.b departs) | one grid farther each way |
+| p_x_in | pass | pass | pass | p+ Activ in NWell right of an n+ well tie, far edge at D |
+| p_x_past | fail (1 marker) | fail (1 marker) | fail (LU.a) | one grid farther |
+| p_y_in | pass | pass | pass | above the tie, far edge at D |
+| p_y_past | fail (1 marker) | fail (1 marker) | fail (LU.a) | one grid farther |
+| p_diag_in | pass | pass | pass | up and right, far corner at D each way (square corner) |
+| p_diag_past | fail (1 marker) | fail (1 marker) | fail (LU.a) | one grid farther each way |
+| n_x_clear_at | fail (1 marker) | fail (1 marker) | pass (LU.b departs) | near edge at D: touches the reach, the rest beyond |
+| n_x_clear_past | fail (1 marker) | fail (1 marker) | fail (LU.b) | near edge at D + grid: wholly beyond |
+| n_y_clear_at | fail (1 marker) | fail (1 marker) | pass (LU.b departs) | as n_x_clear_at along y |
+| n_y_clear_past | fail (1 marker) | fail (1 marker) | fail (LU.b) | as n_x_clear_past along y |
+| n_diag_clear_at | fail (1 marker) | fail (1 marker) | pass (LU.b departs) | near corner at the farthest diagonal offset touching the octagon |
+| n_diag_clear_past | fail (1 marker) | fail (1 marker) | fail (LU.b) | one grid farther each way: the kit's LU.b flips here too, so its octagon and the deck's agree on the kit grid |
+| n_wrong_tie | fail (1 marker) | fail (1 marker) | fail (LU.b) | NMOS beside an NWell holding an n+ well tie and a PMOS, no substrate tie (the PMOS passes) |
+| p_wrong_tie | fail (1 marker) | fail (1 marker) | fail (LU.a) | PMOS in an NWell with no n+ Activ, a p+ substrate tie beside it |
+| n_partly_beyond | fail (1 marker) | fail (1 marker) | pass (LU.b departs) | n+ Activ from 2 um inside D to 2 um past it |
+| p_partly_beyond | fail (1 marker) | fail (1 marker) | fail (LU.a) | the same for a p+ Activ in NWell |
+| n_two_fail_left | fail (1 marker) | fail (1 marker) | pass (LU.b departs) | two NMOS either side of one tie, the left one a grid past, the right one just inside |
+| n_two_fail_right | fail (1 marker) | fail (1 marker) | pass (LU.b departs) | mirrored: the right one past |
+| p_two_fail_left | fail (1 marker) | fail (1 marker) | fail (LU.a) | two PMOS either side of one well tie, the left one a grid past |
+| p_two_fail_right | fail (1 marker) | fail (1 marker) | fail (LU.a) | mirrored: the right one past |
+
+Also tested: `no_psd` and `no_nwell` (a cell with Activ, the GDS without pSD or without NWell):
+ERROR, one line, at both values. A value that is not a whole number of the kit's steps (the
+project's value + 0.23 um): the x cases drawn for it pass just inside and fail one grid past.
+
+Agreement with the kit (the unleak specification, section "Proof"): `test_kit_agreement` places every
+case drawn for the kit's value in one atlas (`tests/kit_agreement.py`, 50 um apart, so that no tie
+reaches another case), runs the kit's `run_drc.py` once (full deck, extra rules on), and runs the
+deck with max_distance = the kit's value on the same atlas, one case cell each. Per case the deck's
+verdict equals the kit's (LU.a for the p kind, LU.b for the n kind, never the other) on 17 of the 26
+cases; on the 9 marked "LU.b departs" the deck fails and the kit's LU.b passes, as asserted and
+listed in UNMET.md (a finding on the kit: its code checks touch, its text any portion).
+
+Planted patch (the unleak specification, section "Proof": "a tap removed from one buffer"):
+`tests/faults/well_tie_removed.py` writes a copy of a built cell with its n+ Activ inside NWell and
+the Cont on it removed. On hv_buf_4 the copy fails with one marker per PMOS Activ (both, "the cell
+holds no n+ well tie"); the unchanged hv_buf_4 passes. `tests/test_03_deck_cells.py` runs every rule
+built in this release on the built cells and arrays, which pass.
 
 ## Command line and outputs
 
