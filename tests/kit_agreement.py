@@ -59,6 +59,9 @@ def atlas(cases: list[tuple[str, Path, str]], out: Path, gap_um: float) -> tuple
         top.insert(kdb.CellInstArray(tgt.cell_index(), kdb.Trans(dx, dy)))
         fb = b.moved(dx, dy).enlarged(gap // 2, gap // 2)
         frames[name] = fb.to_dtype(ly.dbu)
+    # flat: every shape in the top cell, so that the kit's markers come in the top cell's coordinates
+    # (a kit run on placed case cells reports each marker in its case cell's own coordinates)
+    top.flatten(-1, True)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out, frames
@@ -79,6 +82,10 @@ def kit_markers(atlas_gds: Path, run_dir: Path) -> dict[str, list]:
         for cat in _categories(db):
             names[cat.rdb_id()] = cat.path().replace("'", "")  # path() quotes each name: 'Gat.d'
         for item in db.each_item():
+            cell = db.cell_by_id(item.cell_id())
+            if cell is None or cell.name() != TOP:
+                raise AgreementError(f"{rep}: a marker of {names.get(item.category_id())} lies in cell "
+                                     f"{cell.name() if cell else '?'}, not in the atlas's top cell {TOP}")
             box = kdb.DBox()
             for v in item.each_value():
                 box += _value_box(v)

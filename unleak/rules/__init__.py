@@ -9,7 +9,7 @@ rule that was not asked is listed as "NOT ASKED".
 """
 from __future__ import annotations
 
-from . import ring
+from . import narrow, nwell_distance, ring
 from ..errors import InputError
 
 NOT_BUILT = "not built in this release"
@@ -18,8 +18,8 @@ ALL = "all"
 # (rule id, number in the specification's list, module or None)
 CATALOGUE = [
     ("ring", 1, ring),
-    ("nwell_distance", 2, None),
-    ("narrow", 3, None),
+    ("nwell_distance", 2, nwell_distance),
+    ("narrow", 3, narrow),
     ("tap_distance", 4, None),
     ("thick_oxide", 5, None),
     ("lvs_taps", 6, None),

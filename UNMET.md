@@ -42,6 +42,7 @@ cut while it holds a row.
 | 8 antenna (deck rule) | not built as a deck rule |
 | a deck run with the project's rule file as it stands (`run: all`) | exits 2 with one line naming rules 2 to 8 as asked but not built: a run that did not run a rule asked is never a pass. Only a run that asks for the built rule (`--rules-only ring`, as the flow does) gives a verdict |
 | ring: a short between ground and a signal named by two different placements | the ring rule compares the labels that one placement (the judged cell itself, or one placed instance) puts on the ring's net; a parent that labels a placed cell's ground net with a signal name is not compared with the cell's own VSS label, because the abutment arrays name their rows VSS0/VSS1 above cells labelled VSS. Such a short is left to the kit LVS of the parent |
+| nwell_distance case partly_inside: n+ Activ partly inside NWell (finding on the kit) | deck: fail at multiple 1 and 2 (distance 0, marker "lies partly inside NWell"); kit NW.d1: not flagged. The kit's NW.d1 (`libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc`, `NWell.ext_separation(NActHV_ana, 0.62.um)`) runs without `consider_overlaps_as_errors`, which its NW.d for thin oxide sets, so an n+ region across the NWell edge gives it no edge pair, though its rule text asks a space to external N+Activ. The deck follows the rule text (the unleak specification, rule 2). The kit's full run flags the same case under NW.e1 (the part inside the NWell taken as a well tie). tests/test_03_deck_nwell_distance.py asserts both verdicts |
 
 ## Views and corners
 | item | reason |

@@ -10,8 +10,8 @@ comments cite the reference document by title and section. The cases are generat
 | id | specification section | values and their source | just-inside case | just-past case | status |
 |---|---|---|---|---|---|
 | ring | "Rules of the deck", rule 1 | mode: *YAML* `ring.mode` or the command line `--mode` (full / partial); ground nets: *YAML* `nets.ground`; bridge bound (partial mode): *kit* `Gat_d` (Gat.d, GatPoly space to Activ) | `poly_break_at_bound` (ring ends at Gat_d from the crossing poly: partial passes); `ring_via1_metal2` (ground tie through Via1 and Metal2 only: passes); `hier_parent_names_ground` (VSS in the placed cell, VSS0 from the parent: passes); `nmos_abuts_nwell` (drain edge on the NWell edge: not partly inside); `corner_cut_one_grid_short` (corner square cut one *kit* `grid` short of the ring width: closed) | `poly_break_past_bound` (one end at Gat_d + *kit* `grid`: partial fails); `ring_via1_metal2_no_via1`, `ring_via1_metal2_on_signal` (fail); `ring_extra_label`, `ring_vss_and_signal` (VSS and another label in one cell: fail, naming it); `nmos_nwell_one_grid_in` (NWell edge one *kit* `grid` into the drain: fails, partly inside NWell); `corner_break` (corner square of the ring width removed: the sides meet at a point, fails with the gap box) | built |
-| nwell_distance | "Rules of the deck", rule 2 | multiple: *YAML* `nwell_distance.multiple` (1 or 2); minimum: *kit* `NW_d1` | none yet | none yet | not built |
-| narrow | "Rules of the deck", rule 3 | floor: *YAML* `narrow.min_width` | none yet | none yet | not built |
+| nwell_distance | "Rules of the deck", rule 2 | multiple: *YAML* `nwell_distance.multiple` (1 or 2); minimum: *kit* `NW_d1` (NW.d1, NWell space to N+Activ inside ThickGateOx); limit = multiple × `NW_d1` | `right_at_1x`, `above_at_1x`, `corner_at_1x` (multiple 1), `right_at_2x`, `above_at_2x`, `corner_at_2x` (multiple 2): NWell at exactly the limit (the corner at the smallest equal dx = dy on the *kit* `grid` whose Euclidean distance reaches it) | `right_1x_one_grid_closer`, `above_1x_one_grid_closer`, `corner_1x_one_grid_closer`, `right_2x_one_grid_closer`, `above_2x_one_grid_closer`, `corner_2x_one_grid_closer` (one *kit* `grid` closer); `touching`, `corner_touching`, `partly_inside` (distance 0) | built |
+| narrow | "Rules of the deck", rule 3 | floor: *YAML* `narrow.min_width` | `nmos_at_floor`, `pmos_at_floor`, `fingers_at_floor` (W at the floor) | `nmos_floor_minus_grid`, `pmos_floor_minus_grid` (W one *kit* `grid` below the floor), `fingers_one_narrow` (one finger of three a grid below), `no_source_drain` (W 0) | built |
 | tap_distance | "Rules of the deck", rule 4 | distance: *YAML* `tap_distance.max_distance`, bounded by *kit* `LU_a` / `LU_b` (checked when the rule file loads) | none yet | none yet | not built |
 | thick_oxide | "Rules of the deck", rule 5 | rows: *YAML* `thick_oxide.rows`; L minimum: *kit* `Gat_a3` (NMOS), `Gat_a4` (PMOS) | none yet | none yet | not built |
 | lvs_taps | "Rules of the deck", rule 6 | *YAML* `lvs_taps.required`; nets: *YAML* `nets.ground`, `nets.supply` | none yet | none yet | not built |
@@ -119,6 +119,131 @@ Planted faults on a copy of the built `hv_inv_1` (scripts in `tests/faults/`):
 `ring_corner_deleted.py` (the ring's lower left corner cut: fails both modes, the marker gives the
 cut's box) and `ring_label_short.py` (a Metal1 label A on the ring's Metal1: fails both modes,
 naming A).
+
+## nwell_distance
+
+Rule text (the unleak specification, section "Rules of the deck", rule 2): the distance from NMOS n+
+Activ to NWell is at least a set multiple (YAML: 1 or 2) of the kit minimum (*kit*: NW.d1, NWell
+space to N+Activ inside ThickGateOx).
+
+Values and where each comes from:
+
+- multiple: *YAML* `nwell_distance.multiple` (1 or 2; `unleak/config.py` refuses any other value).
+  The project's rule file says 2.
+- minimum: *kit* `NW_d1` (0.62 um in the installed kit), read from `sg13g2_tech_default.json` by
+  key. The kit's own NW.d1 (`libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc`, output NW.d1,
+  `NWell.ext_separation(NActHV_ana, 0.62.um)`) writes its value into the deck; the rule reads the JSON.
+- limit: multiple × `NW_d1`, compared in database units (a distance equal to the limit passes).
+
+How the deck reads it (`unleak/rules/nwell_distance.py`, on the flat view of each cell):
+
+- judged n+ = each polygon of n+ Activ (Activ not pSD, merged) not wholly inside NWell, as the ring
+  rule takes n+; n+ wholly inside NWell is a well tie, counted and not judged (an n+ well tie inside
+  NWell is not an NMOS). No ThickGateOx or DigiBnd is read: every NMOS is judged.
+- distance: Euclidean, with KLayout's separation check of each n+ polygon against the merged NWell
+  (Euclidian metrics, angle limit 90 degrees, as the kit's NW.d1); each edge pair gives the exact
+  distance between its two edges. An n+ polygon that touches or overlaps NWell is at distance 0 and
+  fails; the marker says "touches NWell" or "lies partly inside NWell" with the overlap's box.
+- one marker per failing n+ region: the n+ polygon, the part of the nearest NWell polygon within the
+  limit of it (for an overlap: the overlap) and the polygon of the edge pair of the nearest approach;
+  e.g. `n+ Activ at (0.0, 0.0)-(1.45, 1.0) um: 1.235 um from NWell at (2.685, -1.0)-(5.685, 2.0) um,
+  below 2 x NW.d1 = 1.24 um`.
+- summary line per cell: `n+ regions judged`, `well ties not judged` and `nearest NWell distance um`
+  (the nearest distance of a judged n+ region to NWell, the search reach doubling from twice the
+  limit until an edge pair is found; `none` when the cell holds no NWell or no judged n+). The built
+  cells give 1.78 (hv_inv_1, hv_buf_4) and 1.88 (hv_clkbuf_8).
+- a cell holding a judged n+ region in a GDS that holds no NWell at all cannot be measured: the cell
+  is ERROR with one line (exit 3).
+
+Cases (`tests/cases/nwell_distance/make_cases.py`; each NMOS thick-oxide: n+ Activ, GatPoly of
+L = *kit* `Gat_a3`, ThickGateOx over the Activ by max(*kit* `TGO_a`, `TGO_c`), no nSD, no DigiBnd;
+distances from *kit* `NW_d1` and `grid` at run time; verdicts at multiple 1 / multiple 2):
+
+| case | multiple 1 | multiple 2 | what it shows |
+|---|---|---|---|
+| right_at_1x | pass | fail (1 marker) | NWell right of the NMOS at exactly NW_d1 |
+| right_1x_one_grid_closer | fail (1 marker) | fail (1 marker) | one grid closer |
+| above_at_1x | pass | fail (1 marker) | NWell above at exactly NW_d1 |
+| above_1x_one_grid_closer | fail (1 marker) | fail (1 marker) | one grid closer |
+| corner_at_1x | pass | fail (1 marker) | NWell at the corner, dx = dy = 0.44 um: 0.6223 um, the smallest on the grid reaching NW_d1 |
+| corner_1x_one_grid_closer | fail (1 marker) | fail (1 marker) | dx = dy = 0.435 um: 0.6152 um |
+| right_at_2x | pass | pass | NWell right at exactly 2 × NW_d1 |
+| right_2x_one_grid_closer | pass | fail (1 marker) | one grid closer |
+| above_at_2x | pass | pass | NWell above at exactly 2 × NW_d1 |
+| above_2x_one_grid_closer | pass | fail (1 marker) | one grid closer |
+| corner_at_2x | pass | pass | corner, dx = dy = 0.88 um: 1.2445 um |
+| corner_2x_one_grid_closer | pass | fail (1 marker) | dx = dy = 0.875 um: 1.2374 um |
+| touching | fail (1 marker) | fail (1 marker) | NWell edge on the n+ edge: distance 0 |
+| corner_touching | fail (1 marker) | fail (1 marker) | NWell corner on the n+ corner: distance 0 |
+| partly_inside | fail (1 marker) | fail (1 marker) | NWell over 0.2 um of the drain: distance 0 (the kit's NW.d1 does not flag it, see below) |
+| well_tie_far_nmos | pass | pass | an n+ well tie inside NWell (counted, not judged) and an NMOS 3 um away |
+| pair_1x_fail_left | fail (1 marker) | fail (2 markers) | two NMOS on both sides of one NWell: left at NW_d1 − grid, right at NW_d1 |
+| pair_1x_fail_right | fail (1 marker) | fail (2 markers) | the right one at NW_d1 − grid |
+| pair_2x_fail_left | pass | fail (1 marker) | left at 2 × NW_d1 − grid, right at 2 × NW_d1: the marker on the left n+ |
+| pair_2x_fail_right | pass | fail (1 marker) | the marker on the right n+ |
+| nearest_left | pass | pass | two NMOS at 1.5 um (left) and 2.5 um (right): nearest 1.5 |
+| nearest_right | pass | pass | the same, the nearer one right: nearest 1.5 |
+| nwell_elsewhere | pass | pass | no NWell in the cell (the GDS's NWell lies in another top cell): nearest none |
+
+Agreement with the kit (the unleak specification, section "Proof"): the test
+`test_multiple_1_agrees_with_kit_nw_d1` places every case in one atlas (`tests/kit_agreement.py`),
+runs the kit's `run_drc.py` once (full deck, about 15 s) and compares, per case, the deck's verdict at
+multiple 1 with whether the kit's NW.d1 flags it. 22 of 23 cases agree (NW.d1 flags the seven
+`*_1x_one_grid_closer`, `touching`, `corner_touching` and `pair_1x_*` cases; none at the limit or
+farther). One case departs: `partly_inside` fails the deck (distance 0) and is not flagged by the kit's
+NW.d1, whose code has no `consider_overlaps_as_errors` (its NW.d for thin oxide has it), though its
+rule text asks a space to external N+Activ; the kit's full run flags that case under NW.e1 instead.
+The test asserts both verdicts as they are; UNMET.md, section "Rules of the deck", lists it.
+
+Planted patch (the unleak specification, section "Proof": "an NWell moved just inside twice the
+minimum"): `tests/faults/nwell_moved.py IN.gds CELL OUT.gds DISTANCE` moves the NWell's lower edge of a
+copy down to DISTANCE (um, or `2x-grid`, `2x`, `1x-grid` from *kit* `NW_d1` and `grid`) above the
+highest n+ Activ and prints the distance it measures afterwards. On hv_buf_4: `2x-grid` (1.235 um)
+fails at multiple 2 and passes at multiple 1; `2x` (1.24 um) passes at multiple 2; `1x-grid`
+(0.615 um) fails at both. `2x-grid` on hv_inv_1 and hv_clkbuf_8 fails at multiple 2 and passes at 1.
+`tests/faults/deck_remove_layer.py` (every NWell shape deleted from a copy of hv_inv_1) gives exit 3
+with one error line.
+
+## narrow
+
+Rule text (the unleak specification, section "Rules of the deck", rule 3): transistors narrower than
+the YAML floor are flagged, for the radiation-induced narrow-channel threshold shift.
+
+Values and where each comes from:
+
+- floor: *YAML* `narrow.min_width` (0.8 um in the project's rule file, whose comment cites the
+  reference document, section "Core NMOS transistors, linear layout (2)"). No kit rule equals it, so
+  there is no comparison with the kit's `run_drc.py`.
+
+How the deck reads it (`unleak/rules/narrow.py`, on the flat view of each cell):
+
+- gates from `unleak.rules.devices.gates`: every polygon of GatPoly and Activ, NMOS (Activ not pSD)
+  and PMOS (Activ and pSD); each finger of a multi-finger device is its own gate.
+- W as KLayout's MOS extractor measures it (half the length of the gate edges bordering
+  source/drain), L = area / W. A gate fails when W is below the floor, compared in database units
+  (W equal to the floor passes). A gate with no source/drain edge has W 0 and fails, with that said.
+- one marker per failing gate: the gate polygon; e.g. `NMOS gate at (0.5, 0.0)-(0.95, 0.795) um:
+  W = 0.795 um, below the floor 0.8 um (L = 0.45 um)`.
+- summary line per cell: `NMOS gates judged`, `narrowest NMOS W um`, `PMOS gates judged`,
+  `narrowest PMOS W um` (`none` for a kind with no gate). The built cells' narrowest NMOS W is
+  1.0 um (hv_inv_1, hv_buf_4) and 0.8 um (hv_clkbuf_8, at the floor).
+- a cell holding GatPoly in a GDS that holds no Activ at all cannot be judged: the cell is ERROR
+  with one line (exit 3; `tests/faults/deck_remove_layer.py` with Activ on a copy of hv_inv_1).
+
+Cases (`tests/cases/narrow/make_cases.py`; widths from the rule file's floor and *kit* `grid` at run
+time; thick-oxide devices, L = *kit* `Gat_a3` (NMOS) / `Gat_a4` (PMOS); project's rule file):
+
+| case | verdict | what it shows |
+|---|---|---|
+| nmos_at_floor | pass | one NMOS at W = floor |
+| nmos_floor_minus_grid | fail (1 marker) | W one grid below the floor |
+| pmos_at_floor | pass | one PMOS at W = floor |
+| pmos_floor_minus_grid | fail (1 marker) | W one grid below the floor |
+| fingers_at_floor | pass | three fingers on one Activ, each at the floor |
+| fingers_one_narrow | fail (1 marker) | the Activ notched under the middle finger: W one grid below the floor, the marker on that finger |
+| pair_narrow_left | fail (1 marker) | two NMOS, the left one a grid below the floor; two PMOS of 1.5 um (left) and 1.0 um (right): narrowest PMOS 1.0 |
+| pair_narrow_right | fail (1 marker) | mirrored: the marker on the right NMOS; narrowest PMOS 1.0 |
+| no_source_drain | fail (1 marker) | GatPoly covering its Activ whole: no source/drain edge, W 0 |
 
 ## Command line and outputs
 
