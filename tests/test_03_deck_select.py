@@ -200,7 +200,7 @@ def test_built_rule_not_asked_is_listed_not_asked(narrow_built, ring_case_dir, t
     s = report.read_summary(tmp_path / "r.summary.txt")
     assert s["rules"]["narrow"]["verdict"] == "not asked"
     assert s["rules"]["narrow"]["reason"] == "not among the rules asked: ring, by command line --rules-only ring"
-    assert s["rules"]["nwell_distance"]["verdict"] == "not built"
+    assert s["rules"]["lvs_taps"]["verdict"] == "not built"
     assert set(report.read_lyrdb(tmp_path / "r.lyrdb").categories) == {"ring"}
 
 
