@@ -7,9 +7,9 @@ in a frame of its own with `gap_um` of empty space to the next (wider than the f
 rule compared here reaches: LU.a/LU.b grow ties by 20 um). The kit's run is signoff.drc.run, the
 same call as the DRC gate (--no_density, extra rules on, hang guard); it must have run in full
 (every expected category present, every report readable), else the comparison stops with that
-reason. Each kit marker (item) is given to the case whose frame holds the centre of its box, taken in
-the top cell's coordinates (the kit reports a marker in the case cell where it found it, in that
-cell's coordinates; the report's record of the cell's placement moves it to the top); a marker in no
+reason. The atlas is written flat (a kit run on placed case cells reports each marker in its case
+cell's own coordinates), so every kit marker lies in the top cell; a marker in another cell stops the
+comparison. Each marker is given to the case whose frame holds the centre of its box; a marker in no
 frame stops the comparison (it cannot be given to a case).
 
   atlas(cases, out, gap_um)        -> (atlas GDS, {case: frame DBox})
@@ -83,7 +83,6 @@ def kit_markers(atlas_gds: Path, run_dir: Path) -> dict[str, list]:
         names = {}
         for cat in _categories(db):
             names[cat.rdb_id()] = cat.path().replace("'", "")  # path() quotes each name: 'Gat.d'
-        cells = {c.rdb_id(): c for c in db.each_cell()}
         for item in db.each_item():
             cell = db.cell_by_id(item.cell_id())
             if cell is None or cell.name() != TOP:
@@ -94,28 +93,12 @@ def kit_markers(atlas_gds: Path, run_dir: Path) -> dict[str, list]:
                 box += _value_box(v)
             if box.empty():
                 raise AgreementError(f"{rep}: a marker of {names.get(item.category_id())} has no shape")
-            box = _to_top(box, cells, item.cell_id(), rep)
             out.setdefault(names[item.category_id()], []).append(box)
     n = sum(len(v) for v in out.values())
     if n != res.items:
         raise AgreementError(f"read {n} kit markers with a shape, the run reported {res.items}")
     return out
 
-
-def _to_top(box, cells, cell_id, rep):
-    """A marker box given in its cell's coordinates (the kit's deep-mode run reports a marker in the
-    case cell where it was found), moved into the atlas's top cell through the cell's one placement."""
-    cell = cells.get(cell_id)
-    while cell is not None and cell.name() != TOP:
-        refs = list(cell.each_reference())
-        if len(refs) != 1:
-            raise AgreementError(f"{rep}: a marker in cell {cell.name()}, which has {len(refs)} placements "
-                                 "recorded: it cannot be given to one case")
-        box = box.transformed(refs[0].trans)
-        cell = cells.get(refs[0].parent_cell_id)
-    if cell is None:
-        raise AgreementError(f"{rep}: a marker whose cell is not traced to the top cell {TOP}")
-    return box
 
 
 def _categories(db):
