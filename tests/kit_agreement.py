@@ -62,8 +62,9 @@ def atlas(cases: list[tuple[str, Path, str]], out: Path, gap_um: float) -> tuple
         fb = b.moved(dx, dy).enlarged(gap // 2, gap // 2)
         frames[name] = fb.to_dtype(ly.dbu)
     # flat: every shape in the top cell, so that the kit's markers come in the top cell's coordinates
-    # (a kit run on placed case cells reports each marker in its case cell's own coordinates)
-    top.flatten(-1, True)
+    # (a kit run on placed case cells reports each marker in its case cell's own coordinates). The case
+    # cells are kept, unplaced, so that the deck can judge the same shapes cell by cell (case_<name>).
+    top.flatten(-1, False)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out, frames
