@@ -59,6 +59,9 @@ def atlas(cases: list[tuple[str, Path, str]], out: Path, gap_um: float) -> tuple
         top.insert(kdb.CellInstArray(tgt.cell_index(), kdb.Trans(dx, dy)))
         fb = b.moved(dx, dy).enlarged(gap // 2, gap // 2)
         frames[name] = fb.to_dtype(ly.dbu)
+    # flat: the kit reports a marker in the coordinates of the cell that holds its shapes, so a case
+    # left as a placed cell would have its markers at that cell's own origin
+    top.flatten(-1, True)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out, frames
@@ -79,6 +82,10 @@ def kit_markers(atlas_gds: Path, run_dir: Path) -> dict[str, list]:
         for cat in _categories(db):
             names[cat.rdb_id()] = cat.path().replace("'", "")  # path() quotes each name: 'Gat.d'
         for item in db.each_item():
+            where = db.cell_by_id(item.cell_id()).name()
+            if where != TOP:
+                raise AgreementError(f"{rep}: a marker of {names.get(item.category_id())} is given in cell {where}, "
+                                     f"not in the flat top cell {TOP}")
             box = kdb.DBox()
             for v in item.each_value():
                 box += _value_box(v)

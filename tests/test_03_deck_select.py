@@ -166,7 +166,7 @@ def test_not_built_rules_listed_with_reason(ring_case_dir, tmp_path, capsys):
         assert s["rules"][rid]["verdict"] == "not built"
         assert s["rules"][rid]["reason"] == "not built in this release; not asked"
     assert s["header"]["result"].startswith(f"PASS (rules asked: 1, run: 1, passed: 1, failed: 0, errors: 0; "
-                                            f"not asked: 0, not built: {len(NOT_BUILT)})")
+                                            f"not asked: {len(rules.BUILT) - 1}, not built: {len(NOT_BUILT)})")
 
 
 # --- a stand-in for a second built rule (this process only) -------------------------------------------

@@ -10,6 +10,7 @@ rule that was not asked is listed as "NOT ASKED".
 from __future__ import annotations
 
 from . import ring
+from . import thick_oxide
 from ..errors import InputError
 
 NOT_BUILT = "not built in this release"
@@ -21,7 +22,7 @@ CATALOGUE = [
     ("nwell_distance", 2, None),
     ("narrow", 3, None),
     ("tap_distance", 4, None),
-    ("thick_oxide", 5, None),
+    ("thick_oxide", 5, thick_oxide),
     ("lvs_taps", 6, None),
     ("pin_access", 7, None),
     ("antenna", 8, None),

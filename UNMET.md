@@ -42,6 +42,10 @@ cut while it holds a row.
 | 8 antenna (deck rule) | not built as a deck rule |
 | a deck run with the project's rule file as it stands (`run: all`) | exits 2 with one line naming rules 2 to 8 as asked but not built: a run that did not run a rule asked is never a pass. Only a run that asks for the built rule (`--rules-only ring`, as the flow does) gives a verdict |
 | ring: a short between ground and a signal named by two different placements | the ring rule compares the labels that one placement (the judged cell itself, or one placed instance) puts on the ring's net; a parent that labels a placed cell's ground net with a signal name is not compared with the cell's own VSS label, because the abutment arrays name their rows VSS0/VSS1 above cells labelled VSS. Such a short is left to the kit LVS of the parent |
+| thick_oxide case no_tgo | deck thick_oxide: FAIL (NMOS at L = Gat_a3 not covered by ThickGateOx); kit run_drc.py: clean (no Gat.a3, Gat.a4 or TGO.* marker). A disagreement by definition: the kit's TGO rules and Gat.a3/Gat.a4 judge only gates that ThickGateOx touches (sg13g2_maximal.drc: nmosHV/pmosHV are gates not outside ThickGateOx), so a gate without it is a legal 1.2 V device to the kit; in a thick-oxide row the unleak rule fails it (tests/test_03_deck_thick_oxide.py, test_cases_agree_with_the_kit) |
+| thick_oxide case tgo_crosses_gate | deck thick_oxide: FAIL (ThickGateOx edge across the gate at half its width: only partly covered); kit run_drc.py: clean (no marker of any category). A finding on the kit: no kit rule flags a ThickGateOx edge crossing a gate and its Activ: TGO.a and TGO.c use ext_enclosed with an angle limit of 90 degrees, which does not report edges that cross at right angles, TGO.d judges only gates wholly outside ThickGateOx, and Gat.a3/Gat.a4 take any gate ThickGateOx touches as 3.3 V. The unleak rule fails a gate partly covered |
+| thick_oxide case two_nmos_partly_left | deck thick_oxide: FAIL, 1 marker on the left gate (partly covered; the right gate covered); kit run_drc.py: clean. Same reason as tgo_crosses_gate |
+| thick_oxide case two_nmos_partly_right | deck thick_oxide: FAIL, 1 marker on the right gate (partly covered; the left gate covered); kit run_drc.py: clean. Same reason as tgo_crosses_gate |
 
 ## Views and corners
 | item | reason |

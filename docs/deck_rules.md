@@ -13,7 +13,7 @@ comments cite the reference document by title and section. The cases are generat
 | nwell_distance | "Rules of the deck", rule 2 | multiple: *YAML* `nwell_distance.multiple` (1 or 2); minimum: *kit* `NW_d1` | none yet | none yet | not built |
 | narrow | "Rules of the deck", rule 3 | floor: *YAML* `narrow.min_width` | none yet | none yet | not built |
 | tap_distance | "Rules of the deck", rule 4 | distance: *YAML* `tap_distance.max_distance`, bounded by *kit* `LU_a` / `LU_b` (checked when the rule file loads) | none yet | none yet | not built |
-| thick_oxide | "Rules of the deck", rule 5 | rows: *YAML* `thick_oxide.rows`; L minimum: *kit* `Gat_a3` (NMOS), `Gat_a4` (PMOS) | none yet | none yet | not built |
+| thick_oxide | "Rules of the deck", rule 5 | rows: *YAML* `thick_oxide.rows` (`all` or cell-name patterns, fnmatch); L minimum: *kit* `Gat_a3` (NMOS), `Gat_a4` (PMOS); ThickGateOx past a gate across its source/drain: *kit* `TGO_c` (TGO.c); ThickGateOx past the gate's Activ: *kit* `TGO_a` (TGO.a); both measured as the kit's `sg13g2_maximal.drc` (projection metric) | `nmos_at_a3`, `pmos_at_a4` (L at the minimum); `tgo_sd_at_c` (ThickGateOx `TGO_c` from the gate across its source/drain); `tgo_end_at_a` (`TGO_a` past the gate's end) | `nmos_below_a3`, `pmos_below_a4` (L one *kit* `grid` short); `tgo_sd_below_c_x`, `tgo_sd_below_c_y` (`TGO_c` − *kit* `grid`); `tgo_end_below_a_y`, `tgo_end_below_a_x` (`TGO_a` − *kit* `grid`) | built |
 | lvs_taps | "Rules of the deck", rule 6 | *YAML* `lvs_taps.required`; nets: *YAML* `nets.ground`, `nets.supply` | none yet | none yet | not built |
 | pin_access | "Rules of the deck", rule 7 | landings: *YAML* `pin_access.min_landings`; Via1 enclosure and Metal2 rules: *kit* | none yet | none yet | not built |
 | antenna | "Rules of the deck", rule 8 | *YAML* `antenna.write_lef` | none yet | none yet | not built |
@@ -119,6 +119,124 @@ Planted faults on a copy of the built `hv_inv_1` (scripts in `tests/faults/`):
 `ring_corner_deleted.py` (the ring's lower left corner cut: fails both modes, the marker gives the
 cut's box) and `ring_label_short.py` (a Metal1 label A on the ring's Metal1: fails both modes,
 naming A).
+
+## thick_oxide
+
+Rule text (the unleak specification, section "Rules of the deck", rule 5): every gate in a
+thick-oxide row is covered by ThickGateOx with L at or above the `sg13_hv` minimum (kit: Gat.a3 for
+NMOS, Gat.a4 for PMOS).
+
+Values: rows: *YAML* `thick_oxide.rows`; NMOS L minimum: *kit* `Gat_a3`; PMOS L minimum: *kit*
+`Gat_a4`; ThickGateOx extension past a gate: *kit* `TGO_c` (TGO.c, "Min. ThickGateOx extension over
+GatPoly over Activ"); ThickGateOx extension past the gate's Activ: *kit* `TGO_a` (TGO.a, "Min.
+ThickGateOx extension over Activ"). The text summary states the five with their sources.
+
+How the deck reads it (`unleak/rules/thick_oxide.py`, on the flat view of each cell):
+
+- rows: `all`, or a list of cell-name patterns matched with Python's `fnmatch.fnmatchcase`
+  (case-sensitive; `hv_*`, `hv_inv_?`, or a plain name). A cell is in a thick-oxide row when rows is
+  `all` or its name matches an entry. A cell in none is not judged by this rule: it passes, and its
+  counts say `in a thick-oxide row=no (not judged by this rule), gates judged=0`.
+- gates: `unleak.rules.devices.gates`, one polygon of GatPoly and Activ each, typed by implant as
+  the kit types NGate/PGate (NMOS: Activ not pSD; PMOS: Activ and pSD); W and L as KLayout's MOS
+  extractor measures them (L = area / W).
+- L: a gate fails when L is below `Gat_a3` (NMOS) or `Gat_a4` (PMOS), compared in database units. A
+  gate with no source/drain edge (poly covering its Activ whole) has no L and fails for that reason.
+- covered: a gate that does not overlap ThickGateOx fails as not covered; one that overlaps it but
+  does not lie inside it fails as partly covered (the part outside is in the marker). A gate inside
+  ThickGateOx must meet the kit's two extension rules, each measured as
+  `rule_decks/sg13g2_maximal.drc` measures it (its `ext_enclosed` replaces the metric it is given with
+  the projection metric and runs KLayout's enclosed check with an angle limit of 90 degrees; the deck
+  runs `Region.enclosed_check` with the same options):
+  - TGO.c: `Gate.ext_enclosed(ThickGateOx, 0.34.um, include_min_angle: false, polygon_output: true)`,
+    then `.ext_and(Activ)`: the kit keeps the error area only where it overlaps Activ. So the deck
+    keeps the edge pairs of its check (limit `TGO_c`) whose area overlaps Activ: ThickGateOx nearer
+    than `TGO_c` to the gate across its source/drain fails. Past a gate's ends the error area lies
+    outside Activ: there the kit's TGO.c does not measure, and neither does the deck
+    (`tgo_end_below_c_y`/`_x` pass).
+  - TGO.a: `Activ.ext_enclosed(ThickGateOx, 0.27.um)`: the deck runs the check (limit `TGO_a`) on
+    each Activ polygon that holds the gate; an edge pair anywhere on that Activ fails every gate on
+    it. At a gate's end, where the gate edge is the Activ edge, this is the ThickGateOx extension past
+    the gate.
+  A ThickGateOx corner that lies diagonally nearer than a limit to a gate corner, with no ThickGateOx
+  edge facing nearer, passes (`tgo_corner_cut_diagonal`; a Euclidean check would flag it, the kit's
+  projection metric does not).
+- one marker per failing gate: the gate polygon, plus the part outside ThickGateOx or the area
+  between the gate (or its Activ) and the ThickGateOx edge nearer than the limit; the message gives
+  the kind, the gate's box and each reason, e.g. `NMOS gate at (0.5, 0.0)-(0.945, 1.0) um: L = 0.445
+  um, below Gat.a3 = 0.45 um`; `... only partly covered by ThickGateOx (the part at (0.5, 0.5)-(0.95,
+  1.0) um lies outside it)`; `... ThickGateOx extends 0.335 um past it across its source/drain, below
+  TGO.c = 0.34 um`; `... ThickGateOx extends 0.265 um past its Activ (at (0.0, 1.0)-(1.45, 1.265)
+  um), below TGO.a = 0.27 um`; `... not covered by ThickGateOx`.
+- counts per cell: `in a thick-oxide row`, `NMOS gates judged`, `PMOS gates judged`, `shortest NMOS
+  L`, `shortest PMOS L` (`none` when the cell has no gate of that kind), `gates with L below the
+  minimum or unmeasured`, `gates not covered by ThickGateOx`, `gates partly covered`, `gates with
+  ThickGateOx extension below TGO.c or TGO.a`, `gates passed`.
+- cannot decide: a cell (in a thick-oxide row) that holds GatPoly in a GDS holding no Activ: the rule
+  raises, the cell gets the verdict ERROR with one line, exit 3. A GDS holding no ThickGateOx is
+  judged: every gate fails as not covered, and the summary's `could not see` line says so.
+
+Cases (`tests/cases/thick_oxide/make_cases.py`; lengths and extensions from the kit's `Gat_a3`,
+`Gat_a4`, `TGO_c`, `TGO_a` and `grid` at run time; a `_x`/`_y` pair is one drawing and its mirror
+about x = y). Kit: the categories among Gat.a3, Gat.a4 and TGO.* that the kit's `run_drc.py` (full
+rule set, density off) flags on the case, in one run over an atlas of all the compared cases; the
+same run flags no other category on any case.
+
+| case | deck | kit | what it shows |
+|---|---|---|---|
+| nmos_at_a3 | pass | clean | NMOS at L = Gat_a3 (just inside) |
+| nmos_below_a3 | fail (1 marker) | Gat.a3 | NMOS at Gat_a3 − grid (just past) |
+| nmos_between_a4_a3 | fail (1 marker) | Gat.a3 | NMOS at a length between Gat_a4 and Gat_a3 |
+| pmos_at_a4 | pass | clean | PMOS at Gat_a4 (just inside) |
+| pmos_below_a4 | fail (1 marker) | Gat.a4 | PMOS at Gat_a4 − grid (just past) |
+| tgo_at_c | pass | clean | ThickGateOx exactly TGO_c past both gate ends, exactly TGO_a past the Activ on the source/drain sides |
+| tgo_end_below_c_y | pass | clean | TGO_c − grid past the gate's top end: not measured by TGO.c (outside Activ), TGO.a holds |
+| tgo_end_below_c_x | pass | clean | the same along x |
+| tgo_end_at_a | pass | clean | exactly TGO_a past the gate's top end (just inside TGO.a) |
+| tgo_end_below_a_y | fail (1 marker) | TGO.a | TGO_a − grid past the gate's top end (just past, along y) |
+| tgo_end_below_a_x | fail (1 marker) | TGO.a | the same along x |
+| tgo_sd_end_below_a | fail (1 marker) | TGO.a | TGO_a − grid past the Activ's far source/drain end: the gate on that Activ fails |
+| tgo_sd_at_c | pass | clean | ThickGateOx edge across the right source/drain exactly TGO_c from the gate (just inside TGO.c) |
+| tgo_sd_below_c_x | fail (1 marker) | TGO.c | that edge at TGO_c − grid (just past, along x) |
+| tgo_sd_below_c_y | fail (1 marker) | TGO.c | the same along y |
+| tgo_edge_on_gate_end | fail (1 marker) | TGO.a | ThickGateOx edge on the gate's top end (extension 0) |
+| tgo_corner_cut_diagonal | pass | clean | ThickGateOx corner diagonally nearer than TGO_c to the gate corner, no edge facing nearer (projection metric) |
+| tgo_crosses_gate | fail (1 marker) | clean | ThickGateOx edge across the gate at half its width (partly covered): a disagreement |
+| no_tgo | fail (1 marker) | clean | NMOS with no ThickGateOx: a legal 1.2 V device to the kit, a disagreement by definition |
+| two_nmos_short_left | fail (1 marker) | Gat.a3 | two NMOS, the left at Gat_a3 − grid: the marker on the left gate |
+| two_nmos_short_right | fail (1 marker) | Gat.a3 | the right at Gat_a3 − grid: the marker on the right gate |
+| two_nmos_partly_left | fail (1 marker) | clean | two NMOS, the left partly covered (a disagreement) |
+| two_nmos_partly_right | fail (1 marker) | clean | the right partly covered (a disagreement) |
+| multi_finger_one_short | fail (1 marker) | Gat.a3 | three fingers on one Activ, the middle at Gat_a3 − grid |
+| unequal_short_first | pass | clean | NMOS at Gat_a3 and Gat_a3 + 0.1 um, PMOS at Gat_a4 and Gat_a4 + 0.1 um: shortest L per kind reported |
+| unequal_short_last | pass | clean | the same pairs in the other order |
+| gate_covers_activ | fail (1 marker) | not compared | GatPoly covering its Activ whole: no L |
+
+Also tested (`tests/test_03_deck_thick_oxide.py`): rows `all`, `[hv_*]`, `[lv_row_b]` and
+`[xx_*, hv_row_?]` on a GDS of two failing cells (a cell whose name matches no entry passes with
+`in a thick-oxide row=no`); a cell holding GatPoly in a GDS with no Activ (ERROR, exit 3); a copy of
+the built `hv_inv_1` with all ThickGateOx removed (`tests/faults/thick_oxide_tgo_removed.py`: every
+gate fails as not covered, the summary names the absent layer); every cell of the library and the
+abutment arrays pass every rule built (`unleak.rules.BUILT`) in both ring modes.
+
+Agreement with the kit (the unleak specification, section "Proof"): `test_cases_agree_with_the_kit`
+places every case above except gate_covers_activ in one atlas (`tests/kit_agreement.py`), runs the
+kit once, runs the deck on each case, and asserts per case deck fails == the kit flags Gat.a3,
+Gat.a4 or a TGO.* category. It holds on 22 of the 26 cases; the other four are asserted as they are,
+each with a row in `UNMET.md`:
+
+- `no_tgo`: the kit's TGO rules and Gat.a3/Gat.a4 judge only gates that ThickGateOx touches (its
+  `nmosHV`/`pmosHV` are gates not outside ThickGateOx); a gate without any is a 1.2 V device to the
+  kit. The deck fails it in a thick-oxide row.
+- `tgo_crosses_gate`, `two_nmos_partly_left`, `two_nmos_partly_right`: no kit rule flags a
+  ThickGateOx edge crossing a gate and its Activ (TGO.a and TGO.c use `ext_enclosed` with an angle
+  limit of 90 degrees, which does not report edges crossing at right angles; TGO.d judges only gates
+  wholly outside ThickGateOx). The deck fails a gate that is only partly covered.
+
+On the kit's `sg13g2_io` (45 cells holding Activ, run by hand with `--rules-only thick_oxide` and
+`rows: all`) the rule reported 242 markers, all of them gates with L below the minimum and no
+ThickGateOx (the 1.2 V logic of those cells); every thick-oxide gate there passed (in
+`sg13g2_IOPadIn`, read here, ThickGateOx lies `TGO_a`, not `TGO_c`, past the gate ends).
 
 ## Command line and outputs
 
