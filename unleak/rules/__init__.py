@@ -9,7 +9,7 @@ rule that was not asked is listed as "NOT ASKED".
 """
 from __future__ import annotations
 
-from . import narrow, nwell_distance, ring, tap_distance
+from . import narrow, nwell_distance, ring, tap_distance, thick_oxide
 from ..errors import InputError
 
 NOT_BUILT = "not built in this release"
@@ -21,7 +21,7 @@ CATALOGUE = [
     ("nwell_distance", 2, nwell_distance),
     ("narrow", 3, narrow),
     ("tap_distance", 4, tap_distance),
-    ("thick_oxide", 5, None),
+    ("thick_oxide", 5, thick_oxide),
     ("lvs_taps", 6, None),
     ("pin_access", 7, None),
     ("antenna", 8, None),

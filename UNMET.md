@@ -44,6 +44,10 @@ cut while it holds a row.
 | ring: a short between ground and a signal named by two different placements | the ring rule compares the labels that one placement (the judged cell itself, or one placed instance) puts on the ring's net; a parent that labels a placed cell's ground net with a signal name is not compared with the cell's own VSS label, because the abutment arrays name their rows VSS0/VSS1 above cells labelled VSS. Such a short is left to the kit LVS of the parent |
 | tap_distance at the kit's value: the kit's LU.b on n+ Activ partly beyond 20 um (a finding on the kit) | cases n_x_past, n_y_past, n_diag_past, n_x_clear_at, n_y_clear_at, n_diag_clear_at, n_partly_beyond, n_two_fail_left, n_two_fail_right of tests/cases/tap_distance/make_cases.py, drawn for the kit's LU_b (20 um): deck FAIL, kit LU.b PASS. The kit's LU.b text (its rule_decks/feol/7_2_latchup.drc: "Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie") asks any portion; its code flags `nact_fet.not_interacting(lu_b_ptap_sized)`, only an n+ region that does not touch the grown ties at all. The deck follows the text; tests/test_03_deck_tap_distance.py::test_kit_agreement asserts both verdicts as they are. The other 17 cases agree (LU.a on every p+ case, LU.b on n_*_in, n_*_clear_past and n_wrong_tie) |
 | nwell_distance case partly_inside: n+ Activ partly inside NWell (finding on the kit) | deck: fail at multiple 1 and 2 (distance 0, marker "lies partly inside NWell"); kit NW.d1: not flagged. The kit's NW.d1 (`libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc`, `NWell.ext_separation(NActHV_ana, 0.62.um)`) runs without `consider_overlaps_as_errors`, which its NW.d for thin oxide sets, so an n+ region across the NWell edge gives it no edge pair, though its rule text asks a space to external N+Activ. The deck follows the rule text (the unleak specification, rule 2). The kit's full run flags the same case under NW.e1 (the part inside the NWell taken as a well tie). tests/test_03_deck_nwell_distance.py asserts both verdicts |
+| thick_oxide case no_tgo | deck thick_oxide: FAIL (NMOS at L = Gat_a3 not covered by ThickGateOx); kit run_drc.py: clean (no Gat.a3, Gat.a4 or TGO.* marker). A disagreement by definition: the kit's TGO rules and Gat.a3/Gat.a4 judge only gates that ThickGateOx touches (sg13g2_maximal.drc: nmosHV/pmosHV are gates not outside ThickGateOx), so a gate without it is a legal 1.2 V device to the kit; in a thick-oxide row the unleak rule fails it (tests/test_03_deck_thick_oxide.py, test_cases_agree_with_the_kit) |
+| thick_oxide case tgo_crosses_gate | deck thick_oxide: FAIL (ThickGateOx edge across the gate at half its width: only partly covered); kit run_drc.py: clean (no marker of any category). A finding on the kit: no kit rule flags a ThickGateOx edge crossing a gate and its Activ: TGO.a and TGO.c use ext_enclosed with an angle limit of 90 degrees, which does not report edges that cross at right angles, TGO.d judges only gates wholly outside ThickGateOx, and Gat.a3/Gat.a4 take any gate ThickGateOx touches as 3.3 V. The unleak rule fails a gate partly covered |
+| thick_oxide case two_nmos_partly_left | deck thick_oxide: FAIL, 1 marker on the left gate (partly covered; the right gate covered); kit run_drc.py: clean. Same reason as tgo_crosses_gate |
+| thick_oxide case two_nmos_partly_right | deck thick_oxide: FAIL, 1 marker on the right gate (partly covered; the left gate covered); kit run_drc.py: clean. Same reason as tgo_crosses_gate |
 
 ## Views and corners
 | item | reason |
