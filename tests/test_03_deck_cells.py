@@ -1,4 +1,4 @@
-"""Level 3, deck: rule ring on the library's real cells and on the planted ring faults.
+"""Level 3, deck: the built rules on the library's real cells, and rule ring on the planted ring faults.
 
 The unleak specification, section "The library": each cell is clean in unleak in both ring modes.
 Section "Proof": planted patches on copies must fail ("a ring segment deleted away from any poly
@@ -6,9 +6,9 @@ crossing"), and "a ring break at a legal poly crossing still passes in partial m
 the scripts in tests/faults/ (ring_segment_deleted.py, ring_poly_break.py), applied to a copy of the
 built hv_inv_1 GDS.
 
-The deck runs asked for every rule built in this release (unleak.rules.BUILT), so each built rule
-(ring, tap_distance) judges the cells, the arrays and the damaged copies; the cells and arrays must
-pass every one of them.
+The deck runs asked for every rule built in this release (unleak.rules.BUILT: ring, nwell_distance,
+narrow, tap_distance, thick_oxide), so each built rule judges the cells, the arrays and the damaged
+copies; the cells and arrays must pass every one of them.
 The cells come from the tests' one build per session (cells_support.built, generators.build);
 test_flow_deck_outputs reads what `python -m flow.library` wrote into the run folder (UNLEAK_RUN).
 A fill cell's own GDS holds no Activ and passes with nothing to judge; a copy of hv_inv_1 with its

@@ -324,13 +324,13 @@ def built(tmp_path_factory) -> Path:
 
 def test_no_thick_gate_oxide_in_the_gds_fails_every_gate(built, tmp_path):
     """A copy of the built hv_inv_1 with every ThickGateOx shape removed (tests/faults/
-    thick_oxide_tgo_removed.py): each gate fails as not covered, and the summary says the GDS holds
+    deck_remove_layer.py): each gate fails as not covered, and the summary says the GDS holds
     no ThickGateOx and what the rule could not see without it."""
     copy = tmp_path / "hv_inv_1.copy.gds"
     shutil.copyfile(built / "hv_inv_1.gds", copy)
     out = tmp_path / "hv_inv_1.notgo.gds"
-    p = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / "thick_oxide_tgo_removed.py"), str(copy),
-                        "hv_inv_1", str(out)], cwd=ROOT, env=env(), capture_output=True, text=True)
+    p = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / "deck_remove_layer.py"), str(copy),
+                        "hv_inv_1", str(out), "ThickGateOx"], cwd=ROOT, env=env(), capture_output=True, text=True)
     assert p.returncode == 0 and out.is_file(), p.stdout + p.stderr
     rc, s = run_deck(out, ["hv_inv_1"], tmp_path)
     assert rc == 1

@@ -1,7 +1,8 @@
 # DELIBERATE TEST BUG: deletes every shape of one kit layer (NWell, Activ, ...) from every cell of a COPY
 # of a GDS, so that the copy holds no shape on that layer. A deck rule that needs the layer to judge a
 # cell (nwell_distance: NWell beside n+ Activ; narrow: Activ under GatPoly) must give that cell the
-# verdict ERROR with one line, never a pass.
+# verdict ERROR with one line, never a pass; rule thick_oxide must fail every gate of a copy without
+# ThickGateOx as not covered.
 """usage: python tests/faults/deck_remove_layer.py IN.gds CELL OUT.gds LAYER
 
 LAYER is a kit layer name of unleak.kit.LAYERS (e.g. NWell, Activ). CELL must be a cell of IN.gds (it

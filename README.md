@@ -47,8 +47,8 @@ is a command there, runnable from any folder:
 
 ```
 .venv/bin/unleak --version
-.venv/bin/unleak --gds LIB.gds --rules-only ring [--mode full|partial] [--cell C ...] [--out DIR]
-klayout -b -r unleak/run_deck.py -rd gds=LIB.gds -rd rules_only=ring [-rd cell=C,C2] [-rd out=DIR]
+.venv/bin/unleak --gds LIB.gds --rules-only ring,nwell_distance,narrow,tap_distance,thick_oxide [--mode full|partial] [--cell C ...] [--out DIR]
+klayout -b -r unleak/run_deck.py -rd gds=LIB.gds -rd rules_only=ring,nwell_distance,narrow,tap_distance,thick_oxide [-rd cell=C,C2] [-rd out=DIR]
 ```
 
 With no `--cell` it judges every cell of the GDS whose tree holds Activ and lists the others as not
@@ -58,9 +58,10 @@ and what each rule could not see without them). The rule file defaults to the pr
 `config/unleak.yaml`; `--rules FILE` replaces it. The rules asked are `--rules-only`, else the rule
 file's `run` key; every other rule is listed as `NOT ASKED` or `NOT BUILT`. Exit 0 only when every
 rule asked ran and passed; 1 on violations; 2 on bad input or when a rule asked is not built (one
-line); 3 when a rule could not judge. In this release only rule 1 (ring) is built, and the project's
-rule file says `run: all`, so a run without `--rules-only ring` exits 2 naming rules 2 to 8 (see
-UNMET.md). The rules, their values and cases: [docs/deck_rules.md](docs/deck_rules.md).
+line); 3 when a rule could not judge. In this release rules 1 to 5 are built (ring, nwell_distance,
+narrow, tap_distance, thick_oxide), and the project's rule file says `run: all`, so a run that does
+not name them with `--rules-only` exits 2 naming rules 6 to 8 (see UNMET.md). The rules, their values,
+their cases and their agreement with the kit's `run_drc.py`: [docs/deck_rules.md](docs/deck_rules.md).
 
 ## Where things are
 
@@ -72,7 +73,7 @@ UNMET.md). The rules, their values and cases: [docs/deck_rules.md](docs/deck_rul
 | `unleak/` | the deck: rule file loader, one file per rule in `unleak/rules/`, report writers, CLI |
 | `config/` | the deck's YAML rule file (`unleak.yaml`), the library's cell list (`library.yaml`: kind, pins, function, drive, clock) and the library corners (`corners.yaml`) |
 | `signoff/` | kit DRC and LVS gates, LEF writer, characterizer, extraction, re-simulation bench, clock-buffer balance gate (`balance.py`), cell table (`cell_table.py`) |
-| `scripts/` | tool check, characterisation benchmark (`bench_charlib.sh`), the clock buffer's first-stage bench (`clock_vm_corners.py`) |
+| `scripts/` | tool check, characterisation benchmark (`bench_charlib.sh`), deck benchmark against the kit's DRC (`bench_deck.py`), the clock buffer's first-stage bench (`clock_vm_corners.py`) |
 | `block/` | the OpenROAD block: netlist, scripts, constraints |
 | `flow/` | `python -m flow.library`: the build of cells, views and deck runs into a run folder |
 | `tests/` | tests numbered by level; `tests/cases/` own inputs, `tests/fixtures/` inputs from elsewhere, `tests/faults/` the damaged copies; a test that fails because a figure is not met is a listed miss (`tests/conftest.py` LISTED_MISSES, a strict expected failure naming its UNMET.md row) |
@@ -162,11 +163,44 @@ slews 20-80 % and delays at 50 %. Leakage: the greatest `leakage_power` state.
 | STA slow (`mos_ss`, maximum RC rules) | worst setup slack 13.909 ns, hold 10.035 ns, max slew slack 0.997 ns, max cap slack 0.146 pF |
 | clock arrival per output (latest path, late derate; the summary lists all 8) | typical: rise 0.6067 to 0.6154 ns, fall 0.6016 to 0.6103 ns, rise - fall +0.0051 to +0.0052 ns; slow: rise 0.8309 to 0.8409 ns, fall 0.8260 to 0.8359 ns, rise - fall +0.0049 to +0.0050 ns |
 
+### The deck
+
+Rules 1 to 5 of the unleak specification, section "Rules of the deck", are built; each has its cases
+in `tests/cases/<rule>/make_cases.py` (dimensions from the kit's values and grid, read at run time),
+and the kit's `run_drc.py` (full run, `--no_density`) judges the same shapes once per rule, all cases
+placed side by side (`tests/kit_agreement.py`). Figures from the clean-clone CI run of `5d58c8a`
+(1499 passed, 2 listed misses, pytest 303 s on 8 cores) and its `runs/ci/deck/`.
+
+| rule | cases | agreement with the kit on the same shapes | planted patch on a built cell |
+|---|---|---|---|
+| nwell_distance (multiple x NW.d1) | 23, at multiple 1 and 2; x, y and corner, each at the limit and one grid closer | NW.d1 at multiple 1: 22 of 23 agree; `partly_inside` (n+ across the NWell edge) fails the deck, not the kit's NW.d1 (flagged by its NW.e1 instead): a finding on the kit, UNMET.md | NWell moved to 2 x NW.d1 - grid on hv_buf_4, hv_inv_1, hv_clkbuf_8: fails at multiple 2, passes at 1; at 2 x NW.d1 passes; at NW.d1 - grid fails both |
+| narrow (W floor 0.8 um) | 9: NMOS, PMOS, three fingers, at the floor and one grid below | no kit rule has this floor | none asked |
+| tap_distance (10 um; 20 um for the kit comparison) | 26, at both values; both tie kinds, x, y and diagonal, farthest reach and one grid past, wrong kind, partly beyond | LU.a/LU.b at 20 um: 17 of 26 agree; 9 n+ cases fail the deck and pass the kit's LU.b, whose code flags only n+ not touching the grown ties while its text says "any portion": a finding on the kit, UNMET.md | n+ well tie removed from hv_buf_4: fails (a marker on each PMOS Activ) |
+| thick_oxide (Gat.a3/Gat.a4, TGO.c/TGO.a) | 26: L at the minimum and one grid short, NMOS between Gat.a4 and Gat.a3, ThickGateOx at and one grid short of TGO.c/TGO.a, crossing a gate, absent | Gat.a3, Gat.a4, TGO.*: 22 of 26 agree; a gate with no ThickGateOx (a 1.2 V device to the kit) and three gates crossed by a ThickGateOx edge (no kit rule flags it) fail the deck only: UNMET.md | ThickGateOx removed from hv_inv_1: every gate fails |
+
+Every cell of the library (`unleak_hv.gds`: hv_inv_1, hv_buf_4, hv_clkbuf_8, hv_tap; the fill cells
+on their own GDS; the abutment arrays) passes all five rules in both ring modes; the flow asks for the
+five by name. On the kit's libraries (findings reported, not required to be zero; per cell in
+`runs/ci/deck/kit_findings.md`, written by `flow/kit_findings.py`):
+
+| rule | sg13g2_stdcell (84 cells): markers / cells with markers | sg13g2_io (45 cells): markers / cells with markers |
+|---|---|---|
+| ring | 179 / 84 | 374 / 32 |
+| nwell_distance | 179 / 84 | 228 / 19 |
+| narrow | 711 / 79 | 84 / 14 |
+| tap_distance | 0 / 0 | 10 / 4 |
+| thick_oxide | 1199 / 79 (the GDS holds no ThickGateOx) | 242 / 19 (its 1.2 V gates) |
+
+Speed (`make bench-deck`, a benchmark, not a test; at `5d58c8a` on 8 cores, machine otherwise idle):
+the five rules on the 84 sg13g2_stdcell cells placed in one array took 1.87 s and 103.1 MiB peak,
+the kit's `run_drc.py --no_density` on the same array 83.63 s and 412.3 MiB: wall-time ratio 0.022
+(aim at most 0.25), memory ratio 0.250 (aim below 1). Peak memory is the largest single process of
+each side's process tree (`getrusage` of the waited children).
+
 ### Checks around them
 
 | what | figure |
 |---|---|
 | damaged copies (`tests/faults`, each finding its target in the cell's own shapes, labels and netlist) | on hv_inv_1, hv_buf_4 and hv_clkbuf_8 (and hv_tap where it applies), each caught with the tool's own category or LVS pair, each just-inside partner passing: Metal1 space one grid step below M1.b (DRC); the only Cont of a gate removed, all Cont of the ring or well tie (one left passes); one instance damaged in an abutted row; W or L grown by 1.1e-6 of itself (0.9e-6 passes); two ports swapped in the `.subckt` line; input and output labels swapped; a floating ring; a LEF pin moved off its shape; a Liberty delay halved (regeneration gate and simulation check); the inner node of hv_buf_4 and hv_clkbuf_8 cut in Metal1 or at its Cont (LVS); an inverter's model given to a buffer and a buffer's to the inverter (extraction against Verilog) |
 | no cell equal to a kit cell (`python -m signoff.kit_xor`, Activ, GatPoly and Metal1, R0/MX/MY/R180, every site offset in both halves of the row) | sg13g2_stdcell: 73 of 84 cells fit a project cell, 12552 window comparisons, 0 equal; sg13g2_io: every cell is larger than every project cell |
-| deck on the kit's libraries (ring, full mode) | findings reported, not required to be zero: the kit's standard cells carry no p+ guard ring; see `runs/ci/deck/kit_*.summary.txt` |
 | bounds on external runs (`signoff/proc.py`) | ngspice: at most 10 × tstop/tmax + 1000 accepted timepoints per transient, itl1/itl2/itl4, a transient ngspice gives up retried at most 3 times; OpenROAD: `droute_end_iter` 64, `global_route -congestion_iterations` 50; each of ngspice, klayout-pex, openroad, sta, run_drc.py and run_lvs.py under a hang guard that fails the gate with one line naming the tool |

@@ -33,14 +33,10 @@ cut while it holds a row.
 ## Rules of the deck (the unleak specification, section "Rules of the deck")
 | rule | reason |
 |---|---|
-| 2 nwell_distance | not built yet: the summary lists it as NOT BUILT |
-| 3 narrow | not built yet: the summary lists it as NOT BUILT (the generators keep W at or above the YAML floor, but no deck rule judges it) |
-| 4 tap_distance | not built yet: the summary lists it as NOT BUILT |
-| 5 thick_oxide | not built yet: the summary lists it as NOT BUILT (the kit's extra DRC deck checks Gat.a3/Gat.a4/TGO on the cells) |
 | 6 lvs_taps | not built as a deck rule: the kit LVS gate matches ptap1/ntap1 devices against the CDL, the deck does not judge them |
 | 7 pin_access | not built yet: the summary lists it as NOT BUILT |
 | 8 antenna (deck rule) | not built as a deck rule |
-| a deck run with the project's rule file as it stands (`run: all`) | exits 2 with one line naming rules 2 to 8 as asked but not built: a run that did not run a rule asked is never a pass. Only a run that asks for the built rule (`--rules-only ring`, as the flow does) gives a verdict |
+| a deck run with the project's rule file as it stands (`run: all`) | exits 2 with one line naming rules 6 to 8 as asked but not built: a run that did not run a rule asked is never a pass. Only a run that asks for the built rules (`--rules-only ring,nwell_distance,narrow,tap_distance,thick_oxide`, as the flow does) gives a verdict |
 | ring: a short between ground and a signal named by two different placements | the ring rule compares the labels that one placement (the judged cell itself, or one placed instance) puts on the ring's net; a parent that labels a placed cell's ground net with a signal name is not compared with the cell's own VSS label, because the abutment arrays name their rows VSS0/VSS1 above cells labelled VSS. Such a short is left to the kit LVS of the parent |
 | tap_distance at the kit's value: the kit's LU.b on n+ Activ partly beyond 20 um (a finding on the kit) | cases n_x_past, n_y_past, n_diag_past, n_x_clear_at, n_y_clear_at, n_diag_clear_at, n_partly_beyond, n_two_fail_left, n_two_fail_right of tests/cases/tap_distance/make_cases.py, drawn for the kit's LU_b (20 um): deck FAIL, kit LU.b PASS. The kit's LU.b text (its rule_decks/feol/7_2_latchup.drc: "Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie") asks any portion; its code flags `nact_fet.not_interacting(lu_b_ptap_sized)`, only an n+ region that does not touch the grown ties at all. The deck follows the text; tests/test_03_deck_tap_distance.py::test_kit_agreement asserts both verdicts as they are. The other 17 cases agree (LU.a on every p+ case, LU.b on n_*_in, n_*_clear_past and n_wrong_tie) |
 | nwell_distance case partly_inside: n+ Activ partly inside NWell (finding on the kit) | deck: fail at multiple 1 and 2 (distance 0, marker "lies partly inside NWell"); kit NW.d1: not flagged. The kit's NW.d1 (`libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc`, `NWell.ext_separation(NActHV_ana, 0.62.um)`) runs without `consider_overlaps_as_errors`, which its NW.d for thin oxide sets, so an n+ region across the NWell edge gives it no edge pair, though its rule text asks a space to external N+Activ. The deck follows the rule text (the unleak specification, rule 2). The kit's full run flags the same case under NW.e1 (the part inside the NWell taken as a well tie). tests/test_03_deck_nwell_distance.py asserts both verdicts |
@@ -65,10 +61,7 @@ cut while it holds a row.
 | item | reason |
 |---|---|
 | pin-access counts compared with OpenROAD's detailed-router pin access | pin_access rule not built |
-| deck verdicts agree with run_drc.py where a deck spacing equals a kit rule | no deck spacing rule built yet (nwell_distance) |
-| planted patch: an NWell moved just inside twice the minimum | nwell_distance not built |
 | planted patch: a pin moved off track | pin_access not built |
-| planted patch: a tap removed from one buffer | tap_distance not built (the buffers hv_buf_4 and hv_clkbuf_8 exist; the rule that would judge the patch does not) |
 
 ## Damaged copies (the unleak specification, section "Sign-off")
 | item | reason |

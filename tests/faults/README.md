@@ -20,3 +20,8 @@ cell). The connectivity they share is `_nets.py`; the tests read the kit LVS's o
 (its cross-reference: device, net and pin pairs) through `tests/lvs_support.py`.
 `kit_xor_plant.py` reads a kit standard cell from the kit's GDS at test time and places its Activ,
 GatPoly and Metal1 shapes into a copy of the built library (nothing of the kit is committed).
+The planted patches of the unleak specification, section "Proof", for deck rules 2 to 5 work on a copy
+of a built cell: `nwell_moved.py` (the NWell's lower edge moved to a chosen distance from the nearest
+n+ Activ, e.g. one kit grid inside twice NW.d1), `well_tie_removed.py` (the n+ well tie and its Cont
+removed), and `deck_remove_layer.py` (every shape of one named kit layer removed: NWell, Activ or
+ThickGateOx, for the rules' "layer missing" cases).
