@@ -18,9 +18,10 @@ from pathlib import Path
 import pytest
 
 from unleak import cli, library, report, rules
-from unleak.db import kdb, rdb
+from unleak.db import kdb
 from unleak.kit import LAYERS, rule
 from cells_support import built as build_once, env, load_module, setup_env
+import deck_support
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
@@ -39,23 +40,11 @@ def case_dir(tmp_path_factory) -> Path:
 
 
 def run_deck(gds: Path, cell: str, out: Path, name: str = "run") -> tuple[int, dict, Path]:
-    rc = cli.main(["--gds", str(gds), "--cell", cell, "--rules", str(RULES), "--rules-only", RID,
-                   "--out", str(out), "--name", name])
-    summ = out / f"{name}.summary.txt"
-    parsed = report.read_summary(summ, rules.RULE_IDS) if summ.exists() else None
-    return rc, parsed, out / f"{name}.lyrdb"
+    return deck_support.run_deck(gds, [cell], out, rules_file=RULES, rules_only=RID, name=name)
 
+markers = deck_support.markers
 
-def markers(out: Path, name: str = "run") -> list[str]:
-    text = (out / f"{name}.summary.txt").read_text()
-    return [ln.strip() for ln in text.splitlines() if ln.strip().startswith("marker ")]
-
-
-def lyrdb_boxes(path: Path) -> list[list]:
-    db = rdb.ReportDatabase("")
-    db.load(str(path))
-    return [[v.polygon().bbox() for v in it.each_value() if v.is_polygon()] for it in db.each_item()]
-
+lyrdb_boxes = deck_support.marker_boxes
 
 def um(v_dbu: float) -> float:
     return round(v_dbu * CASES.DBU, 6)

@@ -21,9 +21,10 @@ from pathlib import Path
 import pytest
 
 from unleak import cli, library, report, rules
-from unleak.db import kdb, rdb
+from unleak.db import kdb
 from unleak.kit import LAYERS, rule
 from cells_support import built as build_once, env, load_module, setup_env
+import deck_support
 import kit_agreement
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,24 +68,11 @@ def rule_files(tmp_path_factory) -> dict[int, Path]:
 
 
 def run_deck(gds: Path, cell: str, rules_file: Path, out: Path, name: str = "run") -> tuple[int, dict, Path]:
-    rc = cli.main(["--gds", str(gds), "--cell", cell, "--rules", str(rules_file), "--rules-only", RID,
-                   "--out", str(out), "--name", name])
-    summ = out / f"{name}.summary.txt"
-    parsed = report.read_summary(summ, rules.RULE_IDS) if summ.exists() else None
-    return rc, parsed, out / f"{name}.lyrdb"
+    return deck_support.run_deck(gds, [cell], out, rules_file=rules_file, rules_only=RID, name=name)
 
+markers = deck_support.markers
 
-def markers(out: Path, name: str = "run") -> list[str]:
-    text = (out / f"{name}.summary.txt").read_text()
-    return [ln.strip() for ln in text.splitlines() if ln.strip().startswith("marker ")]
-
-
-def lyrdb_boxes(path: Path) -> list[list]:
-    """Per marker item of the .lyrdb, the boxes (um) of its polygons."""
-    db = rdb.ReportDatabase("")
-    db.load(str(path))
-    return [[v.polygon().bbox() for v in it.each_value() if v.is_polygon()] for it in db.each_item()]
-
+lyrdb_boxes = deck_support.marker_boxes
 
 def um(v_dbu: float) -> float:
     return round(v_dbu * CASES.DBU, 6)

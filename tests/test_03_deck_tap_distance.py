@@ -24,10 +24,11 @@ from pathlib import Path
 import pytest
 import yaml
 
+import deck_support
 import kit_agreement as ka
 from cells_support import built as build_once, env, load_module, setup_env
-from unleak import cli, config, kit, report, rules
-from unleak.db import kdb, rdb
+from unleak import config, kit, report, rules
+from unleak.db import kdb
 from unleak.kit import LAYERS, rule
 from unleak.rules import tap_distance
 
@@ -75,25 +76,11 @@ def case_sets(tmp_path_factory) -> dict[str, tuple[Path, Path, float]]:
 
 
 def run_deck(gds: Path, cells: list[str], rules_path: Path, out: Path, name: str = "run") -> tuple[int, dict, Path]:
-    argv = ["--gds", str(gds), "--rules", str(rules_path), "--rules-only", RID, "--out", str(out), "--name", name]
-    for c in cells:
-        argv += ["--cell", c]
-    rc = cli.main(argv)
-    summ = out / f"{name}.summary.txt"
-    parsed = report.read_summary(summ, rules.RULE_IDS) if summ.exists() else None
-    return rc, parsed, out / f"{name}.lyrdb"
+    return deck_support.run_deck(gds, cells, out, rules_file=rules_path, rules_only=RID, name=name)
 
+markers = deck_support.markers
 
-def markers(out: Path, name: str = "run") -> list[str]:
-    text = (out / f"{name}.summary.txt").read_text()
-    return [ln.strip() for ln in text.splitlines() if ln.strip().startswith("marker ")]
-
-
-def marker_boxes(lyrdb: Path) -> list[list]:
-    db = rdb.ReportDatabase("")
-    db.load(str(lyrdb))
-    return [[v.polygon().bbox() for v in it.each_value() if v.is_polygon()] for it in db.each_item()]
-
+marker_boxes = deck_support.marker_boxes
 
 def activ_boxes(gds: Path, cell: str, p: bool) -> list:
     """Boxes (um) of the judged Activ of a case read back from its GDS: p+ (under pSD) inside NWell

@@ -22,9 +22,10 @@ from pathlib import Path
 import pytest
 import yaml
 
+import deck_support
 import kit_agreement
 from unleak import cli, library, report, rules
-from unleak.db import kdb, rdb
+from unleak.db import kdb
 from unleak.kit import LAYERS, rule
 from unleak.rules import thick_oxide
 from cells_support import built as build_once, env, load_module, setup_env
@@ -48,25 +49,11 @@ def case_dir(tmp_path_factory) -> Path:
 
 def run_deck(gds: Path, cells, out: Path, name: str = "run", rules_file: Path = RULES,
              only: str = "thick_oxide") -> tuple[int, dict | None]:
-    argv = ["--gds", str(gds), "--rules", str(rules_file), "--rules-only", only, "--out", str(out), "--name", name]
-    for c in cells:
-        argv += ["--cell", c]
-    rc = cli.main(argv)
-    summ = out / f"{name}.summary.txt"
-    return rc, (report.read_summary(summ, rules.RULE_IDS) if summ.exists() else None)
+    return deck_support.run_deck(gds, cells, out, rules_file=rules_file, rules_only=only, name=name)[:2]
 
+markers = deck_support.markers
 
-def markers(out: Path, name: str = "run") -> list[str]:
-    text = (out / f"{name}.summary.txt").read_text()
-    return [ln.strip() for ln in text.splitlines() if ln.strip().startswith("marker ")]
-
-
-def marker_boxes(lyrdb: Path) -> list[list]:
-    """Per marker item of the .lyrdb, the boxes of its polygons (um)."""
-    db = rdb.ReportDatabase("")
-    db.load(str(lyrdb))
-    return [[v.polygon().bbox() for v in it.each_value() if v.is_polygon()] for it in db.each_item()]
-
+marker_boxes = deck_support.marker_boxes
 
 def rows_file(tmp_path: Path, rows) -> Path:
     d = yaml.safe_load(RULES.read_text())

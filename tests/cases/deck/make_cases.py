@@ -22,6 +22,9 @@ from pathlib import Path
 _REPO = Path(__file__).resolve().parents[3]
 if str(_REPO) not in sys.path:
     sys.path.insert(0, str(_REPO))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))  # tests/cases: casegds
+
+import casegds  # noqa: E402
 
 from unleak.db import kdb  # noqa: E402
 from unleak.kit import LAYERS  # noqa: E402
@@ -94,16 +97,7 @@ def build(name: str, ly) -> None:
 
 
 def write_case(name: str, outdir: Path) -> Path:
-    outdir.mkdir(parents=True, exist_ok=True)
-    path = outdir / f"{name}.gds"
-    if not path.exists():
-        ly = kdb.Layout()
-        ly.dbu = DBU
-        build(name, ly)
-        tmp = outdir / f"{name}.gds.part.gds"
-        ly.write(str(tmp))
-        tmp.replace(path)
-    return path
+    return casegds.write_layout(outdir / f"{name}.gds", DBU, lambda ly: build(name, ly))
 
 
 if __name__ == "__main__":

@@ -24,6 +24,9 @@ from pathlib import Path
 _REPO = Path(__file__).resolve().parents[3]
 if str(_REPO) not in sys.path:
     sys.path.insert(0, str(_REPO))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))  # tests/cases: casegds
+
+import casegds  # noqa: E402
 
 from unleak.db import kdb  # noqa: E402
 from unleak.kit import LAYERS, rule  # noqa: E402
@@ -214,16 +217,7 @@ def build(name: str, layout) -> None:
 
 def write_case(name: str, outdir: Path) -> tuple[Path, str]:
     """Write the GDS of a case; return (path, cell name)."""
-    outdir.mkdir(parents=True, exist_ok=True)
-    path = outdir / f"{name}.gds"
-    if not path.exists():
-        ly = kdb.Layout()
-        ly.dbu = DBU
-        build(name, ly)
-        tmp = outdir / f"{name}.gds.part.gds"
-        ly.write(str(tmp))
-        tmp.replace(path)
-    return path, name
+    return casegds.write_layout(outdir / f"{name}.gds", DBU, lambda ly: build(name, ly)), name
 
 
 def write_all(outdir: Path) -> dict[str, tuple[Path, str]]:

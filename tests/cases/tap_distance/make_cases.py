@@ -43,6 +43,9 @@ from pathlib import Path
 _REPO = Path(__file__).resolve().parents[3]
 if str(_REPO) not in sys.path:
     sys.path.insert(0, str(_REPO))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))  # tests/cases: casegds
+
+import casegds  # noqa: E402
 
 from unleak.db import kdb  # noqa: E402
 from unleak.kit import LAYERS, rule  # noqa: E402
@@ -295,16 +298,7 @@ def build(name: str, layout, distance_um: float) -> None:
 
 def write_case(name: str, outdir: Path, distance_um: float) -> tuple[Path, str]:
     """Write the GDS of a case drawn for `distance_um`; return (path, cell name)."""
-    outdir.mkdir(parents=True, exist_ok=True)
-    path = outdir / f"{name}.gds"
-    if not path.exists():
-        ly = kdb.Layout()
-        ly.dbu = DBU
-        build(name, ly, distance_um)
-        tmp = outdir / f"{name}.gds.part.gds"
-        ly.write(str(tmp))
-        tmp.replace(path)
-    return path, name
+    return casegds.write_layout(outdir / f"{name}.gds", DBU, lambda ly: build(name, ly, distance_um)), name
 
 
 def write_all(outdir: Path, distance_um: float) -> dict[str, tuple[Path, str]]:
