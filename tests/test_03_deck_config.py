@@ -66,9 +66,22 @@ def _mutations():
     def section_not_mapping(d): d["ring"] = "full"
     def kit_nokit(d): d["kit"] = "nokit"
     def tap_past_lu(d): d["tap_distance"]["max_distance"] = round(min(rule("LU_a"), rule("LU_b")) + rule("grid"), 4)
+    # each value of deck rules 2 to 5 missing, negative or garbled
+    def multiple_missing(d): del d["nwell_distance"]["multiple"]
+    def multiple_negative(d): d["nwell_distance"]["multiple"] = -2
+    def width_missing(d): del d["narrow"]["min_width"]
+    def width_negative(d): d["narrow"]["min_width"] = -0.8
+    def tap_missing(d): del d["tap_distance"]["max_distance"]
+    def tap_negative(d): d["tap_distance"]["max_distance"] = -10.0
+    def tap_text(d): d["tap_distance"]["max_distance"] = "10 um"
+    def rows_missing(d): del d["thick_oxide"]["rows"]
+    def rows_number(d): d["thick_oxide"]["rows"] = 3
+    def rows_empty(d): d["thick_oxide"]["rows"] = []
     return {f.__name__: f for f in (unknown_top, unknown_nested, missing_top, missing_nested, wrong_mode, mode_number,
                                     ground_string, ground_empty, multiple_three, width_text, width_bool, width_zero,
-                                    landings_float, required_text, section_not_mapping, kit_nokit, tap_past_lu)}
+                                    landings_float, required_text, section_not_mapping, kit_nokit, tap_past_lu,
+                                    multiple_missing, multiple_negative, width_missing, width_negative, tap_missing,
+                                    tap_negative, tap_text, rows_missing, rows_number, rows_empty)}
 
 
 MUTATIONS = _mutations()
