@@ -169,7 +169,10 @@ Rules 1 to 5 of the unleak specification, section "Rules of the deck", are built
 in `tests/cases/<rule>/make_cases.py` (dimensions from the kit's values and grid, read at run time),
 and the kit's `run_drc.py` (full run, `--no_density`) judges the same shapes once per rule, all cases
 placed side by side (`tests/kit_agreement.py`). Figures from the clean-clone CI run of `5d58c8a`
-(1499 passed, 2 listed misses, pytest 303 s on 8 cores) and its `runs/ci/deck/`.
+(1499 passed, 2 listed misses, pytest 303 s on 8 cores) and its `runs/ci/deck/`. The same tests at
+`ddf8379` (clean clone, empty `HOME`, `CI=true`), run side by side on separate cores: 6 cores
+(`taskset -c 2-7`) whole run 7 min 42 s, pytest 1499 passed and 2 listed misses in 400 s; 2 cores
+(`taskset -c 0,1`) whole run 19 min 36 s, the same counts in 1111 s.
 
 | rule | cases | agreement with the kit on the same shapes | planted patch on a built cell |
 |---|---|---|---|
