@@ -54,6 +54,18 @@ def run_dir() -> Path:
 
 
 @pytest.fixture(scope="session")
+def built(tmp_path_factory) -> Path:
+    """The tests' one build of the library (cells_support.built: `python -m generators.build`), with the
+    GDS of every cell of config/library.yaml, the library file unleak_hv.gds and the arrays present."""
+    from cells_support import built as build_once
+    from unleak import library
+    out = build_once(tmp_path_factory)
+    for c in (*library.names(), "unleak_hv", "arrays"):
+        assert (out / f"{c}.gds").is_file(), f"generators.build wrote no {c}.gds"
+    return out
+
+
+@pytest.fixture(scope="session")
 def ring_case_dir(tmp_path_factory) -> Path:
     """Every ring case of tests/cases/ring/make_cases.py written as GDS into one folder."""
     from cells_support import ring_cases

@@ -28,7 +28,7 @@ from generators.arrays import tap_row_name
 from unleak import report, rules
 from unleak.db import kdb
 from unleak.rules.ring import NO_TEXT
-from cells_support import built as build_once, env
+from cells_support import env
 from unleak import library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,14 +39,6 @@ FILLS = library.names("fill")    # the cells that hold no Activ
 MODES = ("full", "partial")
 
 pytestmark = pytest.mark.xdist_group("deck_cells")
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory) -> Path:
-    out = build_once(tmp_path_factory)
-    for c in (*CELLS, "unleak_hv"):
-        assert (out / f"{c}.gds").is_file(), f"generators.build wrote no {c}.gds"
-    return out
 
 
 def deck(gds: Path, cells, mode: str, out: Path, name: str, cells_no_cdl=()) -> tuple[int, dict, str]:

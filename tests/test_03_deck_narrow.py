@@ -20,7 +20,7 @@ import pytest
 from unleak import cli, library, report, rules
 from unleak.db import kdb
 from unleak.kit import LAYERS, rule
-from cells_support import built as build_once, env, load_module, setup_env
+from cells_support import env, load_module, setup_env
 import deck_support
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -169,14 +169,6 @@ def test_docs_list_every_case_with_its_verdict():
 
 
 # --- the built cells -------------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory) -> Path:
-    out = build_once(tmp_path_factory)
-    for c in (*library.names(), "unleak_hv", "arrays"):
-        assert (out / f"{c}.gds").is_file(), f"generators.build wrote no {c}.gds"
-    return out
-
 
 def test_built_cells_pass(built, tmp_path):
     """Every cell of the library passes with the project's rule file (floor 0.8 um): each comb cell with

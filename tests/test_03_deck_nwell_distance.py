@@ -23,7 +23,7 @@ import pytest
 from unleak import cli, library, report, rules
 from unleak.db import kdb
 from unleak.kit import LAYERS, rule
-from cells_support import built as build_once, env, load_module, setup_env
+from cells_support import env, load_module, setup_env
 import deck_support
 import kit_agreement
 
@@ -289,14 +289,6 @@ def test_kit_disagreements_are_listed_in_unmet():
 
 
 # --- the built cells and the planted patch ---------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory) -> Path:
-    out = build_once(tmp_path_factory)
-    for c in (*library.names(), "unleak_hv", "arrays"):
-        assert (out / f"{c}.gds").is_file(), f"generators.build wrote no {c}.gds"
-    return out
-
 
 def _nearest_drawn(gds: Path, cell: str) -> float:
     """The built cell's n+ to NWell distance read here from its shapes: the cells draw one NWell across

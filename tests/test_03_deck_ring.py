@@ -26,7 +26,7 @@ import pytest
 from unleak import cli, report, rules
 from unleak.db import kdb
 from unleak.kit import LAYERS, rule
-from cells_support import built as build_once, env, ring_cases, setup_env
+from cells_support import env, ring_cases, setup_env
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
@@ -320,13 +320,6 @@ def test_nmos_partly_inside_nwell(mode, ring_case_dir, tmp_path):
 
 
 # --- planted faults on a copy of the built hv_inv_1 ------------------------------------------------
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory) -> Path:
-    out = build_once(tmp_path_factory)
-    assert (out / "hv_inv_1.gds").is_file(), "generators.build wrote no hv_inv_1.gds"
-    return out
-
 
 def _fault(script: str, built: Path, tmp_path: Path) -> tuple[Path, str]:
     copy = tmp_path / "hv_inv_1.copy.gds"

@@ -26,7 +26,7 @@ import yaml
 
 import deck_support
 import kit_agreement as ka
-from cells_support import built as build_once, env, load_module, setup_env
+from cells_support import env, load_module, setup_env
 from unleak import config, kit, report, rules
 from unleak.db import kdb
 from unleak.kit import LAYERS, rule
@@ -362,13 +362,6 @@ def test_kit_agreement(tmp_path_factory):
 
 
 # --- the planted patch and the built cells ----------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory) -> Path:
-    out = build_once(tmp_path_factory)
-    assert (out / "hv_buf_4.gds").is_file(), "generators.build wrote no hv_buf_4.gds"
-    return out
-
 
 def test_fault_well_tie_removed(built, tmp_path):
     """tests/faults/well_tie_removed.py on a copy of the built hv_buf_4: the copy fails tap_distance with

@@ -28,7 +28,7 @@ from unleak import cli, library, report, rules
 from unleak.db import kdb
 from unleak.kit import LAYERS, rule
 from unleak.rules import thick_oxide
-from cells_support import built as build_once, env, load_module, setup_env
+from cells_support import env, load_module, setup_env
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "config" / "unleak.yaml"
@@ -299,14 +299,6 @@ def test_gatpoly_without_activ_is_an_error(case_dir, tmp_path):
     [err] = [ln for ln in text.splitlines() if ln.startswith("    error: ")]
     assert "holds GatPoly but the GDS holds no Activ (1/0): no gate can be found to judge" in err
     assert "Activ (1/0) absent: no gate to judge" in s["could_not_see"]["thick_oxide"]
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory) -> Path:
-    out = build_once(tmp_path_factory)
-    for c in (*library.names(), "unleak_hv", "arrays"):
-        assert (out / f"{c}.gds").is_file(), f"generators.build wrote no {c}.gds"
-    return out
 
 
 def test_no_thick_gate_oxide_in_the_gds_fails_every_gate(built, tmp_path):
