@@ -166,7 +166,4 @@ def write_all(outdir: Path) -> dict[str, tuple[Path, str]]:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: make_cases.py OUTDIR")
-    for n, (p, c) in write_all(Path(sys.argv[1])).items():
-        print(f"{n}: {p} cell {c}")
+    casegds.main(write_all, sys.argv)
